@@ -7,11 +7,25 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+TYPED := $(patsubst xschem/cells/%.cells,xschem/%.sch,$(wildcard xschem/cells/*.cells))
 
-.PHONY: all netlists sim test signoff clean
+.PHONY: all netlists schematics sim test signoff clean
 all: netlists
 
 netlists: $(NETLISTS)
+
+schematics: $(TYPED)
+
+# Leaf cells are typed out from their device lists. A checkout gives the .cells and the
+# .sch files no useful order in time, so a fresh build folder re-types every cell.
+xschem/%.sch xschem/%.sym &: xschem/cells/%.cells xschem/typeset.py build/typeset.stamp
+	$(PYTHON) xschem/typeset.py $< xschem/
+
+build/typeset.stamp:
+	@mkdir -p $(@D)
+	@touch $@
+
+.PRECIOUS: xschem/%.sch xschem/%.sym
 
 # xschem needs a ~/.xschem folder, and parallel runs must keep undo in memory
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

@@ -1,4 +1,6 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* typed out by xschem/typeset.py from xschem/cells/bias.cells, do not edit
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -13,12 +15,12 @@ L 4 60 60 -60 60 {}
 L 4 -60 60 -60 -60 {}
 B 5 -62.5 -42.5 -57.5 -37.5 {name=vdd dir=inout}
 T {vdd} -55 -46 0 0 0.15 0.15 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=vss dir=inout}
-T {vss} -55 14 0 0 0.15 0.15 {}
-B 5 -62.5 -22.5 -57.5 -17.5 {name=en dir=inout}
-T {en} -55 -26 0 0 0.15 0.15 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=iref dir=inout}
-T {iref} -55 -6 0 0 0.15 0.15 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=vss dir=inout}
+T {vss} -55 -26 0 0 0.15 0.15 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=en dir=inout}
+T {en} -55 -6 0 0 0.15 0.15 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=iref dir=inout}
+T {iref} -55 14 0 0 0.15 0.15 {}
 B 5 57.5 -42.5 62.5 -37.5 {name=ready dir=inout}
 T {ready} 55 -46 0 1 0.15 0.15 {}
 B 5 57.5 -22.5 62.5 -17.5 {name=nref dir=inout}
@@ -29,5 +31,5 @@ B 5 57.5 17.5 62.5 22.5 {name=ngm dir=inout}
 T {ngm} 55 14 0 1 0.15 0.15 {}
 B 5 57.5 37.5 62.5 42.5 {name=pgm dir=inout}
 T {pgm} 55 34 0 1 0.15 0.15 {}
-T {@symname} -25 -90 0 0 0.25 0.25 {}
-T {@name} -25 65 0 0 0.2 0.2 {}
+T {@symname} -60 -90 0 0 0.25 0.25 {}
+T {@name} -60 65 0 0 0.2 0.2 {}

@@ -1,0 +1,13 @@
+* POTQ core: differencing unit, z copies, OTA, C1 and C2 (hand-written)
+* C1 runs from xp to p with its bottom plate on p, the low-impedance node. The rtrim resistor
+* from xp to n sits outside the core, in potq.
+
+.subckt potq_core vdd vss xp n io1 io2 rep1 rep2 vtail hold nref pref
+xcdu vdd vss p n z dn gnf vcp vcn nref pref gp gp gn gn cdu
+xzcopy vdd vss dn gnf vcp vcn io1 rep1 rep2 zcopy
+xota vdd vss z xp io2 vtail hold pref nref ota
+
+* C1 1.37 pF, C2 = 1.5 C1
+xc1 xp p cap_cmim w=30.2u l=30.2u m=1
+xc2 z vss cap_cmim w=37u l=37u m=1
+.ends
