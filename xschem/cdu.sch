@@ -186,3 +186,11 @@ C {lab_pin.sym} 920 2100 0 0 {name=l100 lab=vcnd}
 C {lab_pin.sym} 960 2130 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 960 2100 0 1 {name=l102 lab=vss}
 T {vcn diode} 1000 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2260 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2230 0 1 {name=l103 lab=vcp}
+C {lab_pin.sym} 100 2290 0 1 {name=l104 lab=vdd}
+T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 2260 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 2230 0 1 {name=l105 lab=vcn}
+C {lab_pin.sym} 940 2290 0 1 {name=l106 lab=vss}
+T {1 pF} 1000 2200 0 0 0.2 0.2 {}

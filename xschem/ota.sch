@@ -197,3 +197,20 @@ C {lab_pin.sym} 540 2450 0 1 {name=l111 lab=vcod}
 C {lab_pin.sym} 500 2420 0 0 {name=l112 lab=vcod}
 C {lab_pin.sym} 540 2390 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 540 2420 0 1 {name=l114 lab=vdd}
+T {bias decoupling} 0 2580 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2680 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2650 0 1 {name=l115 lab=vcx}
+C {lab_pin.sym} 100 2710 0 1 {name=l116 lab=vss}
+T {1 pF, the cascode gates would follow the drains through Cgd} 160 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 2680 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 2650 0 1 {name=l117 lab=vco}
+C {lab_pin.sym} 940 2710 0 1 {name=l118 lab=vdd}
+T {1 pF} 1000 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2840 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2810 0 1 {name=l119 lab=ptail}
+C {lab_pin.sym} 100 2870 0 1 {name=l120 lab=vdd}
+T {1 pF, 64 um of gate on this line} 160 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 2840 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 2810 0 1 {name=l121 lab=vtail}
+C {lab_pin.sym} 940 2870 0 1 {name=l122 lab=vss}
+T {1 pF} 1000 2780 0 0 0.2 0.2 {}
