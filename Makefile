@@ -2,15 +2,24 @@
 CELLS := cdu zcopy ota bias agc rtrim
 CORNER ?= tt
 BENCH ?= osc
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# bench post commands run as python3 from PATH and need numpy and scipy
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 TYPED := $(patsubst xschem/cells/%.cells,xschem/%.sch,$(wildcard xschem/cells/*.cells))
 
-.PHONY: all netlists schematics sim test signoff clean
+.PHONY: all setup netlists schematics sim test signoff clean
 all: netlists
+
+# apt packages, the venv and a check of the tools (.ci/setup)
+setup: $(VENV)/ready
+
+$(VENV)/ready: .ci/setup
+	bash .ci/setup
 
 netlists: $(NETLISTS)
 
@@ -18,7 +27,7 @@ schematics: $(TYPED)
 
 # Leaf cells are typed out from their device lists. A checkout gives the .cells and the
 # .sch files no useful order in time, so a fresh build folder re-types every cell.
-xschem/%.sch xschem/%.sym &: xschem/cells/%.cells xschem/typeset.py build/typeset.stamp
+xschem/%.sch xschem/%.sym &: xschem/cells/%.cells xschem/typeset.py build/typeset.stamp | $(VENV)/ready
 	$(PYTHON) xschem/typeset.py $< xschem/
 
 build/typeset.stamp:
@@ -28,7 +37,7 @@ build/typeset.stamp:
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
 # xschem needs a ~/.xschem folder, and parallel runs must keep undo in memory
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | $(VENV)/ready
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
@@ -39,11 +48,12 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 sim: netlists
 	signoff sim signoff/potq.toml $(BENCH) --corner $(CORNER)
 
-test:
+# pytest's status 5 (nothing collected) fails like any other
+test: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
 	signoff run signoff/potq.toml
 
 clean:
-	rm -rf build spec
+	rm -rf build/netlist build/signoff build/typeset.stamp spec

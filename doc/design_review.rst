@@ -7,8 +7,9 @@ slow, cold or fast. Rows R1 to R14 are that review, and rows S1 to S3 come from 
 the first cut had been sized. Each row names the testbench row or test that covers it, or says that
 none does yet.
 
-The first cut is built and run at tt, at schematic level. Signoff judges the rows at tt, slow, cold and
-fast, so a row marked "not shown yet" has a check in place that has not passed at that corner.
+The first cut is built and has been run at tt, at schematic level, with the osc and cdu testbenches.
+A row that is not met stands in signoff/pending under its key (for example potq:spec:thd). A row marked
+"not shown yet" has a check in place whose figure at that corner is not recorded yet.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,9 @@ fast, so a row marked "not shown yet" has a check in place that has not passed a
        instead of -90. A phase figure built as abs(dphi) - 90 reads the swapped output as perfect
        quadrature.
      - wrong measurement
-     - io2 is a x4 copy of the xp current, and both outputs count positive out of the pin. The phase
-       error is wrap(phi1 - phi2 - 90) in (-180, 180], so a leading io2 reads near 180.
+     - io2 comes from the vref-side drain of a second pair, four times the xp pair, so it carries
+       four times the xp current in phase with it. Both outputs count positive out of the pin. The
+       phase error is wrap(phi1 - phi2 - 90) in (-180, 180], so a leading io2 reads near 180.
      - phase row. test_leading_io2_reads_180, test_leading_io2_post_prints_only_oscillates,
        test_phase_sign, test_wrap_range
    * - R2
@@ -35,28 +37,36 @@ fast, so a row marked "not shown yet" has a check in place that has not passed a
      - At cold the NMOS threshold is about 0.41 V. Gates at 0.54 V leave the pair's sources near
        0.03 V, the tail drops into triode and the agc can no longer steer gm.
      - breaks function at cold
-     - z's DC level is set by the OTA input stack instead of vdd/2. The pair is NMOS, because a
-       PMOS pair left z no window at cold (POTQ design notes, PMOS input pair).
-     - function, amp and thd rows at cold. Not shown yet, the first cut runs at tt only.
+     - z's DC level is set by the OTA input stack instead of vdd/2. vref is one pair finger over
+       9 kOhm, which gives the tails 0.18 V, and z settles at vref, so vref sits at 0.73 V at cold.
+       The pair is NMOS, because a PMOS pair left z no window at cold (POTQ design notes, PMOS input
+       pair).
+     - function, amp and thd rows at cold. Not shown yet, because the corners are not closed.
    * - R3
      - xp swings into the triode region of its output device.
      - With xp at the n input's level (about 0.3 V) and a swing near 180 mV, the xp device is in
        triode for about a third of each cycle. THD comes out at 4 to 10% and the xp current drifts
        8% from its io2 copy.
      - breaks thd and ratio
-     - About 70 uA of DC through R lifts xp to about 0.63 V, and an extra sink at the n input takes
-       that current back. With N = 4 the swing at xp is about 88 mV peak.
-     - thd row at every corner. osc prints xp_min_v and the worst Vds - Vdsat of the xp and io2
-       output devices. test_idd_and_xp
+     - About 70 uA of DC through R (MPXS) lifts xp, and a 70 uA sink at the n input (MSX) takes it
+       back. At tt xp bottoms at 0.524 V and the NMOS cascode MCX keeps 18 mV over Vdsat. The PMOS
+       cascode MPXC is still 64 mV into triode at the xp peak, and has 0.05 V of Vds at cold. Not
+       met: THD reads 7.06% at tt, and the row is listed in signoff/pending (potq:spec:thd).
+     - thd row at every corner. osc prints xp_min_v and the worst Vds - Vdsat over the last us of
+       MCX, MPXC, MCI and MPIC (xp_out_margin_v, xp_src_margin_v, io2_out_margin_v,
+       io2_src_margin_v). test_idd_and_xp
    * - R4
      - A mirror in the OTA output path cannot be both matched and fast.
      - A device matched to 0.8% at 40 uA needs 17 to 48 um^2, which puts the mirror pole at 30 to
        120 MHz. io2 then lags by 5 to 40 degrees at 24 MHz, and the extra loop lag pulls slow down
        to about 14 MHz.
      - breaks phase and freq
-     - xp is taken from the vref-side drain of the pair through an NMOS cascode, and io2 from the
-       vref-side drain of a separate x4 pair through a cascode. No mirror sits in either signal path.
-       The DC is cancelled by a cascoded PMOS source.
+     - xp is taken from the vref-side drain of the pair through the NMOS cascode MCX, and io2 from
+       the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The DC
+       is cancelled by cascoded PMOS sources. The cascode and tail bias lines carry 1 pF each and
+       vref 2 pF, but the z to io2 lag still reads 5.2 deg at 26 MHz against the 0.7 deg budget.
+       Not met: the nominal phase error at tt is +2.62 deg, and the six mismatch samples at tt that
+       gave a figure read 0.91 to 3.89 deg. Listed in signoff/pending (potq:spec:phase).
      - phase row with mismatch at every corner. cdu prints lag_io2_deg, the z to io2 lag at 26 MHz.
        test_io2_lag, test_cdu_post
    * - R5
@@ -64,26 +74,30 @@ fast, so a row marked "not shown yet" has a check in place that has not passed a
      - Io2/Io1 = sqrt((1 + R/Rx)(1 + Cx/C1)) / sqrt(alpha_p alpha_n). Rx of 21 kOhm alone gives
        1.113, Cx of 0.1 pF gives 1.031 and alpha of 0.915 gives 1.093. Every term raises the ratio.
      - breaks ratio
-     - Cx is kept under 30 fF and Rx above 500 kOhm (cascoded PMOS sources at xp). The CDU uses
-       low-voltage cascode mirrors with master and copy at equal Vds. The io2 to xp gain is
-       exactly 4 in the first cut and is left free for centring the sum.
+     - Cx is kept under 30 fF and Rx above 500 kOhm (cascoded PMOS sources and an NMOS cascode at
+       xp). The CDU uses low-voltage cascode mirrors with master and copy at equal Vds. The io2 to xp
+       gain is exactly 4 (pair, tails and Rs scaled by 4) and is left free for centring the sum.
+       The inputs read 278 ohm (p) and 308 ohm (n) at tt against 100 ohm, and these rows are listed
+       in signoff/pending (potq:spec:rin_p, potq:spec:rin_n). The ratio reads 0.980 at tt. Of the 8
+       mismatch samples at tt, 2 were refused and the other six read 0.943 to 1.056. Not met:
+       listed in signoff/pending (potq:spec:ratio).
      - ratio row with mismatch at every corner, on the schematic now and on the extracted core
-       later. test_xp_capacitance bounds rtrim's share of Cx at 15 fF.
+       later. rin_p and rin_n rows. test_xp_capacitance bounds rtrim's share of Cx at 15 fF.
    * - R6
      - A z copy does not sit at its master's drain voltage.
      - z is cascoded, so its mirror devices sit at the cascode sources while a plain copy sits at
        vmid. io1 came out 14 to 22% above its nominal copy of Iz.
      - breaks ratio and amp
-     - Every z copy (io1 x4 and the agc replica) has an output cascode biased like z's. The mirror
-       itself stays simple.
-     - ratio and amp rows
+     - Every z copy (the four io1 copies and the two half-size agc replicas) has an output cascode
+       on vcp and vcn, biased like z's. The mirror itself stays simple.
+     - ratio and amp rows. amp reads 103.3 uA at tt.
    * - R7
      - Trim code 0 lies outside the agc range.
      - At code 0, R is 0.744 of nominal and gm_crit rises by 34%. A preset 30% above the code-16
        value leaves gm R at 0.97 k, and the oscillator never starts.
      - breaks function at a trim end
-     - The first cut is built and run at code 16 only. The constant-gm resistor in the bias cell is
-       a fixed rppd, so the OTA's gm reference does not follow the trim code yet.
+     - None yet. The first cut is built and run at code 16 only. The constant-gm resistor in the
+       bias cell is a fixed rppd, so the OTA's gm reference does not follow the trim code.
      - not covered yet: the trim sweep make target (start and settle at codes 0 and 31 at slow, cold
        and fast) is not written.
    * - R8
@@ -92,19 +106,25 @@ fast, so a row marked "not shown yet" has a check in place that has not passed a
        the agc at the bottom of its range. It takes about 1.4 us to reach gm_crit and the growth
        starts from simulator residue. A testbench that raises en never sees this.
      - breaks function and settle at power-up
-     - The agc holds its preset and the z hold while en is low or the bias is not ready, and
-       releases both once en is high and ready is asserted.
+     - hold is the NAND of en and ready, with ready delayed by 200 kOhm and 1.5 pF (about 300 ns)
+       inside the agc. While hold is high the integrator is preset to vpre through a transmission
+       gate, and MHZ holds z 60 mV under vref. Both are released once en is high and the delayed
+       ready is asserted.
      - agc testbench, which ramps the supply with en tied high (agc_stable row at every corner).
-       bias_start row
+       bias_start row. Neither is shown yet.
    * - R9
      - The agc cannot settle within 2 us from a preset 30% high.
      - The envelope gain is w0/2, about 6e7 per second, so a 1 MHz crossover means Kp of about 0.1.
        Envelope models gave overshoot of 1.7 to 3.4 times, which cuts off the inputs, and settling
        in 2.3 to 5.6 us. The osc measurement window was still moving.
      - breaks settle, wrong figures
-     - Charge-pump PI integrator, a fast-attack clamp at about 1.3 times the threshold, and a preset
-       released on en and ready. The measurement refuses a window in which the envelope moves more
-       than 1%.
+     - The replica is compared with an 8 uA threshold, and an inverter drives a charge pump of
+       0.5 uA up and 5 uA down (duty 0.1 at the target) into a PI filter of 80 kOhm and 1 pF, with
+       0.25 pF for the ripple pole. The fast attack trips at 10.5 uA (1.3 times the threshold) and
+       sinks 20 uA from the integrator. The measurement refuses a window in which the envelope moves
+       more than 1%. settle reads 1.10 us at tt, but 2 of the 8 mismatch samples at tt still move at
+       3 us (POTQ design notes, agc loop filter). Not met for mismatch: the phase and ratio rows are
+       listed in signoff/pending.
      - settle row at every corner. test_moving_envelope_refused,
        test_growing_record_refused_by_post, test_settle_takes_the_last_excursion
    * - R10
@@ -112,17 +132,19 @@ fast, so a row marked "not shown yet" has a check in place that has not passed a
      - gm_crit = k (1/R + 1/Rx)/alpha. With Rx of 21 kOhm the loop gain peaks at 0.80, and above a
        tail of 120 to 160 uA the gm falls as the tail rises, which reverses the agc's sign.
      - breaks function at tt
-     - Rx above 500 kOhm, k = 1.5 so gm_crit is about 0.3 mS, and the pair's source node sized with
-       headroom so the tail is steered only where gm still rises (POTQ design notes, loop gain
-       ceiling).
-     - function_tt row. The margin at the other corners is not shown yet.
+     - Rx is kept high by the cascodes at xp. k = 1.5 (C1 1.37 pF, C2 2.05 pF, R 5 kOhm) puts
+       gm_crit near 0.3 mS. Rs is 1.5 kOhm, because at 2 kOhm the pair's Gm saturated near gm_crit
+       (POTQ design notes, Gm ceiling at Rs = 2 kOhm). The tail master takes one ngm unit plus 0 to
+       16 uA from a long NMOS steering pair, every tail is built of the same unit, and the xp tails
+       settle near 70 to 80 uA at tt.
+     - function_tt row, met at tt. The margin at the other corners is not shown yet.
    * - R11
      - The p input's regulated cascode loses phase margin.
      - C1 is a short at GHz, so the p node also carries xp's capacitance. Cp of 115 to 155 fF, against
        133 fF for 45 degrees at 1.2 GHz, gives 40 to 48 degrees at slow.
      - margin loss on pm_p
      - Cx under 30 fF. The cdu testbench breaks each loop at the cascode gate with the real xp
-       network attached.
+       network attached. pm_p reads 68.2 deg and pm_n 48.5 deg at tt.
      - pm_p and pm_n rows. test_phase_margin_two_poles, test_phase_margin_first_crossing. Not shown
        yet at slow.
    * - R12
@@ -139,40 +161,49 @@ fast, so a row marked "not shown yet" has a check in place that has not passed a
      - io1 = io2/ratio, so every ratio error lands in the amplitude. The replica's DC at 0.6 V,
        left uncorrected, also gives about -6 uA of detector offset on 25 uA.
      - margin loss on amp
-     - The agc senses a x1 replica of z, cascoded like z, against a threshold current mirrored from
-       iref.
-     - amp row at every corner
+     - The agc senses a half-size replica of z (rep1), cascoded like z, against an 8 uA PMOS
+       threshold mirrored from iref. A second half-size replica (rep2) feeds the fast attack.
+     - amp row at every corner. amp reads 103.3 uA at tt.
    * - R14
      - The testbench definitions could not fail, or had no known floor.
      - Overshoot relative to the final amplitude can never reach 25% on a 10% step, so agc_stable
        could not fail. Settling must count from the en edge, and a THD figure needs a bounded time
        step and a known floor.
      - wrong measurement
-     - Overshoot is taken relative to the step and settle from the en edge. A clean sine through
-       the same deck settings and code must read below 0.03% THD.
+     - Overshoot is taken relative to the step and settle from the en edge. The agc testbench prints
+       overshoot_pct and agc_step_pct. A clean sine through the same deck settings and code must
+       read below 0.03% THD.
      - test_overshoot_relative_to_step, test_small_step_undecided, test_settle_from_en_edge,
-       test_settle_needs_en_edge, test_ngspice_thd_floor, test_case_deck_lines.
-       test_bench_matches_thd_case is skipped until the osc testbench exists.
+       test_settle_needs_en_edge, test_ngspice_thd_floor, test_case_deck_lines,
+       test_bench_matches_thd_case (the osc testbench against the THD floor case)
    * - S1
      - The p current reaches z through two mirrors and the n current through one.
      - With a lag of phi radians per mirror at w0, the extra mirror raises Io2/Io1 by about phi/2,
        and the two lags together pull the frequency down by about 1.5 phi.
      - margin loss on ratio and freq
-     - Low-voltage cascode mirrors sized for a pole far above w0.
-     - cdu testbench, not run yet (POTQ design notes, mirror lag)
+     - Measured in scratch runs at tt (POTQ design notes, mirror lag). The n path lags more than the
+       p path in this cut, the opposite of this case's assumption, because the n master also drives
+       the four io1 copies and the two replicas. Masters at L = 0.13 um give 2.6 deg (p) and 3.7 deg
+       (n) at 20 MHz, and C1 and C2 were scaled by 0.86 to bring the frequency back. The ratio reads
+       0.980 at tt. Still open for the corners and mismatch (potq:spec:ratio in signoff/pending).
+     - ratio and freq rows. The cdu testbench prints rin and phase margin but not the path lags,
+       which are scratch figures only.
    * - S2
      - The plan's OTA pair runs at a modulation that costs THD.
      - At k = 4 and N = 2 each pair device needs 1.6 mS at 83 uA, and the pair reaches 2 to 3% third
        harmonic.
      - breaks thd
-     - k = 1.5 and N = 4 bring gm to 0.3 mS and the modulation to about 0.3, where the pair alone
-       reads about 0.5% THD at tt (POTQ design notes, OTA pair sweep).
-     - thd row at every corner, thd_stretch at tt
+     - k = 1.5 and N = 4 bring gm to about 0.3 mS, where the pair alone reads under 1% THD at tt
+       (POTQ design notes, OTA pair sweep). The first cut regulates at a modulation of about 0.4 and
+       reads 7.06% at tt (POTQ design notes, Gm ceiling at Rs = 2 kOhm). Not met: listed in
+       signoff/pending (potq:spec:thd).
+     - thd row at every corner, thd_stretch at tt (a stretch row, printed and gating nothing)
    * - S3
      - The constant-gm currents fall at cold.
      - At cold the constant-gm currents drop by about 40% while iref holds the signal current, so a
        block biased from that line runs short of current for its signal.
      - breaks function at cold
      - The CDU and z-copy bias comes from iref through the nref and pref lines of the bias cell. Only
-       the OTA tail preset comes from the constant-gm line, and the agc covers the rest.
-     - function, amp and thd rows at cold. Not shown yet.
+       the OTA tail base and its steering come from the constant-gm line (ngm), and the agc covers
+       the rest.
+     - function and amp rows at cold, once the corners pass. Not shown yet.

@@ -25,10 +25,10 @@ C {lab_pin.sym} 80 100 0 0 {name=l2 lab=pref}
 C {lab_pin.sym} 120 70 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=vdd}
 T {20 uA, two pref units} 160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 100 0 0 {name=RVH w=1u l=11.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 100 0 0 {name=RVH w=1u l=40u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 70 0 1 {name=l5 lab=vref}
 C {lab_pin.sym} 520 130 0 1 {name=l6 lab=vhd}
-T {3 kOhm puts the hold level 60 mV under vref} 580 40 0 0 0.2 0.2 {}
+T {10.4 kOhm puts the hold level 0.2 V under vref, which kicks z on release} 580 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=MNV l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 230 0 1 {name=l7 lab=vhd}
 C {lab_pin.sym} 80 260 0 0 {name=l8 lab=vref}
@@ -83,15 +83,15 @@ C {lab_pin.sym} 500 840 0 0 {name=l38 lab=vcx}
 C {lab_pin.sym} 540 870 0 1 {name=l39 lab=dxb}
 C {lab_pin.sym} 540 840 0 1 {name=l40 lab=vss}
 T {cascode, keeps Rx high and the drain out of xp's swing} 580 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1000 0 0 {name=MPXT l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1000 0 0 {name=MPXT l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1030 0 1 {name=l41 lab=xa}
 C {lab_pin.sym} 80 1000 0 0 {name=l42 lab=ptail}
 C {lab_pin.sym} 120 970 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 120 1000 0 1 {name=l44 lab=vdd}
 T {cancels the tail DC, tracks the agc} 160 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1000 0 0 {name=MPXS l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1000 0 0 {name=MPXS l=0.5u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1030 0 1 {name=l45 lab=xa}
-C {lab_pin.sym} 920 1000 0 0 {name=l46 lab=pref}
+C {lab_pin.sym} 920 1000 0 0 {name=l46 lab=pxs}
 C {lab_pin.sym} 960 970 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 960 1000 0 1 {name=l48 lab=vdd}
 T {70 uA of xp DC through R} 1000 940 0 0 0.2 0.2 {}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 500 1580 0 0 {name=l72 lab=vcx}
 C {lab_pin.sym} 540 1610 0 1 {name=l73 lab=dib}
 C {lab_pin.sym} 540 1580 0 1 {name=l74 lab=vss}
 T {4 x MCX} 580 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1580 0 0 {name=MPIT l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1580 0 0 {name=MPIT l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1610 0 1 {name=l75 lab=ia}
 C {lab_pin.sym} 920 1580 0 0 {name=l76 lab=ptail}
 C {lab_pin.sym} 960 1550 0 1 {name=l77 lab=vdd}
@@ -160,57 +160,70 @@ C {lab_pin.sym} 920 1840 0 0 {name=l88 lab=vtail}
 C {lab_pin.sym} 960 1870 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 960 1840 0 1 {name=l90 lab=vss}
 T {one tail unit, a quarter of It} 1000 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=MPTD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=MPTD l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2030 0 1 {name=l91 lab=ptail}
 C {lab_pin.sym} 80 2000 0 0 {name=l92 lab=ptail}
 C {lab_pin.sym} 120 1970 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 120 2000 0 1 {name=l94 lab=vdd}
-T {one finger of MPXT} 160 1940 0 0 0.2 0.2 {}
-T {cascode bias} 0 2160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2260 0 0 {name=MBX l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2290 0 1 {name=l95 lab=vcx}
-C {lab_pin.sym} 80 2260 0 0 {name=l96 lab=pref}
-C {lab_pin.sym} 120 2230 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 120 2260 0 1 {name=l98 lab=vdd}
-T {10 uA} 160 2200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 2260 0 0 {name=RBX w=0.5u l=62u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 2230 0 1 {name=l99 lab=vcx}
-C {lab_pin.sym} 520 2290 0 1 {name=l100 lab=vcxd}
-T {32 kOhm above the diode} 580 2200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2260 0 0 {name=MBXD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 2230 0 1 {name=l101 lab=vcxd}
-C {lab_pin.sym} 920 2260 0 0 {name=l102 lab=vcxd}
-C {lab_pin.sym} 960 2290 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 960 2260 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2260 0 0 {name=MBO l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2230 0 1 {name=l105 lab=vco}
-C {lab_pin.sym} 1340 2260 0 0 {name=l106 lab=nref}
-C {lab_pin.sym} 1380 2290 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1380 2260 0 1 {name=l108 lab=vss}
-T {10 uA} 1420 2200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 2420 0 0 {name=RBO w=0.5u l=57.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 2390 0 1 {name=l109 lab=vcod}
-C {lab_pin.sym} 100 2450 0 1 {name=l110 lab=vco}
-T {30 kOhm under the diode} 160 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2420 0 0 {name=MBOD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2450 0 1 {name=l111 lab=vcod}
-C {lab_pin.sym} 500 2420 0 0 {name=l112 lab=vcod}
-C {lab_pin.sym} 540 2390 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 540 2420 0 1 {name=l114 lab=vdd}
-T {bias decoupling} 0 2580 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2680 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2650 0 1 {name=l115 lab=vcx}
-C {lab_pin.sym} 100 2710 0 1 {name=l116 lab=vss}
-T {1 pF, the cascode gates would follow the drains through Cgd} 160 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 2680 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 2650 0 1 {name=l117 lab=vco}
-C {lab_pin.sym} 940 2710 0 1 {name=l118 lab=vdd}
-T {1 pF} 1000 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2840 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2810 0 1 {name=l119 lab=ptail}
-C {lab_pin.sym} 100 2870 0 1 {name=l120 lab=vdd}
-T {1 pF, 64 um of gate on this line} 160 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 2840 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 2810 0 1 {name=l121 lab=vtail}
-C {lab_pin.sym} 940 2870 0 1 {name=l122 lab=vss}
-T {1 pF} 1000 2780 0 0 0.2 0.2 {}
+T {two fingers of MPXT} 160 1940 0 0 0.2 0.2 {}
+T {xp DC source line} 0 2160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2260 0 0 {name=MNXD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2230 0 1 {name=l95 lab=pxs}
+C {lab_pin.sym} 80 2260 0 0 {name=l96 lab=nref}
+C {lab_pin.sym} 120 2290 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 120 2260 0 1 {name=l98 lab=vss}
+T {one nref unit} 160 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2260 0 0 {name=MPXD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2290 0 1 {name=l99 lab=pxs}
+C {lab_pin.sym} 500 2260 0 0 {name=l100 lab=pxs}
+C {lab_pin.sym} 540 2230 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 540 2260 0 1 {name=l102 lab=vdd}
+T {one finger of MPXS, lower Vdsat than the pref line} 580 2200 0 0 0.2 0.2 {}
+T {cascode bias} 0 2420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2520 0 0 {name=MBX l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2550 0 1 {name=l103 lab=vcx}
+C {lab_pin.sym} 80 2520 0 0 {name=l104 lab=pref}
+C {lab_pin.sym} 120 2490 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 120 2520 0 1 {name=l106 lab=vdd}
+T {10 uA} 160 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 2520 0 0 {name=RBX w=0.5u l=62u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2490 0 1 {name=l107 lab=vcx}
+C {lab_pin.sym} 520 2550 0 1 {name=l108 lab=vcxd}
+T {32 kOhm above the diode} 580 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2520 0 0 {name=MBXD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2490 0 1 {name=l109 lab=vcxd}
+C {lab_pin.sym} 920 2520 0 0 {name=l110 lab=vcxd}
+C {lab_pin.sym} 960 2550 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 960 2520 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2520 0 0 {name=MBO l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2490 0 1 {name=l113 lab=vco}
+C {lab_pin.sym} 1340 2520 0 0 {name=l114 lab=nref}
+C {lab_pin.sym} 1380 2550 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1380 2520 0 1 {name=l116 lab=vss}
+T {10 uA} 1420 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2680 0 0 {name=RBO w=0.5u l=38.4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2650 0 1 {name=l117 lab=vcod}
+C {lab_pin.sym} 100 2710 0 1 {name=l118 lab=vco}
+T {20 kOhm under the diode} 160 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2680 0 0 {name=MBOD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2710 0 1 {name=l119 lab=vcod}
+C {lab_pin.sym} 500 2680 0 0 {name=l120 lab=vcod}
+C {lab_pin.sym} 540 2650 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 540 2680 0 1 {name=l122 lab=vdd}
+T {bias decoupling} 0 2840 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2940 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2910 0 1 {name=l123 lab=vcx}
+C {lab_pin.sym} 100 2970 0 1 {name=l124 lab=vss}
+T {1 pF, the cascode gates would follow the drains through Cgd} 160 2880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 2940 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 2910 0 1 {name=l125 lab=vco}
+C {lab_pin.sym} 940 2970 0 1 {name=l126 lab=vdd}
+T {1 pF} 1000 2880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 3100 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 3070 0 1 {name=l127 lab=ptail}
+C {lab_pin.sym} 100 3130 0 1 {name=l128 lab=vdd}
+T {1 pF, 64 um of gate on this line} 160 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 3100 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 3070 0 1 {name=l129 lab=vtail}
+C {lab_pin.sym} 940 3130 0 1 {name=l130 lab=vss}
+T {1 pF} 1000 3040 0 0 0.2 0.2 {}
