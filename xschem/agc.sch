@@ -117,12 +117,12 @@ C {lab_pin.sym} 100 1230 0 1 {name=l65 lab=vctl}
 C {lab_pin.sym} 100 1290 0 1 {name=l66 lab=vss}
 T {0.25 pF ripple pole} 160 1200 0 0 0.2 0.2 {}
 T {fast attack} 0 1420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1520 0 0 {name=MPF l=1u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1520 0 0 {name=MPF l=1u w=5.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1550 0 1 {name=l67 lab=rep2}
 C {lab_pin.sym} 80 1520 0 0 {name=l68 lab=pref}
 C {lab_pin.sym} 120 1490 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 120 1520 0 1 {name=l70 lab=vdd}
-T {10.5 uA, 1.3 times the threshold} 160 1460 0 0 0.2 0.2 {}
+T {12.8 uA, 1.6 times the threshold, clear of the replicas' offsets} 160 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 1520 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1550 0 1 {name=l71 lab=dn2}
 C {lab_pin.sym} 920 1520 0 0 {name=l72 lab=rep2}
@@ -138,12 +138,12 @@ C {lab_pin.sym} 120 1650 0 1 {name=l79 lab=vint}
 C {lab_pin.sym} 80 1680 0 0 {name=l80 lab=dn2}
 C {lab_pin.sym} 120 1710 0 1 {name=l81 lab=fa}
 C {lab_pin.sym} 120 1680 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1680 0 0 {name=MNFS l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1680 0 0 {name=MNFS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1650 0 1 {name=l83 lab=fa}
 C {lab_pin.sym} 500 1680 0 0 {name=l84 lab=nref}
 C {lab_pin.sym} 540 1710 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 540 1680 0 1 {name=l86 lab=vss}
-T {20 uA} 580 1620 0 0 0.2 0.2 {}
+T {10 uA} 580 1620 0 0 0.2 0.2 {}
 T {preset} 0 1840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1940 0 0 {name=MPPR l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1970 0 1 {name=l87 lab=vpre}
