@@ -50,6 +50,11 @@ Itn 0 gna dc 0 ac 0
 .control
 set num_threads=1
 
+* junction areas reach the devices: drain capacitance of the xp cascode at its operating point
+op
+let cjd_ff = 1e15*@n.xota.xmcx.nsg13_lv_nmos[cjd]
+echo "mcx_cjd_ff = $&cjd_ff"
+
 * input impedances
 alter iinp acmag = 1
 ac dec 40 100k 10g
