@@ -7,9 +7,9 @@ slow, cold or fast. Rows R1 to R14 are that review, and rows S1 to S3 come from 
 the first cut had been sized. Each row names the testbench row or test that covers it, or says that
 none does yet.
 
-The first cut is built and has been run at tt, at schematic level, with the osc and cdu testbenches.
-A row that is not met stands in signoff/pending under its key (for example potq:spec:thd). A row marked
-"not shown yet" has a check in place whose figure at that corner is not recorded yet.
+The first cut is built and has been through one full sign-off run at schematic level, at all four
+corners and with 8 mismatch samples per corner for phase and ratio. The run ended SIGNOFF OPEN. A row
+that is not met says so and names its key in signoff/pending (for example potq:spec:thd).
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,11 @@ A row that is not met stands in signoff/pending under its key (for example potq:
      - z's DC level is set by the OTA input stack instead of vdd/2. vref is one pair finger over
        9 kOhm, which gives the tails 0.18 V, and z settles at vref, so vref sits at 0.73 V at cold.
        The pair is NMOS, because a PMOS pair left z no window at cold (POTQ design notes, PMOS input
-       pair).
-     - function, amp and thd rows at cold. Not shown yet, because the corners are not closed.
+       pair). Not met: the IP does not oscillate at cold, where the xp PMOS cascode and the CDU input
+       cascodes sit about 30 mV into triode (POTQ design notes, No oscillation at cold). Listed in
+       signoff/pending (potq:spec:function).
+     - function, amp and thd rows at cold. The full run reads function 0 at cold and no amp or thd
+       figure there.
    * - R3
      - xp swings into the triode region of its output device.
      - With xp at the n input's level (about 0.3 V) and a swing near 180 mV, the xp device is in
@@ -49,9 +52,13 @@ A row that is not met stands in signoff/pending under its key (for example potq:
        8% from its io2 copy.
      - breaks thd and ratio
      - About 70 uA of DC through R (MPXS) lifts xp, and a 70 uA sink at the n input (MSX) takes it
-       back. At tt xp bottoms at 0.524 V and the NMOS cascode MCX keeps 18 mV over Vdsat. The PMOS
-       cascode MPXC is still 64 mV into triode at the xp peak, and has 0.05 V of Vds at cold. Not
-       met: THD reads 7.06% at tt, and the row is listed in signoff/pending (potq:spec:thd).
+       back. MPXS is a 1:7 PMOS mirror of one nref unit (MNXD, MPXD), with less Vdsat than the pref
+       line, and the tail-tracking sources are twice as wide (MPXT 32 um, MPIT 128 um). At tt xp
+       bottoms at 0.526 V, MCX keeps 24 mV over Vdsat and MPXC is 1 mV into triode at the xp peak.
+       At slow MPXC is 147 mV into triode and MCX 10 mV, and at cold the IP does not oscillate. Not
+       met at slow and cold. THD (8.30% at tt, 10.56% at fast) did not follow the xp headroom, and
+       a scratch run traces it to the agc ripple (POTQ design notes, THD and the agc ripple).
+       Listed in signoff/pending (potq:spec:thd, potq:spec:function).
      - thd row at every corner. osc prints xp_min_v and the worst Vds - Vdsat over the last us of
        MCX, MPXC, MCI and MPIC (xp_out_margin_v, xp_src_margin_v, io2_out_margin_v,
        io2_src_margin_v). test_idd_and_xp
@@ -64,9 +71,9 @@ A row that is not met stands in signoff/pending under its key (for example potq:
      - xp is taken from the vref-side drain of the pair through the NMOS cascode MCX, and io2 from
        the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The DC
        is cancelled by cascoded PMOS sources. The cascode and tail bias lines carry 1 pF each and
-       vref 2 pF, but the z to io2 lag still reads 5.2 deg at 26 MHz against the 0.7 deg budget.
-       Not met: the nominal phase error at tt is +2.62 deg, and the six mismatch samples at tt that
-       gave a figure read 0.91 to 3.89 deg. Listed in signoff/pending (potq:spec:phase).
+       vref 2 pF, but the z to io2 lag still reads 5.13 deg at 26 MHz against the 0.7 deg budget.
+       Not met: the nominal phase error at tt is +2.76 deg, and the worst sample reads 5.16 deg
+       (fast, sample 2). Listed in signoff/pending (potq:spec:phase).
      - phase row with mismatch at every corner. cdu prints lag_io2_deg, the z to io2 lag at 26 MHz.
        test_io2_lag, test_cdu_post
    * - R5
@@ -77,10 +84,10 @@ A row that is not met stands in signoff/pending under its key (for example potq:
      - Cx is kept under 30 fF and Rx above 500 kOhm (cascoded PMOS sources and an NMOS cascode at
        xp). The CDU uses low-voltage cascode mirrors with master and copy at equal Vds. The io2 to xp
        gain is exactly 4 (pair, tails and Rs scaled by 4) and is left free for centring the sum.
-       The inputs read 278 ohm (p) and 308 ohm (n) at tt against 100 ohm, and these rows are listed
-       in signoff/pending (potq:spec:rin_p, potq:spec:rin_n). The ratio reads 0.980 at tt. Of the 8
-       mismatch samples at tt, 2 were refused and the other six read 0.943 to 1.056. Not met:
-       listed in signoff/pending (potq:spec:ratio).
+       Not met: the inputs read 278.7 ohm (p) and 310.1 ohm (n) at tt and up to 439.5 and 503.6 ohm
+       at slow, against 100 ohm (potq:spec:rin_p, potq:spec:rin_n). The ratio reads 1.011 at tt
+       nominal but 0.946 to 1.149 over the samples and corners, worst at cold
+       (potq:spec:ratio).
      - ratio row with mismatch at every corner, on the schematic now and on the extracted core
        later. rin_p and rin_n rows. test_xp_capacitance bounds rtrim's share of Cx at 15 fF.
    * - R6
@@ -90,7 +97,8 @@ A row that is not met stands in signoff/pending under its key (for example potq:
      - breaks ratio and amp
      - Every z copy (the four io1 copies and the two half-size agc replicas) has an output cascode
        on vcp and vcn, biased like z's. The mirror itself stays simple.
-     - ratio and amp rows. amp reads 103.3 uA at tt.
+     - ratio and amp rows. amp reads 103.4 uA at tt, and 98.7 to 109.9 uA over slow, tt and fast.
+       It has no figure at cold (potq:spec:amp).
    * - R7
      - Trim code 0 lies outside the agc range.
      - At code 0, R is 0.744 of nominal and gm_crit rises by 34%. A preset 30% above the code-16
@@ -99,7 +107,7 @@ A row that is not met stands in signoff/pending under its key (for example potq:
      - None yet. The first cut is built and run at code 16 only. The constant-gm resistor in the
        bias cell is a fixed rppd, so the OTA's gm reference does not follow the trim code.
      - not covered yet: the trim sweep make target (start and settle at codes 0 and 31 at slow, cold
-       and fast) is not written.
+       and fast) is not written. Listed in signoff/pending (trim_sweep).
    * - R8
      - A power-up with en already high skips the start state.
      - If the preset and the z hold act only while en is low, a supply ramp with en tied high starts
@@ -108,10 +116,12 @@ A row that is not met stands in signoff/pending under its key (for example potq:
      - breaks function and settle at power-up
      - hold is the NAND of en and ready, with ready delayed by 200 kOhm and 1.5 pF (about 300 ns)
        inside the agc. While hold is high the integrator is preset to vpre through a transmission
-       gate, and MHZ holds z 60 mV under vref. Both are released once en is high and the delayed
-       ready is asserted.
-     - agc testbench, which ramps the supply with en tied high (agc_stable row at every corner).
-       bias_start row. Neither is shown yet.
+       gate, and MHZ holds z 0.2 V under vref (RVH, 10.4 kOhm). Both are released once en is high
+       and the delayed ready is asserted, and the release kicks z by that step, so the oscillation
+       starts near its final amplitude.
+     - agc testbench, which ramps the supply with en tied high and then steps iref (agc_stable row
+       at every corner). bias_start is met, 0.026 us worst at slow. agc_stable is not met: 54.2% at
+       tt and 124.8% at fast (potq:spec:agc_stable).
    * - R9
      - The agc cannot settle within 2 us from a preset 30% high.
      - The envelope gain is w0/2, about 6e7 per second, so a 1 MHz crossover means Kp of about 0.1.
@@ -120,11 +130,13 @@ A row that is not met stands in signoff/pending under its key (for example potq:
      - breaks settle, wrong figures
      - The replica is compared with an 8 uA threshold, and an inverter drives a charge pump of
        0.5 uA up and 5 uA down (duty 0.1 at the target) into a PI filter of 80 kOhm and 1 pF, with
-       0.25 pF for the ripple pole. The fast attack trips at 10.5 uA (1.3 times the threshold) and
-       sinks 20 uA from the integrator. The measurement refuses a window in which the envelope moves
-       more than 1%. settle reads 1.10 us at tt, but 2 of the 8 mismatch samples at tt still move at
-       3 us (POTQ design notes, agc loop filter). Not met for mismatch: the phase and ratio rows are
-       listed in signoff/pending.
+       0.25 pF for the ripple pole. The fast attack trips at 12.8 uA (1.6 times the threshold,
+       clear of the replicas' offsets) and sinks 10 uA from the integrator. The measurement refuses
+       a window in which the envelope moves more than 1%. settle reads 0.26 us at tt, 0.57 us at
+       slow and 0.34 us at fast. Not met at slow and fast: agc_stable reads 124.8% at fast, at slow
+       the envelope still moves by 6% at 5 us, and 3 sample runs (2 at slow, 1 at fast) are refused
+       by the window check (POTQ design notes, agc loop filter and agc filter trials). At cold there
+       is no oscillation. Listed in signoff/pending (potq:spec:agc_stable, potq:spec:settle).
      - settle row at every corner. test_moving_envelope_refused,
        test_growing_record_refused_by_post, test_settle_takes_the_last_excursion
    * - R10
@@ -135,18 +147,21 @@ A row that is not met stands in signoff/pending under its key (for example potq:
      - Rx is kept high by the cascodes at xp. k = 1.5 (C1 1.37 pF, C2 2.05 pF, R 5 kOhm) puts
        gm_crit near 0.3 mS. Rs is 1.5 kOhm, because at 2 kOhm the pair's Gm saturated near gm_crit
        (POTQ design notes, Gm ceiling at Rs = 2 kOhm). The tail master takes one ngm unit plus 0 to
-       16 uA from a long NMOS steering pair, every tail is built of the same unit, and the xp tails
-       settle near 70 to 80 uA at tt.
-     - function_tt row, met at tt. The margin at the other corners is not shown yet.
+       16 uA from a long NMOS steering pair, and every tail is built of the same unit. Not met at
+       cold: scratch runs with an ideal tail show the loop only just passing gm_crit there, and the
+       constant-gm current behind the tail base and range falls to 60% of its tt value (POTQ design
+       notes, No oscillation at cold). Listed in signoff/pending (potq:spec:function).
+     - function_tt row, met. function row, 1 at tt, slow and fast and 0 at cold.
    * - R11
      - The p input's regulated cascode loses phase margin.
      - C1 is a short at GHz, so the p node also carries xp's capacitance. Cp of 115 to 155 fF, against
        133 fF for 45 degrees at 1.2 GHz, gives 40 to 48 degrees at slow.
      - margin loss on pm_p
      - Cx under 30 fF. The cdu testbench breaks each loop at the cascode gate with the real xp
-       network attached. pm_p reads 68.2 deg and pm_n 48.5 deg at tt.
-     - pm_p and pm_n rows. test_phase_margin_two_poles, test_phase_margin_first_crossing. Not shown
-       yet at slow.
+       network attached. pm_p reads 66.2 deg worst (fast) and 70.5 deg at slow. pm_n reads 45.4 deg
+       worst (fast), 48.7 deg at tt and 53.3 deg at slow. Met, with little margin on pm_n.
+     - pm_p and pm_n rows, met at every corner. test_phase_margin_two_poles,
+       test_phase_margin_first_crossing
    * - R12
      - Trim switches at the xp end of R load xp.
      - Switches at xp add about 0.4 pF there, which gives 17.8 MHz and a ratio of 1.118, and their Ron
@@ -155,15 +170,20 @@ A row that is not met stands in signoff/pending under its key (for example potq:
      - rtrim's switched segments sit at the n end, which stays at DC.
      - freq and ratio rows. test_xp_capacitance (under 15 fF at code 16, tt and cold),
        test_switch_on_resistance_cold. Other codes wait for the trim sweep target, which is not
-       written.
+       written (trim_sweep in signoff/pending).
    * - R13
      - The agc senses io2's replica while the amp row judges io1.
      - io1 = io2/ratio, so every ratio error lands in the amplitude. The replica's DC at 0.6 V,
        left uncorrected, also gives about -6 uA of detector offset on 25 uA.
      - margin loss on amp
      - The agc senses a half-size replica of z (rep1), cascoded like z, against an 8 uA PMOS
-       threshold mirrored from iref. A second half-size replica (rep2) feeds the fast attack.
-     - amp row at every corner. amp reads 103.3 uA at tt.
+       threshold mirrored from iref. A second half-size replica (rep2) feeds the fast attack. Not
+       met: the replicas copy the z mirror devices (L 0.13 um, 0.26 to 0.52 um^2), so their DC
+       offset against the threshold is several uA, and the regulated amplitude over the tt samples
+       spreads from 99 to 139 uA. This fix assumed far better matching. Open (POTQ design notes,
+       Replica offset), listed in signoff/pending (potq:spec:amp).
+     - amp row at every corner, which judges the nominal run only (98.7 to 109.9 uA over slow, tt
+       and fast). The osc testbench prints the amplitude of every sample.
    * - R14
      - The testbench definitions could not fail, or had no known floor.
      - Overshoot relative to the final amplitude can never reach 25% on a 10% step, so agc_stable
@@ -184,8 +204,9 @@ A row that is not met stands in signoff/pending under its key (for example potq:
      - Measured in scratch runs at tt (POTQ design notes, mirror lag). The n path lags more than the
        p path in this cut, the opposite of this case's assumption, because the n master also drives
        the four io1 copies and the two replicas. Masters at L = 0.13 um give 2.6 deg (p) and 3.7 deg
-       (n) at 20 MHz, and C1 and C2 were scaled by 0.86 to bring the frequency back. The ratio reads
-       0.980 at tt. Still open for the corners and mismatch (potq:spec:ratio in signoff/pending).
+       (n) at 20 MHz, and C1 and C2 were scaled by 0.86 to bring the frequency back. Not met: the
+       ratio reads 1.011 at tt nominal but 0.946 to 1.149 over the samples and corners, worst at
+       cold. Listed in signoff/pending (potq:spec:ratio).
      - ratio and freq rows. The cdu testbench prints rin and phase margin but not the path lags,
        which are scratch figures only.
    * - S2
@@ -194,16 +215,18 @@ A row that is not met stands in signoff/pending under its key (for example potq:
        harmonic.
      - breaks thd
      - k = 1.5 and N = 4 bring gm to about 0.3 mS, where the pair alone reads under 1% THD at tt
-       (POTQ design notes, OTA pair sweep). The first cut regulates at a modulation of about 0.4 and
-       reads 7.06% at tt (POTQ design notes, Gm ceiling at Rs = 2 kOhm). Not met: listed in
-       signoff/pending (potq:spec:thd).
+       (POTQ design notes, OTA pair sweep). The first cut regulates at a modulation of about 0.4.
+       Not met: THD reads 8.3% at tt, which a scratch run traces to the agc ripple on the tail
+       (POTQ design notes, THD and the agc ripple). Listed in signoff/pending (potq:spec:thd).
      - thd row at every corner, thd_stretch at tt (a stretch row, printed and gating nothing)
    * - S3
      - The constant-gm currents fall at cold.
      - At cold the constant-gm currents drop by about 40% while iref holds the signal current, so a
        block biased from that line runs short of current for its signal.
      - breaks function at cold
-     - The CDU and z-copy bias comes from iref through the nref and pref lines of the bias cell. Only
-       the OTA tail base and its steering come from the constant-gm line (ngm), and the agc covers
-       the rest.
-     - function and amp rows at cold, once the corners pass. Not shown yet.
+     - The CDU and z-copy bias comes from iref through the nref and pref lines of the bias cell, and
+       it holds at cold (CDU input bias 28.6 uA at cold against 28.4 uA at tt, at the operating
+       point). The agc's tail base and steering range come from the constant-gm line (ngm), which
+       falls to 60% of its tt value at cold (7.5 against 12 uA in the bias testbench). Partly
+       fixed. Not met at cold, listed in signoff/pending (potq:spec:function).
+     - function and amp rows at cold, which read no oscillation and no amp figure

@@ -50,7 +50,7 @@ C {lab_pin.sym} 960 450 0 1 {name=l17 lab=vhd}
 C {lab_pin.sym} 960 420 0 1 {name=l18 lab=vss}
 T {z hold while en is low or bias not ready} 1000 360 0 0 0.2 0.2 {}
 T {xp pair, degenerated, outputs from the drain} 0 580 0 0 0.3 0.3 {}
-T {cold stack: tail 0.18 + pair 0.17 + cascode 0.38 + xp 0.73 to vdd, PMOS cascode Vds 0.05 in triode} 1720 600 0 0 0.2 0.2 {}
+T {cold stack: tail 0.19 + pair 0.16 + cascode 0.38 + xp 0.73, then 0.09 V for the PMOS cascode (34 mV into triode) and 0.26 V for the sources} 1720 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 680 0 0 {name=MXA l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 650 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 80 680 0 0 {name=l20 lab=z}

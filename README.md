@@ -44,104 +44,124 @@ holds them there.
 The OTA current leaving xp reaches the p input through C1 and the n input through R, so the differencing
 unit's z current is the all-pass response to it. That current charges C2, and the OTA turns the z voltage
 back into current, which closes the loop. io1 is four copies of the z current, and io2 comes from a second
-pair four times the xp pair, so it carries four times the OTA current and lags io1 by 90 degrees. The agc
-compares a half-size replica of z with a threshold made from iref and steers the OTA tail to hold the
-amplitude.
+pair four times the xp pair, so it carries four times the OTA current and lags io1 by 90 degrees.
+
+### OTA
+
+The OTA has two degenerated NMOS pairs between z and vref. The xp pair (MXA, MXB) is W 32 um, L 0.13 um
+in 4 fingers with 1.5 kOhm between the sources, and each side has four tail units of W 5 um, L 0.5 um.
+xp is taken from the vref-side drain through the NMOS cascode MCX, so no mirror sits in the signal path.
+The io2 pair is the xp pair times four in every device (375 Ohm, sixteen tail units, cascode MCI).
+
+Cascoded PMOS sources supply the DC at xp and io2. MPXT (32 um) and MPIT (128 um) cancel the tail current
+and follow the agc through ptail. ptail comes from a replica branch, one pair finger (MRP) over one tail
+unit (MTR) into the 8 um diode MPTD, so the replica sits at the tails' own Vds. MPXS adds 70 uA at xp,
+which flows through R and returns through the 70 uA sink at the n input. It is a 1:7 PMOS mirror of one
+nref unit (MNXD, MPXD, and MPXS at W 28 um, L 0.5 um), which needs less Vdsat than a copy of the pref
+line. The cascode gates vcx and vco each take 10 uA through a diode and a resistor (32 kOhm for vcx,
+20 kOhm for vco), and every bias line (vcx, vco, ptail, vtail) carries 1 pF.
+
+vref is one pair finger (MNV) over 9 kOhm, fed with 20 uA, which leaves the tails 0.18 V. It carries 2 pF
+against the pairs' gate coupling. While hold is high, MHZ ties z to a level 0.2 V under vref (RVH,
+10.4 kOhm). Releasing hold kicks z by that step, so the oscillation starts near its final amplitude
+instead of growing from noise.
+
+### agc
+
+The agc compares the half-size z replica rep1 with an 8 uA PMOS threshold mirrored from iref (MPT). An
+inverter on the comparator node switches a 5 uA down current into the PI filter while the replica's
+peak passes the threshold, against a steady 0.5 uA up current, so the loop settles where the pulse
+covers a tenth of each cycle. The filter is 80 kOhm and 1 pF, with 0.25 pF for the ripple pole. Its
+output vctl steers 0 to 16 uA from a long NMOS pair into the tail master, which also takes one ngm unit
+as its base, and vtail sets every tail of the OTA.
+
+The second replica, rep2, drives the fast attack. It trips at 12.8 uA, 1.6 times the threshold, and
+then sinks 10 uA from the integrator. We keep it that far above the threshold, because the replicas'
+DC offset is several uA, and a closer trip point fought the main loop.
+
+hold is the NAND of en and ready, where ready is delayed by 200 kOhm and 1.5 pF (about 300 ns). While
+hold is high, a transmission gate presets the integrator to vpre and the OTA holds z. Both loops then
+start from known levels, whether en is raised on a running supply or tied high through a supply ramp.
 
 ## Results
 
-Every figure so far comes from the schematic-level netlists (kind models). The first table holds the figures at
-tt. A row that needs the full `signoff run` (every corner, the mismatch samples, the agc and bias
-testbenches) reads TBD-RUN until that run is recorded here.
+The last full run, `signoff run signoff/potq.toml`, covers all four corners at schematic level, with
+8 fixed-seed mismatch samples per corner for the phase and ratio rows. It ended SIGNOFF OPEN, and every
+row that failed stands in signoff/pending. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C),
+cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C).
 
-| row | limit | figure | corner | schematic or extracted | run |
-|---|---|---|---|---|---|
-| function_tt | at least 1, tt only | 1 | tt | schematic | `signoff sim signoff/potq.toml osc --corner tt` |
-| function | at least 1 | 1 | tt | schematic | `signoff sim signoff/potq.toml osc --corner tt` |
-| freq | 14 to 26 MHz | 18.62 MHz | tt | schematic | `signoff sim signoff/potq.toml osc --corner tt` |
-| amp | 80 to 120 uA | 103.3 uA | tt | schematic | `signoff sim signoff/potq.toml osc --corner tt` |
-| phase | -2 to +2 deg, 8 mismatch samples | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| ratio | 0.95 to 1.05, 8 mismatch samples | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| thd | at most 1 % | 7.06 % (missed) | tt | schematic | `signoff sim signoff/potq.toml osc --corner tt` |
-| thd_stretch | at most 0.3 %, tt only, stretch | 7.06 % (missed) | tt | schematic | `signoff sim signoff/potq.toml osc --corner tt` |
-| settle | at most 2 us | 1.10 us | tt | schematic | `signoff sim signoff/potq.toml osc --corner tt` |
-| idd | at most 1.6 mA, tt only | 1.13 mA | tt | schematic | `signoff sim signoff/potq.toml osc --corner tt` |
-| rin_p | at most 100 ohm | 278 ohm (missed) | tt | schematic | `signoff sim signoff/potq.toml cdu --corner tt` |
-| rin_n | at most 100 ohm | 308 ohm (missed) | tt | schematic | `signoff sim signoff/potq.toml cdu --corner tt` |
-| pm_p | at least 45 deg | 68.2 deg | tt | schematic | `signoff sim signoff/potq.toml cdu --corner tt` |
-| pm_n | at least 45 deg | 48.5 deg | tt | schematic | `signoff sim signoff/potq.toml cdu --corner tt` |
-| agc_stable | at most 25 % overshoot | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| bias_start | at most 1 us | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| model_freq | -5 to +5 % | not built | every corner | model | none, the Verilog-A model is not written |
+| row | limit | worst figure | corner | other corners | status | level | run |
+|---|---|---|---|---|---|---|---|
+| function_tt | at least 1, tt only | 1 | tt | | met | schematic | `signoff run signoff/potq.toml` |
+| function | at least 1 | 0 | cold | 1 at tt, slow and fast | pending | schematic | `signoff run signoff/potq.toml` |
+| freq | 14 to 26 MHz | none, no oscillation | cold | 16.33 slow, 19.51 tt, 23.63 fast | pending | schematic | `signoff run signoff/potq.toml` |
+| amp | 80 to 120 uA | none, no oscillation | cold | 98.7 slow, 103.4 tt, 109.9 fast | pending | schematic | `signoff run signoff/potq.toml` |
+| phase | -2 to +2 deg, 8 mismatch samples | 5.16 deg | fast, sample 2 | +2.76 at tt nominal, 7 of 32 sample runs without a figure | pending | schematic | `signoff run signoff/potq.toml` |
+| ratio | 0.95 to 1.05, 8 mismatch samples | 1.149 | cold, sample 7 | 0.946 to 1.149 over every run with a figure, 1.011 at tt nominal | pending | schematic | `signoff run signoff/potq.toml` |
+| thd | at most 1 % | 10.56 % | fast | 8.30 tt, 4.36 slow, none at cold | pending | schematic | `signoff run signoff/potq.toml` |
+| thd_stretch | at most 0.3 %, tt only | 8.30 % | tt | | stretch, missed and gates nothing | schematic | `signoff run signoff/potq.toml` |
+| settle | at most 2 us | none, no oscillation | cold | 0.26 tt, 0.57 slow, 0.34 fast | pending | schematic | `signoff run signoff/potq.toml` |
+| idd | at most 1.6 mA, tt only | 1.242 mA | tt | | met | schematic | `signoff run signoff/potq.toml` |
+| rin_p | at most 100 ohm | 439.5 ohm | slow | 278.7 tt, 317.0 cold, 191.9 fast | pending | schematic | `signoff run signoff/potq.toml` |
+| rin_n | at most 100 ohm | 503.6 ohm | slow | 310.1 tt, 343.5 cold, 208.7 fast | pending | schematic | `signoff run signoff/potq.toml` |
+| pm_p | at least 45 deg | 66.2 deg | fast | 68.7 tt, 70.5 slow, 78.2 cold | met | schematic | `signoff run signoff/potq.toml` |
+| pm_n | at least 45 deg | 45.4 deg | fast | 48.7 tt, 53.3 slow, 66.0 cold | met | schematic | `signoff run signoff/potq.toml` |
+| agc_stable | at most 25 % overshoot | 124.8 % | fast | 54.2 tt, none at slow (envelope still moving 6 %), none at cold (no oscillation) | pending | schematic | `signoff run signoff/potq.toml` |
+| bias_start | at most 1 us | 0.026 us | slow | 0.013 tt, 0.015 cold, 0.009 fast | met | schematic | `signoff run signoff/potq.toml` |
+| model_freq | -5 to +5 % | not built | | | pending | model | `signoff run signoff/potq.toml` |
 
-The rows below are judged at tt, slow, cold and fast. Their worst figure over the four corners comes from
-the full run.
+Of the 32 mismatch runs behind the phase and ratio rows, 7 give no figure. The 4 cold samples do not
+oscillate, and 2 samples at slow and 1 at fast are refused by the measurement's window check, because
+their envelope still moves by more than 1 % across the last microsecond. The amp row judges the nominal
+run only, and the regulated amplitude spreads far wider over the samples (POTQ design notes, Replica
+offset).
 
-| row | figure | corner | schematic or extracted | run |
-|---|---|---|---|---|
-| function | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| freq | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| amp | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| thd | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| settle | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| rin_p | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| rin_n | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| pm_p | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
-| pm_n | TBD-RUN | TBD-RUN | schematic | `signoff run signoff/potq.toml` |
+The testbenches also print figures that no row judges:
 
-The phase and ratio rows take the nominal run and 8 fixed-seed mismatch samples at each corner. At tt the
-nominal run reads a phase error of +2.62 deg, already outside the limit, and a ratio of 0.980. Two of the
-8 samples at tt were refused by the measurement window check, because their envelope still moved by more
-than 1% across the last microsecond, so neither row had a figure after the tt run.
+| figure | tt | slow | testbench |
+|---|---|---|---|
+| io2_amp_ua | 104.6 uA | 104.3 uA | osc |
+| xp_min_v | 0.526 V | 0.525 V | osc |
+| xp_out_margin_v (MCX, Vds - Vdsat, worst over the last us) | +24 mV | -10 mV | osc |
+| xp_src_margin_v (MPXC) | -1 mV | -147 mV | osc |
+| io2_out_margin_v (MCI) | +5 mV | -78 mV | osc |
+| io2_src_margin_v (MPIC) | +81 mV | -15 mV | osc |
+| lag_io2_deg (z to io2 at 26 MHz, 0.7 deg in the phase budget) | 5.13 deg | 5.00 deg | cdu |
+| mcx_cjd_ff (drain junction capacitance of MCX at its operating point) | 5.18 fF | not run | cdu |
 
-The testbenches also print figures that no row judges. At tt they read:
-
-| figure | value | testbench |
-|---|---|---|
-| io2_amp_ua | 101.2 uA | osc |
-| xp_min_v | 0.524 V | osc |
-| xp_out_margin_v (MCX, Vds - Vdsat, worst over the last us) | +18 mV | osc |
-| xp_src_margin_v (MPXC) | -64 mV, in triode at the xp peak | osc |
-| io2_out_margin_v (MCI) | +4.5 mV | osc |
-| io2_src_margin_v (MPIC) | +14 mV | osc |
-| lag_io2_deg (z to io2 at 26 MHz, 0.7 deg in the phase budget) | 5.2 deg | cdu |
+A negative margin means that the device sits in triode at the worst point of the cycle.
 
 ## Setup
 
-The tools listed below must be installed first. On a fresh Debian or Ubuntu machine, run the CI script
-once from the project root:
+On a fresh Debian or Ubuntu machine, the main job and the tests are two commands from the project root:
 
 ```
-bash .ci/run
-```
-
-It installs the apt packages that are missing (ca-certificates, make, python3, python3-venv, python3-pip)
-as root or through sudo, and builds a venv under build/venv with numpy, scipy and pytest. It then checks
-that ngspice 45, xschem, signoff and the PDK are present, exports the netlists, runs the tests, prints
-signoff/pending and runs `signoff run` on each configuration in signoff/. The sign-off step runs every
-corner and takes a long time. If only the venv is wanted, the same venv can be built by hand (python3-venv
-must be installed):
-
-```
-/usr/bin/python3 -m venv build/venv
-build/venv/bin/pip install numpy scipy pytest
-```
-
-signoff runs each testbench's post command as `python3` from PATH, and the measurement code needs numpy
-and scipy, so the venv must come first on PATH. The two commands of daily work are then:
-
-```
-export PATH="$PWD/build/venv/bin:$PATH"
-make sim BENCH=osc CORNER=tt
+make sim
 make test
 ```
 
+Both start with `make setup`, which runs .ci/setup once, and again only after the script changes. The
+script installs the apt packages that are missing (ca-certificates, make, python3, python3-venv,
+python3-pip) as root or through sudo, and builds a venv under build/venv with numpy, scipy and pytest.
+It then checks that ngspice 45, xschem and signoff are on PATH and that the PDK is under PDK_ROOT
+(default /opt/pdk), and stops with an error if any of them is missing, because the project does not
+install them. Every make target puts build/venv/bin first on PATH, since signoff runs each testbench's
+post command as `python3` from PATH. On a machine without make, run `bash .ci/setup` once first.
+
 `make sim` exports the netlists and runs `signoff sim signoff/potq.toml osc --corner tt`, which runs the
-osc testbench at tt with its 8 mismatch samples and prints the osc figures. The figures are also left in
-build/signoff/potq.sim.osc/spec/table.md and values.csv. `make test` runs pytest on tests/. The rtrim
-tests simulate build/netlist/rtrim.spice, so `make test` must come after `make sim` (or `make netlists`)
-in a fresh checkout, and fails otherwise. Set PDK_ROOT if the PDK is not under /opt/pdk. Note that `make
-clean` removes build/, and the venv with it.
+osc testbench at tt with its mismatch samples and prints the osc figures. BENCH (osc, cdu, agc or bias)
+and CORNER (tt, slow, cold or fast) choose another testbench or corner, for example `make sim BENCH=cdu
+CORNER=slow`. The figures are also left in build/signoff/potq.sim.BENCH/spec/table.md and values.csv.
+`make test` exports the netlists as well and runs pytest on tests/, where the rtrim tests simulate the
+exported rtrim netlist.
+
+The full sign-off is `make signoff`, which runs every testbench at every corner and takes a long time.
+CI runs `bash .ci/run`. It sets HOME to a temporary folder if HOME is empty or not writable, runs
+.ci/setup and `make test`, prints signoff/pending, and runs `signoff run` on every configuration in
+signoff/ except the limits file.
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands
+in signoff/pending, and it exits with 0. The last full run ended SIGNOFF OPEN.
 
 ## Tools
 
@@ -151,10 +171,7 @@ clean` removes build/, and the venv with it.
 | ngspice 45 | every testbench and the rtrim tests |
 | xschem | netlist export of the leaf cells |
 | IHP SG13G2 PDK | under PDK_ROOT (default /opt/pdk), as PDK_ROOT/ihp-sg13g2 |
-| python3 with numpy, scipy, pytest | measurement code and tests, in build/venv |
-
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in
-signoff/pending, and it exits with 0.
+| python3 with numpy, scipy, pytest | measurement code and tests, in build/venv, built by `make setup` |
 
 ## Repository layout
 
@@ -168,26 +185,28 @@ signoff/pending, and it exits with 0.
 | tests/ | pytest tests, with the project's own test inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits it includes, and the list of open rows (pending) |
 | doc/ | design notes and design review |
+| .ci/setup | the set-up script behind `make setup` |
 | .ci/run | the CI script |
 
 ## Make targets
 
 | target | what it does |
 |---|---|
+| setup | runs .ci/setup (apt packages, build/venv, check of the tools and the PDK). Every target below that runs Python or xschem needs it and runs it first |
 | all, netlists | exports build/netlist/CELL.spice for every leaf cell with xschem, typing out schematics first where needed |
 | schematics | types out xschem/CELL.sch and CELL.sym from xschem/cells/CELL.cells |
 | sim | netlists, then `signoff sim signoff/potq.toml $(BENCH) --corner $(CORNER)` (BENCH osc, cdu, agc or bias, default osc; CORNER tt, slow, cold or fast, default tt) |
-| test | `$(PYTHON) -m pytest -q tests` |
+| test | netlists, then pytest on tests/ with the venv's Python |
 | signoff | netlists, then `signoff run signoff/potq.toml` |
-| clean | removes build/ and spec/ |
+| clean | removes build/netlist, build/signoff, build/typeset.stamp and spec/, and keeps the venv |
 
 A fresh build folder types out every leaf cell again, because a checkout gives the .cells and .sch files
 no useful order in time.
 
 ## Status
 
-This is the first cut, sized and run at tt at schematic level. The whole IP oscillates at tt and meets the
-freq, amp, settle and idd rows there. THD and the differencing unit's input resistance are missed, and the
-nominal phase error at tt is outside its limit. The corners, the mismatch rows, the drawn core, the
-Verilog-A model and the trim sweep are not done. Every open row stands in signoff/pending, which CI prints
-before the sign-off step. The POTQ design notes give the causes of what is open.
+This is the first cut, at schematic level. The last full run at all four corners ended SIGNOFF OPEN.
+function_tt, idd, pm_p, pm_n and bias_start are met. Every other row stands in signoff/pending with its
+figures, together with the work that is not built yet: the drawn core and its sign-off configuration,
+the Verilog-A model, the planted faults, the datasheet and the trim sweep. The POTQ design notes give the
+causes of what is open.

@@ -1,9 +1,10 @@
 # POTQ design notes
 
-The first cut of POTQ is sized at tt, at schematic level. The problems we ran into on the way are
-below, each with its cause and what we changed. A figure given under its testbench name (settle_us,
-lag_io2_deg and so on) comes from `signoff sim` at tt on the netlists as built. The other figures come
-from scratch runs at tt that are not committed, unless a section says otherwise.
+The first cut of POTQ is sized at tt, at schematic level, and has been through one full sign-off run
+at all four corners. The problems we ran into on the way are below, each with its cause and what we
+changed, or a note that it is still open. A figure given under its testbench name (settle_us,
+lag_io2_deg and so on) or under a row name comes from that full run on the netlists as built. The other
+figures come from scratch runs that are not committed, unless a section says otherwise.
 
 ## Floating rppd body
 
@@ -17,6 +18,13 @@ with `Vsub sub! 0 0`.
 The first PMOS DC sources at xp used L = 0.5 um. Their output resistance pulled Rx far below the
 500 kOhm that the ratio budget needs. For scale, R/Rx raises Io2/Io1 by about half its value, so
 Rx = 500 kOhm against R = 5 kOhm already costs 0.5%. We replaced them with cascoded PMOS sources.
+
+## Junction areas
+
+Rx and Cx at xp depend on the drain junctions of MCX and MPXC, so we check that the junction areas
+reach the devices at all. The cdu testbench prints mcx_cjd_ff, the drain junction capacitance of MCX
+(W 16 um) at its operating point. It reads 5.18 fF at tt, with the drain area of 5.44 um^2 that the
+kit's subcircuit computes from the width.
 
 ## CDU current gain
 
@@ -73,7 +81,8 @@ We first drew the PMOS masters at W = 16 um and L = 0.25 um. Current injected at
 4.8 deg late at 20 MHz, and current injected at n 7.75 deg late, and the loop oscillated at 16.4 MHz
 instead of 19.9 MHz. The n path has only one mirror, but seven devices hang on the n master's gate
 (z, the four io1 copies and the two agc replicas), so it lags more than the p path. This is the
-opposite of the estimate above, and the osc testbench now reads a ratio of 0.980 at tt, below 1.
+opposite of the estimate above, and the first tt runs read a ratio of 0.980, below 1. After the later
+changes the full run reads 1.011 at tt nominal, and 0.946 to 1.149 over the samples and corners.
 
 The masters and their copies are now L = 0.13 um at half the width (8 um), which brought the lags to
 2.6 deg on the p path and 3.7 deg on the n path. C1 and C2 were then scaled by 0.86 to bring the
@@ -100,14 +109,16 @@ now has 2 pF (CV) and comes from a 20 uA replica (MPV).
 The cascode gate lines swung with the signal through the gate capacitance of the 64 um and 128 um
 cascodes, vcx by 26% of z and vco by 28%. On that scratch netlist the cdu testbench read a lag_io2_deg
 of 6.7 deg at 26 MHz. We put 1 pF on each bias line (vcx and vco in the OTA, vcp and vcn in the CDU,
-ptail and vtail). The lines now swing by 4 to 5% and lag_io2_deg reads 5.2 deg. That is still far above
-the 0.7 deg that the phase budget gives the z to io2 path, and it stays open.
+ptail and vtail). The lines now swing by 4 to 5% and lag_io2_deg reads 5.13 deg at tt. That is still far
+above the 0.7 deg that the phase budget gives the z to io2 path, and it stays open.
 
 ## z hold level
 
 While hold is asserted, MHZ pulls z to a hold level a little under vref. The level first came through
 3 kOhm from a 10 uA replica, and the hold switch pulled it from 0.65 V down to 0.32 V. The hold level
-now hangs 60 mV under vref, on the 20 uA replica that also makes vref.
+now hangs under vref on the 20 uA replica that also makes vref. At first it sat 60 mV under vref. We
+moved it to 0.2 V under (RVH, 10.4 kOhm), so releasing hold kicks z and the oscillation starts near its
+final amplitude. settle_us reads 0.26 us at tt, 0.57 us at slow and 0.34 us at fast.
 
 ## agc preset
 
@@ -120,23 +131,81 @@ before it releases hold, and the preset switch is a transmission gate.
 
 With a 5 pF integrator and the zero above the crossover, the amplitude loop ran a limit cycle at about
 1.2 MHz. With 1.5 pF it settled, but slowly, because below the threshold only the 0.25 uA up current
-moves the filter. The first cut uses 1 pF with 80 kOhm, 0.5 uA up and 5 uA down. The osc testbench reads
-a settle_us of 1.10 at tt, but 2 of the 8 mismatch samples at tt are still moving at 3 us, and the
-measurement refuses their window. This is open, and it leaves the phase and ratio rows without a figure.
+moves the filter. The first cut uses 1 pF with 80 kOhm, 0.5 uA up and 5 uA down. At that point settle_us
+read 1.10 us at tt, but 2 of the 8 mismatch samples at tt were still moving at 3 us, and the measurement
+refused their window. With the hold kick (z hold level, above) and the later fast attack (Fast attack
+threshold, below), settle_us reads 0.26 us at tt, and 3 of the 32 sample runs (2 at slow, 1 at fast) are
+still refused. The loop is not stable enough either: agc_stable reads 54.2% at tt and 124.8% at fast
+against 25%, and at slow the envelope is still moving by 6% at 5 us. This is open.
 
 ## Gm ceiling at Rs = 2 kOhm
 
 With Rs = 2 kOhm the pair's Gm saturated near the critical value. Even the largest tail grew the
 oscillation by only 2 to 3% per cycle-time constant, and start-up took 2 us. We went to Rs = 1.5 kOhm
-(375 Ohm in the x4 io2 pair). The agc now settles the tail near 70 uA, where the pair runs at a
-modulation of about 0.4, and THD reads 5 to 7% (thd_pct 7.06 at tt). The pair-alone sweep above
-promised under 1% at 83 mV and 85 uA, so the pair in the loop does much worse than the pair alone. THD
-is open.
+(375 Ohm in the x4 io2 pair). The agc then settled the tail near 70 uA, where the pair runs at a
+modulation of about 0.4, and THD read 5 to 7% at tt. The pair-alone sweep above promised under 1% at
+83 mV and 85 uA, so the pair in the loop does much worse than the pair alone. A later scratch run points
+at the agc ripple instead of the pair or xp (THD and the agc ripple, below).
 
 ## Cold headroom of the input cascodes
 
 A scratch operating point at cold (ss, -40 C, 1.08 V), not committed, puts p and n at 0.37 V and the
 PMOS masters' diode node at 0.45 V. That leaves the input cascodes 0.08 V of Vds, 30 mV under Vdsat,
-and the PMOS masters sit 20 mV into triode. The xp PMOS cascode (MPXC) has 0.05 V of Vds at cold, and
-at tt it already dips 64 mV into triode at the xp peak (xp_src_margin_v). No fix is in this cut. The
-corners are not closed.
+and the PMOS masters sit 20 mV into triode. No fix is in this cut (No oscillation at cold, below).
+
+## THD and the agc ripple
+
+We first blamed THD on xp clipping. The PMOS cascode MPXC was 64 mV into triode at the xp peak, so we
+widened the xp headroom. The xp DC source became a 1:7 PMOS mirror of one nref unit (MNXD, MPXD, MPXS),
+which needs less Vdsat than the pref line, the tail-tracking sources doubled in width (MPXT 32 um,
+MPIT 128 um, MPTD 8 um) and vco moved up (20 kOhm). xp_src_margin_v now reads -1 mV at tt, but THD
+stayed at 7 to 8% (thd_pct 8.30 at tt, 10.56 at fast, 4.36 at slow).
+
+A scratch run, not committed, points elsewhere. vctl ripples by 100 mV peak to peak at w0, and vtail
+by 8.8 mV, which moves the tail current, and with it the OTA's gm, by several percent once a cycle. THD
+is open.
+
+## agc filter trials
+
+We tried a slower, better filtered PI in scratch runs: 400 kOhm with 2.5 to 5 pF, and a 50 kOhm, 1 pF
+filter on vtail. It cut the ripple but ran a limit cycle at slow and fast, with periods near 1 to 2 us.
+The vtail filter alone made the committed loop cycle at every corner. We kept the faster loop. The
+comparator has a dead zone below the threshold and gives one pulse per cycle, so there is little room
+between ripple and phase margin. A linear peak detector is the likely way out.
+
+## Fast attack threshold
+
+The fast attack first tripped at 10.5 uA (1.3 times the threshold) and sank 20 uA. With that, 4 of the
+8 mismatch samples at tt and several at fast had envelopes jumping by 50% or more, because a replica
+offset of a few uA let the fast attack fight the main loop. It now trips at 12.8 uA (1.6 times) and
+sinks 10 uA. Scratch reruns of the sign-off's sample decks show the same seeds settling, and over the
+32 sample runs of the sign-off the runs without a phase or ratio figure fell from 15 to 7. Four of the
+seven are cold samples that do not oscillate.
+
+## Replica offset
+
+The agc replicas copy the z mirror devices at half size (L 0.13 um, 0.26 to 0.52 um^2 of gate), so
+their DC offset against the 8 uA threshold is several uA. Over the tt samples the regulated amplitude
+spreads from 99 to 139 uA, and over the samples of every corner from 76 to 146 uA, while the nominal
+runs read 98.7 to 109.9 uA. The fix in the design review (R13) assumed far better matching. This is
+open.
+
+## No oscillation at cold
+
+In the full run the nominal cold case (ss, -40 C, 1.08 V) and 4 of its 8 samples do not oscillate, so
+freq, amp, settle and thd have no figure there. The xp PMOS cascode and the CDU input cascodes sit about
+30 mV into triode at cold, and at slow xp_src_margin_v already reads -147 mV. Scratch runs with an ideal
+tail show the loop only just passing its critical gain at cold, with a growth under 0.4e6 per second
+even with a 50% larger tail. The cold samples that do oscillate read ratios of 1.12 to 1.15, which is
+what a low Rx would give.
+
+The constant-gm current that sets the agc's base and range also falls at cold, to 60% of its tt value
+(7.5 against 12 uA in the bias testbench). Lowering p and n with a wider regulating amplifier made the
+cold loop worse in a scratch run. The xp DC point needs a window that still holds at 1.08 V, and that is
+work for the corner pass. This is open.
+
+## Operating point of the osc testbench
+
+With en low most bias lines float, so the osc testbench's operating point converges only through
+ngspice's transient fallback, and signoff prints this as a note. The testbench starts with en low, so
+the state at 0.1 us is set by the switches and the run itself is defined. The note stands all the same.
