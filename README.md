@@ -151,7 +151,7 @@ post command as `python3` from PATH. On a machine without make, run `bash .ci/se
 `make sim` exports the netlists and runs `signoff sim signoff/potq.toml osc --corner tt`, which runs the
 osc testbench at tt with its mismatch samples and prints the osc figures. BENCH (osc, cdu, agc or bias)
 and CORNER (tt, slow, cold or fast) choose another testbench or corner, for example `make sim BENCH=cdu
-CORNER=slow`. The figures are also left in build/signoff/potq.sim.BENCH/spec/table.md and values.csv.
+CORNER=slow`. The figures are also left in build/signoff/potq.sim.BENCH/spec/table.md and values.csv. Like signoff itself, `make sim` exits with an error while any row that it prints is missed, which at tt today means phase, ratio and thd.
 `make test` exports the netlists as well and runs pytest on tests/, where the rtrim tests simulate the
 exported rtrim netlist.
 
