@@ -17,8 +17,7 @@ C {iopin.sym} -180 120 0 0 {name=p7 lab=vtail}
 C {iopin.sym} -180 140 0 0 {name=p8 lab=hold}
 C {iopin.sym} -180 160 0 0 {name=p9 lab=nref}
 C {iopin.sym} -180 180 0 0 {name=p10 lab=pref}
-C {iopin.sym} -180 200 0 0 {name=p11 lab=ngm}
-C {sg13g2_pr/sub.sym} -180 260 0 0 {name=l0 lab=sub!}
+C {sg13g2_pr/sub.sym} -180 240 0 0 {name=l0 lab=sub!}
 T {hold while en is low or the bias is not ready} 0 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 130 0 1 {name=l1 lab=hold}
@@ -183,42 +182,42 @@ C {lab_pin.sym} 960 2130 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 960 2100 0 1 {name=l112 lab=vss}
 T {tail steering} 0 2260 0 0 0.3 0.3 {}
 T {cold: vctl range 0.45 to 0.95 V keeps the steering tail above 0.1 V} 1720 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2360 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2360 0 0 {name=MNB l=1u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2330 0 1 {name=l113 lab=s}
-C {lab_pin.sym} 80 2360 0 0 {name=l114 lab=ngm}
+C {lab_pin.sym} 80 2360 0 0 {name=l114 lab=nref}
 C {lab_pin.sym} 120 2390 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 120 2360 0 1 {name=l116 lab=vss}
-T {base, one ngm unit} 160 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2360 0 0 {name=MNSA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2330 0 1 {name=l117 lab=s}
-C {lab_pin.sym} 500 2360 0 0 {name=l118 lab=vctl}
-C {lab_pin.sym} 540 2390 0 1 {name=l119 lab=st}
-C {lab_pin.sym} 540 2360 0 1 {name=l120 lab=vss}
-T {long pair for a wide steering range} 580 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2360 0 0 {name=MNSB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2330 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} 1340 2360 0 0 {name=l122 lab=vpre}
-C {lab_pin.sym} 1380 2390 0 1 {name=l123 lab=st}
-C {lab_pin.sym} 1380 2360 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2520 0 0 {name=MNST l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2490 0 1 {name=l125 lab=st}
-C {lab_pin.sym} 80 2520 0 0 {name=l126 lab=ngm}
-C {lab_pin.sym} 120 2550 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 120 2520 0 1 {name=l128 lab=vss}
-T {steering tail, 1.6 ngm units} 160 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2520 0 0 {name=MPSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 2550 0 1 {name=l129 lab=s}
-C {lab_pin.sym} 920 2520 0 0 {name=l130 lab=s}
-C {lab_pin.sym} 960 2490 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 960 2520 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 2520 0 0 {name=MPSC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 2550 0 1 {name=l133 lab=vtail}
-C {lab_pin.sym} 1340 2520 0 0 {name=l134 lab=s}
-C {lab_pin.sym} 1380 2490 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 1380 2520 0 1 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2680 0 0 {name=MNTM l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2650 0 1 {name=l137 lab=vtail}
-C {lab_pin.sym} 80 2680 0 0 {name=l138 lab=vtail}
-C {lab_pin.sym} 120 2710 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 120 2680 0 1 {name=l140 lab=vss}
-T {tail master, one tail unit} 160 2620 0 0 0.2 0.2 {}
+T {base from iref, 1.2 nref units, since the constant-gm line falls 40 % at cold} 160 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2360 0 0 {name=MNSA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2330 0 1 {name=l117 lab=s}
+C {lab_pin.sym} 920 2360 0 0 {name=l118 lab=vctl}
+C {lab_pin.sym} 960 2390 0 1 {name=l119 lab=st}
+C {lab_pin.sym} 960 2360 0 1 {name=l120 lab=vss}
+T {long pair for a wide steering range} 1000 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2520 0 0 {name=MNSB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2490 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 80 2520 0 0 {name=l122 lab=vpre}
+C {lab_pin.sym} 120 2550 0 1 {name=l123 lab=st}
+C {lab_pin.sym} 120 2520 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2520 0 0 {name=MNST l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2490 0 1 {name=l125 lab=st}
+C {lab_pin.sym} 500 2520 0 0 {name=l126 lab=nref}
+C {lab_pin.sym} 540 2550 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 540 2520 0 1 {name=l128 lab=vss}
+T {steering tail, two nref units} 580 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 2520 0 0 {name=MPSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 2550 0 1 {name=l129 lab=s}
+C {lab_pin.sym} 1340 2520 0 0 {name=l130 lab=s}
+C {lab_pin.sym} 1380 2490 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 1380 2520 0 1 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2680 0 0 {name=MPSC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2710 0 1 {name=l133 lab=vtail}
+C {lab_pin.sym} 80 2680 0 0 {name=l134 lab=s}
+C {lab_pin.sym} 120 2650 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 120 2680 0 1 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2680 0 0 {name=MNTM l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2650 0 1 {name=l137 lab=vtail}
+C {lab_pin.sym} 500 2680 0 0 {name=l138 lab=vtail}
+C {lab_pin.sym} 540 2710 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 540 2680 0 1 {name=l140 lab=vss}
+T {tail master, one tail unit} 580 2620 0 0 0.2 0.2 {}
