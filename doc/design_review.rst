@@ -7,9 +7,12 @@ slow, cold or fast. Rows R1 to R14 are that review, and rows S1 to S3 come from 
 the first cut had been sized. Each row names the testbench row or test that covers it, or says that
 none does yet.
 
-The first cut is built and has been through one full sign-off run at schematic level, at all four
-corners and with 8 mismatch samples per corner for phase and ratio. The run ended SIGNOFF OPEN. A row
-that is not met says so and names its key in signoff/pending (for example potq:spec:thd).
+The first cut is built and has been through full sign-off runs at schematic level, at all four
+corners and with 8 mismatch samples per corner for phase and ratio. The figures below come from the last
+one, made after the agc tail moved to iref. Every row that it failed stands in signoff/pending, apart
+from four pending rows that it found met (function, freq, amp and settle), which have since been taken
+off the list. A row that is not met says so and names its key in signoff/pending (for example
+potq:spec:thd).
 
 .. list-table::
    :header-rows: 1
@@ -40,11 +43,13 @@ that is not met says so and names its key in signoff/pending (for example potq:s
      - z's DC level is set by the OTA input stack instead of vdd/2. vref is one pair finger over
        9 kOhm, which gives the tails 0.18 V, and z settles at vref, so vref sits at 0.73 V at cold.
        The pair is NMOS, because a PMOS pair left z no window at cold (POTQ design notes, PMOS input
-       pair). Not met: the IP does not oscillate at cold, where the xp PMOS cascode and the CDU input
-       cascodes sit about 30 mV into triode (POTQ design notes, No oscillation at cold). Listed in
-       signoff/pending (potq:spec:function).
-     - function, amp and thd rows at cold. The full run reads function 0 at cold and no amp or thd
-       figure there.
+       pair). The IP now oscillates at cold, since the agc's tail base and steering come from iref
+       (POTQ design notes, agc tail from iref). Not met in full: at cold the xp PMOS cascode sits
+       127 mV into triode at the xp peak and the CDU input cascodes about 30 mV, which leaves the
+       ratio at 1.173 and THD at 14.3% there (POTQ design notes, Cold corner). Listed in
+       signoff/pending (potq:spec:ratio, potq:spec:thd).
+     - function, amp and thd rows at cold. The full run reads function 1 and amp 107.2 uA at cold,
+       and thd 14.3%.
    * - R3
      - xp swings into the triode region of its output device.
      - With xp at the n input's level (about 0.3 V) and a swing near 180 mV, the xp device is in
@@ -54,11 +59,11 @@ that is not met says so and names its key in signoff/pending (for example potq:s
      - About 70 uA of DC through R (MPXS) lifts xp, and a 70 uA sink at the n input (MSX) takes it
        back. MPXS is a 1:7 PMOS mirror of one nref unit (MNXD, MPXD), with less Vdsat than the pref
        line, and the tail-tracking sources are twice as wide (MPXT 32 um, MPIT 128 um). At tt xp
-       bottoms at 0.526 V, MCX keeps 24 mV over Vdsat and MPXC is 1 mV into triode at the xp peak.
-       At slow MPXC is 147 mV into triode and MCX 10 mV, and at cold the IP does not oscillate. Not
-       met at slow and cold. THD (8.30% at tt, 10.56% at fast) did not follow the xp headroom, and
-       a scratch run traces it to the agc ripple (POTQ design notes, THD and the agc ripple).
-       Listed in signoff/pending (potq:spec:thd, potq:spec:function).
+       bottoms at 0.528 V, MCX keeps 25 mV over Vdsat and MPXC is 0.4 mV into triode at the xp peak.
+       At slow MPXC is 147 mV into triode and MCX 8 mV, and at cold MPXC is 127 mV into triode. Not
+       met at slow and cold. THD (9.40% at tt, 11.36% at fast, 14.3% at cold) did not follow the xp
+       headroom, and a scratch run traces it to the agc ripple (POTQ design notes, THD and the agc
+       ripple). Listed in signoff/pending (potq:spec:thd, potq:spec:ratio).
      - thd row at every corner. osc prints xp_min_v and the worst Vds - Vdsat over the last us of
        MCX, MPXC, MCI and MPIC (xp_out_margin_v, xp_src_margin_v, io2_out_margin_v,
        io2_src_margin_v). test_idd_and_xp
@@ -72,8 +77,8 @@ that is not met says so and names its key in signoff/pending (for example potq:s
        the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The DC
        is cancelled by cascoded PMOS sources. The cascode and tail bias lines carry 1 pF each and
        vref 2 pF, but the z to io2 lag still reads 5.13 deg at 26 MHz against the 0.7 deg budget.
-       Not met: the nominal phase error at tt is +2.76 deg, and the worst sample reads 5.16 deg
-       (fast, sample 2). Listed in signoff/pending (potq:spec:phase).
+       Not met: the nominal phase error at tt is +2.89 deg, and the worst sample reads 6.04 deg
+       (cold, sample 4). Listed in signoff/pending (potq:spec:phase).
      - phase row with mismatch at every corner. cdu prints lag_io2_deg, the z to io2 lag at 26 MHz.
        test_io2_lag, test_cdu_post
    * - R5
@@ -85,9 +90,9 @@ that is not met says so and names its key in signoff/pending (for example potq:s
        xp). The CDU uses low-voltage cascode mirrors with master and copy at equal Vds. The io2 to xp
        gain is exactly 4 (pair, tails and Rs scaled by 4) and is left free for centring the sum.
        Not met: the inputs read 278.7 ohm (p) and 310.1 ohm (n) at tt and up to 439.5 and 503.6 ohm
-       at slow, against 100 ohm (potq:spec:rin_p, potq:spec:rin_n). The ratio reads 1.011 at tt
-       nominal but 0.946 to 1.149 over the samples and corners, worst at cold
-       (potq:spec:ratio).
+       at slow, against 100 ohm (potq:spec:rin_p, potq:spec:rin_n). The ratio reads 1.010 at tt
+       nominal but 0.945 to 1.293 over the samples and corners, worst at cold, where MPXC in triode
+       lowers Rx (potq:spec:ratio).
      - ratio row with mismatch at every corner, on the schematic now and on the extracted core
        later. rin_p and rin_n rows. test_xp_capacitance bounds rtrim's share of Cx at 15 fF.
    * - R6
@@ -97,15 +102,16 @@ that is not met says so and names its key in signoff/pending (for example potq:s
      - breaks ratio and amp
      - Every z copy (the four io1 copies and the two half-size agc replicas) has an output cascode
        on vcp and vcn, biased like z's. The mirror itself stays simple.
-     - ratio and amp rows. amp reads 103.4 uA at tt, and 98.7 to 109.9 uA over slow, tt and fast.
-       It has no figure at cold (potq:spec:amp).
+     - ratio and amp rows. amp reads 102.7 uA at tt, and 98.6 to 110.0 uA over the four corners.
+       Met.
    * - R7
      - Trim code 0 lies outside the agc range.
      - At code 0, R is 0.744 of nominal and gm_crit rises by 34%. A preset 30% above the code-16
        value leaves gm R at 0.97 k, and the oscillator never starts.
      - breaks function at a trim end
-     - None yet. The first cut is built and run at code 16 only. The constant-gm resistor in the
-       bias cell is a fixed rppd, so the OTA's gm reference does not follow the trim code.
+     - None yet. The first cut is built and run at code 16 only. The agc's tail range comes from
+       iref (12 to 32 uA of tail-master current), so the OTA tail follows neither the trim code nor
+       the rppd spread, and that range alone must cover the higher gm_crit at code 0.
      - not covered yet: the trim sweep make target (start and settle at codes 0 and 31 at slow, cold
        and fast) is not written. Listed in signoff/pending (trim_sweep).
    * - R8
@@ -120,8 +126,8 @@ that is not met says so and names its key in signoff/pending (for example potq:s
        and the delayed ready is asserted, and the release kicks z by that step, so the oscillation
        starts near its final amplitude.
      - agc testbench, which ramps the supply with en tied high and then steps iref (agc_stable row
-       at every corner). bias_start is met, 0.026 us worst at slow. agc_stable is not met: 54.2% at
-       tt and 124.8% at fast (potq:spec:agc_stable).
+       at every corner). bias_start is met, 0.026 us worst at slow. agc_stable is not met: 145.7% at
+       tt, 222.8% at fast and 76.1% at slow, and only cold passes with 2.2% (potq:spec:agc_stable).
    * - R9
      - The agc cannot settle within 2 us from a preset 30% high.
      - The envelope gain is w0/2, about 6e7 per second, so a 1 MHz crossover means Kp of about 0.1.
@@ -132,12 +138,14 @@ that is not met says so and names its key in signoff/pending (for example potq:s
        0.5 uA up and 5 uA down (duty 0.1 at the target) into a PI filter of 80 kOhm and 1 pF, with
        0.25 pF for the ripple pole. The fast attack trips at 12.8 uA (1.6 times the threshold,
        clear of the replicas' offsets) and sinks 10 uA from the integrator. The measurement refuses
-       a window in which the envelope moves more than 1%. settle reads 0.26 us at tt, 0.57 us at
-       slow and 0.34 us at fast. Not met at slow and fast: agc_stable reads 124.8% at fast, at slow
-       the envelope still moves by 6% at 5 us, and 3 sample runs (2 at slow, 1 at fast) are refused
-       by the window check (POTQ design notes, agc loop filter and agc filter trials). At cold there
-       is no oscillation. Listed in signoff/pending (potq:spec:agc_stable, potq:spec:settle).
-     - settle row at every corner. test_moving_envelope_refused,
+       a window in which the envelope moves more than 1%. settle is met, at 0.32 us at tt, 0.40 us at
+       slow, 0.32 us at cold and 0.72 us at fast. The loop is still not stable: agc_stable reads
+       222.8% at fast and 145.7% at tt, worse than with the fast attack at 1.3 times (10.9% at tt),
+       while far more sample runs settle. Two sample runs (sample 3 at slow, sample 2 at fast) are still
+       refused by the window check (POTQ design notes, agc loop filter, agc filter trials and Fast
+       attack threshold). Listed in signoff/pending (potq:spec:agc_stable, potq:spec:phase,
+       potq:spec:ratio).
+     - settle row at every corner, met. test_moving_envelope_refused,
        test_growing_record_refused_by_post, test_settle_takes_the_last_excursion
    * - R10
      - The amplitude loop cannot reach gm_crit.
@@ -146,12 +154,12 @@ that is not met says so and names its key in signoff/pending (for example potq:s
      - breaks function at tt
      - Rx is kept high by the cascodes at xp. k = 1.5 (C1 1.37 pF, C2 2.05 pF, R 5 kOhm) puts
        gm_crit near 0.3 mS. Rs is 1.5 kOhm, because at 2 kOhm the pair's Gm saturated near gm_crit
-       (POTQ design notes, Gm ceiling at Rs = 2 kOhm). The tail master takes one ngm unit plus 0 to
-       16 uA from a long NMOS steering pair, and every tail is built of the same unit. Not met at
-       cold: scratch runs with an ideal tail show the loop only just passing gm_crit there, and the
-       constant-gm current behind the tail base and range falls to 60% of its tt value (POTQ design
-       notes, No oscillation at cold). Listed in signoff/pending (potq:spec:function).
-     - function_tt row, met. function row, 1 at tt, slow and fast and 0 at cold.
+       (POTQ design notes, Gm ceiling at Rs = 2 kOhm). The tail master takes a 12 uA base plus 0 to
+       20 uA from a long NMOS steering pair, both from iref, so it runs from 12 to 32 uA, and every
+       tail is built of the same unit. Scratch runs with an ideal tail put gm_crit at a tail-master
+       current of 17.7 uA at tt, 19.5 uA at cold, about 18 uA at fast and above 22 uA at slow (POTQ
+       design notes, agc tail from iref). Met.
+     - function_tt row, met. function row, met with 1 at every corner.
    * - R11
      - The p input's regulated cascode loses phase margin.
      - C1 is a short at GHz, so the p node also carries xp's capacitance. Cp of 115 to 155 fF, against
@@ -180,10 +188,11 @@ that is not met says so and names its key in signoff/pending (for example potq:s
        threshold mirrored from iref. A second half-size replica (rep2) feeds the fast attack. Not
        met: the replicas copy the z mirror devices (L 0.13 um, 0.26 to 0.52 um^2), so their DC
        offset against the threshold is several uA, and the regulated amplitude over the tt samples
-       spreads from 99 to 139 uA. This fix assumed far better matching. Open (POTQ design notes,
-       Replica offset), listed in signoff/pending (potq:spec:amp).
-     - amp row at every corner, which judges the nominal run only (98.7 to 109.9 uA over slow, tt
-       and fast). The osc testbench prints the amplitude of every sample.
+       spreads from 97 to 139 uA. This fix assumed far better matching. Open (POTQ design notes,
+       Replica offset). It is not in signoff/pending, because the amp row judges the nominal run
+       only and is met.
+     - amp row at every corner, which judges the nominal run only (98.6 to 110.0 uA over the four
+       corners, met). The osc testbench prints the amplitude of every sample.
    * - R14
      - The testbench definitions could not fail, or had no known floor.
      - Overshoot relative to the final amplitude can never reach 25% on a 10% step, so agc_stable
@@ -205,7 +214,7 @@ that is not met says so and names its key in signoff/pending (for example potq:s
        p path in this cut, the opposite of this case's assumption, because the n master also drives
        the four io1 copies and the two replicas. Masters at L = 0.13 um give 2.6 deg (p) and 3.7 deg
        (n) at 20 MHz, and C1 and C2 were scaled by 0.86 to bring the frequency back. Not met: the
-       ratio reads 1.011 at tt nominal but 0.946 to 1.149 over the samples and corners, worst at
+       ratio reads 1.010 at tt nominal but 0.945 to 1.293 over the samples and corners, worst at
        cold. Listed in signoff/pending (potq:spec:ratio).
      - ratio and freq rows. The cdu testbench prints rin and phase margin but not the path lags,
        which are scratch figures only.
@@ -216,7 +225,7 @@ that is not met says so and names its key in signoff/pending (for example potq:s
      - breaks thd
      - k = 1.5 and N = 4 bring gm to about 0.3 mS, where the pair alone reads under 1% THD at tt
        (POTQ design notes, OTA pair sweep). The first cut regulates at a modulation of about 0.4.
-       Not met: THD reads 8.3% at tt, which a scratch run traces to the agc ripple on the tail
+       Not met: THD reads 9.4% at tt, which a scratch run traces to the agc ripple on the tail
        (POTQ design notes, THD and the agc ripple). Listed in signoff/pending (potq:spec:thd).
      - thd row at every corner, thd_stretch at tt (a stretch row, printed and gating nothing)
    * - S3
@@ -226,7 +235,9 @@ that is not met says so and names its key in signoff/pending (for example potq:s
      - breaks function at cold
      - The CDU and z-copy bias comes from iref through the nref and pref lines of the bias cell, and
        it holds at cold (CDU input bias 28.6 uA at cold against 28.4 uA at tt, at the operating
-       point). The agc's tail base and steering range come from the constant-gm line (ngm), which
-       falls to 60% of its tt value at cold (7.5 against 12 uA in the bias testbench). Partly
-       fixed. Not met at cold, listed in signoff/pending (potq:spec:function).
-     - function and amp rows at cold, which read no oscillation and no amp figure
+       point). The agc's tail base and steering now come from nref as well, because the constant-gm
+       line falls to 60% of its tt value at cold (7.5 against 12 uA in the bias testbench), and the
+       IP oscillates at cold (POTQ design notes, agc tail from iref). Fixed for the CDU, the z copies
+       and the OTA tail range. The ratio and THD at cold are still open (POTQ design notes, Cold
+       corner), listed in signoff/pending (potq:spec:ratio, potq:spec:thd).
+     - function and amp rows at cold, met (1 and 107.2 uA). ratio and thd rows at cold

@@ -15,7 +15,6 @@ cwrep1 rep1 vss 5f
 cwrep2 rep2 vss 5f
 cwnref nref vss 20f
 cwpref pref vss 20f
-cwngm ngm vss 10f
 cwio1 io1 vss 30f
 cwio2 io2 vss 30f
 .ends

@@ -35,7 +35,7 @@ holds them there.
                                      ^ trim[4:0]
 
    en, iref --> bias (constant-gm core on rppd, iref receiver, start-up, ready)
-           --> nref, pref (from iref), ngm (constant-gm), ready
+           --> nref, pref (from iref), ready
 
    potq_core: cdu, zcopy, ota, C1 (xp to p) and C2 (z to vss, 2.05 pF)
    potq:      potq_core, bias, agc, rtrim and the estimated wire loads
@@ -72,8 +72,11 @@ The agc compares the half-size z replica rep1 with an 8 uA PMOS threshold mirror
 inverter on the comparator node switches a 5 uA down current into the PI filter while the replica's
 peak passes the threshold, against a steady 0.5 uA up current, so the loop settles where the pulse
 covers a tenth of each cycle. The filter is 80 kOhm and 1 pF, with 0.25 pF for the ripple pole. Its
-output vctl steers 0 to 16 uA from a long NMOS pair into the tail master, which also takes one ngm unit
-as its base, and vtail sets every tail of the OTA.
+output vctl steers 0 to 20 uA from a long NMOS pair (tail MNST, two nref units) into the tail master,
+which also takes a 12 uA base (MNB, 1.2 nref units). The master therefore runs from 12 to 32 uA and sits
+at 22 uA at the preset, and vtail sets every tail of the OTA (each xp tail side is four master units).
+Base and steering come from iref and not from the constant-gm line, because the constant-gm current
+falls to 60 % of its tt value at cold and took the whole range under the critical tail there.
 
 The second replica, rep2, drives the fast attack. It trips at 12.8 uA, 1.6 times the threshold, and
 then sinks 10 uA from the integrator. We keep it that far above the threshold, because the replicas'
@@ -86,50 +89,54 @@ start from known levels, whether en is raised on a running supply or tied high t
 ## Results
 
 The last full run, `signoff run signoff/potq.toml`, covers all four corners at schematic level, with
-8 fixed-seed mismatch samples per corner for the phase and ratio rows. It ended SIGNOFF OPEN, and every
-row that failed stands in signoff/pending. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C),
-cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C).
+8 fixed-seed mismatch samples per corner for the phase and ratio rows. It was made after the agc tail
+moved to iref. Every row that it failed stands in signoff/pending, except that it also flagged four
+pending rows that it found met (function, freq, amp and settle), and those have since been taken off
+the list. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C), cold (ss, 1.08 V, -40 C) and
+fast (ff, 1.32 V, -40 C).
 
 | row | limit | worst figure | corner | other corners | status | level | run |
 |---|---|---|---|---|---|---|---|
 | function_tt | at least 1, tt only | 1 | tt | | met | schematic | `signoff run signoff/potq.toml` |
-| function | at least 1 | 0 | cold | 1 at tt, slow and fast | pending | schematic | `signoff run signoff/potq.toml` |
-| freq | 14 to 26 MHz | none, no oscillation | cold | 16.33 slow, 19.51 tt, 23.63 fast | pending | schematic | `signoff run signoff/potq.toml` |
-| amp | 80 to 120 uA | none, no oscillation | cold | 98.7 slow, 103.4 tt, 109.9 fast | pending | schematic | `signoff run signoff/potq.toml` |
-| phase | -2 to +2 deg, 8 mismatch samples | 5.16 deg | fast, sample 2 | +2.76 at tt nominal, 7 of 32 sample runs without a figure | pending | schematic | `signoff run signoff/potq.toml` |
-| ratio | 0.95 to 1.05, 8 mismatch samples | 1.149 | cold, sample 7 | 0.946 to 1.149 over every run with a figure, 1.011 at tt nominal | pending | schematic | `signoff run signoff/potq.toml` |
-| thd | at most 1 % | 10.56 % | fast | 8.30 tt, 4.36 slow, none at cold | pending | schematic | `signoff run signoff/potq.toml` |
-| thd_stretch | at most 0.3 %, tt only | 8.30 % | tt | | stretch, missed and gates nothing | schematic | `signoff run signoff/potq.toml` |
-| settle | at most 2 us | none, no oscillation | cold | 0.26 tt, 0.57 slow, 0.34 fast | pending | schematic | `signoff run signoff/potq.toml` |
-| idd | at most 1.6 mA, tt only | 1.242 mA | tt | | met | schematic | `signoff run signoff/potq.toml` |
+| function | at least 1 | 1 | every corner | 1 at tt, slow, cold and fast | met | schematic | `signoff run signoff/potq.toml` |
+| freq | 14 to 26 MHz | 15.70 MHz, 23.72 MHz | cold, fast | 16.29 slow, 19.47 tt | met | schematic | `signoff run signoff/potq.toml` |
+| amp | 80 to 120 uA | 98.6 uA, 110.0 uA | slow, fast | 102.7 tt, 107.2 cold | met | schematic | `signoff run signoff/potq.toml` |
+| phase | -2 to +2 deg, 8 mismatch samples | 6.04 deg | cold, sample 4 | +2.89 at tt nominal, 4 of 32 sample runs without a figure | pending | schematic | `signoff run signoff/potq.toml` |
+| ratio | 0.95 to 1.05, 8 mismatch samples | 1.293 | cold, sample 2 | 0.945 to 1.293 over every run with a figure, 1.010 at tt nominal, 1.173 at cold nominal | pending | schematic | `signoff run signoff/potq.toml` |
+| thd | at most 1 % | 14.3 % | cold | 9.40 tt, 4.94 slow, 11.36 fast | pending | schematic | `signoff run signoff/potq.toml` |
+| thd_stretch | at most 0.3 %, tt only | 9.40 % | tt | | stretch, missed and gates nothing | schematic | `signoff run signoff/potq.toml` |
+| settle | at most 2 us | 0.72 us | fast | 0.32 tt, 0.40 slow, 0.32 cold | met | schematic | `signoff run signoff/potq.toml` |
+| idd | at most 1.6 mA, tt only | 1.278 mA | tt | | met | schematic | `signoff run signoff/potq.toml` |
 | rin_p | at most 100 ohm | 439.5 ohm | slow | 278.7 tt, 317.0 cold, 191.9 fast | pending | schematic | `signoff run signoff/potq.toml` |
 | rin_n | at most 100 ohm | 503.6 ohm | slow | 310.1 tt, 343.5 cold, 208.7 fast | pending | schematic | `signoff run signoff/potq.toml` |
 | pm_p | at least 45 deg | 66.2 deg | fast | 68.7 tt, 70.5 slow, 78.2 cold | met | schematic | `signoff run signoff/potq.toml` |
 | pm_n | at least 45 deg | 45.4 deg | fast | 48.7 tt, 53.3 slow, 66.0 cold | met | schematic | `signoff run signoff/potq.toml` |
-| agc_stable | at most 25 % overshoot | 124.8 % | fast | 54.2 tt, none at slow (envelope still moving 6 %), none at cold (no oscillation) | pending | schematic | `signoff run signoff/potq.toml` |
+| agc_stable | at most 25 % overshoot | 222.8 % | fast | 145.7 tt, 76.1 slow, 2.2 cold | pending | schematic | `signoff run signoff/potq.toml` |
 | bias_start | at most 1 us | 0.026 us | slow | 0.013 tt, 0.015 cold, 0.009 fast | met | schematic | `signoff run signoff/potq.toml` |
 | model_freq | -5 to +5 % | not built | | | pending | model | `signoff run signoff/potq.toml` |
 
-Of the 32 mismatch runs behind the phase and ratio rows, 7 give no figure. The 4 cold samples do not
-oscillate, and 2 samples at slow and 1 at fast are refused by the measurement's window check, because
-their envelope still moves by more than 1 % across the last microsecond. The amp row judges the nominal
-run only, and the regulated amplitude spreads far wider over the samples (POTQ design notes, Replica
-offset).
+Of the 32 mismatch runs behind the phase and ratio rows, 4 give no figure. Sample 8 at cold and sample 8
+at slow do not oscillate, and sample 3 at slow and sample 2 at fast are refused by the measurement's
+window check, because their envelope still moves by more than 1 % across the last microsecond. The amp
+row judges the nominal run only, and the regulated amplitude spreads far wider over the samples, from
+97 to 139 uA (POTQ design notes, Replica offset). At cold the xp PMOS cascode sits in triode, which
+lowers Rx and raises the ratio (POTQ design notes, Cold corner).
 
 The testbenches also print figures that no row judges:
 
-| figure | tt | slow | testbench |
-|---|---|---|---|
-| io2_amp_ua | 104.6 uA | 104.3 uA | osc |
-| xp_min_v | 0.526 V | 0.525 V | osc |
-| xp_out_margin_v (MCX, Vds - Vdsat, worst over the last us) | +24 mV | -10 mV | osc |
-| xp_src_margin_v (MPXC) | -1 mV | -147 mV | osc |
-| io2_out_margin_v (MCI) | +5 mV | -78 mV | osc |
-| io2_src_margin_v (MPIC) | +81 mV | -15 mV | osc |
-| lag_io2_deg (z to io2 at 26 MHz, 0.7 deg in the phase budget) | 5.13 deg | 5.00 deg | cdu |
-| mcx_cjd_ff (drain junction capacitance of MCX at its operating point) | 5.18 fF | not run | cdu |
+| figure | tt | slow | cold | testbench |
+|---|---|---|---|---|
+| io2_amp_ua | 103.8 uA | 104.3 uA | 125.8 uA | osc |
+| xp_min_v | 0.528 V | 0.526 V | 0.607 V | osc |
+| xp_out_margin_v (MCX, Vds - Vdsat, worst over the last us) | +25 mV | -8 mV | +170 mV | osc |
+| xp_src_margin_v (MPXC) | -0.4 mV | -147 mV | -127 mV | osc |
+| io2_out_margin_v (MCI) | +7 mV | -76 mV | +24 mV | osc |
+| io2_src_margin_v (MPIC) | +82 mV | -14 mV | +93 mV | osc |
+| lag_io2_deg (z to io2 at 26 MHz, 0.7 deg in the phase budget) | 5.13 deg | 5.00 deg | 4.98 deg | cdu |
+| mcx_cjd_ff (drain junction capacitance of MCX at its operating point) | 5.18 fF | 5.80 fF | 5.35 fF | cdu |
 
-A negative margin means that the device sits in triode at the worst point of the cycle.
+A negative margin means that the device sits in triode at the worst point of the cycle. At fast the cdu
+testbench reads lag_io2_deg 5.23 deg and mcx_cjd_ff 4.70 fF.
 
 ## Setup
 
@@ -161,7 +168,8 @@ CI runs `bash .ci/run`. It sets HOME to a temporary folder if HOME is empty or n
 signoff/ except the limits file.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands
-in signoff/pending, and it exits with 0. The last full run ended SIGNOFF OPEN.
+in signoff/pending, and it exits with 0. signoff also fails a pending row under which nothing fails
+any more, so the list must be trimmed as rows are met.
 
 ## Tools
 
@@ -205,8 +213,11 @@ no useful order in time.
 
 ## Status
 
-This is the first cut, at schematic level. The last full run at all four corners ended SIGNOFF OPEN.
-function_tt, idd, pm_p, pm_n and bias_start are met. Every other row stands in signoff/pending with its
-figures, together with the work that is not built yet: the drawn core and its sign-off configuration,
-the Verilog-A model, the planted faults, the datasheet and the trim sweep. The POTQ design notes give the
-causes of what is open.
+This is the first cut, at schematic level. Since the agc's tail base and steering moved to iref, the
+IP oscillates at all four corners. function_tt, function, freq, amp, settle, idd, pm_p, pm_n and
+bias_start are met. Every other row stands in signoff/pending with its figures, together with the work
+that is not built yet: the drawn core and its sign-off configuration, the Verilog-A model, the planted
+faults, the datasheet and the trim sweep. Cold is still the worst corner for ratio and THD, because the
+xp PMOS cascode and the CDU input cascodes run out of headroom at 1.08 V and -40 C. The full run was
+made before the four met rows were taken off signoff/pending, and no run has been made on the trimmed
+list yet. The POTQ design notes give the causes of what is open.

@@ -1,10 +1,11 @@
 # POTQ design notes
 
-The first cut of POTQ is sized at tt, at schematic level, and has been through one full sign-off run
-at all four corners. The problems we ran into on the way are below, each with its cause and what we
+The first cut of POTQ is sized at tt, at schematic level, and has been through full sign-off runs at
+all four corners. The problems we ran into on the way are below, each with its cause and what we
 changed, or a note that it is still open. A figure given under its testbench name (settle_us,
-lag_io2_deg and so on) or under a row name comes from that full run on the netlists as built. The other
-figures come from scratch runs that are not committed, unless a section says otherwise.
+lag_io2_deg and so on) or under a row name comes from the last full run on the netlists as built, made
+after the agc tail moved to iref. The other figures come from scratch runs that are not committed, unless
+a section says otherwise.
 
 ## Floating rppd body
 
@@ -23,8 +24,8 @@ Rx = 500 kOhm against R = 5 kOhm already costs 0.5%. We replaced them with casco
 
 Rx and Cx at xp depend on the drain junctions of MCX and MPXC, so we check that the junction areas
 reach the devices at all. The cdu testbench prints mcx_cjd_ff, the drain junction capacitance of MCX
-(W 16 um) at its operating point. It reads 5.18 fF at tt, with the drain area of 5.44 um^2 that the
-kit's subcircuit computes from the width.
+(W 16 um) at its operating point. It reads 5.18 fF at tt (4.70 to 5.80 fF over the corners), with the
+drain area of 5.44 um^2 that the kit's subcircuit computes from the width.
 
 ## CDU current gain
 
@@ -82,7 +83,8 @@ We first drew the PMOS masters at W = 16 um and L = 0.25 um. Current injected at
 instead of 19.9 MHz. The n path has only one mirror, but seven devices hang on the n master's gate
 (z, the four io1 copies and the two agc replicas), so it lags more than the p path. This is the
 opposite of the estimate above, and the first tt runs read a ratio of 0.980, below 1. After the later
-changes the full run reads 1.011 at tt nominal, and 0.946 to 1.149 over the samples and corners.
+changes the full run reads 1.010 at tt nominal, and 0.945 to 1.293 over the samples and corners, with
+cold the worst (Cold corner, below).
 
 The masters and their copies are now L = 0.13 um at half the width (8 um), which brought the lags to
 2.6 deg on the p path and 3.7 deg on the n path. C1 and C2 were then scaled by 0.86 to bring the
@@ -118,7 +120,7 @@ While hold is asserted, MHZ pulls z to a hold level a little under vref. The lev
 3 kOhm from a 10 uA replica, and the hold switch pulled it from 0.65 V down to 0.32 V. The hold level
 now hangs under vref on the 20 uA replica that also makes vref. At first it sat 60 mV under vref. We
 moved it to 0.2 V under (RVH, 10.4 kOhm), so releasing hold kicks z and the oscillation starts near its
-final amplitude. settle_us reads 0.26 us at tt, 0.57 us at slow and 0.34 us at fast.
+final amplitude. settle_us reads 0.32 us at tt, 0.40 us at slow, 0.32 us at cold and 0.72 us at fast.
 
 ## agc preset
 
@@ -134,9 +136,9 @@ With a 5 pF integrator and the zero above the crossover, the amplitude loop ran 
 moves the filter. The first cut uses 1 pF with 80 kOhm, 0.5 uA up and 5 uA down. At that point settle_us
 read 1.10 us at tt, but 2 of the 8 mismatch samples at tt were still moving at 3 us, and the measurement
 refused their window. With the hold kick (z hold level, above) and the later fast attack (Fast attack
-threshold, below), settle_us reads 0.26 us at tt, and 3 of the 32 sample runs (2 at slow, 1 at fast) are
-still refused. The loop is not stable enough either: agc_stable reads 54.2% at tt and 124.8% at fast
-against 25%, and at slow the envelope is still moving by 6% at 5 us. This is open.
+threshold, below), settle_us reads 0.32 us at tt, and 2 of the 32 sample runs (one at slow, one at fast)
+are still refused. The loop is not stable enough either. agc_stable reads 145.7% at tt, 222.8% at fast
+and 76.1% at slow against 25%, and only cold passes with 2.2%. This is open.
 
 ## Gm ceiling at Rs = 2 kOhm
 
@@ -151,15 +153,15 @@ at the agc ripple instead of the pair or xp (THD and the agc ripple, below).
 
 A scratch operating point at cold (ss, -40 C, 1.08 V), not committed, puts p and n at 0.37 V and the
 PMOS masters' diode node at 0.45 V. That leaves the input cascodes 0.08 V of Vds, 30 mV under Vdsat,
-and the PMOS masters sit 20 mV into triode. No fix is in this cut (No oscillation at cold, below).
+and the PMOS masters sit 20 mV into triode. No fix is in this cut (Cold corner, below).
 
 ## THD and the agc ripple
 
 We first blamed THD on xp clipping. The PMOS cascode MPXC was 64 mV into triode at the xp peak, so we
 widened the xp headroom. The xp DC source became a 1:7 PMOS mirror of one nref unit (MNXD, MPXD, MPXS),
 which needs less Vdsat than the pref line, the tail-tracking sources doubled in width (MPXT 32 um,
-MPIT 128 um, MPTD 8 um) and vco moved up (20 kOhm). xp_src_margin_v now reads -1 mV at tt, but THD
-stayed at 7 to 8% (thd_pct 8.30 at tt, 10.56 at fast, 4.36 at slow).
+MPIT 128 um, MPTD 8 um) and vco moved up (20 kOhm). xp_src_margin_v now reads -0.4 mV at tt, but THD
+did not follow (thd_pct 9.40 at tt, 11.36 at fast, 4.94 at slow and 14.3 at cold).
 
 A scratch run, not committed, points elsewhere. vctl ripples by 100 mV peak to peak at w0, and vtail
 by 8.8 mV, which moves the tail current, and with it the OTA's gm, by several percent once a cycle. THD
@@ -179,30 +181,57 @@ The fast attack first tripped at 10.5 uA (1.3 times the threshold) and sank 20 u
 8 mismatch samples at tt and several at fast had envelopes jumping by 50% or more, because a replica
 offset of a few uA let the fast attack fight the main loop. It now trips at 12.8 uA (1.6 times) and
 sinks 10 uA. Scratch reruns of the sign-off's sample decks show the same seeds settling, and over the
-32 sample runs of the sign-off the runs without a phase or ratio figure fell from 15 to 7. Four of the
-seven are cold samples that do not oscillate.
+32 sample runs of the sign-off the runs without a phase or ratio figure fell from 15 to 7, and to 4 once
+the agc tail moved to iref.
+
+The step response paid for it. agc_stable read 10.9% at tt with the fast attack at 1.3 times, 54% at
+1.6 times, and 145.7% after the iref change. We keep 1.6 times for now, because far more of the mismatch
+runs settle and give a phase and ratio figure, and the agc_stable row stays open.
 
 ## Replica offset
 
 The agc replicas copy the z mirror devices at half size (L 0.13 um, 0.26 to 0.52 um^2 of gate), so
 their DC offset against the 8 uA threshold is several uA. Over the tt samples the regulated amplitude
-spreads from 99 to 139 uA, and over the samples of every corner from 76 to 146 uA, while the nominal
-runs read 98.7 to 109.9 uA. The fix in the design review (R13) assumed far better matching. This is
-open.
+spreads from 97 to 139 uA, and the samples of the other corners stay inside that span, while the
+nominal runs read 98.6 to 110.0 uA. The amp row judges the nominal runs only and is met, so this is not
+in the pending list. The fix in the design review (R13) assumed far better matching. This is open.
 
-## No oscillation at cold
+## agc tail from iref
 
-In the full run the nominal cold case (ss, -40 C, 1.08 V) and 4 of its 8 samples do not oscillate, so
-freq, amp, settle and thd have no figure there. The xp PMOS cascode and the CDU input cascodes sit about
-30 mV into triode at cold, and at slow xp_src_margin_v already reads -147 mV. Scratch runs with an ideal
-tail show the loop only just passing its critical gain at cold, with a growth under 0.4e6 per second
-even with a 50% larger tail. The cold samples that do oscillate read ratios of 1.12 to 1.15, which is
-what a low Rx would give.
+The agc's tail base (MNB) and steering tail (MNST) first came from the constant-gm line ngm. That
+current falls to 60% of its tt value at cold (7.5 against 12 uA in the bias testbench), and it took the
+agc's whole range under the critical tail there, so the nominal cold case and 4 of its 8 samples did not
+oscillate. Scratch runs with an ideal tail, not committed, give the critical tail-master current at each
+corner:
 
-The constant-gm current that sets the agc's base and range also falls at cold, to 60% of its tt value
-(7.5 against 12 uA in the bias testbench). Lowering p and n with a wider regulating amplifier made the
-cold loop worse in a scratch run. The xp DC point needs a window that still holds at 1.08 V, and that is
-work for the corner pass. This is open.
+| corner | critical tail-master current |
+|---|---|
+| tt | 17.7 uA |
+| slow | above 22 uA |
+| cold | 19.5 uA |
+| fast | about 18 uA |
+
+Both now come from nref, which follows iref and holds at cold. MNB is 1.2 nref units and MNST two, so the
+master runs from 12 to 32 uA and sits at 22 uA at the preset. The agc cell has no ngm port any more, and
+ngm now serves only the bias cell's start-up and ready. This is the fix that case S3 of the POTQ design
+review made for the CDU bias, carried over to the tail. Note that the OTA tail no longer follows the
+rppd spread through the constant-gm line, so the agc range alone has to cover it. The tracking of the
+trim code in R7 of the same review was never built either. At slow the preset sits under the critical tail, and the loop still settles in
+0.40 us. The IP now oscillates at all four corners, and function, freq, amp and settle are met.
+
+## Cold corner
+
+At cold (ss, -40 C, 1.08 V) the IP now runs at 15.70 MHz and 107.2 uA, but the headroom at xp and at the
+CDU inputs is still short. The xp PMOS cascode MPXC sits 127 mV into triode at the xp peak
+(xp_src_margin_v, -147 mV at slow), and the CDU input cascodes about 30 mV (Cold headroom of the input
+cascodes, above). A PMOS source in triode lowers Rx, which raises Io2/Io1. The cold runs read a ratio of
+1.173 nominal and up to 1.293 over the samples, the worst of any corner, and io2 comes out at 125.8 uA
+against 107.2 uA for io1. THD is worst at cold as well, at 14.3%, and sample 8 at cold still does not
+oscillate.
+
+Lowering p and n with a wider regulating amplifier made the cold loop worse in a scratch run. The xp DC
+point needs a window that still holds at 1.08 V, and that is work for the corner pass. This is open
+under ratio and thd.
 
 ## Operating point of the osc testbench
 
