@@ -126,8 +126,8 @@ potq:spec:thd).
        and the delayed ready is asserted, and the release kicks z by that step, so the oscillation
        starts near its final amplitude.
      - agc testbench, which ramps the supply with en tied high and then steps iref (agc_stable row
-       at every corner). bias_start is met, 0.026 us worst at slow. agc_stable is not met: 145.7% at
-       tt, 222.8% at fast and 76.1% at slow, and only cold passes with 2.2% (potq:spec:agc_stable).
+       at every corner). bias_start is met, 0.026 us worst at slow. agc_stable is not met: 150.9% at
+       tt, 198.7% at fast and 75.1% at slow, and no figure at cold (potq:spec:agc_stable).
    * - R9
      - The agc cannot settle within 2 us from a preset 30% high.
      - The envelope gain is w0/2, about 6e7 per second, so a 1 MHz crossover means Kp of about 0.1.
@@ -139,8 +139,8 @@ potq:spec:thd).
        0.25 pF for the ripple pole. The fast attack trips at 12.8 uA (1.6 times the threshold,
        clear of the replicas' offsets) and sinks 10 uA from the integrator. The measurement refuses
        a window in which the envelope moves more than 1%. settle is met, at 0.32 us at tt, 0.40 us at
-       slow, 0.32 us at cold and 0.72 us at fast. The loop is still not stable: agc_stable reads
-       222.8% at fast and 145.7% at tt, worse than with the fast attack at 1.3 times (10.9% at tt),
+       slow, 0.32 us at cold and 0.76 us at fast. The loop is still not stable: agc_stable reads
+       198.7% at fast and 150.9% at tt, worse than with the fast attack at 1.3 times (10.9% at tt),
        while far more sample runs settle. Two sample runs (sample 3 at slow, sample 2 at fast) are still
        refused by the window check (POTQ design notes, agc loop filter, agc filter trials and Fast
        attack threshold). Listed in signoff/pending (potq:spec:agc_stable, potq:spec:phase,

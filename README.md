@@ -105,13 +105,13 @@ fast (ff, 1.32 V, -40 C).
 | ratio | 0.95 to 1.05, 8 mismatch samples | 1.293 | cold, sample 2 | 0.945 to 1.293 over every run with a figure, 1.010 at tt nominal, 1.173 at cold nominal | pending | schematic | `signoff run signoff/potq.toml` |
 | thd | at most 1 % | 14.3 % | cold | 9.40 tt, 4.94 slow, 11.36 fast | pending | schematic | `signoff run signoff/potq.toml` |
 | thd_stretch | at most 0.3 %, tt only | 9.40 % | tt | | stretch, missed and gates nothing | schematic | `signoff run signoff/potq.toml` |
-| settle | at most 2 us | 0.72 us | fast | 0.32 tt, 0.40 slow, 0.32 cold | met | schematic | `signoff run signoff/potq.toml` |
+| settle | at most 2 us | 0.76 us | fast | 0.32 tt, 0.40 slow, 0.32 cold | met | schematic | `signoff run signoff/potq.toml` |
 | idd | at most 1.6 mA, tt only | 1.278 mA | tt | | met | schematic | `signoff run signoff/potq.toml` |
 | rin_p | at most 100 ohm | 439.5 ohm | slow | 278.7 tt, 317.0 cold, 191.9 fast | pending | schematic | `signoff run signoff/potq.toml` |
 | rin_n | at most 100 ohm | 503.6 ohm | slow | 310.1 tt, 343.5 cold, 208.7 fast | pending | schematic | `signoff run signoff/potq.toml` |
 | pm_p | at least 45 deg | 66.2 deg | fast | 68.7 tt, 70.5 slow, 78.2 cold | met | schematic | `signoff run signoff/potq.toml` |
 | pm_n | at least 45 deg | 45.4 deg | fast | 48.7 tt, 53.3 slow, 66.0 cold | met | schematic | `signoff run signoff/potq.toml` |
-| agc_stable | at most 25 % overshoot | 222.8 % | fast | 145.7 tt, 76.1 slow, 2.2 cold | pending | schematic | `signoff run signoff/potq.toml` |
+| agc_stable | at most 25 % overshoot | 198.7 % | fast | 150.9 tt, 75.1 slow, none at cold (envelope still moving 1.1 % at 5 us) | pending | schematic | `signoff run signoff/potq.toml` |
 | bias_start | at most 1 us | 0.026 us | slow | 0.013 tt, 0.015 cold, 0.009 fast | met | schematic | `signoff run signoff/potq.toml` |
 | model_freq | -5 to +5 % | not built | | | pending | model | `signoff run signoff/potq.toml` |
 
@@ -218,6 +218,5 @@ IP oscillates at all four corners. function_tt, function, freq, amp, settle, idd
 bias_start are met. Every other row stands in signoff/pending with its figures, together with the work
 that is not built yet: the drawn core and its sign-off configuration, the Verilog-A model, the planted
 faults, the datasheet and the trim sweep. Cold is still the worst corner for ratio and THD, because the
-xp PMOS cascode and the CDU input cascodes run out of headroom at 1.08 V and -40 C. The full run was
-made before the four met rows were taken off signoff/pending, and no run has been made on the trimmed
-list yet. The POTQ design notes give the causes of what is open.
+xp PMOS cascode and the CDU input cascodes run out of headroom at 1.08 V and -40 C. The figures come from the `signoff run signoff/potq.toml` step of `.ci/run` on a clean clone with an
+empty HOME, which ended SIGNOFF OPEN. The POTQ design notes give the causes of what is open.

@@ -120,7 +120,7 @@ While hold is asserted, MHZ pulls z to a hold level a little under vref. The lev
 3 kOhm from a 10 uA replica, and the hold switch pulled it from 0.65 V down to 0.32 V. The hold level
 now hangs under vref on the 20 uA replica that also makes vref. At first it sat 60 mV under vref. We
 moved it to 0.2 V under (RVH, 10.4 kOhm), so releasing hold kicks z and the oscillation starts near its
-final amplitude. settle_us reads 0.32 us at tt, 0.40 us at slow, 0.32 us at cold and 0.72 us at fast.
+final amplitude. settle_us reads 0.32 us at tt, 0.40 us at slow, 0.32 us at cold and 0.76 us at fast.
 
 ## agc preset
 
@@ -137,8 +137,8 @@ moves the filter. The first cut uses 1 pF with 80 kOhm, 0.5 uA up and 5 uA down.
 read 1.10 us at tt, but 2 of the 8 mismatch samples at tt were still moving at 3 us, and the measurement
 refused their window. With the hold kick (z hold level, above) and the later fast attack (Fast attack
 threshold, below), settle_us reads 0.32 us at tt, and 2 of the 32 sample runs (one at slow, one at fast)
-are still refused. The loop is not stable enough either. agc_stable reads 145.7% at tt, 222.8% at fast
-and 76.1% at slow against 25%, and only cold passes with 2.2%. This is open.
+are still refused. The loop is not stable enough either. agc_stable reads 150.9% at tt, 198.7% at fast
+and 75.1% at slow against 25%, and at cold the envelope is still moving at the end of the record. This is open.
 
 ## Gm ceiling at Rs = 2 kOhm
 
@@ -185,7 +185,7 @@ sinks 10 uA. Scratch reruns of the sign-off's sample decks show the same seeds s
 the agc tail moved to iref.
 
 The step response paid for it. agc_stable read 10.9% at tt with the fast attack at 1.3 times, 54% at
-1.6 times, and 145.7% after the iref change. We keep 1.6 times for now, because far more of the mismatch
+1.6 times, and 151% after the iref change. We keep 1.6 times for now, because far more of the mismatch
 runs settle and give a phase and ratio figure, and the agc_stable row stays open.
 
 ## Replica offset
