@@ -1,7 +1,9 @@
 POTQ cdu: input impedance and regulated-cascode loops of the differencing unit, z to io2 lag
 
-* The core is wired as in potq_core, except that the OTA gate reaches z through 1 kH and sits on
+* The core is wired as in potq_core, with its capacitor sizes, except that the OTA gate reaches z through 1 kH and sits on
 * 1 F, so the oscillator loop is open at AC while the DC loop through R still sets every level.
+
+.include spice/potq_core.spice
 
 Vdd vdd 0 {vdd}
 Vsub sub! 0 0
@@ -16,8 +18,8 @@ xrtrim xp n 0 0 0 0 trim4 vdd 0 rtrim
 xcdu vdd 0 p n z dn gnf vcp vcn nref pref gpa gpc gna gnc cdu
 xzcopy vdd 0 dn gnf vcp vcn io1 rep1 rep2 zcopy
 xota vdd 0 zg xp io2 vtail 0 pref nref ota
-xc1 xp p cap_cmim w=30.2u l=30.2u m=1
-xc2 z 0 cap_cmim w=37u l=37u m=1
+xc1 xp p cap_cmim w={c1_side} l={c1_side} m=1
+xc2 z 0 cap_cmim w={c2_side} l={c2_side} m=1
 
 * oscillator loop opened at the OTA gate
 Lz z zg 1k

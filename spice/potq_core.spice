@@ -7,7 +7,9 @@ xcdu vdd vss p n z dn gnf vcp vcn nref pref gp gp gn gn cdu
 xzcopy vdd vss dn gnf vcp vcn io1 rep1 rep2 zcopy
 xota vdd vss z xp io2 vtail hold pref nref ota
 
-* C1 1.37 pF, C2 = 1.5 C1
-xc1 xp p cap_cmim w=30.2u l=30.2u m=1
-xc2 z vss cap_cmim w=37u l=37u m=1
+xc1 xp p cap_cmim w={c1_side} l={c1_side} m=1
+xc2 z vss cap_cmim w={c2_side} l={c2_side} m=1
 .ends
+
+* C1 1.37 pF and C2 = 1.5 C1, square cmim; the cdu testbench builds the same core from these
+.param c1_side=30.2u c2_side=37u

@@ -181,7 +181,7 @@ C {lab_pin.sym} 920 2100 0 0 {name=l110 lab=hold}
 C {lab_pin.sym} 960 2130 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 960 2100 0 1 {name=l112 lab=vss}
 T {tail steering} 0 2260 0 0 0.3 0.3 {}
-T {cold: vctl range 0.45 to 0.95 V keeps the steering tail above 0.1 V} 1720 2280 0 0 0.2 0.2 {}
+T {cold: the steering tail's drain sits at 0.22 V with vctl at vpre (0.73 V) and 0.18 V with vctl at 0.45 V} 1720 2280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2360 0 0 {name=MNB l=1u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2330 0 1 {name=l113 lab=s}
 C {lab_pin.sym} 80 2360 0 0 {name=l114 lab=nref}
