@@ -15,7 +15,9 @@ Vtrim4 trim4 0 {vdd}
 
 xbias vdd 0 en iref ready nref pref ngm pgm bias
 xrtrim xp n 0 0 0 0 trim4 vdd 0 rtrim
-xcdu vdd 0 p n z dn gnf vcp vcn nref pref gpa gpc gna gnc cdu
+xcdu vdd 0 p n zi dn gnf vcp vcn nref pref gpa gpc gna gnc cdu
+* z current sense
+Vzs zi z 0
 xzcopy vdd 0 dn gnf vcp vcn io1 rep1 rep2 zcopy
 xota vdd 0 zg xp io2 vtail 0 pref nref ota
 xc1 xp p cap_cmim w={c1_side} l={c1_side} m=1
@@ -39,9 +41,14 @@ Vmid mid 0 {vmid}
 Cw1 io1 0 0.23p
 Cw2 io2 0 0.23p
 
-* input injection
+* input injection, and a test current at z
 Iinp 0 p dc 0 ac 0
 Iinn 0 n dc 0 ac 0
+Iinz 0 z dc 0 ac 0
+
+* z held at AC ground while the z to io1 lag is measured, so the z devices' own output
+* conductance does not enter the reference current
+Cclamp z 0 1e-18
 
 * loop-breaking sources at the cascode gates, amplifier side x, cascode side y
 Vtp gpc gpa dc 0 ac 0
@@ -91,15 +98,32 @@ alter itn acmag = 0
 alter vzac acmag = 1
 ac dec 40 100k 10g
 let zio2 = (v(io2) - v(mid))/500/v(zg)
+alter vzac acmag = 0
+
+* z node impedance, C2 included
+alter iinz acmag = 1
+ac dec 40 100k 10g
+let zz = v(z)
+alter iinz acmag = 0
+
+* z current to io1, z clamped
+alter cclamp = 1
+alter iinp acmag = 1
+ac dec 40 100k 10g
+let zio1 = (v(io1) - v(mid))/500/i(vzs)
+alter iinp acmag = 0
+alter cclamp = 1e-18
 
 * return ratio from the two injections at each break
 let zp = ac1.zp
 let zn = ac2.zn
+let zio2 = ac7.zio2
+let zz = ac8.zz
 let tp = (1 - ac3.vy - ac4.ix)/(ac3.vy + ac4.ix)
 let tn = (1 - ac5.vy - ac6.ix)/(ac5.vy + ac6.ix)
 set wr_singlescale
 set wr_vecnames
-wrdata cdu.txt zp zn tp tn zio2
+wrdata cdu.txt zp zn tp tn zio1 zio2 zz
 
 .endc
 .end

@@ -31,11 +31,26 @@ Vmid mid 0 {vmid}
 
 .control
 set num_threads=1
+
+* signal-path devices whose Vds - Vdsat is judged over the last microsecond
+set devices = ( xcdu.xmsp.nsg13_lv_nmos xcdu.xmsn.nsg13_lv_nmos xcdu.xmsx.nsg13_lv_nmos
++ xcdu.xmcp.nsg13_lv_nmos xcdu.xmcn.nsg13_lv_nmos xcdu.xmnf1.nsg13_lv_nmos xcdu.xmnf2.nsg13_lv_nmos
++ xcdu.xmnz1.nsg13_lv_nmos xcdu.xmnz2.nsg13_lv_nmos xcdu.xmpp1.nsg13_lv_pmos xcdu.xmpp2.nsg13_lv_pmos
++ xcdu.xmpn1.nsg13_lv_pmos xcdu.xmpn2.nsg13_lv_pmos xcdu.xmpf1.nsg13_lv_pmos xcdu.xmpf2.nsg13_lv_pmos
++ xcdu.xmpz1.nsg13_lv_pmos xcdu.xmpz2.nsg13_lv_pmos
++ xzcopy.xmno1a.nsg13_lv_nmos xzcopy.xmno2a.nsg13_lv_nmos xzcopy.xmpo1a.nsg13_lv_pmos xzcopy.xmpo2a.nsg13_lv_pmos
++ xota.xmxb.nsg13_lv_nmos xota.xmtxa.nsg13_lv_nmos xota.xmtxb.nsg13_lv_nmos xota.xmcx.nsg13_lv_nmos
++ xota.xmib.nsg13_lv_nmos xota.xmtia.nsg13_lv_nmos xota.xmtib.nsg13_lv_nmos xota.xmci.nsg13_lv_nmos
++ xota.xmpxt.nsg13_lv_pmos xota.xmpxs.nsg13_lv_pmos xota.xmpxc.nsg13_lv_pmos xota.xmpit.nsg13_lv_pmos
++ xota.xmpic.nsg13_lv_pmos )
+
 save v(en) v(io1) v(io2) v(mid) i(vdd) v(xdut.xp)
-+ @n.xdut.xcore.xota.xmcx.nsg13_lv_nmos[vds] @n.xdut.xcore.xota.xmcx.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xota.xmpxc.nsg13_lv_pmos[vds] @n.xdut.xcore.xota.xmpxc.nsg13_lv_pmos[vdss]
-+ @n.xdut.xcore.xota.xmci.nsg13_lv_nmos[vds] @n.xdut.xcore.xota.xmci.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xota.xmpic.nsg13_lv_pmos[vds] @n.xdut.xcore.xota.xmpic.nsg13_lv_pmos[vdss]
+* tail replica unit, whose drain sits at a quiet node
+save @n.xdut.xcore.xota.xmtr.nsg13_lv_nmos[ids]
+foreach device $devices
+  save @n.xdut.xcore.{$device}[vds] @n.xdut.xcore.{$device}[vdss]
+end
+
 tran 0.2n 4u 0 0.2n
 
 * currents positive out of the pin into the load
@@ -44,18 +59,22 @@ let io2 = (v(io2) - v(mid))/500
 let en = v(en)
 let idd = -i(vdd)
 let xp = v(xdut.xp)
+let itail = @n.xdut.xcore.xota.xmtr.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata osc.txt en io1 io2 idd xp
+wrdata osc.txt en io1 io2 idd xp itail
 
-* output devices' Vds above Vdsat over the last microsecond
-let mcx = @n.xdut.xcore.xota.xmcx.nsg13_lv_nmos[vds] - @n.xdut.xcore.xota.xmcx.nsg13_lv_nmos[vdss]
-let mpxc = abs(@n.xdut.xcore.xota.xmpxc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xmpxc.nsg13_lv_pmos[vdss])
-let mci = @n.xdut.xcore.xota.xmci.nsg13_lv_nmos[vds] - @n.xdut.xcore.xota.xmci.nsg13_lv_nmos[vdss]
-let mpic = abs(@n.xdut.xcore.xota.xmpic.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xmpic.nsg13_lv_pmos[vdss])
-meas tran xp_out_margin_v min mcx from=3u to=4u
-meas tran xp_src_margin_v min mpxc from=3u to=4u
-meas tran io2_out_margin_v min mci from=3u to=4u
-meas tran io2_src_margin_v min mpic from=3u to=4u
+* worst saturation margin, each device logged
+let early = 10*(time lt 3u)
+let worst = 10000
+foreach device $devices
+  let margin = abs(@n.xdut.xcore.{$device}[vds]) - abs(@n.xdut.xcore.{$device}[vdss]) + early
+  let device_worst = 1000*vecmin(margin)
+  echo "margin of $device: $&device_worst mV"
+  if device_worst < worst
+    let worst = device_worst
+  end
+end
+echo "sat_margin_mv = $&worst"
 .endc
 .end

@@ -4,7 +4,7 @@ import sys
 
 from potq import MeasureError, measure, waves
 
-COLUMNS = ("zp", "zn", "tp", "tn", "zio2")
+COLUMNS = ("zp", "zn", "tp", "tn", "zio1", "zio2", "zz")
 
 
 def figures(table):
@@ -17,7 +17,9 @@ def figures(table):
         "rin_n_ohm": measure.rin_ohm(f, table["zn"]),
         "pm_p_deg": measure.pm_deg(f, table["tp"], "tp"),
         "pm_n_deg": measure.pm_deg(f, table["tn"], "tn"),
+        "lag_io1_deg": measure.lag_deg(f, table["zio1"], name="zio1"),
         "lag_io2_deg": measure.lag_deg(f, table["zio2"]),
+        "rz_kohm": measure.rz_kohm(f, table["zz"]),
     }
 
 

@@ -24,7 +24,9 @@ HARMONICS = range(2, 11)
 MIN_STEP = 0.02
 MIN_BIAS = 1e-9
 RIN_BAND = 60e6
-LAG_FREQUENCY = 26e6
+LAG_FREQUENCY = 20e6
+OFF_SPAN = 50e-9
+OFF_GAP = 5e-9
 
 
 # helpers
@@ -233,6 +235,26 @@ def xp_min_v(xp):
     return float(np.min(xp))
 
 
+def dc_ua(t, io1, x):
+    """DC of x (io1 or io2) over io1's whole cycles, in uA, positive out of the pin."""
+    return 1e6 * sine_fit(t, x, io1)[2]
+
+
+def ripple_pct(t, io1, current):
+    """Largest harmonic of io1's frequency in `current`, in percent of its DC.
+
+    The DFT runs over io1's whole cycles, so harmonics 1 to 10 of f0 fall on exact bins.
+    """
+    start, period, count = whole_cycles(t, io1)
+    y, _ = _resample(t, current, start, period, count)
+    mean = float(np.mean(y))
+    if mean <= 0:
+        raise MeasureError(f"tail current averages {mean:.3g} A, not a bias current")
+    spectrum = 2 * np.abs(np.fft.rfft(y)) / len(y)
+    harmonics = spectrum[[k * count for k in range(1, 11)]]
+    return 100.0 * float(np.max(harmonics)) / mean
+
+
 # oscillator, on the whole record
 
 def settle_us(t, en, io1):
@@ -260,6 +282,22 @@ def settle_us(t, en, io1):
     fraction = (bound - amplitudes[k]) / (amplitudes[k + 1] - amplitudes[k])
     settled = times[k] + fraction * (times[k + 1] - times[k])
     return 1e6 * (settled - edge)
+
+
+def idd_off_ua(t, en, idd):
+    """Mean supply current over the 50 ns that end 5 ns before en's rising 50% point."""
+    level = 0.5 * float(np.max(en))
+    if level <= 0 or en[0] >= level:
+        raise MeasureError("en has no rising edge")
+    edge = first_reach(t, en, level)
+    stop = edge - OFF_GAP
+    start = stop - OFF_SPAN
+    if start < t[0]:
+        raise MeasureError(f"en rises at {1e9 * (edge - t[0]):.3g} ns, too early for a 50 ns off window")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("fewer than 3 samples in the off window")
+    return 1e3 * idd_ma(t[inside], idd[inside])
 
 
 # amplitude loop
@@ -362,6 +400,17 @@ def pm_deg(f, loop, name="T"):
     phase = np.unwrap(np.angle(loop[i:i + 2]))
     angle = math.degrees(phase[0] + fraction * (phase[1] - phase[0]))
     return wrap_deg(180.0 + angle)
+
+
+def rz_kohm(f, z, at=LAG_FREQUENCY):
+    """Parallel resistance of the impedance z at `at`, 1/Re(1/z), in kOhm."""
+    if not f[0] <= at <= f[-1]:
+        raise MeasureError(f"sweep {f[0]:.3g} to {f[-1]:.3g} Hz does not reach {1e-6 * at:g} MHz")
+    y = 1 / np.asarray(z)
+    conductance = np.interp(math.log(at), np.log(f), y.real)
+    if conductance <= 0:
+        raise MeasureError(f"z node conductance is {conductance:.3g} S at {1e-6 * at:g} MHz, not a loss")
+    return 1e-3 / conductance
 
 
 def lag_deg(f, h, at=LAG_FREQUENCY, name="zio2"):

@@ -47,6 +47,7 @@ def osc_signals(t, lag_deg=90.0, amp2=AMP, onset=0.1e-6, en_at=0.1e-6, freq=FREQ
         "io2": amp2 * envelope * np.cos(angle - math.radians(lag_deg)),
         "idd": np.full_like(t, 1.2e-3),
         "xp": 0.4 + 0.01 * np.sin(angle),
+        "itail": 20e-6 * (1 + 0.002 * np.cos(2 * angle)),
     }
 
 
@@ -258,6 +259,44 @@ def test_idd_and_xp():
     assert abs(measure.xp_min_v(xp[::-1]) - 0.3) < 1e-6
 
 
+@pytest.mark.parametrize("offsets", [(3e-6, -12e-6), (-12e-6, 3e-6)])
+def test_output_dc(offsets):
+    t, io1, io2 = steady_pair()
+    assert abs(measure.dc_ua(t, io1, io1 + offsets[0]) - 1e6 * offsets[0]) < 0.01
+    assert abs(measure.dc_ua(t, io1, io2 + offsets[1]) - 1e6 * offsets[1]) < 0.01
+
+
+@pytest.mark.parametrize("second, third", [(0.005, 0.002), (0.002, 0.005)])
+def test_tail_ripple_takes_largest_harmonic(second, third):
+    t, io1, _ = steady_pair()
+    phase = 2 * math.pi * FREQ * t + 0.3
+    tail = 20e-6 * (1 + second * np.cos(2 * phase) + third * np.sin(3 * phase + 1))
+    assert abs(measure.ripple_pct(t, io1, tail) - 100 * max(second, third)) < 0.002
+
+
+def test_tail_ripple_at_the_fundamental():
+    t, io1, _ = steady_pair()
+    tail = 20e-6 + 0.1e-6 * io1 / AMP
+    assert abs(measure.ripple_pct(t, io1, tail) - 0.5) < 0.002
+
+
+def test_tail_ripple_needs_a_bias():
+    t, io1, _ = steady_pair()
+    with pytest.raises(MeasureError, match="not a bias current"):
+        measure.ripple_pct(t, io1, -20e-6 + 0 * t)
+
+
+def test_supply_current_before_enable():
+    t = time_grid(1e-6)
+    en = edge(t, 0.3e-6)
+    idd = np.where(t < 0.3e-6, 2e-6, 1.2e-3)
+    assert abs(measure.idd_off_ua(t, en, idd) - 2.0) < 1e-6
+    with pytest.raises(MeasureError, match="no rising edge"):
+        measure.idd_off_ua(t, 1.2 - en, idd)
+    with pytest.raises(MeasureError, match="too early"):
+        measure.idd_off_ua(t, edge(t, 0.03e-6), idd)
+
+
 def test_good_osc_post(good_osc):
     figures = figures_of(run_post("osc_post", good_osc))
     assert figures["oscillates"] == 1
@@ -269,6 +308,9 @@ def test_good_osc_post(good_osc):
     assert abs(figures["settle_us"] - SETTLE_90 * 1e6) < 0.01
     assert abs(figures["idd_ma"] - 1.2) < 1e-6
     assert abs(figures["xp_min_v"] - 0.39) < 1e-4
+    assert abs(figures["io1_dc_ua"]) < 0.01
+    assert abs(figures["tail_ripple_pct"] - 0.2) < 0.005
+    assert abs(figures["idd_off_ua"] - 1200) < 0.01
 
 
 def test_still_osc_post_prints_zero(tmp_path):
@@ -384,7 +426,20 @@ def test_phase_margin_refusals():
 @pytest.mark.parametrize("sign", [1, -1])
 def test_io2_lag(sign):
     h = sign * 2e-3 / (1 + 1j * FREQS / 100e6)
-    assert abs(measure.lag_deg(FREQS, h) - math.degrees(math.atan(0.26))) < 0.01
+    assert abs(measure.lag_deg(FREQS, h) - math.degrees(math.atan(0.2))) < 0.01
+
+
+@pytest.mark.parametrize("resistance", [150e3, 600e3])
+def test_z_resistance(resistance):
+    z = 1 / (1 / resistance + 2j * math.pi * FREQS * 2e-12)
+    assert abs(measure.rz_kohm(FREQS, z) - 1e-3 * resistance) < 1e-3 * resistance * 1e-3
+
+
+def test_z_resistance_refusals():
+    with pytest.raises(MeasureError, match="not a loss"):
+        measure.rz_kohm(FREQS, 1 / (-1e-6 + 2j * math.pi * FREQS * 2e-12))
+    with pytest.raises(MeasureError, match="does not reach"):
+        measure.rz_kohm(FREQS[FREQS < 10e6], 1 / (1e-6 + 2j * math.pi * FREQS[FREQS < 10e6] * 2e-12))
 
 
 def test_cdu_post(tmp_path):
@@ -394,13 +449,17 @@ def test_cdu_post(tmp_path):
         "zn": 45 + 0.4 * s / 1e6,
         "tp": 100 / ((1 + s / 1e6) * (1 + s / 200e6)),
         "tn": 100 / ((1 + s / 1e6) * (1 + s / 100e6)),
+        "zio1": -4 / (1 + s / 400e6),
         "zio2": 2e-3 / (1 + s / 100e6),
+        "zz": 1 / (1 / 300e3 + s * 2e-12),
     }
     write_wrdata(tmp_path / "cdu.txt", "frequency", FREQS, columns)
     figures = figures_of(run_post("cdu_post", tmp_path))
     assert abs(figures["rin_p_ohm"] - abs(40 + 30j)) < 0.01
     assert figures["pm_p_deg"] > figures["pm_n_deg"] > 45
-    assert abs(figures["lag_io2_deg"] - math.degrees(math.atan(0.26))) < 0.01
+    assert abs(figures["lag_io2_deg"] - math.degrees(math.atan(0.2))) < 0.01
+    assert abs(figures["lag_io1_deg"] - math.degrees(math.atan(0.05))) < 0.01
+    assert abs(figures["rz_kohm"] - 300) < 0.3
 
 
 # post refusals
@@ -446,7 +505,7 @@ def test_short_record(tmp_path):
 
 
 def test_nan_in_complex_column(tmp_path):
-    columns = {name: np.ones(len(FREQS), dtype=complex) for name in ("zp", "zn", "tp", "tn", "zio2")}
+    columns = {name: np.ones(len(FREQS), dtype=complex) for name in ("zp", "zn", "tp", "tn", "zio1", "zio2", "zz")}
     columns["tn"][100] = complex(float("nan"), 0)
     write_wrdata(tmp_path / "cdu.txt", "frequency", FREQS, columns)
     assert_refused(run_post("cdu_post", tmp_path))

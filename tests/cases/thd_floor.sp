@@ -17,8 +17,9 @@ let io2 = v(out2)/500
 let en = v(en)
 let idd = 1e-3 + 0*time
 let xp = v(xp)
+let itail = 20u + 0*time
 set wr_singlescale
 set wr_vecnames
-wrdata osc.txt en io1 io2 idd xp
+wrdata osc.txt en io1 io2 idd xp itail
 .endc
 .end
