@@ -4,7 +4,7 @@
 xbias vdd vss en iref ready nref pref ngm pgm bias
 xagc vdd vss en ready rep1 rep2 vtail hold nref pref agc
 xrtrim xp n trim0 trim1 trim2 trim3 trim4 vdd vss rtrim
-xcore vdd vss xp n io1 io2 rep1 rep2 vtail hold nref pref potq_core
+xcore vdd vss en xp n io1 io2 rep1 rep2 vtail hold nref pref potq_core
 
 * estimated wire loads, no layout yet
 cwxp xp vss 5f

@@ -2,7 +2,7 @@
 * C1 runs from xp to p with its bottom plate on p, the low-impedance node. The rtrim resistor
 * from xp to n sits outside the core, in potq.
 
-.subckt potq_core vdd vss xp n io1 io2 rep1 rep2 vtail hold nref pref
+.subckt potq_core vdd vss en xp n io1 io2 rep1 rep2 vtail hold nref pref
 xcdu vdd vss p n z dn gnf vcp vcn nref pref gp gp gn gn cdu
 xzcopy vdd vss dn gnf vcp vcn io1 rep1 rep2 zcopy
 xota vdd vss z xp io2 vtail hold pref nref ota
