@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 TYPED := $(patsubst xschem/cells/%.cells,xschem/%.sch,$(wildcard xschem/cells/*.cells))
 
-.PHONY: all setup netlists schematics sim test signoff clean
+.PHONY: all setup netlists schematics sim test signoff mc trim crossings clean
 all: netlists
 
 # apt packages, the venv and a check of the tools (.ci/setup)
@@ -54,6 +54,27 @@ test: netlists
 
 signoff: netlists
 	signoff run signoff/potq.toml
+
+# Long runs outside CI; their results are recorded in doc/long_runs.md
+MC_SAMPLES ?= 100
+TRIM_CORNERS := slow cold fast
+CROSSINGS := ss_hot_low_rc ss_cold_low_rc ff_hot_low_vdd ff_cold_high_rc
+CROSSING_BENCHES := bias cdu osc
+
+# signoff sim fails on a missed row, and the summary must still be printed
+mc: netlists
+	signoff sim signoff/potq.toml osc --corner tt --samples $(MC_SAMPLES); \
+	status=$$?; $(PYTHON) -m potq.montecarlo build/signoff/potq.sim.osc/spec/osc tt || status=1; exit $$status
+
+trim: netlists
+	status=0; for corner in $(TRIM_CORNERS); do for code in 0 31; do \
+	  signoff sim signoff/potq.toml osc --corner $$corner --samples 0 --at code=$$code || status=1; \
+	done; done; exit $$status
+
+crossings: netlists
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim long/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build/netlist build/signoff build/typeset.stamp spec

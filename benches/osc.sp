@@ -1,4 +1,4 @@
-POTQ osc: whole IP at trim code 16, en raised at 0.1 us
+POTQ osc: whole IP, trim code 16 unless a run sets another, en raised at 0.1 us
 
 .include spice/potq_core.spice
 .include spice/potq.spice
@@ -15,10 +15,15 @@ Iref 0 irefsrc 10u
 Rref irefsrc 0 10meg
 Viref irefsrc iref 0
 
-* trim code 16
-Vtrim4 trim4 0 {vdd}
+* trim code, 16 unless a run sets another
+.param code=16
+Vtrim0 trim0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+Vtrim1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtrim2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vtrim3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vtrim4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 
-xdut vdd 0 en iref 0 0 0 0 trim4 io1 io2 potq
+xdut vdd 0 en iref trim0 trim1 trim2 trim3 trim4 io1 io2 potq
 
 * equal loads, 500 Ohm to the bench mid-rail and the estimated pin capacitance
 Rl1 io1 mid 500
