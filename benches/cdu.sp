@@ -15,7 +15,7 @@ Vtrim4 trim4 0 {vdd}
 
 xbias vdd 0 en iref ready nref pref ngm pgm bias
 xrtrim xp n 0 0 0 0 trim4 vdd 0 rtrim
-xcdu vdd 0 p n zi dn gnf vcp vcn nref pref gpa gpc gna gnc cdu
+xcdu vdd 0 en p n zi dn gnf vcp vcn nref pref gpa gpc gna gnc cdu
 * z current sense
 Vzs zi z 0
 xzcopy vdd 0 dn gnf vcp vcn io1 rep1 rep2 zcopy

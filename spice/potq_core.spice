@@ -3,7 +3,7 @@
 * from xp to n sits outside the core, in potq.
 
 .subckt potq_core vdd vss en xp n io1 io2 rep1 rep2 vtail hold nref pref
-xcdu vdd vss p n z dn gnf vcp vcn nref pref gp gp gn gn cdu
+xcdu vdd vss en p n z dn gnf vcp vcn nref pref gp gp gn gn cdu
 xzcopy vdd vss dn gnf vcp vcn io1 rep1 rep2 zcopy
 xota vdd vss z xp io2 vtail hold pref nref ota
 

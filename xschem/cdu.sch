@@ -9,188 +9,316 @@ E {}
 T {typed out by xschem/typeset.py from xschem/cells/cdu.cells, do not edit} -160 -80 0 0 0.3 0.3 {}
 C {iopin.sym} -160 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -160 20 0 0 {name=p2 lab=vss}
-C {iopin.sym} -160 40 0 0 {name=p3 lab=p}
-C {iopin.sym} -160 60 0 0 {name=p4 lab=n}
-C {iopin.sym} -160 80 0 0 {name=p5 lab=z}
-C {iopin.sym} -160 100 0 0 {name=p6 lab=dn}
-C {iopin.sym} -160 120 0 0 {name=p7 lab=gnf}
-C {iopin.sym} -160 140 0 0 {name=p8 lab=vcp}
-C {iopin.sym} -160 160 0 0 {name=p9 lab=vcn}
-C {iopin.sym} -160 180 0 0 {name=p10 lab=nref}
-C {iopin.sym} -160 200 0 0 {name=p11 lab=pref}
-C {iopin.sym} -160 220 0 0 {name=p12 lab=gpa}
-C {iopin.sym} -160 240 0 0 {name=p13 lab=gpc}
-C {iopin.sym} -160 260 0 0 {name=p14 lab=gna}
-C {iopin.sym} -160 280 0 0 {name=p15 lab=gnc}
-C {sg13g2_pr/sub.sym} -160 340 0 0 {name=l0 lab=sub!}
+C {iopin.sym} -160 40 0 0 {name=p3 lab=en}
+C {iopin.sym} -160 60 0 0 {name=p4 lab=p}
+C {iopin.sym} -160 80 0 0 {name=p5 lab=n}
+C {iopin.sym} -160 100 0 0 {name=p6 lab=z}
+C {iopin.sym} -160 120 0 0 {name=p7 lab=dn}
+C {iopin.sym} -160 140 0 0 {name=p8 lab=gnf}
+C {iopin.sym} -160 160 0 0 {name=p9 lab=vcp}
+C {iopin.sym} -160 180 0 0 {name=p10 lab=vcn}
+C {iopin.sym} -160 200 0 0 {name=p11 lab=nref}
+C {iopin.sym} -160 220 0 0 {name=p12 lab=pref}
+C {iopin.sym} -160 240 0 0 {name=p13 lab=gpa}
+C {iopin.sym} -160 260 0 0 {name=p14 lab=gpc}
+C {iopin.sym} -160 280 0 0 {name=p15 lab=gna}
+C {iopin.sym} -160 300 0 0 {name=p16 lab=gnc}
+C {sg13g2_pr/sub.sym} -160 360 0 0 {name=l0 lab=sub!}
 T {p input, regulated cascode} 0 0 0 0 0.3 0.3 {}
-T {cold stack: p 0.37 + cascode 0.08 + master 0.63 = 1.08 V, cascode Vds below Vdsat by 30 mV} 1720 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MSP l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MSP l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=p}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=nref}
 C {lab_pin.sym} 120 130 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=vss}
-T {30 uA bias, three nref units} 160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=MAP l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 70 0 1 {name=l5 lab=gpa}
-C {lab_pin.sym} 920 100 0 0 {name=l6 lab=p}
-C {lab_pin.sym} 960 130 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 960 100 0 1 {name=l8 lab=vss}
-T {wide for a low p level} 1000 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 100 0 0 {name=MLP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 130 0 1 {name=l9 lab=gpa}
-C {lab_pin.sym} 1340 100 0 0 {name=l10 lab=pref}
+T {40 uA, four nref units} 160 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=MCP l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 70 0 1 {name=l5 lab=dp}
+C {lab_pin.sym} 500 100 0 0 {name=l6 lab=gpc}
+C {lab_pin.sym} 540 130 0 1 {name=l7 lab=p}
+C {lab_pin.sym} 540 100 0 1 {name=l8 lab=vss}
+T {weak inversion for gm, small for the amplifier load} 580 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 100 0 0 {name=MPP1 l=0.25u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 130 0 1 {name=l9 lab=ap}
+C {lab_pin.sym} 1340 100 0 0 {name=l10 lab=dp}
 C {lab_pin.sym} 1380 70 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1380 100 0 1 {name=l12 lab=vdd}
-T {5 uA load, half a pref unit} 1420 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=MCP l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 230 0 1 {name=l13 lab=dp}
-C {lab_pin.sym} 80 260 0 0 {name=l14 lab=gpc}
-C {lab_pin.sym} 120 290 0 1 {name=l15 lab=p}
-C {lab_pin.sym} 120 260 0 1 {name=l16 lab=vss}
-T {gm near 1 mS at 30 uA} 160 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MPP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 290 0 1 {name=l17 lab=ap}
-C {lab_pin.sym} 500 260 0 0 {name=l18 lab=dp}
-C {lab_pin.sym} 540 230 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 540 260 0 1 {name=l20 lab=vdd}
-T {short for a mirror pole far above w0} 580 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 420 0 0 {name=MPP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 450 0 1 {name=l21 lab=dp}
-C {lab_pin.sym} 80 420 0 0 {name=l22 lab=vcp}
-C {lab_pin.sym} 120 390 0 1 {name=l23 lab=ap}
-C {lab_pin.sym} 120 420 0 1 {name=l24 lab=vdd}
-T {low-voltage cascode, equal Vds} 160 360 0 0 0.2 0.2 {}
-T {n input, regulated cascode} 0 580 0 0 0.3 0.3 {}
-T {cold stack: n 0.37 + cascode 0.08 + master 0.63 = 1.08 V} 1720 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 680 0 0 {name=MSN l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 650 0 1 {name=l25 lab=n}
-C {lab_pin.sym} 80 680 0 0 {name=l26 lab=nref}
-C {lab_pin.sym} 120 710 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 120 680 0 1 {name=l28 lab=vss}
-T {30 uA bias} 160 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 680 0 0 {name=MSX l=1u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 650 0 1 {name=l29 lab=n}
-C {lab_pin.sym} 500 680 0 0 {name=l30 lab=nref}
-C {lab_pin.sym} 540 710 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 540 680 0 1 {name=l32 lab=vss}
-T {70 uA, returns the xp DC that R carries} 580 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 680 0 0 {name=MAN l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 650 0 1 {name=l33 lab=gna}
-C {lab_pin.sym} 1340 680 0 0 {name=l34 lab=n}
-C {lab_pin.sym} 1380 710 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 1380 680 0 1 {name=l36 lab=vss}
-T {as MAP} 1420 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 840 0 0 {name=MLN l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 870 0 1 {name=l37 lab=gna}
-C {lab_pin.sym} 80 840 0 0 {name=l38 lab=pref}
-C {lab_pin.sym} 120 810 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 120 840 0 1 {name=l40 lab=vdd}
-T {as MLP} 160 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 840 0 0 {name=MCN l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 810 0 1 {name=l41 lab=dn}
-C {lab_pin.sym} 500 840 0 0 {name=l42 lab=gnc}
-C {lab_pin.sym} 540 870 0 1 {name=l43 lab=n}
-C {lab_pin.sym} 540 840 0 1 {name=l44 lab=vss}
-T {as MCP} 580 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 840 0 0 {name=MPN1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 870 0 1 {name=l45 lab=an}
-C {lab_pin.sym} 920 840 0 0 {name=l46 lab=dn}
-C {lab_pin.sym} 960 810 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 960 840 0 1 {name=l48 lab=vdd}
-T {n master, drives z, io1 and the replicas} 1000 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1000 0 0 {name=MPN2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1030 0 1 {name=l49 lab=dn}
-C {lab_pin.sym} 80 1000 0 0 {name=l50 lab=vcp}
-C {lab_pin.sym} 120 970 0 1 {name=l51 lab=an}
-C {lab_pin.sym} 120 1000 0 1 {name=l52 lab=vdd}
-T {low-voltage cascode} 160 940 0 0 0.2 0.2 {}
-T {p flip} 0 1160 0 0 0.3 0.3 {}
-T {cold stack: flip 0.62 + PMOS pair 0.46 = 1.08 V} 1720 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1260 0 0 {name=MPF1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1290 0 1 {name=l53 lab=af}
-C {lab_pin.sym} 80 1260 0 0 {name=l54 lab=dp}
-C {lab_pin.sym} 120 1230 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 120 1260 0 1 {name=l56 lab=vdd}
-T {copy of the p master} 160 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1260 0 0 {name=MPF2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 1 {name=l57 lab=gnf}
-C {lab_pin.sym} 500 1260 0 0 {name=l58 lab=vcp}
-C {lab_pin.sym} 540 1230 0 1 {name=l59 lab=af}
-C {lab_pin.sym} 540 1260 0 1 {name=l60 lab=vdd}
-T {cascode} 580 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 1260 0 0 {name=MNF1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 1230 0 1 {name=l61 lab=bf}
-C {lab_pin.sym} 920 1260 0 0 {name=l62 lab=gnf}
-C {lab_pin.sym} 960 1290 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 960 1260 0 1 {name=l64 lab=vss}
-T {flip master, short for speed} 1000 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1420 0 0 {name=MNF2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1390 0 1 {name=l65 lab=gnf}
-C {lab_pin.sym} 80 1420 0 0 {name=l66 lab=vcn}
-C {lab_pin.sym} 120 1450 0 1 {name=l67 lab=bf}
-C {lab_pin.sym} 120 1420 0 1 {name=l68 lab=vss}
-T {low-voltage cascode} 160 1360 0 0 0.2 0.2 {}
-T {z output} 0 1580 0 0 0.3 0.3 {}
-T {cold stack: copy 0.15 + cascode 0.54 + z 0.70 to vdd 0.38 = 1.08 V} 1720 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1680 0 0 {name=MPZ1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1710 0 1 {name=l69 lab=az}
-C {lab_pin.sym} 80 1680 0 0 {name=l70 lab=dn}
-C {lab_pin.sym} 120 1650 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 120 1680 0 1 {name=l72 lab=vdd}
-T {n copy} 160 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1680 0 0 {name=MPZ2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1710 0 1 {name=l73 lab=z}
-C {lab_pin.sym} 500 1680 0 0 {name=l74 lab=vcp}
-C {lab_pin.sym} 540 1650 0 1 {name=l75 lab=az}
-C {lab_pin.sym} 540 1680 0 1 {name=l76 lab=vdd}
-T {cascode at the master's Vds} 580 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 1680 0 0 {name=MNZ1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 1650 0 1 {name=l77 lab=bz}
-C {lab_pin.sym} 920 1680 0 0 {name=l78 lab=gnf}
-C {lab_pin.sym} 960 1710 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 960 1680 0 1 {name=l80 lab=vss}
-T {p copy} 1000 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1680 0 0 {name=MNZ2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1650 0 1 {name=l81 lab=z}
-C {lab_pin.sym} 1340 1680 0 0 {name=l82 lab=vcn}
-C {lab_pin.sym} 1380 1710 0 1 {name=l83 lab=bz}
-C {lab_pin.sym} 1380 1680 0 1 {name=l84 lab=vss}
-T {cascode at the master's Vds} 1420 1620 0 0 0.2 0.2 {}
-T {cascode bias} 0 1840 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1940 0 0 {name=MBPN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1910 0 1 {name=l85 lab=vcp}
-C {lab_pin.sym} 80 1940 0 0 {name=l86 lab=nref}
-C {lab_pin.sym} 120 1970 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 120 1940 0 1 {name=l88 lab=vss}
-T {10 uA} 160 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1940 0 0 {name=MBPD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1970 0 1 {name=l89 lab=vcp}
-C {lab_pin.sym} 500 1940 0 0 {name=l90 lab=vcp}
-C {lab_pin.sym} 540 1910 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 540 1940 0 1 {name=l92 lab=vdd}
-T {narrow, so vcp sits one Vdsat under the masters' gates} 580 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1940 0 0 {name=MBNP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1970 0 1 {name=l93 lab=vcn}
-C {lab_pin.sym} 1340 1940 0 0 {name=l94 lab=pref}
-C {lab_pin.sym} 1380 1910 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1380 1940 0 1 {name=l96 lab=vdd}
-T {10 uA} 1420 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 2100 0 0 {name=RBN w=0.5u l=28.8u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 2070 0 1 {name=l97 lab=vcn}
-C {lab_pin.sym} 100 2130 0 1 {name=l98 lab=vcnd}
-T {150 mV more for the flip devices' Vds} 160 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2100 0 0 {name=MBND l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 2070 0 1 {name=l99 lab=vcnd}
-C {lab_pin.sym} 920 2100 0 0 {name=l100 lab=vcnd}
-C {lab_pin.sym} 960 2130 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 960 2100 0 1 {name=l102 lab=vss}
-T {vcn diode} 1000 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2260 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2230 0 1 {name=l103 lab=vcp}
-C {lab_pin.sym} 100 2290 0 1 {name=l104 lab=vdd}
-T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 2200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 2260 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 2230 0 1 {name=l105 lab=vcn}
-C {lab_pin.sym} 940 2290 0 1 {name=l106 lab=vss}
-T {1 pF} 1000 2200 0 0 0.2 0.2 {}
+T {p master} 1420 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=MPP2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 290 0 1 {name=l13 lab=dp}
+C {lab_pin.sym} 80 260 0 0 {name=l14 lab=vcp}
+C {lab_pin.sym} 120 230 0 1 {name=l15 lab=ap}
+C {lab_pin.sym} 120 260 0 1 {name=l16 lab=vdd}
+T {low-voltage cascode} 160 200 0 0 0.2 0.2 {}
+T {n input, regulated cascode} 0 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=MSN l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 490 0 1 {name=l17 lab=n}
+C {lab_pin.sym} 80 520 0 0 {name=l18 lab=nref}
+C {lab_pin.sym} 120 550 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 120 520 0 1 {name=l20 lab=vss}
+T {40 uA} 160 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MSX l=1u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 490 0 1 {name=l21 lab=n}
+C {lab_pin.sym} 500 520 0 0 {name=l22 lab=nref}
+C {lab_pin.sym} 540 550 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 540 520 0 1 {name=l24 lab=vss}
+T {70 uA, returns the xp DC that R carries} 580 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=MCN l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 490 0 1 {name=l25 lab=dn}
+C {lab_pin.sym} 1340 520 0 0 {name=l26 lab=gnc}
+C {lab_pin.sym} 1380 550 0 1 {name=l27 lab=n}
+C {lab_pin.sym} 1380 520 0 1 {name=l28 lab=vss}
+T {as MCP} 1420 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 680 0 0 {name=MPN1 l=0.25u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 710 0 1 {name=l29 lab=an}
+C {lab_pin.sym} 80 680 0 0 {name=l30 lab=dn}
+C {lab_pin.sym} 120 650 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 120 680 0 1 {name=l32 lab=vdd}
+T {n master, drives z, io1 and the replicas} 160 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 680 0 0 {name=MPN2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 710 0 1 {name=l33 lab=dn}
+C {lab_pin.sym} 920 680 0 0 {name=l34 lab=vcp}
+C {lab_pin.sym} 960 650 0 1 {name=l35 lab=an}
+C {lab_pin.sym} 960 680 0 1 {name=l36 lab=vdd}
+T {low-voltage cascode} 1000 620 0 0 0.2 0.2 {}
+T {p regulating amplifier, PMOS-input folded cascode} 0 840 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 940 0 0 {name=MTP l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 970 0 1 {name=l37 lab=sap}
+C {lab_pin.sym} 80 940 0 0 {name=l38 lab=pref}
+C {lab_pin.sym} 120 910 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 120 940 0 1 {name=l40 lab=vdd}
+T {60 uA tail, six pref units} 160 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 940 0 0 {name=MAP1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 970 0 1 {name=l41 lab=fap}
+C {lab_pin.sym} 500 940 0 0 {name=l42 lab=p}
+C {lab_pin.sym} 540 910 0 1 {name=l43 lab=sap}
+C {lab_pin.sym} 540 940 0 1 {name=l44 lab=sap}
+T {input, in a well of its own} 580 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 940 0 0 {name=MAP2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 970 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 920 940 0 0 {name=l46 lab=vri}
+C {lab_pin.sym} 960 910 0 1 {name=l47 lab=sap}
+C {lab_pin.sym} 960 940 0 1 {name=l48 lab=sap}
+T {reference side} 1000 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1100 0 0 {name=CSP model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1070 0 1 {name=l49 lab=sap}
+C {lab_pin.sym} 100 1130 0 1 {name=l50 lab=vdd}
+T {3 pF, holds the tail node so MAP1 works with its full gm above 30 MHz} 160 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1100 0 0 {name=MFP l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1070 0 1 {name=l51 lab=fap}
+C {lab_pin.sym} 920 1100 0 0 {name=l52 lab=nref}
+C {lab_pin.sym} 960 1130 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 960 1100 0 1 {name=l54 lab=vss}
+T {50 uA fold sink, five nref units} 1000 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1260 0 0 {name=MKP l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1230 0 1 {name=l55 lab=gpa}
+C {lab_pin.sym} 80 1260 0 0 {name=l56 lab=vkn}
+C {lab_pin.sym} 120 1290 0 1 {name=l57 lab=fap}
+C {lab_pin.sym} 120 1260 0 1 {name=l58 lab=vss}
+T {fold cascode, 20 uA} 160 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1260 0 0 {name=MLP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1290 0 1 {name=l59 lab=gpa}
+C {lab_pin.sym} 500 1260 0 0 {name=l60 lab=pref}
+C {lab_pin.sym} 540 1230 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 540 1260 0 1 {name=l62 lab=vdd}
+T {20 uA load, shorter than the unit for a light output node} 580 1200 0 0 0.2 0.2 {}
+T {n regulating amplifier} 0 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1520 0 0 {name=MTN l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1550 0 1 {name=l63 lab=san}
+C {lab_pin.sym} 80 1520 0 0 {name=l64 lab=pref}
+C {lab_pin.sym} 120 1490 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 120 1520 0 1 {name=l66 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1520 0 0 {name=MAN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1550 0 1 {name=l67 lab=fan}
+C {lab_pin.sym} 500 1520 0 0 {name=l68 lab=n}
+C {lab_pin.sym} 540 1490 0 1 {name=l69 lab=san}
+C {lab_pin.sym} 540 1520 0 1 {name=l70 lab=san}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1520 0 0 {name=MAN2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1550 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 920 1520 0 0 {name=l72 lab=vri}
+C {lab_pin.sym} 960 1490 0 1 {name=l73 lab=san}
+C {lab_pin.sym} 960 1520 0 1 {name=l74 lab=san}
+C {sg13g2_pr/cap_cmim.sym} 1360 1520 0 0 {name=CSN model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 1490 0 1 {name=l75 lab=san}
+C {lab_pin.sym} 1360 1550 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1680 0 0 {name=MFN l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1650 0 1 {name=l77 lab=fan}
+C {lab_pin.sym} 80 1680 0 0 {name=l78 lab=nref}
+C {lab_pin.sym} 120 1710 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 120 1680 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1680 0 0 {name=MKN l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1650 0 1 {name=l81 lab=gna}
+C {lab_pin.sym} 500 1680 0 0 {name=l82 lab=vkn}
+C {lab_pin.sym} 540 1710 0 1 {name=l83 lab=fan}
+C {lab_pin.sym} 540 1680 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1680 0 0 {name=MLN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1710 0 1 {name=l85 lab=gna}
+C {lab_pin.sym} 920 1680 0 0 {name=l86 lab=pref}
+C {lab_pin.sym} 960 1650 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 960 1680 0 1 {name=l88 lab=vdd}
+T {p flip} 0 1840 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1940 0 0 {name=MPF1 l=0.25u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1970 0 1 {name=l89 lab=af}
+C {lab_pin.sym} 80 1940 0 0 {name=l90 lab=dp}
+C {lab_pin.sym} 120 1910 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 120 1940 0 1 {name=l92 lab=vdd}
+T {copy of the p master} 160 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1940 0 0 {name=MPF2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1970 0 1 {name=l93 lab=gnf}
+C {lab_pin.sym} 500 1940 0 0 {name=l94 lab=vcp}
+C {lab_pin.sym} 540 1910 0 1 {name=l95 lab=af}
+C {lab_pin.sym} 540 1940 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1940 0 0 {name=MNF1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1910 0 1 {name=l97 lab=bf}
+C {lab_pin.sym} 920 1940 0 0 {name=l98 lab=gnf}
+C {lab_pin.sym} 960 1970 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 960 1940 0 1 {name=l100 lab=vss}
+T {flip master} 1000 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1940 0 0 {name=MNF2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1910 0 1 {name=l101 lab=gnf}
+C {lab_pin.sym} 1340 1940 0 0 {name=l102 lab=vcn}
+C {lab_pin.sym} 1380 1970 0 1 {name=l103 lab=bf}
+C {lab_pin.sym} 1380 1940 0 1 {name=l104 lab=vss}
+T {low-voltage cascode} 1420 1880 0 0 0.2 0.2 {}
+T {z output} 0 2100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2200 0 0 {name=MPZ1 l=0.25u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2230 0 1 {name=l105 lab=az}
+C {lab_pin.sym} 80 2200 0 0 {name=l106 lab=dn}
+C {lab_pin.sym} 120 2170 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 120 2200 0 1 {name=l108 lab=vdd}
+T {n copy} 160 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2200 0 0 {name=MPZ2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2230 0 1 {name=l109 lab=z}
+C {lab_pin.sym} 500 2200 0 0 {name=l110 lab=vcp}
+C {lab_pin.sym} 540 2170 0 1 {name=l111 lab=az}
+C {lab_pin.sym} 540 2200 0 1 {name=l112 lab=vdd}
+T {cascode at the master's Vds} 580 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2200 0 0 {name=MNZ1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2170 0 1 {name=l113 lab=bz}
+C {lab_pin.sym} 920 2200 0 0 {name=l114 lab=gnf}
+C {lab_pin.sym} 960 2230 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 960 2200 0 1 {name=l116 lab=vss}
+T {p copy} 1000 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2200 0 0 {name=MNZ2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2170 0 1 {name=l117 lab=z}
+C {lab_pin.sym} 1340 2200 0 0 {name=l118 lab=vcn}
+C {lab_pin.sym} 1380 2230 0 1 {name=l119 lab=bz}
+C {lab_pin.sym} 1380 2200 0 1 {name=l120 lab=vss}
+T {cascode at the master's Vds} 1420 2140 0 0 0.2 0.2 {}
+T {input reference} 0 2360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2460 0 0 {name=MBR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2490 0 1 {name=l121 lab=vri}
+C {lab_pin.sym} 80 2460 0 0 {name=l122 lab=pref}
+C {lab_pin.sym} 120 2430 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 120 2460 0 1 {name=l124 lab=vdd}
+T {5 uA} 160 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 2460 0 0 {name=RBR w=0.5u l=100u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2430 0 1 {name=l125 lab=vri}
+C {lab_pin.sym} 520 2490 0 1 {name=l126 lab=vss}
+T {52 kOhm, p and n near 0.27 V} 580 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 2460 0 0 {name=CBR model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 2430 0 1 {name=l127 lab=vri}
+C {lab_pin.sym} 1360 2490 0 1 {name=l128 lab=vss}
+T {1 pF} 1420 2400 0 0 0.2 0.2 {}
+T {fold cascode bias} 0 2620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2720 0 0 {name=MBK l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2750 0 1 {name=l129 lab=vkn}
+C {lab_pin.sym} 80 2720 0 0 {name=l130 lab=pref}
+C {lab_pin.sym} 120 2690 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 120 2720 0 1 {name=l132 lab=vdd}
+T {5 uA} 160 2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 2720 0 0 {name=RBK w=0.5u l=107.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2690 0 1 {name=l133 lab=vkn}
+C {lab_pin.sym} 520 2750 0 1 {name=l134 lab=vknd}
+T {56 kOhm, fold nodes near 0.28 V} 580 2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2880 0 0 {name=MBKD l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2850 0 1 {name=l135 lab=vknd}
+C {lab_pin.sym} 80 2880 0 0 {name=l136 lab=vknd}
+C {lab_pin.sym} 120 2910 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 120 2880 0 1 {name=l138 lab=vss}
+T {a quarter of MKP, its current density} 160 2820 0 0 0.2 0.2 {}
+T {PMOS cascode bias} 0 3040 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3140 0 0 {name=MBPN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3110 0 1 {name=l139 lab=vcp}
+C {lab_pin.sym} 80 3140 0 0 {name=l140 lab=nref}
+C {lab_pin.sym} 120 3170 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 120 3140 0 1 {name=l142 lab=vss}
+T {5 uA} 160 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3140 0 0 {name=RBP w=0.5u l=107.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3110 0 1 {name=l143 lab=vcpd}
+C {lab_pin.sym} 520 3170 0 1 {name=l144 lab=vcp}
+T {56 kOhm, master Vsd} 580 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 3140 0 0 {name=MBPD l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 3170 0 1 {name=l145 lab=vcpd}
+C {lab_pin.sym} 920 3140 0 0 {name=l146 lab=vcpd}
+C {lab_pin.sym} 960 3110 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 960 3140 0 1 {name=l148 lab=vdd}
+T {an eighth of the cascodes, their current density} 1000 3080 0 0 0.2 0.2 {}
+T {NMOS cascode bias} 0 3300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3400 0 0 {name=MBNP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3430 0 1 {name=l149 lab=vcn}
+C {lab_pin.sym} 80 3400 0 0 {name=l150 lab=pref}
+C {lab_pin.sym} 120 3370 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 120 3400 0 1 {name=l152 lab=vdd}
+T {5 uA} 160 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3400 0 0 {name=RBN w=0.5u l=107.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3370 0 1 {name=l153 lab=vcn}
+C {lab_pin.sym} 520 3430 0 1 {name=l154 lab=vcnd}
+T {56 kOhm, flip master Vds} 580 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3400 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3370 0 1 {name=l155 lab=vcnd}
+C {lab_pin.sym} 920 3400 0 0 {name=l156 lab=vcnd}
+C {lab_pin.sym} 960 3430 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 960 3400 0 1 {name=l158 lab=vss}
+T {an eighth of the cascodes} 1000 3340 0 0 0.2 0.2 {}
+T {decoupling} 0 3560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 3660 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 3630 0 1 {name=l159 lab=vcp}
+C {lab_pin.sym} 100 3690 0 1 {name=l160 lab=vdd}
+T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 3660 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 3630 0 1 {name=l161 lab=vcn}
+C {lab_pin.sym} 940 3690 0 1 {name=l162 lab=vss}
+T {1 pF} 1000 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 3660 0 0 {name=CBK model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 3630 0 1 {name=l163 lab=vkn}
+C {lab_pin.sym} 1360 3690 0 1 {name=l164 lab=vss}
+T {0.25 pF} 1420 3600 0 0 0.2 0.2 {}
+T {enable} 0 3820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3920 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3950 0 1 {name=l165 lab=enb}
+C {lab_pin.sym} 80 3920 0 0 {name=l166 lab=en}
+C {lab_pin.sym} 120 3890 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 120 3920 0 1 {name=l168 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3920 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3890 0 1 {name=l169 lab=enb}
+C {lab_pin.sym} 500 3920 0 0 {name=l170 lab=en}
+C {lab_pin.sym} 540 3950 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 540 3920 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 3920 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 3950 0 1 {name=l173 lab=vcp}
+C {lab_pin.sym} 920 3920 0 0 {name=l174 lab=en}
+C {lab_pin.sym} 960 3890 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 960 3920 0 1 {name=l176 lab=vdd}
+T {PMOS cascodes off} 1000 3860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3920 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 3890 0 1 {name=l177 lab=vcn}
+C {lab_pin.sym} 1340 3920 0 0 {name=l178 lab=enb}
+C {lab_pin.sym} 1380 3950 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 1380 3920 0 1 {name=l180 lab=vss}
+T {NMOS cascodes off} 1420 3860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 4080 0 0 {name=MXK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 4050 0 1 {name=l181 lab=vkn}
+C {lab_pin.sym} 80 4080 0 0 {name=l182 lab=enb}
+C {lab_pin.sym} 120 4110 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 120 4080 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4080 0 0 {name=MXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4050 0 1 {name=l185 lab=gpa}
+C {lab_pin.sym} 500 4080 0 0 {name=l186 lab=enb}
+C {lab_pin.sym} 540 4110 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 540 4080 0 1 {name=l188 lab=vss}
+T {input cascodes off} 580 4020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 4080 0 0 {name=MXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 4050 0 1 {name=l189 lab=gna}
+C {lab_pin.sym} 920 4080 0 0 {name=l190 lab=enb}
+C {lab_pin.sym} 960 4110 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 960 4080 0 1 {name=l192 lab=vss}

@@ -17,16 +17,18 @@ B 5 -62.5 -72.5 -57.5 -67.5 {name=vdd dir=inout}
 T {vdd} -55 -76 0 0 0.15 0.15 {}
 B 5 -62.5 -52.5 -57.5 -47.5 {name=vss dir=inout}
 T {vss} -55 -56 0 0 0.15 0.15 {}
-B 5 -62.5 -32.5 -57.5 -27.5 {name=p dir=inout}
-T {p} -55 -36 0 0 0.15 0.15 {}
-B 5 -62.5 -12.5 -57.5 -7.5 {name=n dir=inout}
-T {n} -55 -16 0 0 0.15 0.15 {}
-B 5 -62.5 7.5 -57.5 12.5 {name=z dir=inout}
-T {z} -55 4 0 0 0.15 0.15 {}
-B 5 -62.5 27.5 -57.5 32.5 {name=dn dir=inout}
-T {dn} -55 24 0 0 0.15 0.15 {}
-B 5 -62.5 47.5 -57.5 52.5 {name=gnf dir=inout}
-T {gnf} -55 44 0 0 0.15 0.15 {}
+B 5 -62.5 -32.5 -57.5 -27.5 {name=en dir=inout}
+T {en} -55 -36 0 0 0.15 0.15 {}
+B 5 -62.5 -12.5 -57.5 -7.5 {name=p dir=inout}
+T {p} -55 -16 0 0 0.15 0.15 {}
+B 5 -62.5 7.5 -57.5 12.5 {name=n dir=inout}
+T {n} -55 4 0 0 0.15 0.15 {}
+B 5 -62.5 27.5 -57.5 32.5 {name=z dir=inout}
+T {z} -55 24 0 0 0.15 0.15 {}
+B 5 -62.5 47.5 -57.5 52.5 {name=dn dir=inout}
+T {dn} -55 44 0 0 0.15 0.15 {}
+B 5 -62.5 67.5 -57.5 72.5 {name=gnf dir=inout}
+T {gnf} -55 64 0 0 0.15 0.15 {}
 B 5 57.5 -72.5 62.5 -67.5 {name=vcp dir=inout}
 T {vcp} 55 -76 0 1 0.15 0.15 {}
 B 5 57.5 -52.5 62.5 -47.5 {name=vcn dir=inout}
