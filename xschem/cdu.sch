@@ -92,22 +92,22 @@ C {lab_pin.sym} 80 1080 0 0 {name=l38 lab=pref}
 C {lab_pin.sym} 120 1050 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 120 1080 0 1 {name=l40 lab=vdd}
 T {60 uA tail, six pref units} 160 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1080 0 0 {name=MAP1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1080 0 0 {name=MAP1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1110 0 1 {name=l41 lab=fap}
 C {lab_pin.sym} 500 1080 0 0 {name=l42 lab=p}
 C {lab_pin.sym} 540 1050 0 1 {name=l43 lab=sap}
 C {lab_pin.sym} 540 1080 0 1 {name=l44 lab=sap}
-T {input, in a well of its own} 580 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1080 0 0 {name=MAP2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1110 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 920 1080 0 0 {name=l46 lab=vri}
-C {lab_pin.sym} 960 1050 0 1 {name=l47 lab=sap}
-C {lab_pin.sym} 960 1080 0 1 {name=l48 lab=sap}
-T {reference side} 1000 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1240 0 0 {name=CSP model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+T {input, in a well of its own, narrower than MAN1 for the p loop margin} 580 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1080 0 0 {name=MAP2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1110 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1340 1080 0 0 {name=l46 lab=vri}
+C {lab_pin.sym} 1380 1050 0 1 {name=l47 lab=sap}
+C {lab_pin.sym} 1380 1080 0 1 {name=l48 lab=sap}
+T {reference side} 1420 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1240 0 0 {name=CSP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1210 0 1 {name=l49 lab=sap}
 C {lab_pin.sym} 100 1270 0 1 {name=l50 lab=vdd}
-T {3 pF, holds the tail node so MAP1 works with its full gm above 30 MHz} 160 1180 0 0 0.2 0.2 {}
+T {5 pF, holds the tail node so MAP1 works with its full gm above about 20 MHz} 160 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 1240 0 0 {name=MFP l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 1210 0 1 {name=l51 lab=fap}
 C {lab_pin.sym} 920 1240 0 0 {name=l52 lab=nref}
@@ -126,209 +126,205 @@ C {lab_pin.sym} 500 1400 0 0 {name=l60 lab=pref}
 C {lab_pin.sym} 540 1370 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 540 1400 0 1 {name=l62 lab=vdd}
 T {20 uA load, shorter than the unit for a light output node} 580 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1560 0 0 {name=CCP model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 1530 0 1 {name=l63 lab=gpa}
-C {lab_pin.sym} 100 1590 0 1 {name=l64 lab=vss}
-T {8 fF, keeps the crossover under the p node pole, which carries xp through C1} 160 1500 0 0 0.2 0.2 {}
-T {n regulating amplifier} 0 1720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1820 0 0 {name=MTN l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1850 0 1 {name=l65 lab=san}
-C {lab_pin.sym} 80 1820 0 0 {name=l66 lab=pref}
-C {lab_pin.sym} 120 1790 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 120 1820 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1820 0 0 {name=MAN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1850 0 1 {name=l69 lab=fan}
-C {lab_pin.sym} 500 1820 0 0 {name=l70 lab=n}
-C {lab_pin.sym} 540 1790 0 1 {name=l71 lab=san}
-C {lab_pin.sym} 540 1820 0 1 {name=l72 lab=san}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1820 0 0 {name=MAN2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1850 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 920 1820 0 0 {name=l74 lab=vri}
-C {lab_pin.sym} 960 1790 0 1 {name=l75 lab=san}
-C {lab_pin.sym} 960 1820 0 1 {name=l76 lab=san}
-C {sg13g2_pr/cap_cmim.sym} 1360 1820 0 0 {name=CSN model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 1790 0 1 {name=l77 lab=san}
-C {lab_pin.sym} 1360 1850 0 1 {name=l78 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1980 0 0 {name=MFN l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1950 0 1 {name=l79 lab=fan}
-C {lab_pin.sym} 80 1980 0 0 {name=l80 lab=nref}
-C {lab_pin.sym} 120 2010 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 120 1980 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1980 0 0 {name=MKN l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1950 0 1 {name=l83 lab=gna}
-C {lab_pin.sym} 500 1980 0 0 {name=l84 lab=vkn}
-C {lab_pin.sym} 540 2010 0 1 {name=l85 lab=fan}
-C {lab_pin.sym} 540 1980 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1980 0 0 {name=MLN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 2010 0 1 {name=l87 lab=gna}
-C {lab_pin.sym} 920 1980 0 0 {name=l88 lab=pref}
-C {lab_pin.sym} 960 1950 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 960 1980 0 1 {name=l90 lab=vdd}
-T {p flip} 0 2140 0 0 0.3 0.3 {}
-T {cold stack: PMOS copy 0.22 + cascode 0.35 + flip 0.51 = 1.08 V} 1720 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2240 0 0 {name=MPF1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2270 0 1 {name=l91 lab=af}
-C {lab_pin.sym} 80 2240 0 0 {name=l92 lab=dp}
-C {lab_pin.sym} 120 2210 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 120 2240 0 1 {name=l94 lab=vdd}
-T {copy of the p master, 3 um2, 1.4 %} 160 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2240 0 0 {name=MPF2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 2270 0 1 {name=l95 lab=gnf}
-C {lab_pin.sym} 920 2240 0 0 {name=l96 lab=vcp}
-C {lab_pin.sym} 960 2210 0 1 {name=l97 lab=af}
-C {lab_pin.sym} 960 2240 0 1 {name=l98 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2240 0 0 {name=MNF1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2210 0 1 {name=l99 lab=bf}
-C {lab_pin.sym} 1340 2240 0 0 {name=l100 lab=gnf}
-C {lab_pin.sym} 1380 2270 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 1380 2240 0 1 {name=l102 lab=vss}
-T {flip master, 2 um2, 2.8 %} 1420 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2400 0 0 {name=MNF2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2370 0 1 {name=l103 lab=gnf}
-C {lab_pin.sym} 80 2400 0 0 {name=l104 lab=vcn}
-C {lab_pin.sym} 120 2430 0 1 {name=l105 lab=bf}
-C {lab_pin.sym} 120 2400 0 1 {name=l106 lab=vss}
-T {low-voltage cascode} 160 2340 0 0 0.2 0.2 {}
-T {z output} 0 2560 0 0 0.3 0.3 {}
-T {cold stack: PMOS 0.21 + 0.17, z 0.70, NMOS 0.45 + 0.25 = 1.08 V} 1720 2580 0 0 0.2 0.2 {}
-T {z swings 0.12 V at cold, so MPZ2 runs into triode at the top of the swing} 1720 2610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2660 0 0 {name=MPZ1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2690 0 1 {name=l107 lab=az}
-C {lab_pin.sym} 80 2660 0 0 {name=l108 lab=dn}
-C {lab_pin.sym} 120 2630 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 120 2660 0 1 {name=l110 lab=vdd}
-T {n copy, 3 um2, 1.4 %} 160 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2660 0 0 {name=MPZ2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2690 0 1 {name=l111 lab=z}
-C {lab_pin.sym} 500 2660 0 0 {name=l112 lab=vcp}
-C {lab_pin.sym} 540 2630 0 1 {name=l113 lab=az}
-C {lab_pin.sym} 540 2660 0 1 {name=l114 lab=vdd}
-T {cascode at the master's Vds} 580 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2660 0 0 {name=MNZ1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 2630 0 1 {name=l115 lab=bz}
-C {lab_pin.sym} 920 2660 0 0 {name=l116 lab=gnf}
-C {lab_pin.sym} 960 2690 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 960 2660 0 1 {name=l118 lab=vss}
-T {p copy, 2 um2, 2.8 %} 1000 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2660 0 0 {name=MNZ2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2630 0 1 {name=l119 lab=z}
-C {lab_pin.sym} 1340 2660 0 0 {name=l120 lab=vcn}
-C {lab_pin.sym} 1380 2690 0 1 {name=l121 lab=bz}
-C {lab_pin.sym} 1380 2660 0 1 {name=l122 lab=vss}
-T {cascode at the master's Vds} 1420 2600 0 0 0.2 0.2 {}
-T {input reference} 0 2820 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2920 0 0 {name=MBR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2950 0 1 {name=l123 lab=vri}
-C {lab_pin.sym} 80 2920 0 0 {name=l124 lab=pref}
-C {lab_pin.sym} 120 2890 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 120 2920 0 1 {name=l126 lab=vdd}
-T {5 uA} 160 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 2920 0 0 {name=RBR w=0.5u l=100u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 2890 0 1 {name=l127 lab=vri}
-C {lab_pin.sym} 520 2950 0 1 {name=l128 lab=vss}
-T {52 kOhm, p and n near 0.27 V} 580 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 2920 0 0 {name=CBR model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 2890 0 1 {name=l129 lab=vri}
-C {lab_pin.sym} 1360 2950 0 1 {name=l130 lab=vss}
-T {1 pF} 1420 2860 0 0 0.2 0.2 {}
-T {fold cascode bias} 0 3080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3180 0 0 {name=MBK l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3210 0 1 {name=l131 lab=vkn}
-C {lab_pin.sym} 80 3180 0 0 {name=l132 lab=pref}
-C {lab_pin.sym} 120 3150 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 120 3180 0 1 {name=l134 lab=vdd}
-T {5 uA} 160 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3180 0 0 {name=RBK w=0.5u l=107.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3150 0 1 {name=l135 lab=vkn}
-C {lab_pin.sym} 520 3210 0 1 {name=l136 lab=vknd}
-T {56 kOhm, fold nodes near 0.28 V} 580 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3180 0 0 {name=MBKD l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 3150 0 1 {name=l137 lab=vknd}
-C {lab_pin.sym} 1340 3180 0 0 {name=l138 lab=vknd}
-C {lab_pin.sym} 1380 3210 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 1380 3180 0 1 {name=l140 lab=vss}
-T {a quarter of MKP} 1420 3120 0 0 0.2 0.2 {}
-T {PMOS cascode bias} 0 3340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 3440 0 0 {name=MBPN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3410 0 1 {name=l141 lab=vcp}
-C {lab_pin.sym} 80 3440 0 0 {name=l142 lab=nref}
-C {lab_pin.sym} 120 3470 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 120 3440 0 1 {name=l144 lab=vss}
-T {5 uA} 160 3380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3440 0 0 {name=RBP w=0.5u l=123.1u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3410 0 1 {name=l145 lab=vcpd}
-C {lab_pin.sym} 520 3470 0 1 {name=l146 lab=vcp}
-T {64 kOhm, 0.22 to 0.24 V of master Vsd, because the narrow diode sits about 70 mV under the cascodes' Vsg} 580 3380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3600 0 0 {name=MBPD l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3630 0 1 {name=l147 lab=vcpd}
-C {lab_pin.sym} 80 3600 0 0 {name=l148 lab=vcpd}
-C {lab_pin.sym} 120 3570 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 120 3600 0 1 {name=l150 lab=vdd}
-T {an eighth of the cascodes} 160 3540 0 0 0.2 0.2 {}
-T {NMOS cascode bias} 0 3760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3860 0 0 {name=MBNP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3890 0 1 {name=l151 lab=vcn}
-C {lab_pin.sym} 80 3860 0 0 {name=l152 lab=pref}
-C {lab_pin.sym} 120 3830 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 120 3860 0 1 {name=l154 lab=vdd}
-T {5 uA} 160 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3860 0 0 {name=RBN w=0.5u l=88.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3830 0 1 {name=l155 lab=vcn}
-C {lab_pin.sym} 520 3890 0 1 {name=l156 lab=vcnd}
-T {46 kOhm, flip master Vds} 580 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3860 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3830 0 1 {name=l157 lab=vcnd}
-C {lab_pin.sym} 920 3860 0 0 {name=l158 lab=vcnd}
-C {lab_pin.sym} 960 3890 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 960 3860 0 1 {name=l160 lab=vss}
-T {an eighth of the cascodes} 1000 3800 0 0 0.2 0.2 {}
-T {decoupling} 0 4020 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 4120 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4090 0 1 {name=l161 lab=vcp}
-C {lab_pin.sym} 100 4150 0 1 {name=l162 lab=vdd}
-T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 4060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 4120 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 4090 0 1 {name=l163 lab=vcn}
-C {lab_pin.sym} 940 4150 0 1 {name=l164 lab=vss}
-T {1 pF} 1000 4060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 4120 0 0 {name=CBK model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 4090 0 1 {name=l165 lab=vkn}
-C {lab_pin.sym} 1360 4150 0 1 {name=l166 lab=vss}
-T {0.25 pF} 1420 4060 0 0 0.2 0.2 {}
-T {bias off while en is low} 0 4280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 4380 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4410 0 1 {name=l167 lab=enb}
-C {lab_pin.sym} 80 4380 0 0 {name=l168 lab=en}
-C {lab_pin.sym} 120 4350 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 120 4380 0 1 {name=l170 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4380 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 4350 0 1 {name=l171 lab=enb}
-C {lab_pin.sym} 500 4380 0 0 {name=l172 lab=en}
-C {lab_pin.sym} 540 4410 0 1 {name=l173 lab=vss}
-C {lab_pin.sym} 540 4380 0 1 {name=l174 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 4380 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 4410 0 1 {name=l175 lab=vcp}
-C {lab_pin.sym} 920 4380 0 0 {name=l176 lab=en}
-C {lab_pin.sym} 960 4350 0 1 {name=l177 lab=vdd}
-C {lab_pin.sym} 960 4380 0 1 {name=l178 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4380 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 4350 0 1 {name=l179 lab=vcn}
-C {lab_pin.sym} 1340 4380 0 0 {name=l180 lab=enb}
-C {lab_pin.sym} 1380 4410 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 1380 4380 0 1 {name=l182 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 4540 0 0 {name=MXK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 4510 0 1 {name=l183 lab=vkn}
-C {lab_pin.sym} 80 4540 0 0 {name=l184 lab=enb}
-C {lab_pin.sym} 120 4570 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 120 4540 0 1 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4540 0 0 {name=MXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 4510 0 1 {name=l187 lab=gpa}
-C {lab_pin.sym} 500 4540 0 0 {name=l188 lab=enb}
-C {lab_pin.sym} 540 4570 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 540 4540 0 1 {name=l190 lab=vss}
-T {input cascodes off} 580 4480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 4540 0 0 {name=MXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 4510 0 1 {name=l191 lab=gna}
-C {lab_pin.sym} 920 4540 0 0 {name=l192 lab=enb}
-C {lab_pin.sym} 960 4570 0 1 {name=l193 lab=vss}
-C {lab_pin.sym} 960 4540 0 1 {name=l194 lab=vss}
+T {n regulating amplifier} 0 1560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1660 0 0 {name=MTN l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1690 0 1 {name=l63 lab=san}
+C {lab_pin.sym} 80 1660 0 0 {name=l64 lab=pref}
+C {lab_pin.sym} 120 1630 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 120 1660 0 1 {name=l66 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1660 0 0 {name=MAN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1690 0 1 {name=l67 lab=fan}
+C {lab_pin.sym} 500 1660 0 0 {name=l68 lab=n}
+C {lab_pin.sym} 540 1630 0 1 {name=l69 lab=san}
+C {lab_pin.sym} 540 1660 0 1 {name=l70 lab=san}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1660 0 0 {name=MAN2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1690 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 920 1660 0 0 {name=l72 lab=vri}
+C {lab_pin.sym} 960 1630 0 1 {name=l73 lab=san}
+C {lab_pin.sym} 960 1660 0 1 {name=l74 lab=san}
+C {sg13g2_pr/cap_cmim.sym} 1360 1660 0 0 {name=CSN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 1630 0 1 {name=l75 lab=san}
+C {lab_pin.sym} 1360 1690 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1820 0 0 {name=MFN l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1790 0 1 {name=l77 lab=fan}
+C {lab_pin.sym} 80 1820 0 0 {name=l78 lab=nref}
+C {lab_pin.sym} 120 1850 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 120 1820 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1820 0 0 {name=MKN l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1790 0 1 {name=l81 lab=gna}
+C {lab_pin.sym} 500 1820 0 0 {name=l82 lab=vkn}
+C {lab_pin.sym} 540 1850 0 1 {name=l83 lab=fan}
+C {lab_pin.sym} 540 1820 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1820 0 0 {name=MLN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1850 0 1 {name=l85 lab=gna}
+C {lab_pin.sym} 920 1820 0 0 {name=l86 lab=pref}
+C {lab_pin.sym} 960 1790 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 960 1820 0 1 {name=l88 lab=vdd}
+T {p flip} 0 1980 0 0 0.3 0.3 {}
+T {cold stack: PMOS copy 0.22 + cascode 0.35 + flip 0.51 = 1.08 V} 1720 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2080 0 0 {name=MPF1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2110 0 1 {name=l89 lab=af}
+C {lab_pin.sym} 80 2080 0 0 {name=l90 lab=dp}
+C {lab_pin.sym} 120 2050 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 120 2080 0 1 {name=l92 lab=vdd}
+T {copy of the p master, 3 um2, 1.4 %} 160 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2080 0 0 {name=MPF2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2110 0 1 {name=l93 lab=gnf}
+C {lab_pin.sym} 920 2080 0 0 {name=l94 lab=vcp}
+C {lab_pin.sym} 960 2050 0 1 {name=l95 lab=af}
+C {lab_pin.sym} 960 2080 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2080 0 0 {name=MNF1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2050 0 1 {name=l97 lab=bf}
+C {lab_pin.sym} 1340 2080 0 0 {name=l98 lab=gnf}
+C {lab_pin.sym} 1380 2110 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1380 2080 0 1 {name=l100 lab=vss}
+T {flip master, 2 um2, 2.8 %} 1420 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2240 0 0 {name=MNF2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2210 0 1 {name=l101 lab=gnf}
+C {lab_pin.sym} 80 2240 0 0 {name=l102 lab=vcn}
+C {lab_pin.sym} 120 2270 0 1 {name=l103 lab=bf}
+C {lab_pin.sym} 120 2240 0 1 {name=l104 lab=vss}
+T {low-voltage cascode} 160 2180 0 0 0.2 0.2 {}
+T {z output} 0 2400 0 0 0.3 0.3 {}
+T {cold stack: PMOS 0.21 + 0.17, z 0.70, NMOS 0.45 + 0.25 = 1.08 V} 1720 2420 0 0 0.2 0.2 {}
+T {z swings 0.12 V at cold, so MPZ2 runs into triode at the top of the swing} 1720 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2500 0 0 {name=MPZ1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2530 0 1 {name=l105 lab=az}
+C {lab_pin.sym} 80 2500 0 0 {name=l106 lab=dn}
+C {lab_pin.sym} 120 2470 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 120 2500 0 1 {name=l108 lab=vdd}
+T {n copy, 3 um2, 1.4 %} 160 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2500 0 0 {name=MPZ2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2530 0 1 {name=l109 lab=z}
+C {lab_pin.sym} 500 2500 0 0 {name=l110 lab=vcp}
+C {lab_pin.sym} 540 2470 0 1 {name=l111 lab=az}
+C {lab_pin.sym} 540 2500 0 1 {name=l112 lab=vdd}
+T {cascode at the master's Vds} 580 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2500 0 0 {name=MNZ1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2470 0 1 {name=l113 lab=bz}
+C {lab_pin.sym} 920 2500 0 0 {name=l114 lab=gnf}
+C {lab_pin.sym} 960 2530 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 960 2500 0 1 {name=l116 lab=vss}
+T {p copy, 2 um2, 2.8 %} 1000 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2500 0 0 {name=MNZ2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2470 0 1 {name=l117 lab=z}
+C {lab_pin.sym} 1340 2500 0 0 {name=l118 lab=vcn}
+C {lab_pin.sym} 1380 2530 0 1 {name=l119 lab=bz}
+C {lab_pin.sym} 1380 2500 0 1 {name=l120 lab=vss}
+T {cascode at the master's Vds} 1420 2440 0 0 0.2 0.2 {}
+T {input reference} 0 2660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2760 0 0 {name=MBR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2790 0 1 {name=l121 lab=vri}
+C {lab_pin.sym} 80 2760 0 0 {name=l122 lab=pref}
+C {lab_pin.sym} 120 2730 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 120 2760 0 1 {name=l124 lab=vdd}
+T {5 uA} 160 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 2760 0 0 {name=RBR w=0.5u l=100u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2730 0 1 {name=l125 lab=vri}
+C {lab_pin.sym} 520 2790 0 1 {name=l126 lab=vss}
+T {52 kOhm, p and n near 0.27 V} 580 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 2760 0 0 {name=CBR model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 2730 0 1 {name=l127 lab=vri}
+C {lab_pin.sym} 1360 2790 0 1 {name=l128 lab=vss}
+T {1 pF} 1420 2700 0 0 0.2 0.2 {}
+T {fold cascode bias} 0 2920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3020 0 0 {name=MBK l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3050 0 1 {name=l129 lab=vkn}
+C {lab_pin.sym} 80 3020 0 0 {name=l130 lab=pref}
+C {lab_pin.sym} 120 2990 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 120 3020 0 1 {name=l132 lab=vdd}
+T {5 uA} 160 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3020 0 0 {name=RBK w=0.5u l=107.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2990 0 1 {name=l133 lab=vkn}
+C {lab_pin.sym} 520 3050 0 1 {name=l134 lab=vknd}
+T {56 kOhm, fold nodes near 0.28 V} 580 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3020 0 0 {name=MBKD l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2990 0 1 {name=l135 lab=vknd}
+C {lab_pin.sym} 1340 3020 0 0 {name=l136 lab=vknd}
+C {lab_pin.sym} 1380 3050 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1380 3020 0 1 {name=l138 lab=vss}
+T {a quarter of MKP} 1420 2960 0 0 0.2 0.2 {}
+T {PMOS cascode bias} 0 3180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3280 0 0 {name=MBPN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3250 0 1 {name=l139 lab=vcp}
+C {lab_pin.sym} 80 3280 0 0 {name=l140 lab=nref}
+C {lab_pin.sym} 120 3310 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 120 3280 0 1 {name=l142 lab=vss}
+T {5 uA} 160 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3280 0 0 {name=RBP w=0.5u l=123.1u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3250 0 1 {name=l143 lab=vcpd}
+C {lab_pin.sym} 520 3310 0 1 {name=l144 lab=vcp}
+T {64 kOhm, 0.22 to 0.24 V of master Vsd, because the narrow diode sits about 70 mV under the cascodes' Vsg} 580 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3440 0 0 {name=MBPD l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3470 0 1 {name=l145 lab=vcpd}
+C {lab_pin.sym} 80 3440 0 0 {name=l146 lab=vcpd}
+C {lab_pin.sym} 120 3410 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 120 3440 0 1 {name=l148 lab=vdd}
+T {an eighth of the cascodes} 160 3380 0 0 0.2 0.2 {}
+T {NMOS cascode bias} 0 3600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3700 0 0 {name=MBNP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3730 0 1 {name=l149 lab=vcn}
+C {lab_pin.sym} 80 3700 0 0 {name=l150 lab=pref}
+C {lab_pin.sym} 120 3670 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 120 3700 0 1 {name=l152 lab=vdd}
+T {5 uA} 160 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3700 0 0 {name=RBN w=0.5u l=88.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3670 0 1 {name=l153 lab=vcn}
+C {lab_pin.sym} 520 3730 0 1 {name=l154 lab=vcnd}
+T {46 kOhm, flip master Vds} 580 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3700 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3670 0 1 {name=l155 lab=vcnd}
+C {lab_pin.sym} 920 3700 0 0 {name=l156 lab=vcnd}
+C {lab_pin.sym} 960 3730 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 960 3700 0 1 {name=l158 lab=vss}
+T {an eighth of the cascodes} 1000 3640 0 0 0.2 0.2 {}
+T {decoupling} 0 3860 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 3960 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 3930 0 1 {name=l159 lab=vcp}
+C {lab_pin.sym} 100 3990 0 1 {name=l160 lab=vdd}
+T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 3960 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 3930 0 1 {name=l161 lab=vcn}
+C {lab_pin.sym} 940 3990 0 1 {name=l162 lab=vss}
+T {1 pF} 1000 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 3960 0 0 {name=CBK model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 3930 0 1 {name=l163 lab=vkn}
+C {lab_pin.sym} 1360 3990 0 1 {name=l164 lab=vss}
+T {0.25 pF} 1420 3900 0 0 0.2 0.2 {}
+T {bias off while en is low} 0 4120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4220 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4250 0 1 {name=l165 lab=enb}
+C {lab_pin.sym} 80 4220 0 0 {name=l166 lab=en}
+C {lab_pin.sym} 120 4190 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 120 4220 0 1 {name=l168 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4220 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4190 0 1 {name=l169 lab=enb}
+C {lab_pin.sym} 500 4220 0 0 {name=l170 lab=en}
+C {lab_pin.sym} 540 4250 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 540 4220 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 4220 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 4250 0 1 {name=l173 lab=vcp}
+C {lab_pin.sym} 920 4220 0 0 {name=l174 lab=en}
+C {lab_pin.sym} 960 4190 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 960 4220 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4220 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 4190 0 1 {name=l177 lab=vcn}
+C {lab_pin.sym} 1340 4220 0 0 {name=l178 lab=enb}
+C {lab_pin.sym} 1380 4250 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 1380 4220 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 4380 0 0 {name=MXK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 4350 0 1 {name=l181 lab=vkn}
+C {lab_pin.sym} 80 4380 0 0 {name=l182 lab=enb}
+C {lab_pin.sym} 120 4410 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 120 4380 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4380 0 0 {name=MXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4350 0 1 {name=l185 lab=gpa}
+C {lab_pin.sym} 500 4380 0 0 {name=l186 lab=enb}
+C {lab_pin.sym} 540 4410 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 540 4380 0 1 {name=l188 lab=vss}
+T {input cascodes off} 580 4320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 4380 0 0 {name=MXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 4350 0 1 {name=l189 lab=gna}
+C {lab_pin.sym} 920 4380 0 0 {name=l190 lab=enb}
+C {lab_pin.sym} 960 4410 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 960 4380 0 1 {name=l192 lab=vss}
