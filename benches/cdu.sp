@@ -19,7 +19,7 @@ xcdu vdd 0 p n zi dn gnf vcp vcn nref pref gpa gpc gna gnc cdu
 * z current sense
 Vzs zi z 0
 xzcopy vdd 0 dn gnf vcp vcn io1 rep1 rep2 zcopy
-xota vdd 0 zg xp io2 vtail 0 pref nref ota
+xota vdd 0 en zg xp io2 vtail 0 pref nref ota
 xc1 xp p cap_cmim w={c1_side} l={c1_side} m=1
 xc2 z 0 cap_cmim w={c2_side} l={c2_side} m=1
 
@@ -28,8 +28,8 @@ Lz z zg 1k
 Cz zg zac 1
 Vzac zac 0 dc 0 ac 0
 
-* tail at its regulated value, one tail unit at a quarter of It
-Itail vdd vtail 19u
+* tail at its regulated value at tt, through a one-unit master as in the agc
+Itail vdd vtail 15u
 xtail vtail vtail 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
 
 * loads as in the IP

@@ -44,10 +44,10 @@ set devices = ( xcdu.xmsp.nsg13_lv_nmos xcdu.xmsn.nsg13_lv_nmos xcdu.xmsx.nsg13_
 + xcdu.xmpn1.nsg13_lv_pmos xcdu.xmpn2.nsg13_lv_pmos xcdu.xmpf1.nsg13_lv_pmos xcdu.xmpf2.nsg13_lv_pmos
 + xcdu.xmpz1.nsg13_lv_pmos xcdu.xmpz2.nsg13_lv_pmos
 + xzcopy.xmno1a.nsg13_lv_nmos xzcopy.xmno2a.nsg13_lv_nmos xzcopy.xmpo1a.nsg13_lv_pmos xzcopy.xmpo2a.nsg13_lv_pmos
-+ xota.xmxb.nsg13_lv_nmos xota.xmtxa.nsg13_lv_nmos xota.xmtxb.nsg13_lv_nmos xota.xmcx.nsg13_lv_nmos
-+ xota.xmib.nsg13_lv_nmos xota.xmtia.nsg13_lv_nmos xota.xmtib.nsg13_lv_nmos xota.xmci.nsg13_lv_nmos
-+ xota.xmpxt.nsg13_lv_pmos xota.xmpxs.nsg13_lv_pmos xota.xmpxc.nsg13_lv_pmos xota.xmpit.nsg13_lv_pmos
-+ xota.xmpic.nsg13_lv_pmos )
++ xota.xmxa.nsg13_lv_nmos xota.xmxb.nsg13_lv_nmos xota.xmtxa.nsg13_lv_nmos xota.xmtxb.nsg13_lv_nmos
++ xota.xmcx.nsg13_lv_nmos xota.xmia.nsg13_lv_nmos xota.xmib.nsg13_lv_nmos xota.xmtia.nsg13_lv_nmos
++ xota.xmtib.nsg13_lv_nmos xota.xmci.nsg13_lv_nmos xota.xmpxt.nsg13_lv_pmos xota.xmpxs.nsg13_lv_pmos
++ xota.xmpxc.nsg13_lv_pmos xota.xmpit.nsg13_lv_pmos xota.xmpic.nsg13_lv_pmos )
 
 save v(en) v(io1) v(io2) v(mid) i(vdd) v(xdut.xp)
 * tail replica unit, whose drain sits at a quiet node

@@ -5,7 +5,7 @@
 .subckt potq_core vdd vss en xp n io1 io2 rep1 rep2 vtail hold nref pref
 xcdu vdd vss p n z dn gnf vcp vcn nref pref gp gp gn gn cdu
 xzcopy vdd vss dn gnf vcp vcn io1 rep1 rep2 zcopy
-xota vdd vss z xp io2 vtail hold pref nref ota
+xota vdd vss en z xp io2 vtail hold pref nref ota
 
 xc1 xp p cap_cmim w={c1_side} l={c1_side} m=1
 xc2 z vss cap_cmim w={c2_side} l={c2_side} m=1

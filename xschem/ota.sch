@@ -9,221 +9,299 @@ E {}
 T {typed out by xschem/typeset.py from xschem/cells/ota.cells, do not edit} -180 -80 0 0 0.3 0.3 {}
 C {iopin.sym} -180 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -180 20 0 0 {name=p2 lab=vss}
-C {iopin.sym} -180 40 0 0 {name=p3 lab=z}
-C {iopin.sym} -180 60 0 0 {name=p4 lab=xp}
-C {iopin.sym} -180 80 0 0 {name=p5 lab=io2}
-C {iopin.sym} -180 100 0 0 {name=p6 lab=vtail}
-C {iopin.sym} -180 120 0 0 {name=p7 lab=hold}
-C {iopin.sym} -180 140 0 0 {name=p8 lab=pref}
-C {iopin.sym} -180 160 0 0 {name=p9 lab=nref}
-C {sg13g2_pr/sub.sym} -180 220 0 0 {name=l0 lab=sub!}
-T {reference gate and z hold level} 0 0 0 0 0.3 0.3 {}
-T {cold: vref 0.73 = tail 0.18 + pair Vgs 0.55} 1720 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MPV l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 130 0 1 {name=l1 lab=vref}
-C {lab_pin.sym} 80 100 0 0 {name=l2 lab=pref}
+C {iopin.sym} -180 40 0 0 {name=p3 lab=en}
+C {iopin.sym} -180 60 0 0 {name=p4 lab=z}
+C {iopin.sym} -180 80 0 0 {name=p5 lab=xp}
+C {iopin.sym} -180 100 0 0 {name=p6 lab=io2}
+C {iopin.sym} -180 120 0 0 {name=p7 lab=vtail}
+C {iopin.sym} -180 140 0 0 {name=p8 lab=hold}
+C {iopin.sym} -180 160 0 0 {name=p9 lab=pref}
+C {iopin.sym} -180 180 0 0 {name=p10 lab=nref}
+C {sg13g2_pr/sub.sym} -180 240 0 0 {name=l0 lab=sub!}
+T {enable} 0 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 130 0 1 {name=l1 lab=enb}
+C {lab_pin.sym} 80 100 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 120 70 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=vdd}
-T {20 uA, two pref units} 160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 100 0 0 {name=RVH w=1u l=40u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 70 0 1 {name=l5 lab=vref}
-C {lab_pin.sym} 520 130 0 1 {name=l6 lab=vhd}
-T {10.4 kOhm puts the hold level 0.2 V under vref, which kicks z on release} 580 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=MNV l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 230 0 1 {name=l7 lab=vhd}
-C {lab_pin.sym} 80 260 0 0 {name=l8 lab=vref}
-C {lab_pin.sym} 120 290 0 1 {name=l9 lab=vsr}
-C {lab_pin.sym} 120 260 0 1 {name=l10 lab=vss}
-T {one pair finger, so vref tracks the pair's Vgs} 160 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 260 0 0 {name=RVS w=1u l=34.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 230 0 1 {name=l11 lab=vsr}
-C {lab_pin.sym} 940 290 0 1 {name=l12 lab=vss}
-T {9 kOhm, 0.18 V of tail headroom} 1000 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 420 0 0 {name=CV model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 390 0 1 {name=l13 lab=vref}
-C {lab_pin.sym} 100 450 0 1 {name=l14 lab=vss}
-T {2 pF, holds vref against the pairs' gate coupling} 160 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 420 0 0 {name=MHZ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 390 0 1 {name=l15 lab=z}
-C {lab_pin.sym} 920 420 0 0 {name=l16 lab=hold}
-C {lab_pin.sym} 960 450 0 1 {name=l17 lab=vhd}
-C {lab_pin.sym} 960 420 0 1 {name=l18 lab=vss}
-T {z hold while en is low or bias not ready} 1000 360 0 0 0.2 0.2 {}
-T {xp pair, degenerated, outputs from the drain} 0 580 0 0 0.3 0.3 {}
-T {cold stack: tail 0.19 + pair 0.16 + cascode 0.38 + xp 0.73, then 0.09 V for the PMOS cascode (34 mV into triode) and 0.26 V for the sources} 1720 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 680 0 0 {name=MXA l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 650 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 80 680 0 0 {name=l20 lab=z}
-C {lab_pin.sym} 120 710 0 1 {name=l21 lab=sxa}
-C {lab_pin.sym} 120 680 0 1 {name=l22 lab=vss}
-T {wide, so Rs sets most of Gm} 160 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 680 0 0 {name=MXB l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 650 0 1 {name=l23 lab=dxb}
-C {lab_pin.sym} 500 680 0 0 {name=l24 lab=vref}
-C {lab_pin.sym} 540 710 0 1 {name=l25 lab=sxb}
-C {lab_pin.sym} 540 680 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/rppd.sym} 940 680 0 0 {name=RXS w=2u l=11.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 650 0 1 {name=l27 lab=sxa}
-C {lab_pin.sym} 940 710 0 1 {name=l28 lab=sxb}
-T {1.5 kOhm degeneration} 1000 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 680 0 0 {name=MTXA l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 650 0 1 {name=l29 lab=sxa}
-C {lab_pin.sym} 1340 680 0 0 {name=l30 lab=vtail}
-C {lab_pin.sym} 1380 710 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 1380 680 0 1 {name=l32 lab=vss}
-T {four tail units} 1420 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 840 0 0 {name=MTXB l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 810 0 1 {name=l33 lab=sxb}
-C {lab_pin.sym} 80 840 0 0 {name=l34 lab=vtail}
-C {lab_pin.sym} 120 870 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 120 840 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 840 0 0 {name=MCX l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 810 0 1 {name=l37 lab=xp}
-C {lab_pin.sym} 500 840 0 0 {name=l38 lab=vcx}
-C {lab_pin.sym} 540 870 0 1 {name=l39 lab=dxb}
-C {lab_pin.sym} 540 840 0 1 {name=l40 lab=vss}
-T {cascode, keeps Rx high and the drain out of xp's swing} 580 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1000 0 0 {name=MPXT l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1030 0 1 {name=l41 lab=xa}
-C {lab_pin.sym} 80 1000 0 0 {name=l42 lab=ptail}
-C {lab_pin.sym} 120 970 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 120 1000 0 1 {name=l44 lab=vdd}
-T {cancels the tail DC, tracks the agc} 160 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1000 0 0 {name=MPXS l=0.5u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1030 0 1 {name=l45 lab=xa}
-C {lab_pin.sym} 920 1000 0 0 {name=l46 lab=pxs}
-C {lab_pin.sym} 960 970 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 960 1000 0 1 {name=l48 lab=vdd}
-T {70 uA of xp DC through R} 1000 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1160 0 0 {name=MPXC l=0.13u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1190 0 1 {name=l49 lab=xp}
-C {lab_pin.sym} 80 1160 0 0 {name=l50 lab=vco}
-C {lab_pin.sym} 120 1130 0 1 {name=l51 lab=xa}
-C {lab_pin.sym} 120 1160 0 1 {name=l52 lab=vdd}
-T {wide for a low Vsg at 170 uA} 160 1100 0 0 0.2 0.2 {}
-T {io2 pair, four times the xp pair} 0 1320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1420 0 0 {name=MIA l=0.13u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1390 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 80 1420 0 0 {name=l54 lab=z}
-C {lab_pin.sym} 120 1450 0 1 {name=l55 lab=sia}
-C {lab_pin.sym} 120 1420 0 1 {name=l56 lab=vss}
-T {4 x MXA} 160 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1420 0 0 {name=MIB l=0.13u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1390 0 1 {name=l57 lab=dib}
-C {lab_pin.sym} 500 1420 0 0 {name=l58 lab=vref}
-C {lab_pin.sym} 540 1450 0 1 {name=l59 lab=sib}
-C {lab_pin.sym} 540 1420 0 1 {name=l60 lab=vss}
-T {4 x MXB} 580 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 1420 0 0 {name=RIS w=8u l=11.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 1390 0 1 {name=l61 lab=sia}
-C {lab_pin.sym} 940 1450 0 1 {name=l62 lab=sib}
-T {375 Ohm, a quarter of RXS} 1000 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1420 0 0 {name=MTIA l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1390 0 1 {name=l63 lab=sia}
-C {lab_pin.sym} 1340 1420 0 0 {name=l64 lab=vtail}
-C {lab_pin.sym} 1380 1450 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 1380 1420 0 1 {name=l66 lab=vss}
-T {sixteen tail units} 1420 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1580 0 0 {name=MTIB l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1550 0 1 {name=l67 lab=sib}
-C {lab_pin.sym} 80 1580 0 0 {name=l68 lab=vtail}
-C {lab_pin.sym} 120 1610 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 120 1580 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1580 0 0 {name=MCI l=0.13u w=64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1550 0 1 {name=l71 lab=io2}
-C {lab_pin.sym} 500 1580 0 0 {name=l72 lab=vcx}
-C {lab_pin.sym} 540 1610 0 1 {name=l73 lab=dib}
-C {lab_pin.sym} 540 1580 0 1 {name=l74 lab=vss}
-T {4 x MCX} 580 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1580 0 0 {name=MPIT l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1610 0 1 {name=l75 lab=ia}
-C {lab_pin.sym} 920 1580 0 0 {name=l76 lab=ptail}
-C {lab_pin.sym} 960 1550 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 960 1580 0 1 {name=l78 lab=vdd}
-T {cancels the tail DC} 1000 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1580 0 0 {name=MPIC l=0.13u w=128u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1610 0 1 {name=l79 lab=io2}
-C {lab_pin.sym} 1340 1580 0 0 {name=l80 lab=vco}
-C {lab_pin.sym} 1380 1550 0 1 {name=l81 lab=ia}
-C {lab_pin.sym} 1380 1580 0 1 {name=l82 lab=vdd}
-T {cascode} 1420 1520 0 0 0.2 0.2 {}
-T {tail replica for the PMOS sources} 0 1740 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1840 0 0 {name=MRP l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1810 0 1 {name=l83 lab=ptail}
-C {lab_pin.sym} 80 1840 0 0 {name=l84 lab=vref}
-C {lab_pin.sym} 120 1870 0 1 {name=l85 lab=srep}
-C {lab_pin.sym} 120 1840 0 1 {name=l86 lab=vss}
-T {one pair finger, so the replica tail sits at the tails' Vds} 160 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 1840 0 0 {name=MTR l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 1810 0 1 {name=l87 lab=srep}
-C {lab_pin.sym} 920 1840 0 0 {name=l88 lab=vtail}
-C {lab_pin.sym} 960 1870 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 960 1840 0 1 {name=l90 lab=vss}
-T {one tail unit, a quarter of It} 1000 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=MPTD l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2030 0 1 {name=l91 lab=ptail}
-C {lab_pin.sym} 80 2000 0 0 {name=l92 lab=ptail}
-C {lab_pin.sym} 120 1970 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 120 2000 0 1 {name=l94 lab=vdd}
-T {two fingers of MPXT} 160 1940 0 0 0.2 0.2 {}
-T {xp DC source line} 0 2160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2260 0 0 {name=MNXD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2230 0 1 {name=l95 lab=pxs}
-C {lab_pin.sym} 80 2260 0 0 {name=l96 lab=nref}
-C {lab_pin.sym} 120 2290 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 120 2260 0 1 {name=l98 lab=vss}
-T {one nref unit} 160 2200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2260 0 0 {name=MPXD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2290 0 1 {name=l99 lab=pxs}
-C {lab_pin.sym} 500 2260 0 0 {name=l100 lab=pxs}
-C {lab_pin.sym} 540 2230 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 540 2260 0 1 {name=l102 lab=vdd}
-T {one finger of MPXS, lower Vdsat than the pref line} 580 2200 0 0 0.2 0.2 {}
-T {cascode bias} 0 2420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2520 0 0 {name=MBX l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2550 0 1 {name=l103 lab=vcx}
-C {lab_pin.sym} 80 2520 0 0 {name=l104 lab=pref}
-C {lab_pin.sym} 120 2490 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 120 2520 0 1 {name=l106 lab=vdd}
-T {10 uA} 160 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 2520 0 0 {name=RBX w=0.5u l=62u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 2490 0 1 {name=l107 lab=vcx}
-C {lab_pin.sym} 520 2550 0 1 {name=l108 lab=vcxd}
-T {32 kOhm above the diode} 580 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2520 0 0 {name=MBXD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 2490 0 1 {name=l109 lab=vcxd}
-C {lab_pin.sym} 920 2520 0 0 {name=l110 lab=vcxd}
-C {lab_pin.sym} 960 2550 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 960 2520 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2520 0 0 {name=MBO l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2490 0 1 {name=l113 lab=vco}
-C {lab_pin.sym} 1340 2520 0 0 {name=l114 lab=nref}
-C {lab_pin.sym} 1380 2550 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1380 2520 0 1 {name=l116 lab=vss}
-T {10 uA} 1420 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 2680 0 0 {name=RBO w=0.5u l=38.4u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 2650 0 1 {name=l117 lab=vcod}
-C {lab_pin.sym} 100 2710 0 1 {name=l118 lab=vco}
-T {20 kOhm under the diode} 160 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2680 0 0 {name=MBOD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2710 0 1 {name=l119 lab=vcod}
-C {lab_pin.sym} 500 2680 0 0 {name=l120 lab=vcod}
-C {lab_pin.sym} 540 2650 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} 540 2680 0 1 {name=l122 lab=vdd}
-T {bias decoupling} 0 2840 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2940 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2910 0 1 {name=l123 lab=vcx}
-C {lab_pin.sym} 100 2970 0 1 {name=l124 lab=vss}
-T {1 pF, the cascode gates would follow the drains through Cgd} 160 2880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 2940 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 2910 0 1 {name=l125 lab=vco}
-C {lab_pin.sym} 940 2970 0 1 {name=l126 lab=vdd}
-T {1 pF} 1000 2880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 3100 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 3070 0 1 {name=l127 lab=ptail}
-C {lab_pin.sym} 100 3130 0 1 {name=l128 lab=vdd}
-T {1 pF, 64 um of gate on this line} 160 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 3100 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 3070 0 1 {name=l129 lab=vtail}
-C {lab_pin.sym} 940 3130 0 1 {name=l130 lab=vss}
-T {1 pF} 1000 3040 0 0 0.2 0.2 {}
+T {min length} 160 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 70 0 1 {name=l5 lab=enb}
+C {lab_pin.sym} 500 100 0 0 {name=l6 lab=en}
+C {lab_pin.sym} 540 130 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 540 100 0 1 {name=l8 lab=vss}
+T {min length} 580 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=MOV l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 70 0 1 {name=l9 lab=vref}
+C {lab_pin.sym} 920 100 0 0 {name=l10 lab=enb}
+C {lab_pin.sym} 960 130 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 960 100 0 1 {name=l12 lab=vss}
+T {holds vref, and with it the hold level, at vss while en is low} 1000 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=MOX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 230 0 1 {name=l13 lab=vcx}
+C {lab_pin.sym} 80 260 0 0 {name=l14 lab=enb}
+C {lab_pin.sym} 120 290 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 120 260 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MOG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 230 0 1 {name=l17 lab=vtail}
+C {lab_pin.sym} 500 260 0 0 {name=l18 lab=enb}
+C {lab_pin.sym} 540 290 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 540 260 0 1 {name=l20 lab=vss}
+T {tails off while en is low, so the operating point needs no transient fallback} 580 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 260 0 0 {name=MOO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 290 0 1 {name=l21 lab=vco}
+C {lab_pin.sym} 1340 260 0 0 {name=l22 lab=en}
+C {lab_pin.sym} 1380 230 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 1380 260 0 1 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 420 0 0 {name=MOT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 450 0 1 {name=l25 lab=ptail}
+C {lab_pin.sym} 80 420 0 0 {name=l26 lab=en}
+C {lab_pin.sym} 120 390 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 120 420 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 420 0 0 {name=MOS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 450 0 1 {name=l29 lab=pxs}
+C {lab_pin.sym} 500 420 0 0 {name=l30 lab=en}
+C {lab_pin.sym} 540 390 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 540 420 0 1 {name=l32 lab=vdd}
+T {reference gate and z hold level} 0 580 0 0 0.3 0.3 {}
+T {cold: vref 0.74 = tail 0.2 + pair Vgs 0.54, z sits at about 0.70 V} 1720 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 680 0 0 {name=MPV l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 710 0 1 {name=l33 lab=vref}
+C {lab_pin.sym} 80 680 0 0 {name=l34 lab=pref}
+C {lab_pin.sym} 120 650 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 120 680 0 1 {name=l36 lab=vdd}
+T {10 uA, one pref unit} 160 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 680 0 0 {name=RVH w=1u l=80u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 650 0 1 {name=l37 lab=vref}
+C {lab_pin.sym} 520 710 0 1 {name=l38 lab=vhd}
+T {20.8 kOhm puts the hold level 0.2 V under vref, which kicks z on release} 580 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 840 0 0 {name=MNV l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 810 0 1 {name=l39 lab=vhd}
+C {lab_pin.sym} 80 840 0 0 {name=l40 lab=vref}
+C {lab_pin.sym} 120 870 0 1 {name=l41 lab=vsr}
+C {lab_pin.sym} 120 840 0 1 {name=l42 lab=vss}
+T {one pair finger at the pair's current density} 160 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 840 0 0 {name=RVS w=1u l=76.9u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 810 0 1 {name=l43 lab=vsr}
+C {lab_pin.sym} 940 870 0 1 {name=l44 lab=vss}
+T {20 kOhm, 0.2 V of tail headroom} 1000 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CV model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 970 0 1 {name=l45 lab=vref}
+C {lab_pin.sym} 100 1030 0 1 {name=l46 lab=vss}
+T {2 pF, holds vref against the pairs' gate coupling} 160 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1000 0 0 {name=MHZ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 970 0 1 {name=l47 lab=z}
+C {lab_pin.sym} 920 1000 0 0 {name=l48 lab=hold}
+C {lab_pin.sym} 960 1030 0 1 {name=l49 lab=vhd}
+C {lab_pin.sym} 960 1000 0 1 {name=l50 lab=vss}
+T {z hold while en is low or bias not ready} 1000 940 0 0 0.2 0.2 {}
+T {xp pair, degenerated, outputs from the drain} 0 1160 0 0 0.3 0.3 {}
+T {cold stack: tail 0.19 + pair 0.15 + cascode 0.28 = xp 0.62 at the trough, PMOS pair 0.26 V above the crest} 1720 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1260 0 0 {name=MXA l=0.13u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1230 0 1 {name=l51 lab=dxa}
+C {lab_pin.sym} 80 1260 0 0 {name=l52 lab=z}
+C {lab_pin.sym} 120 1290 0 1 {name=l53 lab=sxa}
+C {lab_pin.sym} 120 1260 0 1 {name=l54 lab=vss}
+T {wide, weak inversion for a low Vgs at cold} 160 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1260 0 0 {name=MXB l=0.13u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1230 0 1 {name=l55 lab=dxb}
+C {lab_pin.sym} 920 1260 0 0 {name=l56 lab=vref}
+C {lab_pin.sym} 960 1290 0 1 {name=l57 lab=sxb}
+C {lab_pin.sym} 960 1260 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/rppd.sym} 1360 1260 0 0 {name=RXS w=2u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 1230 0 1 {name=l59 lab=sxa}
+C {lab_pin.sym} 1360 1290 0 1 {name=l60 lab=sxb}
+T {0.55 kOhm, four times RIS} 1420 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1420 0 0 {name=MTXA l=0.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1390 0 1 {name=l61 lab=sxa}
+C {lab_pin.sym} 80 1420 0 0 {name=l62 lab=vtail}
+C {lab_pin.sym} 120 1450 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 120 1420 0 1 {name=l64 lab=vss}
+T {three tail units, m = 0.55 at regulation} 160 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1420 0 0 {name=MTXB l=0.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1390 0 1 {name=l65 lab=sxb}
+C {lab_pin.sym} 920 1420 0 0 {name=l66 lab=vtail}
+C {lab_pin.sym} 960 1450 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 960 1420 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1580 0 0 {name=MCX l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1550 0 1 {name=l69 lab=xp}
+C {lab_pin.sym} 80 1580 0 0 {name=l70 lab=vcx}
+C {lab_pin.sym} 120 1610 0 1 {name=l71 lab=dxb}
+C {lab_pin.sym} 120 1580 0 1 {name=l72 lab=vss}
+T {cascode, keeps Rx high and the drain out of xp's swing} 160 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1580 0 0 {name=MPXT l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1610 0 1 {name=l73 lab=xa}
+C {lab_pin.sym} 920 1580 0 0 {name=l74 lab=ptail}
+C {lab_pin.sym} 960 1550 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 960 1580 0 1 {name=l76 lab=vdd}
+T {cancels the tail DC, three MPTD copies} 1000 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1740 0 0 {name=MPXS l=0.5u w=54.8u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1770 0 1 {name=l77 lab=xa}
+C {lab_pin.sym} 80 1740 0 0 {name=l78 lab=pxs}
+C {lab_pin.sym} 120 1710 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 120 1740 0 1 {name=l80 lab=vdd}
+T {68 uA of xp DC, trimmed to meet the n input's 70 uA sink at its Vds} 160 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1740 0 0 {name=MPXC l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1770 0 1 {name=l81 lab=xp}
+C {lab_pin.sym} 920 1740 0 0 {name=l82 lab=vco}
+C {lab_pin.sym} 960 1710 0 1 {name=l83 lab=xa}
+C {lab_pin.sym} 960 1740 0 1 {name=l84 lab=vdd}
+T {io2 pair, four times the xp pair} 0 1900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2000 0 0 {name=MIA l=0.13u w=192u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1970 0 1 {name=l85 lab=dia}
+C {lab_pin.sym} 80 2000 0 0 {name=l86 lab=z}
+C {lab_pin.sym} 120 2030 0 1 {name=l87 lab=sia}
+C {lab_pin.sym} 120 2000 0 1 {name=l88 lab=vss}
+T {4 x MXA} 160 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=MIB l=0.13u w=192u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1970 0 1 {name=l89 lab=dib}
+C {lab_pin.sym} 500 2000 0 0 {name=l90 lab=vref}
+C {lab_pin.sym} 540 2030 0 1 {name=l91 lab=sib}
+C {lab_pin.sym} 540 2000 0 1 {name=l92 lab=vss}
+T {4 x MXB} 580 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 2000 0 0 {name=RIS w=8u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 1970 0 1 {name=l93 lab=sia}
+C {lab_pin.sym} 940 2030 0 1 {name=l94 lab=sib}
+T {4 x RXS in width} 1000 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2000 0 0 {name=MTIA l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1970 0 1 {name=l95 lab=sia}
+C {lab_pin.sym} 1340 2000 0 0 {name=l96 lab=vtail}
+C {lab_pin.sym} 1380 2030 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1380 2000 0 1 {name=l98 lab=vss}
+T {twelve tail units} 1420 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2160 0 0 {name=MTIB l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2130 0 1 {name=l99 lab=sib}
+C {lab_pin.sym} 80 2160 0 0 {name=l100 lab=vtail}
+C {lab_pin.sym} 120 2190 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 120 2160 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2160 0 0 {name=MCI l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2130 0 1 {name=l103 lab=io2}
+C {lab_pin.sym} 500 2160 0 0 {name=l104 lab=vcx}
+C {lab_pin.sym} 540 2190 0 1 {name=l105 lab=dib}
+C {lab_pin.sym} 540 2160 0 1 {name=l106 lab=vss}
+T {4 x MCX} 580 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2160 0 0 {name=MPIT l=0.5u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2190 0 1 {name=l107 lab=ia}
+C {lab_pin.sym} 920 2160 0 0 {name=l108 lab=ptail}
+C {lab_pin.sym} 960 2130 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 960 2160 0 1 {name=l110 lab=vdd}
+T {4 x MPXT} 1000 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2320 0 0 {name=MPIC l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2350 0 1 {name=l111 lab=io2}
+C {lab_pin.sym} 80 2320 0 0 {name=l112 lab=vco}
+C {lab_pin.sym} 120 2290 0 1 {name=l113 lab=ia}
+C {lab_pin.sym} 120 2320 0 1 {name=l114 lab=vdd}
+T {small, so io2 carries about the drain capacitance of io1} 160 2260 0 0 0.2 0.2 {}
+T {tail coupling neutralization} 0 2480 0 0 0.3 0.3 {}
+T {The z-side sources move with z and pull vtail through the tails' Cgd, which the one-unit agc master} 1720 2500 0 0 0.2 0.2 {}
+T {cannot hold at 20 MHz. The z-side drains sit on small loads and swing against z, and CNX and CNI feed that} 1720 2530 0 0 0.2 0.2 {}
+T {swing back into vtail. The sizes null the z to io2 lag of the cdu testbench at tt.} 1720 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2580 0 0 {name=RXL w=0.5u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2550 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 100 2610 0 1 {name=l116 lab=dxa}
+T {2.1 kOhm, four times RIL} 160 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 2580 0 0 {name=RIL w=2u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2550 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 520 2610 0 1 {name=l118 lab=dia}
+T {0.52 kOhm, 54 mV against z at regulation} 580 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 2580 0 0 {name=CNX model=cap_cmim w=3.38u l=3.38u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 2550 0 1 {name=l119 lab=dxa}
+C {lab_pin.sym} 1360 2610 0 1 {name=l120 lab=vtail}
+T {a quarter of CNI} 1420 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2740 0 0 {name=CNI model=cap_cmim w=6.75u l=6.75u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2710 0 1 {name=l121 lab=dia}
+C {lab_pin.sym} 100 2770 0 1 {name=l122 lab=vtail}
+T {68 fF} 160 2680 0 0 0.2 0.2 {}
+T {tail replica for the PMOS sources} 0 2900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3000 0 0 {name=MRP l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2970 0 1 {name=l123 lab=ptail}
+C {lab_pin.sym} 80 3000 0 0 {name=l124 lab=vref}
+C {lab_pin.sym} 120 3030 0 1 {name=l125 lab=srep}
+C {lab_pin.sym} 120 3000 0 1 {name=l126 lab=vss}
+T {one pair finger, so the replica tail sits at the tails' Vds} 160 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3000 0 0 {name=MTR l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2970 0 1 {name=l127 lab=srep}
+C {lab_pin.sym} 920 3000 0 0 {name=l128 lab=vtail}
+C {lab_pin.sym} 960 3030 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 960 3000 0 1 {name=l130 lab=vss}
+T {one tail unit} 1000 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3160 0 0 {name=MPTD l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3190 0 1 {name=l131 lab=ptail}
+C {lab_pin.sym} 80 3160 0 0 {name=l132 lab=ptail}
+C {lab_pin.sym} 120 3130 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 120 3160 0 1 {name=l134 lab=vdd}
+T {wide for a low Vdsat in every copy} 160 3100 0 0 0.2 0.2 {}
+T {xp DC source line} 0 3320 0 0 0.3 0.3 {}
+T {io2 DC is four times the error between MPXS and the n input's sink, so both sit at matched Vds} 1720 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3420 0 0 {name=MNXD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3390 0 1 {name=l135 lab=nxd}
+C {lab_pin.sym} 80 3420 0 0 {name=l136 lab=nref}
+C {lab_pin.sym} 120 3450 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 120 3420 0 1 {name=l138 lab=vss}
+T {one nref unit, as MSX in cdu} 160 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3420 0 0 {name=MNXC l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3390 0 1 {name=l139 lab=pxs}
+C {lab_pin.sym} 920 3420 0 0 {name=l140 lab=vcx}
+C {lab_pin.sym} 960 3450 0 1 {name=l141 lab=nxd}
+C {lab_pin.sym} 960 3420 0 1 {name=l142 lab=vss}
+T {holds MNXD near the n input's Vds} 1000 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3580 0 0 {name=MPXD l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3610 0 1 {name=l143 lab=pxd}
+C {lab_pin.sym} 80 3580 0 0 {name=l144 lab=pxs}
+C {lab_pin.sym} 120 3550 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 120 3580 0 1 {name=l146 lab=vdd}
+T {one MPXS finger at 10 uA} 160 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3580 0 0 {name=MPDC l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3610 0 1 {name=l147 lab=pxs}
+C {lab_pin.sym} 500 3580 0 0 {name=l148 lab=vco}
+C {lab_pin.sym} 540 3550 0 1 {name=l149 lab=pxd}
+C {lab_pin.sym} 540 3580 0 1 {name=l150 lab=vdd}
+T {at MPXC's current density, so MPXD sits at MPXS's Vds} 580 3520 0 0 0.2 0.2 {}
+T {cascode bias} 0 3740 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3840 0 0 {name=MBX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3870 0 1 {name=l151 lab=vcx}
+C {lab_pin.sym} 80 3840 0 0 {name=l152 lab=pref}
+C {lab_pin.sym} 120 3810 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 120 3840 0 1 {name=l154 lab=vdd}
+T {5 uA, half a pref unit} 160 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3840 0 0 {name=RBX w=0.5u l=154.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3810 0 1 {name=l155 lab=vcx}
+C {lab_pin.sym} 520 3870 0 1 {name=l156 lab=vcxd}
+T {80 kOhm above the diode} 580 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3840 0 0 {name=MBXD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3810 0 1 {name=l157 lab=vcxd}
+C {lab_pin.sym} 920 3840 0 0 {name=l158 lab=vcxd}
+C {lab_pin.sym} 960 3870 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 960 3840 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3840 0 0 {name=MBO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 3810 0 1 {name=l161 lab=vco}
+C {lab_pin.sym} 1340 3840 0 0 {name=l162 lab=nref}
+C {lab_pin.sym} 1380 3870 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1380 3840 0 1 {name=l164 lab=vss}
+T {5 uA, half an nref unit} 1420 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 4000 0 0 {name=RBO w=0.5u l=82.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 3970 0 1 {name=l165 lab=vcod}
+C {lab_pin.sym} 100 4030 0 1 {name=l166 lab=vco}
+T {43 kOhm under the diode} 160 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4000 0 0 {name=MBOD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 4030 0 1 {name=l167 lab=vcod}
+C {lab_pin.sym} 500 4000 0 0 {name=l168 lab=vcod}
+C {lab_pin.sym} 540 3970 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 540 4000 0 1 {name=l170 lab=vdd}
+T {bias decoupling} 0 4160 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 4260 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 4230 0 1 {name=l171 lab=vcx}
+C {lab_pin.sym} 100 4290 0 1 {name=l172 lab=vss}
+T {1 pF, the cascode gates would follow the drains through Cgd} 160 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 4260 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 4230 0 1 {name=l173 lab=vco}
+C {lab_pin.sym} 940 4290 0 1 {name=l174 lab=vdd}
+T {1 pF} 1000 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 4260 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 4230 0 1 {name=l175 lab=ptail}
+C {lab_pin.sym} 1360 4290 0 1 {name=l176 lab=vdd}
+T {1 pF} 1420 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 4420 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 4390 0 1 {name=l177 lab=vtail}
+C {lab_pin.sym} 100 4450 0 1 {name=l178 lab=vss}
+T {1 pF} 160 4360 0 0 0.2 0.2 {}

@@ -17,10 +17,12 @@ B 5 -62.5 -42.5 -57.5 -37.5 {name=vdd dir=inout}
 T {vdd} -55 -46 0 0 0.15 0.15 {}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=vss dir=inout}
 T {vss} -55 -26 0 0 0.15 0.15 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=z dir=inout}
-T {z} -55 -6 0 0 0.15 0.15 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=xp dir=inout}
-T {xp} -55 14 0 0 0.15 0.15 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=en dir=inout}
+T {en} -55 -6 0 0 0.15 0.15 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=z dir=inout}
+T {z} -55 14 0 0 0.15 0.15 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=xp dir=inout}
+T {xp} -55 34 0 0 0.15 0.15 {}
 B 5 57.5 -42.5 62.5 -37.5 {name=io2 dir=inout}
 T {io2} 55 -46 0 1 0.15 0.15 {}
 B 5 57.5 -22.5 62.5 -17.5 {name=vtail dir=inout}
