@@ -2,7 +2,7 @@
 
 .subckt potq vdd vss en iref trim0 trim1 trim2 trim3 trim4 io1 io2
 xbias vdd vss en iref ready nref pref ngm pgm bias
-xagc vdd vss en ready rep1 rep2 vtail hold nref pref agc
+xagc vdd vss en ready rep1 rep2 vtail hold nref pref trim0 trim1 trim2 trim3 trim4 agc
 xrtrim xp n trim0 trim1 trim2 trim3 trim4 vdd vss rtrim
 xcore vdd vss en xp n io1 io2 rep1 rep2 vtail hold nref pref potq_core
 
