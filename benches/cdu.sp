@@ -20,8 +20,11 @@ xcdu vdd 0 en p n zi dn gnf vcp vcn nref pref gpa gpc gna gnc cdu
 Vzs zi z 0
 xzcopy vdd 0 dn gnf vcp vcn io1 rep1 rep2 zcopy
 xota vdd 0 en zg xp io2 vtail 0 pref nref ota
-xc1 xp p cap_cmim w={c1_side} l={c1_side} m=1
-xc2 z 0 cap_cmim w={c2_side} l={c2_side} m=1
+xc1a xp p cap_cmim w={c_unit} l={c_unit} m=1
+xc1b xp p cap_cmim w={c_unit} l={c_unit} m=1
+xc2a z 0 cap_cmim w={c_unit} l={c_unit} m=1
+xc2b z 0 cap_cmim w={c_unit} l={c_unit} m=1
+xc2c z 0 cap_cmim w={c_unit} l={c_unit} m=1
 
 * oscillator loop opened at the OTA gate
 Lz z zg 1k

@@ -7,9 +7,13 @@ xcdu vdd vss en p n z dn gnf vcp vcn nref pref gp gp gn gn cdu
 xzcopy vdd vss dn gnf vcp vcn io1 rep1 rep2 zcopy
 xota vdd vss en z xp io2 vtail hold pref nref ota
 
-xc1 xp p cap_cmim w={c1_side} l={c1_side} m=1
-xc2 z vss cap_cmim w={c2_side} l={c2_side} m=1
+* C1 and C2 from one array of equal units, two for C1 and three for C2
+xc1a xp p cap_cmim w={c_unit} l={c_unit} m=1
+xc1b xp p cap_cmim w={c_unit} l={c_unit} m=1
+xc2a z vss cap_cmim w={c_unit} l={c_unit} m=1
+xc2b z vss cap_cmim w={c_unit} l={c_unit} m=1
+xc2c z vss cap_cmim w={c_unit} l={c_unit} m=1
 .ends
 
-* C1 1.37 pF and C2 = 1.5 C1, square cmim; the cdu testbench builds the same core from these
-.param c1_side=30.2u c2_side=37u
+* 0.68 pF square cmim unit, so C1 is 1.37 pF and C2 2.05 pF; the cdu testbench builds the same core from it
+.param c_unit=21.36u
