@@ -27,39 +27,39 @@ C {sg13g2_pr/sub.sym} -160 360 0 0 {name=l0 lab=sub!}
 T {mismatch per device, sigma(dI/I) = sqrt((gm/I * dVt)^2 + dbeta^2) with the kit's 3.9 and 2.2 mV um (Vt) and 0.5 and 0.33 % um (beta)} 0 0 0 0 0.2 0.2 {}
 T {gm/I at tt is 11.2 for the PMOS mirrors and 10 for the NMOS flip, so 3 um2 of PMOS gives 1.4 % and 2 um2 of NMOS 2.8 %} 0 30 0 0 0.2 0.2 {}
 T {p input, regulated cascode} 0 140 0 0 0.3 0.3 {}
-T {cold stack: p 0.26 + MCP 0.23 + master 0.59 = 1.08 V} 1720 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=MSP l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cold stack: p 0.25 + MCP 0.22 + master 0.61 = 1.08 V} 1720 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=MSP l=1u w=8.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 210 0 1 {name=l1 lab=p}
 C {lab_pin.sym} 80 240 0 0 {name=l2 lab=nref}
 C {lab_pin.sym} 120 270 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 240 0 1 {name=l4 lab=vss}
-T {40 uA, four nref units} 160 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 240 0 0 {name=MCP l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 210 0 1 {name=l5 lab=dp}
-C {lab_pin.sym} 500 240 0 0 {name=l6 lab=gpc}
-C {lab_pin.sym} 540 270 0 1 {name=l7 lab=p}
-C {lab_pin.sym} 540 240 0 1 {name=l8 lab=vss}
-T {weak inversion for gm, small for the amplifier load} 580 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 240 0 0 {name=MPP1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 270 0 1 {name=l9 lab=ap}
-C {lab_pin.sym} 1340 240 0 0 {name=l10 lab=dp}
-C {lab_pin.sym} 1380 210 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 1380 240 0 1 {name=l12 lab=vdd}
-T {p master, 3 um2, 1.4 %} 1420 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 0 {name=MPP2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 430 0 1 {name=l13 lab=dp}
-C {lab_pin.sym} 80 400 0 0 {name=l14 lab=vcp}
-C {lab_pin.sym} 120 370 0 1 {name=l15 lab=ap}
-C {lab_pin.sym} 120 400 0 1 {name=l16 lab=vdd}
-T {low-voltage cascode} 160 340 0 0 0.2 0.2 {}
+T {42 uA, its wider fingers carry more per um than the 2 um nref unit} 160 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 240 0 0 {name=MCP l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 210 0 1 {name=l5 lab=dp}
+C {lab_pin.sym} 920 240 0 0 {name=l6 lab=gpc}
+C {lab_pin.sym} 960 270 0 1 {name=l7 lab=p}
+C {lab_pin.sym} 960 240 0 1 {name=l8 lab=vss}
+T {weak inversion for gm, small for the amplifier load} 1000 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 0 {name=MPP1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 430 0 1 {name=l9 lab=ap}
+C {lab_pin.sym} 80 400 0 0 {name=l10 lab=dp}
+C {lab_pin.sym} 120 370 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 120 400 0 1 {name=l12 lab=vdd}
+T {p master, 3 um2, 1.4 %} 160 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPP2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 430 0 1 {name=l13 lab=dp}
+C {lab_pin.sym} 500 400 0 0 {name=l14 lab=vcp}
+C {lab_pin.sym} 540 370 0 1 {name=l15 lab=ap}
+C {lab_pin.sym} 540 400 0 1 {name=l16 lab=vdd}
+T {low-voltage cascode} 580 340 0 0 0.2 0.2 {}
 T {n input, regulated cascode} 0 560 0 0 0.3 0.3 {}
-T {cold stack: n 0.26 + MCN 0.23 + master 0.59 = 1.08 V} 1720 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 660 0 0 {name=MSN l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cold stack: n 0.26 + MCN 0.22 + master 0.61 = 1.08 V} 1720 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 660 0 0 {name=MSN l=1u w=8.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 630 0 1 {name=l17 lab=n}
 C {lab_pin.sym} 80 660 0 0 {name=l18 lab=nref}
 C {lab_pin.sym} 120 690 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 660 0 1 {name=l20 lab=vss}
-T {40 uA} 160 600 0 0 0.2 0.2 {}
+T {42 uA} 160 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MSX l=1u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 1 {name=l21 lab=n}
 C {lab_pin.sym} 500 660 0 0 {name=l22 lab=nref}
@@ -85,35 +85,35 @@ C {lab_pin.sym} 960 790 0 1 {name=l35 lab=an}
 C {lab_pin.sym} 960 820 0 1 {name=l36 lab=vdd}
 T {low-voltage cascode} 1000 760 0 0 0.2 0.2 {}
 T {p regulating amplifier} 0 980 0 0 0.3 0.3 {}
-T {cold: tail 0.22 + MAP1 0.60 + p 0.26 = 1.08 V, gpa at 0.82 V leaves MLP 0.26 V} 1720 1000 0 0 0.2 0.2 {}
+T {cold: tail 0.20 + MAP1 0.63 + p 0.25 = 1.08 V, gpa at 0.82 V leaves MLP 0.26 V} 1720 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1080 0 0 {name=MTP l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1110 0 1 {name=l37 lab=sap}
 C {lab_pin.sym} 80 1080 0 0 {name=l38 lab=pref}
 C {lab_pin.sym} 120 1050 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 120 1080 0 1 {name=l40 lab=vdd}
 T {60 uA tail, six pref units} 160 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1080 0 0 {name=MAP1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1080 0 0 {name=MAP1 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1110 0 1 {name=l41 lab=fap}
 C {lab_pin.sym} 500 1080 0 0 {name=l42 lab=p}
 C {lab_pin.sym} 540 1050 0 1 {name=l43 lab=sap}
 C {lab_pin.sym} 540 1080 0 1 {name=l44 lab=sap}
-T {input, in a well of its own, narrower than MAN1 for the p loop margin} 580 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1080 0 0 {name=MAP2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {40 uA, in a well of its own, narrower than MAN1 for the p loop margin} 580 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1080 0 0 {name=MAP2 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1110 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1340 1080 0 0 {name=l46 lab=vri}
 C {lab_pin.sym} 1380 1050 0 1 {name=l47 lab=sap}
 C {lab_pin.sym} 1380 1080 0 1 {name=l48 lab=sap}
-T {reference side} 1420 1020 0 0 0.2 0.2 {}
+T {20 uA at MAP1's density} 1420 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1240 0 0 {name=CSP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1210 0 1 {name=l49 lab=sap}
 C {lab_pin.sym} 100 1270 0 1 {name=l50 lab=vdd}
 T {5 pF, holds the tail node so MAP1 works with its full gm above about 20 MHz} 160 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 1240 0 0 {name=MFP l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1240 0 0 {name=MFP l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 1210 0 1 {name=l51 lab=fap}
 C {lab_pin.sym} 920 1240 0 0 {name=l52 lab=nref}
 C {lab_pin.sym} 960 1270 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 960 1240 0 1 {name=l54 lab=vss}
-T {50 uA fold sink, five nref units} 1000 1180 0 0 0.2 0.2 {}
+T {60 uA, six nref units, so the fold takes 40 uA from MAP1} 1000 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=MKP l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1370 0 1 {name=l55 lab=gpa}
 C {lab_pin.sym} 80 1400 0 0 {name=l56 lab=vkn}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 540 1690 0 1 {name=l67 lab=fan}
 C {lab_pin.sym} 500 1660 0 0 {name=l68 lab=n}
 C {lab_pin.sym} 540 1630 0 1 {name=l69 lab=san}
 C {lab_pin.sym} 540 1660 0 1 {name=l70 lab=san}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1660 0 0 {name=MAN2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1660 0 0 {name=MAN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1690 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 920 1660 0 0 {name=l72 lab=vri}
 C {lab_pin.sym} 960 1630 0 1 {name=l73 lab=san}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 960 1660 0 1 {name=l74 lab=san}
 C {sg13g2_pr/cap_cmim.sym} 1360 1660 0 0 {name=CSN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 1630 0 1 {name=l75 lab=san}
 C {lab_pin.sym} 1360 1690 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1820 0 0 {name=MFN l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1820 0 0 {name=MFN l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1790 0 1 {name=l77 lab=fan}
 C {lab_pin.sym} 80 1820 0 0 {name=l78 lab=nref}
 C {lab_pin.sym} 120 1850 0 1 {name=l79 lab=vss}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 920 1820 0 0 {name=l86 lab=pref}
 C {lab_pin.sym} 960 1790 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 960 1820 0 1 {name=l88 lab=vdd}
 T {p flip} 0 1980 0 0 0.3 0.3 {}
-T {cold stack: PMOS copy 0.22 + cascode 0.35 + flip 0.51 = 1.08 V} 1720 2000 0 0 0.2 0.2 {}
+T {cold stack: PMOS copy 0.21 + cascode 0.34 + flip 0.53 = 1.08 V} 1720 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2080 0 0 {name=MPF1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2110 0 1 {name=l89 lab=af}
 C {lab_pin.sym} 80 2080 0 0 {name=l90 lab=dp}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 120 2270 0 1 {name=l103 lab=bf}
 C {lab_pin.sym} 120 2240 0 1 {name=l104 lab=vss}
 T {low-voltage cascode} 160 2180 0 0 0.2 0.2 {}
 T {z output} 0 2400 0 0 0.3 0.3 {}
-T {cold stack: PMOS 0.21 + 0.17, z 0.70, NMOS 0.45 + 0.25 = 1.08 V} 1720 2420 0 0 0.2 0.2 {}
+T {cold stack: PMOS 0.20 + 0.20, z 0.68, NMOS 0.41 + 0.27 = 1.08 V} 1720 2420 0 0 0.2 0.2 {}
 T {z swings 0.12 V at cold, so MPZ2 runs into triode at the top of the swing} 1720 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2500 0 0 {name=MPZ1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2530 0 1 {name=l105 lab=az}
@@ -268,10 +268,10 @@ C {lab_pin.sym} 80 3700 0 0 {name=l150 lab=pref}
 C {lab_pin.sym} 120 3670 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 120 3700 0 1 {name=l152 lab=vdd}
 T {5 uA} 160 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3700 0 0 {name=RBN w=0.5u l=88.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 3700 0 0 {name=RBN w=0.5u l=102u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 3670 0 1 {name=l153 lab=vcn}
 C {lab_pin.sym} 520 3730 0 1 {name=l154 lab=vcnd}
-T {46 kOhm, flip master Vds} 580 3640 0 0 0.2 0.2 {}
+T {53 kOhm, flip master Vds} 580 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3700 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 3670 0 1 {name=l155 lab=vcnd}
 C {lab_pin.sym} 920 3700 0 0 {name=l156 lab=vcnd}
