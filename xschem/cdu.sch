@@ -25,7 +25,7 @@ C {iopin.sym} -160 280 0 0 {name=p15 lab=gna}
 C {iopin.sym} -160 300 0 0 {name=p16 lab=gnc}
 C {sg13g2_pr/sub.sym} -160 360 0 0 {name=l0 lab=sub!}
 T {mismatch per device, sigma(dI/I) = sqrt((gm/I * dVt)^2 + dbeta^2) with the kit's 3.9 and 2.2 mV um (Vt) and 0.5 and 0.33 % um (beta)} 0 0 0 0 0.2 0.2 {}
-T {gm/I at tt is 11.2 for the PMOS mirrors and 10 for the NMOS flip, so 3 um2 of PMOS gives 1.4 % and 2 um2 of NMOS 2.8 %} 0 30 0 0 0.2 0.2 {}
+T {gm/I at tt is 10.7 for the PMOS mirrors and 9.6 for the NMOS flip, so 3 um2 of PMOS gives 1.4 % and 2 um2 of NMOS 2.7 %} 0 30 0 0 0.2 0.2 {}
 T {p input, regulated cascode} 0 140 0 0 0.3 0.3 {}
 T {cold stack: p 0.25 + MCP 0.22 + master 0.61 = 1.08 V} 1720 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=MSP l=1u w=8.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1380 2050 0 1 {name=l97 lab=bf}
 C {lab_pin.sym} 1340 2080 0 0 {name=l98 lab=gnf}
 C {lab_pin.sym} 1380 2110 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1380 2080 0 1 {name=l100 lab=vss}
-T {flip master, 2 um2, 2.8 %} 1420 2020 0 0 0.2 0.2 {}
+T {flip master, 2 um2, 2.7 %} 1420 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2240 0 0 {name=MNF2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2210 0 1 {name=l101 lab=gnf}
 C {lab_pin.sym} 80 2240 0 0 {name=l102 lab=vcn}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 960 2470 0 1 {name=l113 lab=bz}
 C {lab_pin.sym} 920 2500 0 0 {name=l114 lab=gnf}
 C {lab_pin.sym} 960 2530 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 960 2500 0 1 {name=l116 lab=vss}
-T {p copy, 2 um2, 2.8 %} 1000 2440 0 0 0.2 0.2 {}
+T {p copy, 2 um2, 2.7 %} 1000 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2500 0 0 {name=MNZ2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2470 0 1 {name=l117 lab=z}
 C {lab_pin.sym} 1340 2500 0 0 {name=l118 lab=vcn}
@@ -268,10 +268,10 @@ C {lab_pin.sym} 80 3700 0 0 {name=l150 lab=pref}
 C {lab_pin.sym} 120 3670 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 120 3700 0 1 {name=l152 lab=vdd}
 T {5 uA} 160 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3700 0 0 {name=RBN w=0.5u l=102u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 3700 0 0 {name=RBN w=0.5u l=99u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 3670 0 1 {name=l153 lab=vcn}
 C {lab_pin.sym} 520 3730 0 1 {name=l154 lab=vcnd}
-T {53 kOhm, flip master Vds} 580 3640 0 0 0.2 0.2 {}
+T {51 kOhm, flip master Vds} 580 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3700 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 3670 0 1 {name=l155 lab=vcnd}
 C {lab_pin.sym} 920 3700 0 0 {name=l156 lab=vcnd}

@@ -65,7 +65,7 @@ C {lab_pin.sym} 520 390 0 1 {name=l33 lab=bo1}
 C {lab_pin.sym} 480 420 0 0 {name=l34 lab=gnf}
 C {lab_pin.sym} 520 450 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 520 420 0 1 {name=l36 lab=vss}
-T {as MNZ1 in cdu, 8 um2 over the four, 1.4 %} 560 360 0 0 0.2 0.2 {}
+T {as MNZ1 in cdu, 8 um2 over the four, 1.3 %} 560 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 420 0 0 {name=MNO1B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 390 0 1 {name=l37 lab=bo1}
 C {lab_pin.sym} 1320 420 0 0 {name=l38 lab=gnf}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 940 970 0 1 {name=l73 lab=br1}
 C {lab_pin.sym} 900 1000 0 0 {name=l74 lab=gnf}
 C {lab_pin.sym} 940 1030 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 940 1000 0 1 {name=l76 lab=vss}
-T {1 um2, 3.9 %} 980 940 0 0 0.2 0.2 {}
+T {1 um2, 3.8 %} 980 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1000 0 0 {name=MNR2 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 970 0 1 {name=l77 lab=rep1}
 C {lab_pin.sym} 1320 1000 0 0 {name=l78 lab=vcn}
