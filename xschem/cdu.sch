@@ -268,10 +268,10 @@ C {lab_pin.sym} 80 3700 0 0 {name=l150 lab=pref}
 C {lab_pin.sym} 120 3670 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 120 3700 0 1 {name=l152 lab=vdd}
 T {5 uA} 160 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3700 0 0 {name=RBN w=0.5u l=99u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 3700 0 0 {name=RBN w=0.5u l=94u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 3670 0 1 {name=l153 lab=vcn}
 C {lab_pin.sym} 520 3730 0 1 {name=l154 lab=vcnd}
-T {51 kOhm, flip master Vds} 580 3640 0 0 0.2 0.2 {}
+T {49 kOhm, flip master Vds} 580 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3700 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 3670 0 1 {name=l155 lab=vcnd}
 C {lab_pin.sym} 920 3700 0 0 {name=l156 lab=vcnd}
