@@ -75,7 +75,7 @@ C {sg13g2_pr/rppd.sym} 520 680 0 0 {name=RVH w=1u l=80u model=rppd body=sub! spi
 C {lab_pin.sym} 520 650 0 1 {name=l37 lab=vref}
 C {lab_pin.sym} 520 710 0 1 {name=l38 lab=vhd}
 T {20.8 kOhm puts the hold level 0.2 V under vref, which kicks z on release} 580 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 840 0 0 {name=MNV l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 840 0 0 {name=MNV l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 810 0 1 {name=l39 lab=vhd}
 C {lab_pin.sym} 80 840 0 0 {name=l40 lab=vref}
 C {lab_pin.sym} 120 870 0 1 {name=l41 lab=vsr}
@@ -97,44 +97,44 @@ C {lab_pin.sym} 960 1000 0 1 {name=l50 lab=vss}
 T {z hold while en is low or bias not ready} 1000 940 0 0 0.2 0.2 {}
 T {xp pair, degenerated, outputs from the drain} 0 1160 0 0 0.3 0.3 {}
 T {cold stack: tail 0.19 + pair 0.15 + cascode 0.28 = xp 0.62 at the trough, PMOS pair 0.26 V above the crest} 1720 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1260 0 0 {name=MXA l=0.13u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1260 0 0 {name=MXA l=0.13u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1230 0 1 {name=l51 lab=dxa}
 C {lab_pin.sym} 80 1260 0 0 {name=l52 lab=z}
 C {lab_pin.sym} 120 1290 0 1 {name=l53 lab=sxa}
 C {lab_pin.sym} 120 1260 0 1 {name=l54 lab=vss}
 T {wide, weak inversion for a low Vgs at cold} 160 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 1260 0 0 {name=MXB l=0.13u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1260 0 0 {name=MXB l=0.13u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 1230 0 1 {name=l55 lab=dxb}
 C {lab_pin.sym} 920 1260 0 0 {name=l56 lab=vref}
 C {lab_pin.sym} 960 1290 0 1 {name=l57 lab=sxb}
 C {lab_pin.sym} 960 1260 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/rppd.sym} 1360 1260 0 0 {name=RXS w=2u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 1260 0 0 {name=RXS w=2u l=8u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 1230 0 1 {name=l59 lab=sxa}
 C {lab_pin.sym} 1360 1290 0 1 {name=l60 lab=sxb}
-T {0.55 kOhm, four times RIS} 1420 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1420 0 0 {name=MTXA l=0.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.07 kOhm, four times RIS} 1420 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1420 0 0 {name=MTXA l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1390 0 1 {name=l61 lab=sxa}
 C {lab_pin.sym} 80 1420 0 0 {name=l62 lab=vtail}
 C {lab_pin.sym} 120 1450 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 120 1420 0 1 {name=l64 lab=vss}
-T {three tail units, m = 0.55 at regulation} 160 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 1420 0 0 {name=MTXB l=0.5u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four tail units, m = 0.48 at regulation} 160 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1420 0 0 {name=MTXB l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 1390 0 1 {name=l65 lab=sxb}
 C {lab_pin.sym} 920 1420 0 0 {name=l66 lab=vtail}
 C {lab_pin.sym} 960 1450 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 960 1420 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1580 0 0 {name=MCX l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1580 0 0 {name=MCX l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1550 0 1 {name=l69 lab=xp}
 C {lab_pin.sym} 80 1580 0 0 {name=l70 lab=vcx}
 C {lab_pin.sym} 120 1610 0 1 {name=l71 lab=dxb}
 C {lab_pin.sym} 120 1580 0 1 {name=l72 lab=vss}
 T {cascode, keeps Rx high and the drain out of xp's swing} 160 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1580 0 0 {name=MPXT l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1580 0 0 {name=MPXT l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1610 0 1 {name=l73 lab=xa}
 C {lab_pin.sym} 920 1580 0 0 {name=l74 lab=ptail}
 C {lab_pin.sym} 960 1550 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 960 1580 0 1 {name=l76 lab=vdd}
-T {cancels the tail DC, three MPTD copies} 1000 1520 0 0 0.2 0.2 {}
+T {cancels the tail DC, two MPTD copies} 1000 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1740 0 0 {name=MPXS l=0.5u w=54u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1770 0 1 {name=l77 lab=xa}
 C {lab_pin.sym} 80 1740 0 0 {name=l78 lab=pxs}
@@ -147,40 +147,40 @@ C {lab_pin.sym} 920 1740 0 0 {name=l82 lab=vco}
 C {lab_pin.sym} 960 1710 0 1 {name=l83 lab=xa}
 C {lab_pin.sym} 960 1740 0 1 {name=l84 lab=vdd}
 T {io2 pair, four times the xp pair} 0 1900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2000 0 0 {name=MIA l=0.13u w=192u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2000 0 0 {name=MIA l=0.13u w=256u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1970 0 1 {name=l85 lab=dia}
 C {lab_pin.sym} 80 2000 0 0 {name=l86 lab=z}
 C {lab_pin.sym} 120 2030 0 1 {name=l87 lab=sia}
 C {lab_pin.sym} 120 2000 0 1 {name=l88 lab=vss}
 T {4 x MXA} 160 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=MIB l=0.13u w=192u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=MIB l=0.13u w=256u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1970 0 1 {name=l89 lab=dib}
 C {lab_pin.sym} 500 2000 0 0 {name=l90 lab=vref}
 C {lab_pin.sym} 540 2030 0 1 {name=l91 lab=sib}
 C {lab_pin.sym} 540 2000 0 1 {name=l92 lab=vss}
 T {4 x MXB} 580 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 2000 0 0 {name=RIS w=8u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 940 2000 0 0 {name=RIS w=8u l=8u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 1970 0 1 {name=l93 lab=sia}
 C {lab_pin.sym} 940 2030 0 1 {name=l94 lab=sib}
 T {4 x RXS in width} 1000 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2000 0 0 {name=MTIA l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2000 0 0 {name=MTIA l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1970 0 1 {name=l95 lab=sia}
 C {lab_pin.sym} 1340 2000 0 0 {name=l96 lab=vtail}
 C {lab_pin.sym} 1380 2030 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1380 2000 0 1 {name=l98 lab=vss}
-T {twelve tail units} 1420 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2160 0 0 {name=MTIB l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sixteen tail units} 1420 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2160 0 0 {name=MTIB l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2130 0 1 {name=l99 lab=sib}
 C {lab_pin.sym} 80 2160 0 0 {name=l100 lab=vtail}
 C {lab_pin.sym} 120 2190 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 120 2160 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2160 0 0 {name=MCI l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2160 0 0 {name=MCI l=0.13u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2130 0 1 {name=l103 lab=io2}
 C {lab_pin.sym} 500 2160 0 0 {name=l104 lab=vcx}
 C {lab_pin.sym} 540 2190 0 1 {name=l105 lab=dib}
 C {lab_pin.sym} 540 2160 0 1 {name=l106 lab=vss}
 T {4 x MCX} 580 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2160 0 0 {name=MPIT l=0.5u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2160 0 0 {name=MPIT l=0.5u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 2190 0 1 {name=l107 lab=ia}
 C {lab_pin.sym} 920 2160 0 0 {name=l108 lab=ptail}
 C {lab_pin.sym} 960 2130 0 1 {name=l109 lab=vdd}
@@ -194,9 +194,9 @@ C {lab_pin.sym} 120 2320 0 1 {name=l114 lab=vdd}
 T {small, so io2 carries about the drain capacitance of io1} 160 2260 0 0 0.2 0.2 {}
 T {tail coupling neutralization} 0 2480 0 0 0.3 0.3 {}
 T {The z-side sources follow z and pull vtail through the tails' Cgd, which the one-unit agc master cannot} 1720 2500 0 0 0.2 0.2 {}
-T {hold at 20 MHz. The z-side drains sit on small loads and swing against z. MNDX and MNDI are tail units} 1720 2530 0 0 0.2 0.2 {}
-T {with source and drain on those drains, so their overlap capacitance feeds the opposite charge into vtail} 1720 2560 0 0 0.2 0.2 {}
-T {and tracks the tails' own Cgd over the corners, which a cmim does not.} 1720 2590 0 0 0.2 0.2 {}
+T {hold at 20 MHz. The z-side drains swing against z, so a cmim from each of them feeds the opposite charge} 1720 2530 0 0 0.2 0.2 {}
+T {into vtail. MOS capacitors here tracked the tails' Cgd better but their voltage dependence put about 1 %} 1720 2560 0 0 0.2 0.2 {}
+T {of h2 into the tail currents.} 1720 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 2580 0 0 {name=RXL w=0.5u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2550 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 100 2610 0 1 {name=l116 lab=dxa}
@@ -204,109 +204,105 @@ T {2.1 kOhm, four times RIL} 160 2520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 2580 0 0 {name=RIL w=2u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 2550 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 520 2610 0 1 {name=l118 lab=dia}
-T {0.52 kOhm, 54 mV against z at regulation} 580 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2580 0 0 {name=MNDX l=0.5u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2550 0 1 {name=l119 lab=dxa}
-C {lab_pin.sym} 1340 2580 0 0 {name=l120 lab=vtail}
-C {lab_pin.sym} 1380 2610 0 1 {name=l121 lab=dxa}
-C {lab_pin.sym} 1380 2580 0 1 {name=l122 lab=vss}
-T {a quarter of MNDI} 1420 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2740 0 0 {name=MNDI l=0.5u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2710 0 1 {name=l123 lab=dia}
-C {lab_pin.sym} 80 2740 0 0 {name=l124 lab=vtail}
-C {lab_pin.sym} 120 2770 0 1 {name=l125 lab=dia}
-C {lab_pin.sym} 120 2740 0 1 {name=l126 lab=vss}
-T {twenty units null the z to io2 lag against io1's in the cdu testbench} 160 2680 0 0 0.2 0.2 {}
+T {0.52 kOhm, 70 mV against z at regulation} 580 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 2580 0 0 {name=CNX model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 2550 0 1 {name=l119 lab=dxa}
+C {lab_pin.sym} 1360 2610 0 1 {name=l120 lab=vtail}
+T {about 10 fF} 1420 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2740 0 0 {name=CNI model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2710 0 1 {name=l121 lab=dia}
+C {lab_pin.sym} 100 2770 0 1 {name=l122 lab=vtail}
+T {about 40 fF, sets the z to io2 lag against io1's} 160 2680 0 0 0.2 0.2 {}
 T {tail replica for the PMOS sources} 0 2900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 3000 0 0 {name=MRP l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2970 0 1 {name=l127 lab=ptail}
-C {lab_pin.sym} 80 3000 0 0 {name=l128 lab=vref}
-C {lab_pin.sym} 120 3030 0 1 {name=l129 lab=srep}
-C {lab_pin.sym} 120 3000 0 1 {name=l130 lab=vss}
-T {one pair finger, so the replica tail sits at the tails' Vds} 160 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3000 0 0 {name=MTR l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 2970 0 1 {name=l131 lab=srep}
-C {lab_pin.sym} 920 3000 0 0 {name=l132 lab=vtail}
-C {lab_pin.sym} 960 3030 0 1 {name=l133 lab=vss}
-C {lab_pin.sym} 960 3000 0 1 {name=l134 lab=vss}
-T {one tail unit} 1000 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3160 0 0 {name=MPTD l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3190 0 1 {name=l135 lab=ptail}
-C {lab_pin.sym} 80 3160 0 0 {name=l136 lab=ptail}
-C {lab_pin.sym} 120 3130 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 120 3160 0 1 {name=l138 lab=vdd}
-T {wide for a low Vdsat in every copy} 160 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3000 0 0 {name=MRP l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2970 0 1 {name=l123 lab=ptail}
+C {lab_pin.sym} 80 3000 0 0 {name=l124 lab=vref}
+C {lab_pin.sym} 120 3030 0 1 {name=l125 lab=srep}
+C {lab_pin.sym} 120 3000 0 1 {name=l126 lab=vss}
+T {two pair fingers, so the replica tail sits at the tails' Vds} 160 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3000 0 0 {name=MTR l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2970 0 1 {name=l127 lab=srep}
+C {lab_pin.sym} 920 3000 0 0 {name=l128 lab=vtail}
+C {lab_pin.sym} 960 3030 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 960 3000 0 1 {name=l130 lab=vss}
+T {two tail units, 5 um2, 1.4 % against the 32 io2 tail units} 1000 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3160 0 0 {name=MPTD l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3190 0 1 {name=l131 lab=ptail}
+C {lab_pin.sym} 80 3160 0 0 {name=l132 lab=ptail}
+C {lab_pin.sym} 120 3130 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 120 3160 0 1 {name=l134 lab=vdd}
+T {wide for a low Vdsat in every copy, 16 um2} 160 3100 0 0 0.2 0.2 {}
 T {xp DC source line} 0 3320 0 0 0.3 0.3 {}
 T {io2 DC is four times the error between MPXS and the n input's sink, so both sit at matched Vds} 1720 3340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3420 0 0 {name=MNXD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3390 0 1 {name=l139 lab=nxd}
-C {lab_pin.sym} 80 3420 0 0 {name=l140 lab=nref}
-C {lab_pin.sym} 120 3450 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 120 3420 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 120 3390 0 1 {name=l135 lab=nxd}
+C {lab_pin.sym} 80 3420 0 0 {name=l136 lab=nref}
+C {lab_pin.sym} 120 3450 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 120 3420 0 1 {name=l138 lab=vss}
 T {one nref unit, as MSX in cdu} 160 3360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3420 0 0 {name=MNXC l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3390 0 1 {name=l143 lab=pxs}
-C {lab_pin.sym} 920 3420 0 0 {name=l144 lab=vcx}
-C {lab_pin.sym} 960 3450 0 1 {name=l145 lab=nxd}
-C {lab_pin.sym} 960 3420 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 960 3390 0 1 {name=l139 lab=pxs}
+C {lab_pin.sym} 920 3420 0 0 {name=l140 lab=vcx}
+C {lab_pin.sym} 960 3450 0 1 {name=l141 lab=nxd}
+C {lab_pin.sym} 960 3420 0 1 {name=l142 lab=vss}
 T {holds MNXD near the n input's Vds} 1000 3360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3580 0 0 {name=MPXD l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3610 0 1 {name=l147 lab=pxd}
-C {lab_pin.sym} 80 3580 0 0 {name=l148 lab=pxs}
-C {lab_pin.sym} 120 3550 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 120 3580 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 120 3610 0 1 {name=l143 lab=pxd}
+C {lab_pin.sym} 80 3580 0 0 {name=l144 lab=pxs}
+C {lab_pin.sym} 120 3550 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 120 3580 0 1 {name=l146 lab=vdd}
 T {one MPXS finger at 10 uA} 160 3520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3580 0 0 {name=MPDC l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 3610 0 1 {name=l151 lab=pxs}
-C {lab_pin.sym} 500 3580 0 0 {name=l152 lab=vco}
-C {lab_pin.sym} 540 3550 0 1 {name=l153 lab=pxd}
-C {lab_pin.sym} 540 3580 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 540 3610 0 1 {name=l147 lab=pxs}
+C {lab_pin.sym} 500 3580 0 0 {name=l148 lab=vco}
+C {lab_pin.sym} 540 3550 0 1 {name=l149 lab=pxd}
+C {lab_pin.sym} 540 3580 0 1 {name=l150 lab=vdd}
 T {at MPXC's current density, so MPXD sits at MPXS's Vds} 580 3520 0 0 0.2 0.2 {}
 T {cascode bias} 0 3740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3840 0 0 {name=MBX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3870 0 1 {name=l155 lab=vcx}
-C {lab_pin.sym} 80 3840 0 0 {name=l156 lab=pref}
-C {lab_pin.sym} 120 3810 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 120 3840 0 1 {name=l158 lab=vdd}
+C {lab_pin.sym} 120 3870 0 1 {name=l151 lab=vcx}
+C {lab_pin.sym} 80 3840 0 0 {name=l152 lab=pref}
+C {lab_pin.sym} 120 3810 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 120 3840 0 1 {name=l154 lab=vdd}
 T {5 uA, half a pref unit} 160 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 3840 0 0 {name=RBX w=0.5u l=154.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3810 0 1 {name=l159 lab=vcx}
-C {lab_pin.sym} 520 3870 0 1 {name=l160 lab=vcxd}
+C {lab_pin.sym} 520 3810 0 1 {name=l155 lab=vcx}
+C {lab_pin.sym} 520 3870 0 1 {name=l156 lab=vcxd}
 T {80 kOhm above the diode} 580 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3840 0 0 {name=MBXD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3810 0 1 {name=l161 lab=vcxd}
-C {lab_pin.sym} 920 3840 0 0 {name=l162 lab=vcxd}
-C {lab_pin.sym} 960 3870 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 960 3840 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 960 3810 0 1 {name=l157 lab=vcxd}
+C {lab_pin.sym} 920 3840 0 0 {name=l158 lab=vcxd}
+C {lab_pin.sym} 960 3870 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 960 3840 0 1 {name=l160 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3840 0 0 {name=MBO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 3810 0 1 {name=l165 lab=vco}
-C {lab_pin.sym} 1340 3840 0 0 {name=l166 lab=nref}
-C {lab_pin.sym} 1380 3870 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 1380 3840 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 1380 3810 0 1 {name=l161 lab=vco}
+C {lab_pin.sym} 1340 3840 0 0 {name=l162 lab=nref}
+C {lab_pin.sym} 1380 3870 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1380 3840 0 1 {name=l164 lab=vss}
 T {5 uA, half an nref unit} 1420 3780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 4000 0 0 {name=RBO w=0.5u l=82.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 3970 0 1 {name=l169 lab=vcod}
-C {lab_pin.sym} 100 4030 0 1 {name=l170 lab=vco}
+C {lab_pin.sym} 100 3970 0 1 {name=l165 lab=vcod}
+C {lab_pin.sym} 100 4030 0 1 {name=l166 lab=vco}
 T {43 kOhm under the diode} 160 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 4000 0 0 {name=MBOD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 4030 0 1 {name=l171 lab=vcod}
-C {lab_pin.sym} 500 4000 0 0 {name=l172 lab=vcod}
-C {lab_pin.sym} 540 3970 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 540 4000 0 1 {name=l174 lab=vdd}
+C {lab_pin.sym} 540 4030 0 1 {name=l167 lab=vcod}
+C {lab_pin.sym} 500 4000 0 0 {name=l168 lab=vcod}
+C {lab_pin.sym} 540 3970 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 540 4000 0 1 {name=l170 lab=vdd}
 T {bias decoupling} 0 4160 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 4260 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4230 0 1 {name=l175 lab=vcx}
-C {lab_pin.sym} 100 4290 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 100 4230 0 1 {name=l171 lab=vcx}
+C {lab_pin.sym} 100 4290 0 1 {name=l172 lab=vss}
 T {1 pF, the cascode gates would follow the drains through Cgd} 160 4200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 4260 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 4230 0 1 {name=l177 lab=vco}
-C {lab_pin.sym} 940 4290 0 1 {name=l178 lab=vdd}
+C {lab_pin.sym} 940 4230 0 1 {name=l173 lab=vco}
+C {lab_pin.sym} 940 4290 0 1 {name=l174 lab=vdd}
 T {1 pF} 1000 4200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 4260 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 4230 0 1 {name=l179 lab=ptail}
-C {lab_pin.sym} 1360 4290 0 1 {name=l180 lab=vdd}
+C {lab_pin.sym} 1360 4230 0 1 {name=l175 lab=ptail}
+C {lab_pin.sym} 1360 4290 0 1 {name=l176 lab=vdd}
 T {1 pF} 1420 4200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 4420 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4390 0 1 {name=l181 lab=vtail}
-C {lab_pin.sym} 100 4450 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 100 4390 0 1 {name=l177 lab=vtail}
+C {lab_pin.sym} 100 4450 0 1 {name=l178 lab=vss}
 T {1 pF} 160 4360 0 0 0.2 0.2 {}
