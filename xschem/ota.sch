@@ -117,7 +117,7 @@ C {lab_pin.sym} 120 1390 0 1 {name=l61 lab=sxa}
 C {lab_pin.sym} 80 1420 0 0 {name=l62 lab=vtail}
 C {lab_pin.sym} 120 1450 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 120 1420 0 1 {name=l64 lab=vss}
-T {four tail units, m = 0.48 at regulation} 160 1360 0 0 0.2 0.2 {}
+T {four tail units, m = 0.5 at regulation, h3 near 1.3 %} 160 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 1420 0 0 {name=MTXB l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 1390 0 1 {name=l65 lab=sxb}
 C {lab_pin.sym} 920 1420 0 0 {name=l66 lab=vtail}
@@ -159,150 +159,150 @@ C {lab_pin.sym} 500 2000 0 0 {name=l90 lab=vref}
 C {lab_pin.sym} 540 2030 0 1 {name=l91 lab=sib}
 C {lab_pin.sym} 540 2000 0 1 {name=l92 lab=vss}
 T {4 x MXB} 580 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 2000 0 0 {name=RIS w=8u l=8u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 1970 0 1 {name=l93 lab=sia}
-C {lab_pin.sym} 940 2030 0 1 {name=l94 lab=sib}
-T {4 x RXS in width} 1000 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2000 0 0 {name=MTIA l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1970 0 1 {name=l95 lab=sia}
-C {lab_pin.sym} 1340 2000 0 0 {name=l96 lab=vtail}
-C {lab_pin.sym} 1380 2030 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 1380 2000 0 1 {name=l98 lab=vss}
-T {sixteen tail units} 1420 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2160 0 0 {name=MTIB l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2130 0 1 {name=l99 lab=sib}
-C {lab_pin.sym} 80 2160 0 0 {name=l100 lab=vtail}
-C {lab_pin.sym} 120 2190 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 120 2160 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2160 0 0 {name=MCI l=0.13u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2130 0 1 {name=l103 lab=io2}
-C {lab_pin.sym} 500 2160 0 0 {name=l104 lab=vcx}
-C {lab_pin.sym} 540 2190 0 1 {name=l105 lab=dib}
-C {lab_pin.sym} 540 2160 0 1 {name=l106 lab=vss}
-T {4 x MCX} 580 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2160 0 0 {name=MPIT l=0.5u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 2190 0 1 {name=l107 lab=ia}
-C {lab_pin.sym} 920 2160 0 0 {name=l108 lab=ptail}
-C {lab_pin.sym} 960 2130 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 960 2160 0 1 {name=l110 lab=vdd}
-T {4 x MPXT} 1000 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2320 0 0 {name=MPIC l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2350 0 1 {name=l111 lab=io2}
-C {lab_pin.sym} 80 2320 0 0 {name=l112 lab=vco}
-C {lab_pin.sym} 120 2290 0 1 {name=l113 lab=ia}
-C {lab_pin.sym} 120 2320 0 1 {name=l114 lab=vdd}
-T {small, so io2 carries about the drain capacitance of io1} 160 2260 0 0 0.2 0.2 {}
-T {tail coupling neutralization} 0 2480 0 0 0.3 0.3 {}
-T {The z-side sources follow z and pull vtail through the tails' Cgd, which the one-unit agc master cannot} 1720 2500 0 0 0.2 0.2 {}
-T {hold at 20 MHz. The z-side drains swing against z, so a cmim from each of them feeds the opposite charge} 1720 2530 0 0 0.2 0.2 {}
-T {into vtail. MOS capacitors here tracked the tails' Cgd better but their voltage dependence put about 1 %} 1720 2560 0 0 0.2 0.2 {}
-T {of h2 into the tail currents.} 1720 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 2580 0 0 {name=RXL w=0.5u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 2550 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 100 2610 0 1 {name=l116 lab=dxa}
-T {2.1 kOhm, four times RIL} 160 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 2580 0 0 {name=RIL w=2u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 2550 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 520 2610 0 1 {name=l118 lab=dia}
-T {0.52 kOhm, 70 mV against z at regulation} 580 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 2580 0 0 {name=CNX model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 2550 0 1 {name=l119 lab=dxa}
-C {lab_pin.sym} 1360 2610 0 1 {name=l120 lab=vtail}
-T {about 10 fF} 1420 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2740 0 0 {name=CNI model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2710 0 1 {name=l121 lab=dia}
-C {lab_pin.sym} 100 2770 0 1 {name=l122 lab=vtail}
-T {about 40 fF, sets the z to io2 lag against io1's} 160 2680 0 0 0.2 0.2 {}
-T {tail replica for the PMOS sources} 0 2900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 3000 0 0 {name=MRP l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2970 0 1 {name=l123 lab=ptail}
-C {lab_pin.sym} 80 3000 0 0 {name=l124 lab=vref}
-C {lab_pin.sym} 120 3030 0 1 {name=l125 lab=srep}
-C {lab_pin.sym} 120 3000 0 1 {name=l126 lab=vss}
-T {two pair fingers, so the replica tail sits at the tails' Vds} 160 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3000 0 0 {name=MTR l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 2970 0 1 {name=l127 lab=srep}
-C {lab_pin.sym} 920 3000 0 0 {name=l128 lab=vtail}
-C {lab_pin.sym} 960 3030 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 960 3000 0 1 {name=l130 lab=vss}
-T {two tail units, 5 um2, 1.4 % against the 32 io2 tail units} 1000 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3160 0 0 {name=MPTD l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3190 0 1 {name=l131 lab=ptail}
-C {lab_pin.sym} 80 3160 0 0 {name=l132 lab=ptail}
-C {lab_pin.sym} 120 3130 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 120 3160 0 1 {name=l134 lab=vdd}
-T {wide for a low Vdsat in every copy, 16 um2} 160 3100 0 0 0.2 0.2 {}
-T {xp DC source line} 0 3320 0 0 0.3 0.3 {}
-T {io2 DC is four times the error between MPXS and the n input's sink, so both sit at matched Vds} 1720 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 3420 0 0 {name=MNXD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3390 0 1 {name=l135 lab=nxd}
-C {lab_pin.sym} 80 3420 0 0 {name=l136 lab=nref}
-C {lab_pin.sym} 120 3450 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 120 3420 0 1 {name=l138 lab=vss}
-T {one nref unit, as MSX in cdu} 160 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3420 0 0 {name=MNXC l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3390 0 1 {name=l139 lab=pxs}
-C {lab_pin.sym} 920 3420 0 0 {name=l140 lab=vcx}
-C {lab_pin.sym} 960 3450 0 1 {name=l141 lab=nxd}
-C {lab_pin.sym} 960 3420 0 1 {name=l142 lab=vss}
-T {holds MNXD near the n input's Vds} 1000 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3580 0 0 {name=MPXD l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3610 0 1 {name=l143 lab=pxd}
-C {lab_pin.sym} 80 3580 0 0 {name=l144 lab=pxs}
-C {lab_pin.sym} 120 3550 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 120 3580 0 1 {name=l146 lab=vdd}
-T {one MPXS finger at 10 uA} 160 3520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3580 0 0 {name=MPDC l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 3610 0 1 {name=l147 lab=pxs}
-C {lab_pin.sym} 500 3580 0 0 {name=l148 lab=vco}
-C {lab_pin.sym} 540 3550 0 1 {name=l149 lab=pxd}
-C {lab_pin.sym} 540 3580 0 1 {name=l150 lab=vdd}
-T {at MPXC's current density, so MPXD sits at MPXS's Vds} 580 3520 0 0 0.2 0.2 {}
-T {cascode bias} 0 3740 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3840 0 0 {name=MBX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3870 0 1 {name=l151 lab=vcx}
-C {lab_pin.sym} 80 3840 0 0 {name=l152 lab=pref}
-C {lab_pin.sym} 120 3810 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 120 3840 0 1 {name=l154 lab=vdd}
-T {5 uA, half a pref unit} 160 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3840 0 0 {name=RBX w=0.5u l=154.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3810 0 1 {name=l155 lab=vcx}
-C {lab_pin.sym} 520 3870 0 1 {name=l156 lab=vcxd}
-T {80 kOhm above the diode} 580 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3840 0 0 {name=MBXD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3810 0 1 {name=l157 lab=vcxd}
-C {lab_pin.sym} 920 3840 0 0 {name=l158 lab=vcxd}
-C {lab_pin.sym} 960 3870 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 960 3840 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3840 0 0 {name=MBO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 3810 0 1 {name=l161 lab=vco}
-C {lab_pin.sym} 1340 3840 0 0 {name=l162 lab=nref}
-C {lab_pin.sym} 1380 3870 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 1380 3840 0 1 {name=l164 lab=vss}
-T {5 uA, half an nref unit} 1420 3780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 4000 0 0 {name=RBO w=0.5u l=82.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 3970 0 1 {name=l165 lab=vcod}
-C {lab_pin.sym} 100 4030 0 1 {name=l166 lab=vco}
-T {43 kOhm under the diode} 160 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 4000 0 0 {name=MBOD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 4030 0 1 {name=l167 lab=vcod}
-C {lab_pin.sym} 500 4000 0 0 {name=l168 lab=vcod}
-C {lab_pin.sym} 540 3970 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 540 4000 0 1 {name=l170 lab=vdd}
-T {bias decoupling} 0 4160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 4260 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4230 0 1 {name=l171 lab=vcx}
-C {lab_pin.sym} 100 4290 0 1 {name=l172 lab=vss}
-T {1 pF, the cascode gates would follow the drains through Cgd} 160 4200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 4260 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 4230 0 1 {name=l173 lab=vco}
-C {lab_pin.sym} 940 4290 0 1 {name=l174 lab=vdd}
-T {1 pF} 1000 4200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 4260 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 4230 0 1 {name=l175 lab=ptail}
-C {lab_pin.sym} 1360 4290 0 1 {name=l176 lab=vdd}
-T {1 pF} 1420 4200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 4420 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4390 0 1 {name=l177 lab=vtail}
-C {lab_pin.sym} 100 4450 0 1 {name=l178 lab=vss}
-T {1 pF} 160 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2160 0 0 {name=RIS w=8u l=8.75u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2130 0 1 {name=l93 lab=sia}
+C {lab_pin.sym} 100 2190 0 1 {name=l94 lab=sib}
+T {0.29 kOhm, RXS/4 and 9 % more, which takes 3.5 % off io2 to centre the ratio over the corners} 160 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2160 0 0 {name=MTIA l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2130 0 1 {name=l95 lab=sia}
+C {lab_pin.sym} 1340 2160 0 0 {name=l96 lab=vtail}
+C {lab_pin.sym} 1380 2190 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1380 2160 0 1 {name=l98 lab=vss}
+T {sixteen tail units} 1420 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2320 0 0 {name=MTIB l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2290 0 1 {name=l99 lab=sib}
+C {lab_pin.sym} 80 2320 0 0 {name=l100 lab=vtail}
+C {lab_pin.sym} 120 2350 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 120 2320 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2320 0 0 {name=MCI l=0.13u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2290 0 1 {name=l103 lab=io2}
+C {lab_pin.sym} 500 2320 0 0 {name=l104 lab=vcx}
+C {lab_pin.sym} 540 2350 0 1 {name=l105 lab=dib}
+C {lab_pin.sym} 540 2320 0 1 {name=l106 lab=vss}
+T {4 x MCX} 580 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2320 0 0 {name=MPIT l=0.5u w=264u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2350 0 1 {name=l107 lab=ia}
+C {lab_pin.sym} 920 2320 0 0 {name=l108 lab=ptail}
+C {lab_pin.sym} 960 2290 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 960 2320 0 1 {name=l110 lab=vdd}
+T {4 x MPXT and 3 % more, because ia sits lower than the MPTD diode} 1000 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2480 0 0 {name=MPIC l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2510 0 1 {name=l111 lab=io2}
+C {lab_pin.sym} 80 2480 0 0 {name=l112 lab=vco}
+C {lab_pin.sym} 120 2450 0 1 {name=l113 lab=ia}
+C {lab_pin.sym} 120 2480 0 1 {name=l114 lab=vdd}
+T {small, so io2 carries about the drain capacitance of io1} 160 2420 0 0 0.2 0.2 {}
+T {tail coupling neutralization} 0 2640 0 0 0.3 0.3 {}
+T {The z-side sources follow z and pull vtail through the tails' Cgd, which the one-unit agc master cannot} 1720 2660 0 0 0.2 0.2 {}
+T {hold at 20 MHz. The z-side drains swing against z, so a cmim from each of them feeds the opposite charge} 1720 2690 0 0 0.2 0.2 {}
+T {into vtail. MOS capacitors here tracked the tails' Cgd better but their voltage dependence put about 1 %} 1720 2720 0 0 0.2 0.2 {}
+T {of h2 into the tail currents.} 1720 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2740 0 0 {name=RXL w=0.5u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2710 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 100 2770 0 1 {name=l116 lab=dxa}
+T {2.1 kOhm, four times RIL} 160 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 2740 0 0 {name=RIL w=2u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2710 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 520 2770 0 1 {name=l118 lab=dia}
+T {0.52 kOhm, about 55 mV against z at regulation} 580 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 2740 0 0 {name=CNX model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 2710 0 1 {name=l119 lab=dxa}
+C {lab_pin.sym} 1360 2770 0 1 {name=l120 lab=vtail}
+T {9 fF} 1420 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2900 0 0 {name=CNI model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2870 0 1 {name=l121 lab=dia}
+C {lab_pin.sym} 100 2930 0 1 {name=l122 lab=vtail}
+T {37 fF, sets the z to io2 lag against io1's} 160 2840 0 0 0.2 0.2 {}
+T {tail replica for the PMOS sources} 0 3060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3160 0 0 {name=MRP l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3130 0 1 {name=l123 lab=ptail}
+C {lab_pin.sym} 80 3160 0 0 {name=l124 lab=vref}
+C {lab_pin.sym} 120 3190 0 1 {name=l125 lab=srep}
+C {lab_pin.sym} 120 3160 0 1 {name=l126 lab=vss}
+T {two pair fingers, so the replica tail sits at the tails' Vds} 160 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3160 0 0 {name=MTR l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3130 0 1 {name=l127 lab=srep}
+C {lab_pin.sym} 920 3160 0 0 {name=l128 lab=vtail}
+C {lab_pin.sym} 960 3190 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 960 3160 0 1 {name=l130 lab=vss}
+T {two tail units, 5 um2, about 2 % against the 32 io2 tail units} 1000 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3320 0 0 {name=MPTD l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3350 0 1 {name=l131 lab=ptail}
+C {lab_pin.sym} 80 3320 0 0 {name=l132 lab=ptail}
+C {lab_pin.sym} 120 3290 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 120 3320 0 1 {name=l134 lab=vdd}
+T {wide for a low Vdsat in every copy, 16 um2} 160 3260 0 0 0.2 0.2 {}
+T {xp DC source line} 0 3480 0 0 0.3 0.3 {}
+T {io2 DC is four times the error between MPXS and the n input's sink, so both sit at matched Vds} 1720 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3580 0 0 {name=MNXD l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3550 0 1 {name=l135 lab=nxd}
+C {lab_pin.sym} 80 3580 0 0 {name=l136 lab=nref}
+C {lab_pin.sym} 120 3610 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 120 3580 0 1 {name=l138 lab=vss}
+T {four nref units, 8 um2, 1.7 %, because io2 DC carries four times MPXS's error} 160 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3580 0 0 {name=MNXC l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3550 0 1 {name=l139 lab=pxs}
+C {lab_pin.sym} 920 3580 0 0 {name=l140 lab=vcx}
+C {lab_pin.sym} 960 3610 0 1 {name=l141 lab=nxd}
+C {lab_pin.sym} 960 3580 0 1 {name=l142 lab=vss}
+T {holds MNXD near the n input's Vds} 1000 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3740 0 0 {name=MPXD l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3770 0 1 {name=l143 lab=pxd}
+C {lab_pin.sym} 80 3740 0 0 {name=l144 lab=pxs}
+C {lab_pin.sym} 120 3710 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 120 3740 0 1 {name=l146 lab=vdd}
+T {four MPXS fingers at 40 uA} 160 3680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3740 0 0 {name=MPDC l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3770 0 1 {name=l147 lab=pxs}
+C {lab_pin.sym} 500 3740 0 0 {name=l148 lab=vco}
+C {lab_pin.sym} 540 3710 0 1 {name=l149 lab=pxd}
+C {lab_pin.sym} 540 3740 0 1 {name=l150 lab=vdd}
+T {at MPXC's current density, so MPXD sits at MPXS's Vds} 580 3680 0 0 0.2 0.2 {}
+T {cascode bias} 0 3900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4000 0 0 {name=MBX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4030 0 1 {name=l151 lab=vcx}
+C {lab_pin.sym} 80 4000 0 0 {name=l152 lab=pref}
+C {lab_pin.sym} 120 3970 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 120 4000 0 1 {name=l154 lab=vdd}
+T {5 uA, half a pref unit} 160 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4000 0 0 {name=RBX w=0.5u l=154.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3970 0 1 {name=l155 lab=vcx}
+C {lab_pin.sym} 520 4030 0 1 {name=l156 lab=vcxd}
+T {80 kOhm above the diode} 580 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 4000 0 0 {name=MBXD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3970 0 1 {name=l157 lab=vcxd}
+C {lab_pin.sym} 920 4000 0 0 {name=l158 lab=vcxd}
+C {lab_pin.sym} 960 4030 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 960 4000 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4000 0 0 {name=MBO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 3970 0 1 {name=l161 lab=vco}
+C {lab_pin.sym} 1340 4000 0 0 {name=l162 lab=nref}
+C {lab_pin.sym} 1380 4030 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1380 4000 0 1 {name=l164 lab=vss}
+T {5 uA, half an nref unit} 1420 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 4160 0 0 {name=RBO w=0.5u l=82.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 4130 0 1 {name=l165 lab=vcod}
+C {lab_pin.sym} 100 4190 0 1 {name=l166 lab=vco}
+T {43 kOhm under the diode} 160 4100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4160 0 0 {name=MBOD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 4190 0 1 {name=l167 lab=vcod}
+C {lab_pin.sym} 500 4160 0 0 {name=l168 lab=vcod}
+C {lab_pin.sym} 540 4130 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 540 4160 0 1 {name=l170 lab=vdd}
+T {bias decoupling} 0 4320 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 4420 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 4390 0 1 {name=l171 lab=vcx}
+C {lab_pin.sym} 100 4450 0 1 {name=l172 lab=vss}
+T {1 pF, the cascode gates would follow the drains through Cgd} 160 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 4420 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 4390 0 1 {name=l173 lab=vco}
+C {lab_pin.sym} 940 4450 0 1 {name=l174 lab=vdd}
+T {1 pF} 1000 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 4420 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 4390 0 1 {name=l175 lab=ptail}
+C {lab_pin.sym} 1360 4450 0 1 {name=l176 lab=vdd}
+T {1 pF} 1420 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 4580 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 4550 0 1 {name=l177 lab=vtail}
+C {lab_pin.sym} 100 4610 0 1 {name=l178 lab=vss}
+T {1 pF} 160 4520 0 0 0.2 0.2 {}
