@@ -205,14 +205,14 @@ C {sg13g2_pr/rppd.sym} 520 2740 0 0 {name=RIL w=2u l=4u model=rppd body=sub! spi
 C {lab_pin.sym} 520 2710 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 520 2770 0 1 {name=l118 lab=dia}
 T {0.52 kOhm, about 55 mV against z at regulation} 580 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 2740 0 0 {name=CNX model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 2740 0 0 {name=CNX model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 2710 0 1 {name=l119 lab=dxa}
 C {lab_pin.sym} 1360 2770 0 1 {name=l120 lab=vtail}
-T {9 fF} 1420 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2900 0 0 {name=CNI model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
+T {21 fF} 1420 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2900 0 0 {name=CNI model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 2870 0 1 {name=l121 lab=dia}
 C {lab_pin.sym} 100 2930 0 1 {name=l122 lab=vtail}
-T {37 fF, sets the z to io2 lag against io1's} 160 2840 0 0 0.2 0.2 {}
+T {83 fF, sets the z to io2 lag against io1's} 160 2840 0 0 0.2 0.2 {}
 T {tail replica for the PMOS sources} 0 3060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3160 0 0 {name=MRP l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 3130 0 1 {name=l123 lab=ptail}
