@@ -159,19 +159,19 @@ C {lab_pin.sym} 500 2000 0 0 {name=l90 lab=vref}
 C {lab_pin.sym} 540 2030 0 1 {name=l91 lab=sib}
 C {lab_pin.sym} 540 2000 0 1 {name=l92 lab=vss}
 T {4 x MXB} 580 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 2160 0 0 {name=RIS w=8u l=8.75u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 2160 0 0 {name=RIS w=8u l=8.95u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2130 0 1 {name=l93 lab=sia}
 C {lab_pin.sym} 100 2190 0 1 {name=l94 lab=sib}
-T {0.29 kOhm, RXS/4 and 9 % more, which takes 3.5 % off io2 to centre the ratio over the corners} 160 2100 0 0 0.2 0.2 {}
+T {0.30 kOhm, RXS/4 and 11 % more, which takes 3.5 % off io2 to centre the ratio over the corners} 160 2100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2160 0 0 {name=MTIA l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2130 0 1 {name=l95 lab=sia}
-C {lab_pin.sym} 1340 2160 0 0 {name=l96 lab=vtail}
+C {lab_pin.sym} 1340 2160 0 0 {name=l96 lab=vti}
 C {lab_pin.sym} 1380 2190 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1380 2160 0 1 {name=l98 lab=vss}
 T {sixteen tail units} 1420 2100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2320 0 0 {name=MTIB l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2290 0 1 {name=l99 lab=sib}
-C {lab_pin.sym} 80 2320 0 0 {name=l100 lab=vtail}
+C {lab_pin.sym} 80 2320 0 0 {name=l100 lab=vti}
 C {lab_pin.sym} 120 2350 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 120 2320 0 1 {name=l102 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 2320 0 0 {name=MCI l=0.13u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 960 2350 0 1 {name=l107 lab=ia}
 C {lab_pin.sym} 920 2320 0 0 {name=l108 lab=ptail}
 C {lab_pin.sym} 960 2290 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 960 2320 0 1 {name=l110 lab=vdd}
-T {4 x MPXT and 3 % more, because ia sits lower than the MPTD diode} 1000 2260 0 0 0.2 0.2 {}
+T {4 x MPXT and 3 % more, which centres io2 DC over the corners} 1000 2260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2480 0 0 {name=MPIC l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2510 0 1 {name=l111 lab=io2}
 C {lab_pin.sym} 80 2480 0 0 {name=l112 lab=vco}
@@ -193,116 +193,122 @@ C {lab_pin.sym} 120 2450 0 1 {name=l113 lab=ia}
 C {lab_pin.sym} 120 2480 0 1 {name=l114 lab=vdd}
 T {small, so io2 carries about the drain capacitance of io1} 160 2420 0 0 0.2 0.2 {}
 T {tail coupling neutralization} 0 2640 0 0 0.3 0.3 {}
-T {The z-side sources follow z and pull vtail through the tails' Cgd, which the one-unit agc master cannot} 1720 2660 0 0 0.2 0.2 {}
-T {hold at 20 MHz. The z-side drains swing against z, so a cmim from each of them feeds the opposite charge} 1720 2690 0 0 0.2 0.2 {}
-T {into vtail. MOS capacitors here tracked the tails' Cgd better but their voltage dependence put about 1 %} 1720 2720 0 0 0.2 0.2 {}
-T {of h2 into the tail currents.} 1720 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 2740 0 0 {name=RXL w=0.5u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 2710 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 100 2770 0 1 {name=l116 lab=dxa}
-T {2.1 kOhm, four times RIL} 160 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 2740 0 0 {name=RIL w=2u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 2710 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 520 2770 0 1 {name=l118 lab=dia}
-T {0.52 kOhm, about 55 mV against z at regulation} 580 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 2740 0 0 {name=CNX model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 2710 0 1 {name=l119 lab=dxa}
-C {lab_pin.sym} 1360 2770 0 1 {name=l120 lab=vtail}
-T {21 fF} 1420 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2900 0 0 {name=CNI model=cap_cmim w=7.4u l=7.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2870 0 1 {name=l121 lab=dia}
-C {lab_pin.sym} 100 2930 0 1 {name=l122 lab=vtail}
-T {83 fF, sets the z to io2 lag against io1's} 160 2840 0 0 0.2 0.2 {}
+T {The z-side sources follow z and pull the tail gates through the tails' Cgd, which the one-unit agc master} 1720 2660 0 0 0.2 0.2 {}
+T {cannot hold at 20 MHz. The z-side drains swing against z, so a cmim from each of them feeds the opposite} 1720 2690 0 0 0.2 0.2 {}
+T {charge back. CNX just cancels the xp tails' share, so the loop's own tails stay quiet. The io2 tails sit} 1720 2720 0 0 0.2 0.2 {}
+T {on vti behind RTI, and CNI drives vti past neutral, so it leads z and takes about 1.2 deg of lag off io2} 1720 2750 0 0 0.2 0.2 {}
+T {(the pair's cascode node and the pin) without adding h2 to io1. MOS capacitors here tracked the Cgd} 1720 2780 0 0 0.2 0.2 {}
+T {better, but their voltage dependence put about 1 % of h2 into the tail currents.} 1720 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2740 0 0 {name=RTI w=0.5u l=19u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2710 0 1 {name=l115 lab=vtail}
+C {lab_pin.sym} 100 2770 0 1 {name=l116 lab=vti}
+T {10 kOhm, a 25 MHz pole that the agc loop never sees} 160 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 2740 0 0 {name=RXL w=0.5u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 2710 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 940 2770 0 1 {name=l118 lab=dxa}
+T {2.1 kOhm, four times RIL} 1000 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2900 0 0 {name=RIL w=2u l=4u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2870 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 100 2930 0 1 {name=l120 lab=dia}
+T {0.52 kOhm, about 55 mV against z at regulation} 160 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 2900 0 0 {name=CNX model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 2870 0 1 {name=l121 lab=dxa}
+C {lab_pin.sym} 940 2930 0 1 {name=l122 lab=vtail}
+T {6 fF} 1000 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 2900 0 0 {name=CNI model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 2870 0 1 {name=l123 lab=dia}
+C {lab_pin.sym} 1360 2930 0 1 {name=l124 lab=vti}
+T {55 fF} 1420 2840 0 0 0.2 0.2 {}
 T {tail replica for the PMOS sources} 0 3060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3160 0 0 {name=MRP l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3130 0 1 {name=l123 lab=ptail}
-C {lab_pin.sym} 80 3160 0 0 {name=l124 lab=vref}
-C {lab_pin.sym} 120 3190 0 1 {name=l125 lab=srep}
-C {lab_pin.sym} 120 3160 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 120 3130 0 1 {name=l125 lab=ptail}
+C {lab_pin.sym} 80 3160 0 0 {name=l126 lab=vref}
+C {lab_pin.sym} 120 3190 0 1 {name=l127 lab=srep}
+C {lab_pin.sym} 120 3160 0 1 {name=l128 lab=vss}
 T {two pair fingers, so the replica tail sits at the tails' Vds} 160 3100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3160 0 0 {name=MTR l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3130 0 1 {name=l127 lab=srep}
-C {lab_pin.sym} 920 3160 0 0 {name=l128 lab=vtail}
-C {lab_pin.sym} 960 3190 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 960 3160 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 960 3130 0 1 {name=l129 lab=srep}
+C {lab_pin.sym} 920 3160 0 0 {name=l130 lab=vtail}
+C {lab_pin.sym} 960 3190 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 960 3160 0 1 {name=l132 lab=vss}
 T {two tail units, 5 um2, about 2 % against the 32 io2 tail units} 1000 3100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3320 0 0 {name=MPTD l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3350 0 1 {name=l131 lab=ptail}
-C {lab_pin.sym} 80 3320 0 0 {name=l132 lab=ptail}
-C {lab_pin.sym} 120 3290 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 120 3320 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 120 3350 0 1 {name=l133 lab=ptail}
+C {lab_pin.sym} 80 3320 0 0 {name=l134 lab=ptail}
+C {lab_pin.sym} 120 3290 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 120 3320 0 1 {name=l136 lab=vdd}
 T {wide for a low Vdsat in every copy, 16 um2} 160 3260 0 0 0.2 0.2 {}
 T {xp DC source line} 0 3480 0 0 0.3 0.3 {}
 T {io2 DC is four times the error between MPXS and the n input's sink, so both sit at matched Vds} 1720 3500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3580 0 0 {name=MNXD l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3550 0 1 {name=l135 lab=nxd}
-C {lab_pin.sym} 80 3580 0 0 {name=l136 lab=nref}
-C {lab_pin.sym} 120 3610 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 120 3580 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 120 3550 0 1 {name=l137 lab=nxd}
+C {lab_pin.sym} 80 3580 0 0 {name=l138 lab=nref}
+C {lab_pin.sym} 120 3610 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 120 3580 0 1 {name=l140 lab=vss}
 T {four nref units, 8 um2, 1.7 %, because io2 DC carries four times MPXS's error} 160 3520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3580 0 0 {name=MNXC l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3550 0 1 {name=l139 lab=pxs}
-C {lab_pin.sym} 920 3580 0 0 {name=l140 lab=vcx}
-C {lab_pin.sym} 960 3610 0 1 {name=l141 lab=nxd}
-C {lab_pin.sym} 960 3580 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 960 3550 0 1 {name=l141 lab=pxs}
+C {lab_pin.sym} 920 3580 0 0 {name=l142 lab=vcx}
+C {lab_pin.sym} 960 3610 0 1 {name=l143 lab=nxd}
+C {lab_pin.sym} 960 3580 0 1 {name=l144 lab=vss}
 T {holds MNXD near the n input's Vds} 1000 3520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3740 0 0 {name=MPXD l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3770 0 1 {name=l143 lab=pxd}
-C {lab_pin.sym} 80 3740 0 0 {name=l144 lab=pxs}
-C {lab_pin.sym} 120 3710 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 120 3740 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 120 3770 0 1 {name=l145 lab=pxd}
+C {lab_pin.sym} 80 3740 0 0 {name=l146 lab=pxs}
+C {lab_pin.sym} 120 3710 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 120 3740 0 1 {name=l148 lab=vdd}
 T {four MPXS fingers at 40 uA} 160 3680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3740 0 0 {name=MPDC l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 3770 0 1 {name=l147 lab=pxs}
-C {lab_pin.sym} 500 3740 0 0 {name=l148 lab=vco}
-C {lab_pin.sym} 540 3710 0 1 {name=l149 lab=pxd}
-C {lab_pin.sym} 540 3740 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 540 3770 0 1 {name=l149 lab=pxs}
+C {lab_pin.sym} 500 3740 0 0 {name=l150 lab=vco}
+C {lab_pin.sym} 540 3710 0 1 {name=l151 lab=pxd}
+C {lab_pin.sym} 540 3740 0 1 {name=l152 lab=vdd}
 T {at MPXC's current density, so MPXD sits at MPXS's Vds} 580 3680 0 0 0.2 0.2 {}
 T {cascode bias} 0 3900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 4000 0 0 {name=MBX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4030 0 1 {name=l151 lab=vcx}
-C {lab_pin.sym} 80 4000 0 0 {name=l152 lab=pref}
-C {lab_pin.sym} 120 3970 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 120 4000 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 120 4030 0 1 {name=l153 lab=vcx}
+C {lab_pin.sym} 80 4000 0 0 {name=l154 lab=pref}
+C {lab_pin.sym} 120 3970 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 120 4000 0 1 {name=l156 lab=vdd}
 T {5 uA, half a pref unit} 160 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 4000 0 0 {name=RBX w=0.5u l=154.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3970 0 1 {name=l155 lab=vcx}
-C {lab_pin.sym} 520 4030 0 1 {name=l156 lab=vcxd}
+C {lab_pin.sym} 520 3970 0 1 {name=l157 lab=vcx}
+C {lab_pin.sym} 520 4030 0 1 {name=l158 lab=vcxd}
 T {80 kOhm above the diode} 580 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 4000 0 0 {name=MBXD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3970 0 1 {name=l157 lab=vcxd}
-C {lab_pin.sym} 920 4000 0 0 {name=l158 lab=vcxd}
-C {lab_pin.sym} 960 4030 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 960 4000 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 960 3970 0 1 {name=l159 lab=vcxd}
+C {lab_pin.sym} 920 4000 0 0 {name=l160 lab=vcxd}
+C {lab_pin.sym} 960 4030 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 960 4000 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4000 0 0 {name=MBO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 3970 0 1 {name=l161 lab=vco}
-C {lab_pin.sym} 1340 4000 0 0 {name=l162 lab=nref}
-C {lab_pin.sym} 1380 4030 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 1380 4000 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 1380 3970 0 1 {name=l163 lab=vco}
+C {lab_pin.sym} 1340 4000 0 0 {name=l164 lab=nref}
+C {lab_pin.sym} 1380 4030 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 1380 4000 0 1 {name=l166 lab=vss}
 T {5 uA, half an nref unit} 1420 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 4160 0 0 {name=RBO w=0.5u l=82.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 4130 0 1 {name=l165 lab=vcod}
-C {lab_pin.sym} 100 4190 0 1 {name=l166 lab=vco}
+C {lab_pin.sym} 100 4130 0 1 {name=l167 lab=vcod}
+C {lab_pin.sym} 100 4190 0 1 {name=l168 lab=vco}
 T {43 kOhm under the diode} 160 4100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 4160 0 0 {name=MBOD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 4190 0 1 {name=l167 lab=vcod}
-C {lab_pin.sym} 500 4160 0 0 {name=l168 lab=vcod}
-C {lab_pin.sym} 540 4130 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 540 4160 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 540 4190 0 1 {name=l169 lab=vcod}
+C {lab_pin.sym} 500 4160 0 0 {name=l170 lab=vcod}
+C {lab_pin.sym} 540 4130 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 540 4160 0 1 {name=l172 lab=vdd}
 T {bias decoupling} 0 4320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 4420 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4390 0 1 {name=l171 lab=vcx}
-C {lab_pin.sym} 100 4450 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 100 4390 0 1 {name=l173 lab=vcx}
+C {lab_pin.sym} 100 4450 0 1 {name=l174 lab=vss}
 T {1 pF, the cascode gates would follow the drains through Cgd} 160 4360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 4420 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 4390 0 1 {name=l173 lab=vco}
-C {lab_pin.sym} 940 4450 0 1 {name=l174 lab=vdd}
+C {lab_pin.sym} 940 4390 0 1 {name=l175 lab=vco}
+C {lab_pin.sym} 940 4450 0 1 {name=l176 lab=vdd}
 T {1 pF} 1000 4360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 4420 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 4390 0 1 {name=l175 lab=ptail}
-C {lab_pin.sym} 1360 4450 0 1 {name=l176 lab=vdd}
+C {lab_pin.sym} 1360 4390 0 1 {name=l177 lab=ptail}
+C {lab_pin.sym} 1360 4450 0 1 {name=l178 lab=vdd}
 T {1 pF} 1420 4360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 4580 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4550 0 1 {name=l177 lab=vtail}
-C {lab_pin.sym} 100 4610 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 100 4550 0 1 {name=l179 lab=vtail}
+C {lab_pin.sym} 100 4610 0 1 {name=l180 lab=vss}
 T {1 pF} 160 4520 0 0 0.2 0.2 {}
