@@ -365,10 +365,10 @@ C {sg13g2_pr/rppd.sym} 100 4680 0 0 {name=RZ w=0.5u l=192u model=rppd body=sub! 
 C {lab_pin.sym} 100 4650 0 1 {name=l233 lab=vctl}
 C {lab_pin.sym} 100 4710 0 1 {name=l234 lab=vint}
 T {100 kOhm} 160 4620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 4680 0 0 {name=CI model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 4680 0 0 {name=CI model=cap_cmim w=32.7u l=32.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 4650 0 1 {name=l235 lab=vint}
 C {lab_pin.sym} 520 4710 0 1 {name=l236 lab=vss}
-T {2.5 pF, zero at 0.64 MHz} 580 4620 0 0 0.2 0.2 {}
+T {1.6 pF, zero at 1 MHz} 580 4620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 4680 0 0 {name=CP model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 940 4650 0 1 {name=l237 lab=vctl}
 C {lab_pin.sym} 940 4710 0 1 {name=l238 lab=vss}
