@@ -286,12 +286,12 @@ C {lab_pin.sym} 920 3420 0 0 {name=l174 lab=holdb}
 C {lab_pin.sym} 960 3390 0 1 {name=l175 lab=vt}
 C {lab_pin.sym} 960 3420 0 1 {name=l176 lab=vdd}
 T {difference amplifier, PMOS pair on the peak side, NMOS pair on the valley side} 0 3580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3680 0 0 {name=MPQT l=24u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3680 0 0 {name=MPQT l=34u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 3710 0 1 {name=l177 lab=pcs}
 C {lab_pin.sym} 80 3680 0 0 {name=l178 lab=pref}
 C {lab_pin.sym} 120 3650 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 120 3680 0 1 {name=l180 lab=vdd}
-T {50 nA, sets the loop gain} 160 3620 0 0 0.2 0.2 {}
+T {35 nA, sets the loop gain} 160 3620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3680 0 0 {name=MPQ1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3710 0 1 {name=l181 lab=dnu}
 C {lab_pin.sym} 500 3680 0 0 {name=l182 lab=pk}
@@ -302,12 +302,12 @@ C {lab_pin.sym} 960 3710 0 1 {name=l185 lab=dnm}
 C {lab_pin.sym} 920 3680 0 0 {name=l186 lab=pt}
 C {lab_pin.sym} 960 3650 0 1 {name=l187 lab=pcs}
 C {lab_pin.sym} 960 3680 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3680 0 0 {name=MNQT l=24u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3680 0 0 {name=MNQT l=34u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 3650 0 1 {name=l189 lab=ncs}
 C {lab_pin.sym} 1340 3680 0 0 {name=l190 lab=nref}
 C {lab_pin.sym} 1380 3710 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 1380 3680 0 1 {name=l192 lab=vss}
-T {50 nA} 1420 3620 0 0 0.2 0.2 {}
+T {35 nA} 1420 3620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3840 0 0 {name=MNQ1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 3810 0 1 {name=l193 lab=dpm}
 C {lab_pin.sym} 80 3840 0 0 {name=l194 lab=vl}
@@ -369,286 +369,264 @@ C {sg13g2_pr/cap_cmim.sym} 520 4680 0 0 {name=CI model=cap_cmim w=32.7u l=32.7u 
 C {lab_pin.sym} 520 4650 0 1 {name=l235 lab=vint}
 C {lab_pin.sym} 520 4710 0 1 {name=l236 lab=vss}
 T {1.6 pF, zero at 1 MHz} 580 4620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 4680 0 0 {name=CP model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 4650 0 1 {name=l237 lab=vctl}
-C {lab_pin.sym} 940 4710 0 1 {name=l238 lab=vss}
-T {0.4 pF, ripple pole at 4 MHz} 1000 4620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 4840 0 0 {name=RG w=0.5u l=192u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 4810 0 1 {name=l239 lab=vctl}
-C {lab_pin.sym} 100 4870 0 1 {name=l240 lab=vg}
-T {100 kOhm} 160 4780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 4840 0 0 {name=CG model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 4810 0 1 {name=l241 lab=vg}
-C {lab_pin.sym} 520 4870 0 1 {name=l242 lab=vss}
-T {0.2 pF, second ripple pole at 8 MHz} 580 4780 0 0 0.2 0.2 {}
-T {fast attack} 0 5000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 5100 0 0 {name=MPF l=1u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 5130 0 1 {name=l243 lab=rep2}
-C {lab_pin.sym} 80 5100 0 0 {name=l244 lab=pref}
-C {lab_pin.sym} 120 5070 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 120 5100 0 1 {name=l246 lab=vdd}
-T {17.5 uA, 1.4 times the regulated replica peak} 160 5040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 5100 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 5130 0 1 {name=l247 lab=dn2}
-C {lab_pin.sym} 920 5100 0 0 {name=l248 lab=rep2}
-C {lab_pin.sym} 960 5070 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 960 5100 0 1 {name=l250 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5100 0 0 {name=MNI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 5070 0 1 {name=l251 lab=dn2}
-C {lab_pin.sym} 1340 5100 0 0 {name=l252 lab=rep2}
-C {lab_pin.sym} 1380 5130 0 1 {name=l253 lab=vss}
-C {lab_pin.sym} 1380 5100 0 1 {name=l254 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 5260 0 0 {name=MNFA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 5230 0 1 {name=l255 lab=vint}
-C {lab_pin.sym} 80 5260 0 0 {name=l256 lab=dn2}
-C {lab_pin.sym} 120 5290 0 1 {name=l257 lab=fa}
-C {lab_pin.sym} 120 5260 0 1 {name=l258 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5260 0 0 {name=MNFS l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5230 0 1 {name=l259 lab=fa}
-C {lab_pin.sym} 500 5260 0 0 {name=l260 lab=nref}
-C {lab_pin.sym} 540 5290 0 1 {name=l261 lab=vss}
-C {lab_pin.sym} 540 5260 0 1 {name=l262 lab=vss}
-T {2.5 uA, a stronger pull ran the loop into a limit cycle} 580 5200 0 0 0.2 0.2 {}
-T {trim line and preset, on only while hold is high} 0 5420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 5520 0 0 {name=MPKE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 5550 0 1 {name=l263 lab=kp}
-C {lab_pin.sym} 80 5520 0 0 {name=l264 lab=holdb}
-C {lab_pin.sym} 120 5490 0 1 {name=l265 lab=vdd}
-C {lab_pin.sym} 120 5520 0 1 {name=l266 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 5520 0 0 {name=MPK l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 5550 0 1 {name=l267 lab=ncode}
-C {lab_pin.sym} 500 5520 0 0 {name=l268 lab=pref}
-C {lab_pin.sym} 540 5490 0 1 {name=l269 lab=kp}
-C {lab_pin.sym} 540 5520 0 1 {name=l270 lab=vdd}
-T {10 uA} 580 5460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 5520 0 0 {name=MNK l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 5490 0 1 {name=l271 lab=ncode}
-C {lab_pin.sym} 920 5520 0 0 {name=l272 lab=ncode}
-C {lab_pin.sym} 960 5550 0 1 {name=l273 lab=vss}
-C {lab_pin.sym} 960 5520 0 1 {name=l274 lab=vss}
-T {24 fixed units of 1u/2u, so the preset scales as 1/(24 + code) like 1/R} 1000 5460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 5680 0 0 {name=MNK0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 5650 0 1 {name=l275 lab=k0}
-C {lab_pin.sym} 80 5680 0 0 {name=l276 lab=ncode}
-C {lab_pin.sym} 120 5710 0 1 {name=l277 lab=vss}
-C {lab_pin.sym} 120 5680 0 1 {name=l278 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5680 0 0 {name=MNW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5650 0 1 {name=l279 lab=ncode}
-C {lab_pin.sym} 500 5680 0 0 {name=l280 lab=trim0}
-C {lab_pin.sym} 540 5710 0 1 {name=l281 lab=k0}
-C {lab_pin.sym} 540 5680 0 1 {name=l282 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 5680 0 0 {name=MNK1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 5650 0 1 {name=l283 lab=k1}
-C {lab_pin.sym} 920 5680 0 0 {name=l284 lab=ncode}
-C {lab_pin.sym} 960 5710 0 1 {name=l285 lab=vss}
-C {lab_pin.sym} 960 5680 0 1 {name=l286 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5680 0 0 {name=MNW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 5650 0 1 {name=l287 lab=ncode}
-C {lab_pin.sym} 1340 5680 0 0 {name=l288 lab=trim1}
-C {lab_pin.sym} 1380 5710 0 1 {name=l289 lab=k1}
-C {lab_pin.sym} 1380 5680 0 1 {name=l290 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 5840 0 0 {name=MNK2 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 5810 0 1 {name=l291 lab=k2}
-C {lab_pin.sym} 80 5840 0 0 {name=l292 lab=ncode}
-C {lab_pin.sym} 120 5870 0 1 {name=l293 lab=vss}
-C {lab_pin.sym} 120 5840 0 1 {name=l294 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5840 0 0 {name=MNW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5810 0 1 {name=l295 lab=ncode}
-C {lab_pin.sym} 500 5840 0 0 {name=l296 lab=trim2}
-C {lab_pin.sym} 540 5870 0 1 {name=l297 lab=k2}
-C {lab_pin.sym} 540 5840 0 1 {name=l298 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 5840 0 0 {name=MNK3 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 5810 0 1 {name=l299 lab=k3}
-C {lab_pin.sym} 920 5840 0 0 {name=l300 lab=ncode}
-C {lab_pin.sym} 960 5870 0 1 {name=l301 lab=vss}
-C {lab_pin.sym} 960 5840 0 1 {name=l302 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5840 0 0 {name=MNW3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 5810 0 1 {name=l303 lab=ncode}
-C {lab_pin.sym} 1340 5840 0 0 {name=l304 lab=trim3}
-C {lab_pin.sym} 1380 5870 0 1 {name=l305 lab=k3}
-C {lab_pin.sym} 1380 5840 0 1 {name=l306 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6000 0 0 {name=MNK4 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 5970 0 1 {name=l307 lab=k4}
-C {lab_pin.sym} 80 6000 0 0 {name=l308 lab=ncode}
-C {lab_pin.sym} 120 6030 0 1 {name=l309 lab=vss}
-C {lab_pin.sym} 120 6000 0 1 {name=l310 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 6000 0 0 {name=MNW4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5970 0 1 {name=l311 lab=ncode}
-C {lab_pin.sym} 500 6000 0 0 {name=l312 lab=trim4}
-C {lab_pin.sym} 540 6030 0 1 {name=l313 lab=k4}
-C {lab_pin.sym} 540 6000 0 1 {name=l314 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 6000 0 0 {name=MNKP l=2u w=35u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 5970 0 1 {name=l315 lab=pp}
-C {lab_pin.sym} 920 6000 0 0 {name=l316 lab=ncode}
-C {lab_pin.sym} 960 6030 0 1 {name=l317 lab=vss}
-C {lab_pin.sym} 960 6000 0 1 {name=l318 lab=vss}
-T {8.75 uA at code 16} 1000 5940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 6000 0 0 {name=MPPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 6030 0 1 {name=l319 lab=pp}
-C {lab_pin.sym} 1340 6000 0 0 {name=l320 lab=pp}
-C {lab_pin.sym} 1380 5970 0 1 {name=l321 lab=vdd}
-C {lab_pin.sym} 1380 6000 0 1 {name=l322 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 6160 0 0 {name=MPPE l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 6190 0 1 {name=l323 lab=pe}
-C {lab_pin.sym} 80 6160 0 0 {name=l324 lab=holdb}
-C {lab_pin.sym} 120 6130 0 1 {name=l325 lab=vdd}
-C {lab_pin.sym} 120 6160 0 1 {name=l326 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 6160 0 0 {name=MPPM l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 6190 0 1 {name=l327 lab=vpre}
-C {lab_pin.sym} 500 6160 0 0 {name=l328 lab=pp}
-C {lab_pin.sym} 540 6130 0 1 {name=l329 lab=pe}
-C {lab_pin.sym} 540 6160 0 1 {name=l330 lab=vdd}
-T {35 uA, charges CI within the hold time} 580 6100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6320 0 0 {name=MNVP l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6290 0 1 {name=l331 lab=vpre}
-C {lab_pin.sym} 80 6320 0 0 {name=l332 lab=vpre}
-C {lab_pin.sym} 120 6350 0 1 {name=l333 lab=svr}
-C {lab_pin.sym} 120 6320 0 1 {name=l334 lab=vss}
-T {four MNV, so vpre sets the tail drive to 8.75 uA at code 16} 160 6260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 6320 0 0 {name=RVP w=0.5u l=4.8u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 6290 0 1 {name=l335 lab=svr}
-C {lab_pin.sym} 940 6350 0 1 {name=l336 lab=vss}
-T {2.5 kOhm, a quarter of RV} 1000 6260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6320 0 0 {name=MNPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 6290 0 1 {name=l337 lab=vint}
-C {lab_pin.sym} 1340 6320 0 0 {name=l338 lab=hold}
-C {lab_pin.sym} 1380 6350 0 1 {name=l339 lab=vpre}
-C {lab_pin.sym} 1380 6320 0 1 {name=l340 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 6480 0 0 {name=MPPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 6510 0 1 {name=l341 lab=vint}
-C {lab_pin.sym} 80 6480 0 0 {name=l342 lab=holdb}
-C {lab_pin.sym} 120 6450 0 1 {name=l343 lab=vpre}
-C {lab_pin.sym} 120 6480 0 1 {name=l344 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 6480 0 0 {name=MNPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 6450 0 1 {name=l345 lab=vctl}
-C {lab_pin.sym} 500 6480 0 0 {name=l346 lab=hold}
-C {lab_pin.sym} 540 6510 0 1 {name=l347 lab=vpre}
-C {lab_pin.sym} 540 6480 0 1 {name=l348 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 6480 0 0 {name=MPPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 6510 0 1 {name=l349 lab=vctl}
-C {lab_pin.sym} 920 6480 0 0 {name=l350 lab=holdb}
-C {lab_pin.sym} 960 6450 0 1 {name=l351 lab=vpre}
-C {lab_pin.sym} 960 6480 0 1 {name=l352 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6480 0 0 {name=MNPG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 6450 0 1 {name=l353 lab=vg}
-C {lab_pin.sym} 1340 6480 0 0 {name=l354 lab=hold}
-C {lab_pin.sym} 1380 6510 0 1 {name=l355 lab=vpre}
-C {lab_pin.sym} 1380 6480 0 1 {name=l356 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 6640 0 0 {name=MPPG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 6670 0 1 {name=l357 lab=vg}
-C {lab_pin.sym} 80 6640 0 0 {name=l358 lab=holdb}
-C {lab_pin.sym} 120 6610 0 1 {name=l359 lab=vpre}
-C {lab_pin.sym} 120 6640 0 1 {name=l360 lab=vdd}
-T {tail drive, set by vg alone so that an iref step does not reach the tail} 0 6800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6900 0 0 {name=MNV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6870 0 1 {name=l361 lab=s}
-C {lab_pin.sym} 80 6900 0 0 {name=l362 lab=vg}
-C {lab_pin.sym} 120 6930 0 1 {name=l363 lab=sv}
-C {lab_pin.sym} 120 6900 0 1 {name=l364 lab=vss}
-T {8.8 uA at the preset, 7 uA at regulation} 160 6840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 6900 0 0 {name=RV w=0.5u l=19.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 6870 0 1 {name=l365 lab=sv}
-C {lab_pin.sym} 940 6930 0 1 {name=l366 lab=vss}
-T {10 kOhm} 1000 6840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 6900 0 0 {name=MPSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 6930 0 1 {name=l367 lab=s}
-C {lab_pin.sym} 1340 6900 0 0 {name=l368 lab=s}
-C {lab_pin.sym} 1380 6870 0 1 {name=l369 lab=vdd}
-C {lab_pin.sym} 1380 6900 0 1 {name=l370 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 100 7060 0 0 {name=CS model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 7030 0 1 {name=l371 lab=s}
-C {lab_pin.sym} 100 7090 0 1 {name=l372 lab=vdd}
-T {1 pF} 160 7000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 7060 0 0 {name=MPSC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 7090 0 1 {name=l373 lab=vtail}
-C {lab_pin.sym} 500 7060 0 0 {name=l374 lab=s}
-C {lab_pin.sym} 540 7030 0 1 {name=l375 lab=vdd}
-C {lab_pin.sym} 540 7060 0 1 {name=l376 lab=vdd}
-T {1:2 into the master} 580 7000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7060 0 0 {name=MNTM l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7030 0 1 {name=l377 lab=vtail}
-C {lab_pin.sym} 920 7060 0 0 {name=l378 lab=vtail}
-C {lab_pin.sym} 960 7090 0 1 {name=l379 lab=vss}
-C {lab_pin.sym} 960 7060 0 1 {name=l380 lab=vss}
-T {tail master, one tail unit} 1000 7000 0 0 0.2 0.2 {}
-T {rails while en is low} 0 7220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 7320 0 0 {name=MNX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 7290 0 1 {name=l381 lab=vr}
-C {lab_pin.sym} 80 7320 0 0 {name=l382 lab=enb}
-C {lab_pin.sym} 120 7350 0 1 {name=l383 lab=vss}
-C {lab_pin.sym} 120 7320 0 1 {name=l384 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7320 0 0 {name=MNX16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7290 0 1 {name=l385 lab=ism}
-C {lab_pin.sym} 500 7320 0 0 {name=l386 lab=enb}
-C {lab_pin.sym} 540 7350 0 1 {name=l387 lab=vss}
-C {lab_pin.sym} 540 7320 0 1 {name=l388 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7320 0 0 {name=MNX2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7290 0 1 {name=l389 lab=pt}
-C {lab_pin.sym} 920 7320 0 0 {name=l390 lab=enb}
-C {lab_pin.sym} 960 7350 0 1 {name=l391 lab=vss}
-C {lab_pin.sym} 960 7320 0 1 {name=l392 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7320 0 0 {name=MPX3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 7350 0 1 {name=l393 lab=vt}
-C {lab_pin.sym} 1340 7320 0 0 {name=l394 lab=en}
-C {lab_pin.sym} 1380 7290 0 1 {name=l395 lab=vdd}
-C {lab_pin.sym} 1380 7320 0 1 {name=l396 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 7480 0 0 {name=MNX4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 7450 0 1 {name=l397 lab=pcs}
-C {lab_pin.sym} 80 7480 0 0 {name=l398 lab=enb}
-C {lab_pin.sym} 120 7510 0 1 {name=l399 lab=vss}
-C {lab_pin.sym} 120 7480 0 1 {name=l400 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7480 0 0 {name=MNX5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7450 0 1 {name=l401 lab=dnm}
-C {lab_pin.sym} 500 7480 0 0 {name=l402 lab=enb}
-C {lab_pin.sym} 540 7510 0 1 {name=l403 lab=vss}
-C {lab_pin.sym} 540 7480 0 1 {name=l404 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 7480 0 0 {name=MPX6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 7510 0 1 {name=l405 lab=ncs}
-C {lab_pin.sym} 920 7480 0 0 {name=l406 lab=en}
-C {lab_pin.sym} 960 7450 0 1 {name=l407 lab=vdd}
-C {lab_pin.sym} 960 7480 0 1 {name=l408 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7480 0 0 {name=MPX7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 7510 0 1 {name=l409 lab=dpm}
-C {lab_pin.sym} 1340 7480 0 0 {name=l410 lab=en}
-C {lab_pin.sym} 1380 7450 0 1 {name=l411 lab=vdd}
-C {lab_pin.sym} 1380 7480 0 1 {name=l412 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 7640 0 0 {name=MPX14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 7670 0 1 {name=l413 lab=dpd}
-C {lab_pin.sym} 80 7640 0 0 {name=l414 lab=en}
-C {lab_pin.sym} 120 7610 0 1 {name=l415 lab=vdd}
-C {lab_pin.sym} 120 7640 0 1 {name=l416 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7640 0 0 {name=MNX15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7610 0 1 {name=l417 lab=dnu}
-C {lab_pin.sym} 500 7640 0 0 {name=l418 lab=enb}
-C {lab_pin.sym} 540 7670 0 1 {name=l419 lab=vss}
-C {lab_pin.sym} 540 7640 0 1 {name=l420 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7640 0 0 {name=MNX8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7610 0 1 {name=l421 lab=vpre}
-C {lab_pin.sym} 920 7640 0 0 {name=l422 lab=enb}
-C {lab_pin.sym} 960 7670 0 1 {name=l423 lab=vss}
-C {lab_pin.sym} 960 7640 0 1 {name=l424 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7640 0 0 {name=MNX9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 7610 0 1 {name=l425 lab=ncode}
-C {lab_pin.sym} 1340 7640 0 0 {name=l426 lab=enb}
-C {lab_pin.sym} 1380 7670 0 1 {name=l427 lab=vss}
-C {lab_pin.sym} 1380 7640 0 1 {name=l428 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 7800 0 0 {name=MPX10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 7830 0 1 {name=l429 lab=s}
-C {lab_pin.sym} 80 7800 0 0 {name=l430 lab=en}
-C {lab_pin.sym} 120 7770 0 1 {name=l431 lab=vdd}
-C {lab_pin.sym} 120 7800 0 1 {name=l432 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 7800 0 0 {name=MPX11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 7830 0 1 {name=l433 lab=pp}
-C {lab_pin.sym} 500 7800 0 0 {name=l434 lab=en}
-C {lab_pin.sym} 540 7770 0 1 {name=l435 lab=vdd}
-C {lab_pin.sym} 540 7800 0 1 {name=l436 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7800 0 0 {name=MNX12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7770 0 1 {name=l437 lab=vtail}
-C {lab_pin.sym} 920 7800 0 0 {name=l438 lab=enb}
-C {lab_pin.sym} 960 7830 0 1 {name=l439 lab=vss}
-C {lab_pin.sym} 960 7800 0 1 {name=l440 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7800 0 0 {name=MNX13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 7770 0 1 {name=l441 lab=rep2}
-C {lab_pin.sym} 1340 7800 0 0 {name=l442 lab=enb}
-C {lab_pin.sym} 1380 7830 0 1 {name=l443 lab=vss}
-C {lab_pin.sym} 1380 7800 0 1 {name=l444 lab=vss}
+T {fast attack} 0 4840 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4940 0 0 {name=MPF l=1u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4970 0 1 {name=l237 lab=rep2}
+C {lab_pin.sym} 80 4940 0 0 {name=l238 lab=pref}
+C {lab_pin.sym} 120 4910 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 120 4940 0 1 {name=l240 lab=vdd}
+T {17.5 uA, 1.4 times the regulated replica peak} 160 4880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 4940 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 4970 0 1 {name=l241 lab=dn2}
+C {lab_pin.sym} 920 4940 0 0 {name=l242 lab=rep2}
+C {lab_pin.sym} 960 4910 0 1 {name=l243 lab=vdd}
+C {lab_pin.sym} 960 4940 0 1 {name=l244 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4940 0 0 {name=MNI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 4910 0 1 {name=l245 lab=dn2}
+C {lab_pin.sym} 1340 4940 0 0 {name=l246 lab=rep2}
+C {lab_pin.sym} 1380 4970 0 1 {name=l247 lab=vss}
+C {lab_pin.sym} 1380 4940 0 1 {name=l248 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 5100 0 0 {name=MNFA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 5070 0 1 {name=l249 lab=vint}
+C {lab_pin.sym} 80 5100 0 0 {name=l250 lab=dn2}
+C {lab_pin.sym} 120 5130 0 1 {name=l251 lab=fa}
+C {lab_pin.sym} 120 5100 0 1 {name=l252 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5100 0 0 {name=MNFS l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5070 0 1 {name=l253 lab=fa}
+C {lab_pin.sym} 500 5100 0 0 {name=l254 lab=nref}
+C {lab_pin.sym} 540 5130 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 540 5100 0 1 {name=l256 lab=vss}
+T {2.5 uA, a stronger pull ran the loop into a limit cycle} 580 5040 0 0 0.2 0.2 {}
+T {trim line and preset, on only while hold is high} 0 5260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 5360 0 0 {name=MPKE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 5390 0 1 {name=l257 lab=kp}
+C {lab_pin.sym} 80 5360 0 0 {name=l258 lab=holdb}
+C {lab_pin.sym} 120 5330 0 1 {name=l259 lab=vdd}
+C {lab_pin.sym} 120 5360 0 1 {name=l260 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 5360 0 0 {name=MPK l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 5390 0 1 {name=l261 lab=ncode}
+C {lab_pin.sym} 500 5360 0 0 {name=l262 lab=pref}
+C {lab_pin.sym} 540 5330 0 1 {name=l263 lab=kp}
+C {lab_pin.sym} 540 5360 0 1 {name=l264 lab=vdd}
+T {10 uA} 580 5300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 5360 0 0 {name=MNK l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 5330 0 1 {name=l265 lab=ncode}
+C {lab_pin.sym} 920 5360 0 0 {name=l266 lab=ncode}
+C {lab_pin.sym} 960 5390 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 960 5360 0 1 {name=l268 lab=vss}
+T {24 fixed units of 1u/2u, so the preset scales as 1/(24 + code) like 1/R} 1000 5300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 5520 0 0 {name=MNK0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 5490 0 1 {name=l269 lab=k0}
+C {lab_pin.sym} 80 5520 0 0 {name=l270 lab=ncode}
+C {lab_pin.sym} 120 5550 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 120 5520 0 1 {name=l272 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5520 0 0 {name=MNW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5490 0 1 {name=l273 lab=ncode}
+C {lab_pin.sym} 500 5520 0 0 {name=l274 lab=trim0}
+C {lab_pin.sym} 540 5550 0 1 {name=l275 lab=k0}
+C {lab_pin.sym} 540 5520 0 1 {name=l276 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 5520 0 0 {name=MNK1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 5490 0 1 {name=l277 lab=k1}
+C {lab_pin.sym} 920 5520 0 0 {name=l278 lab=ncode}
+C {lab_pin.sym} 960 5550 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 960 5520 0 1 {name=l280 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5520 0 0 {name=MNW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 5490 0 1 {name=l281 lab=ncode}
+C {lab_pin.sym} 1340 5520 0 0 {name=l282 lab=trim1}
+C {lab_pin.sym} 1380 5550 0 1 {name=l283 lab=k1}
+C {lab_pin.sym} 1380 5520 0 1 {name=l284 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 5680 0 0 {name=MNK2 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 5650 0 1 {name=l285 lab=k2}
+C {lab_pin.sym} 80 5680 0 0 {name=l286 lab=ncode}
+C {lab_pin.sym} 120 5710 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} 120 5680 0 1 {name=l288 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5680 0 0 {name=MNW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5650 0 1 {name=l289 lab=ncode}
+C {lab_pin.sym} 500 5680 0 0 {name=l290 lab=trim2}
+C {lab_pin.sym} 540 5710 0 1 {name=l291 lab=k2}
+C {lab_pin.sym} 540 5680 0 1 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 5680 0 0 {name=MNK3 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 5650 0 1 {name=l293 lab=k3}
+C {lab_pin.sym} 920 5680 0 0 {name=l294 lab=ncode}
+C {lab_pin.sym} 960 5710 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 960 5680 0 1 {name=l296 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5680 0 0 {name=MNW3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 5650 0 1 {name=l297 lab=ncode}
+C {lab_pin.sym} 1340 5680 0 0 {name=l298 lab=trim3}
+C {lab_pin.sym} 1380 5710 0 1 {name=l299 lab=k3}
+C {lab_pin.sym} 1380 5680 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 5840 0 0 {name=MNK4 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 5810 0 1 {name=l301 lab=k4}
+C {lab_pin.sym} 80 5840 0 0 {name=l302 lab=ncode}
+C {lab_pin.sym} 120 5870 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 120 5840 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5840 0 0 {name=MNW4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5810 0 1 {name=l305 lab=ncode}
+C {lab_pin.sym} 500 5840 0 0 {name=l306 lab=trim4}
+C {lab_pin.sym} 540 5870 0 1 {name=l307 lab=k4}
+C {lab_pin.sym} 540 5840 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 5840 0 0 {name=MNKP l=2u w=35u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 5810 0 1 {name=l309 lab=pp}
+C {lab_pin.sym} 920 5840 0 0 {name=l310 lab=ncode}
+C {lab_pin.sym} 960 5870 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 960 5840 0 1 {name=l312 lab=vss}
+T {8.75 uA at code 16} 1000 5780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 5840 0 0 {name=MPPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 5870 0 1 {name=l313 lab=pp}
+C {lab_pin.sym} 1340 5840 0 0 {name=l314 lab=pp}
+C {lab_pin.sym} 1380 5810 0 1 {name=l315 lab=vdd}
+C {lab_pin.sym} 1380 5840 0 1 {name=l316 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 6000 0 0 {name=MPPE l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 6030 0 1 {name=l317 lab=pe}
+C {lab_pin.sym} 80 6000 0 0 {name=l318 lab=holdb}
+C {lab_pin.sym} 120 5970 0 1 {name=l319 lab=vdd}
+C {lab_pin.sym} 120 6000 0 1 {name=l320 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 6000 0 0 {name=MPPM l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 6030 0 1 {name=l321 lab=vpre}
+C {lab_pin.sym} 500 6000 0 0 {name=l322 lab=pp}
+C {lab_pin.sym} 540 5970 0 1 {name=l323 lab=pe}
+C {lab_pin.sym} 540 6000 0 1 {name=l324 lab=vdd}
+T {35 uA, charges CI within the hold time} 580 5940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6160 0 0 {name=MNVP l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6130 0 1 {name=l325 lab=vpre}
+C {lab_pin.sym} 80 6160 0 0 {name=l326 lab=vpre}
+C {lab_pin.sym} 120 6190 0 1 {name=l327 lab=svr}
+C {lab_pin.sym} 120 6160 0 1 {name=l328 lab=vss}
+T {four MNV, so vpre sets the tail drive to 8.75 uA at code 16} 160 6100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 6160 0 0 {name=RVP w=0.5u l=4.8u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 6130 0 1 {name=l329 lab=svr}
+C {lab_pin.sym} 940 6190 0 1 {name=l330 lab=vss}
+T {2.5 kOhm, a quarter of RV} 1000 6100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6160 0 0 {name=MNPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 6130 0 1 {name=l331 lab=vint}
+C {lab_pin.sym} 1340 6160 0 0 {name=l332 lab=hold}
+C {lab_pin.sym} 1380 6190 0 1 {name=l333 lab=vpre}
+C {lab_pin.sym} 1380 6160 0 1 {name=l334 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 6320 0 0 {name=MPPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 6350 0 1 {name=l335 lab=vint}
+C {lab_pin.sym} 80 6320 0 0 {name=l336 lab=holdb}
+C {lab_pin.sym} 120 6290 0 1 {name=l337 lab=vpre}
+C {lab_pin.sym} 120 6320 0 1 {name=l338 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 6320 0 0 {name=MNPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 6290 0 1 {name=l339 lab=vctl}
+C {lab_pin.sym} 500 6320 0 0 {name=l340 lab=hold}
+C {lab_pin.sym} 540 6350 0 1 {name=l341 lab=vpre}
+C {lab_pin.sym} 540 6320 0 1 {name=l342 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 6320 0 0 {name=MPPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 6350 0 1 {name=l343 lab=vctl}
+C {lab_pin.sym} 920 6320 0 0 {name=l344 lab=holdb}
+C {lab_pin.sym} 960 6290 0 1 {name=l345 lab=vpre}
+C {lab_pin.sym} 960 6320 0 1 {name=l346 lab=vdd}
+T {tail drive, set by vctl alone so that an iref step does not reach the tail} 0 6480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6580 0 0 {name=MNV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6550 0 1 {name=l347 lab=s}
+C {lab_pin.sym} 80 6580 0 0 {name=l348 lab=vctl}
+C {lab_pin.sym} 120 6610 0 1 {name=l349 lab=sv}
+C {lab_pin.sym} 120 6580 0 1 {name=l350 lab=vss}
+T {8.8 uA at the preset, 7 uA at regulation} 160 6520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 6580 0 0 {name=RV w=0.5u l=19.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 6550 0 1 {name=l351 lab=sv}
+C {lab_pin.sym} 940 6610 0 1 {name=l352 lab=vss}
+T {10 kOhm} 1000 6520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 6580 0 0 {name=MPSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 6610 0 1 {name=l353 lab=s}
+C {lab_pin.sym} 1340 6580 0 0 {name=l354 lab=s}
+C {lab_pin.sym} 1380 6550 0 1 {name=l355 lab=vdd}
+C {lab_pin.sym} 1380 6580 0 1 {name=l356 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 100 6740 0 0 {name=CS model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 6710 0 1 {name=l357 lab=s}
+C {lab_pin.sym} 100 6770 0 1 {name=l358 lab=vdd}
+T {1 pF} 160 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 6740 0 0 {name=MPSC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 6770 0 1 {name=l359 lab=vtail}
+C {lab_pin.sym} 500 6740 0 0 {name=l360 lab=s}
+C {lab_pin.sym} 540 6710 0 1 {name=l361 lab=vdd}
+C {lab_pin.sym} 540 6740 0 1 {name=l362 lab=vdd}
+T {1:2 into the master} 580 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 6740 0 0 {name=MNTM l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 6710 0 1 {name=l363 lab=vtail}
+C {lab_pin.sym} 920 6740 0 0 {name=l364 lab=vtail}
+C {lab_pin.sym} 960 6770 0 1 {name=l365 lab=vss}
+C {lab_pin.sym} 960 6740 0 1 {name=l366 lab=vss}
+T {tail master, one tail unit} 1000 6680 0 0 0.2 0.2 {}
+T {rails while en is low} 0 6900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 7000 0 0 {name=MNX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6970 0 1 {name=l367 lab=vr}
+C {lab_pin.sym} 80 7000 0 0 {name=l368 lab=enb}
+C {lab_pin.sym} 120 7030 0 1 {name=l369 lab=vss}
+C {lab_pin.sym} 120 7000 0 1 {name=l370 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7000 0 0 {name=MNX16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 6970 0 1 {name=l371 lab=ism}
+C {lab_pin.sym} 500 7000 0 0 {name=l372 lab=enb}
+C {lab_pin.sym} 540 7030 0 1 {name=l373 lab=vss}
+C {lab_pin.sym} 540 7000 0 1 {name=l374 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 7000 0 0 {name=MNX2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 6970 0 1 {name=l375 lab=pt}
+C {lab_pin.sym} 920 7000 0 0 {name=l376 lab=enb}
+C {lab_pin.sym} 960 7030 0 1 {name=l377 lab=vss}
+C {lab_pin.sym} 960 7000 0 1 {name=l378 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7000 0 0 {name=MPX3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 7030 0 1 {name=l379 lab=vt}
+C {lab_pin.sym} 1340 7000 0 0 {name=l380 lab=en}
+C {lab_pin.sym} 1380 6970 0 1 {name=l381 lab=vdd}
+C {lab_pin.sym} 1380 7000 0 1 {name=l382 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 7160 0 0 {name=MNX4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 7130 0 1 {name=l383 lab=pcs}
+C {lab_pin.sym} 80 7160 0 0 {name=l384 lab=enb}
+C {lab_pin.sym} 120 7190 0 1 {name=l385 lab=vss}
+C {lab_pin.sym} 120 7160 0 1 {name=l386 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7160 0 0 {name=MNX5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 7130 0 1 {name=l387 lab=dnm}
+C {lab_pin.sym} 500 7160 0 0 {name=l388 lab=enb}
+C {lab_pin.sym} 540 7190 0 1 {name=l389 lab=vss}
+C {lab_pin.sym} 540 7160 0 1 {name=l390 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 7160 0 0 {name=MPX6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 7190 0 1 {name=l391 lab=ncs}
+C {lab_pin.sym} 920 7160 0 0 {name=l392 lab=en}
+C {lab_pin.sym} 960 7130 0 1 {name=l393 lab=vdd}
+C {lab_pin.sym} 960 7160 0 1 {name=l394 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7160 0 0 {name=MPX7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 7190 0 1 {name=l395 lab=dpm}
+C {lab_pin.sym} 1340 7160 0 0 {name=l396 lab=en}
+C {lab_pin.sym} 1380 7130 0 1 {name=l397 lab=vdd}
+C {lab_pin.sym} 1380 7160 0 1 {name=l398 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 7320 0 0 {name=MPX14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 7350 0 1 {name=l399 lab=dpd}
+C {lab_pin.sym} 80 7320 0 0 {name=l400 lab=en}
+C {lab_pin.sym} 120 7290 0 1 {name=l401 lab=vdd}
+C {lab_pin.sym} 120 7320 0 1 {name=l402 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7320 0 0 {name=MNX15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 7290 0 1 {name=l403 lab=dnu}
+C {lab_pin.sym} 500 7320 0 0 {name=l404 lab=enb}
+C {lab_pin.sym} 540 7350 0 1 {name=l405 lab=vss}
+C {lab_pin.sym} 540 7320 0 1 {name=l406 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 7320 0 0 {name=MNX8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 7290 0 1 {name=l407 lab=vpre}
+C {lab_pin.sym} 920 7320 0 0 {name=l408 lab=enb}
+C {lab_pin.sym} 960 7350 0 1 {name=l409 lab=vss}
+C {lab_pin.sym} 960 7320 0 1 {name=l410 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7320 0 0 {name=MNX9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 7290 0 1 {name=l411 lab=ncode}
+C {lab_pin.sym} 1340 7320 0 0 {name=l412 lab=enb}
+C {lab_pin.sym} 1380 7350 0 1 {name=l413 lab=vss}
+C {lab_pin.sym} 1380 7320 0 1 {name=l414 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 7480 0 0 {name=MPX10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 7510 0 1 {name=l415 lab=s}
+C {lab_pin.sym} 80 7480 0 0 {name=l416 lab=en}
+C {lab_pin.sym} 120 7450 0 1 {name=l417 lab=vdd}
+C {lab_pin.sym} 120 7480 0 1 {name=l418 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 7480 0 0 {name=MPX11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 7510 0 1 {name=l419 lab=pp}
+C {lab_pin.sym} 500 7480 0 0 {name=l420 lab=en}
+C {lab_pin.sym} 540 7450 0 1 {name=l421 lab=vdd}
+C {lab_pin.sym} 540 7480 0 1 {name=l422 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 7480 0 0 {name=MNX12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 7450 0 1 {name=l423 lab=vtail}
+C {lab_pin.sym} 920 7480 0 0 {name=l424 lab=enb}
+C {lab_pin.sym} 960 7510 0 1 {name=l425 lab=vss}
+C {lab_pin.sym} 960 7480 0 1 {name=l426 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7480 0 0 {name=MNX13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 7450 0 1 {name=l427 lab=rep2}
+C {lab_pin.sym} 1340 7480 0 0 {name=l428 lab=enb}
+C {lab_pin.sym} 1380 7510 0 1 {name=l429 lab=vss}
+C {lab_pin.sym} 1380 7480 0 1 {name=l430 lab=vss}
