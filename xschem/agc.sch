@@ -113,21 +113,21 @@ C {sg13g2_pr/rppd.sym} 1360 840 0 0 {name=RF w=0.5u l=385u model=rppd body=sub! 
 C {lab_pin.sym} 1360 810 0 1 {name=l63 lab=rep1}
 C {lab_pin.sym} 1360 870 0 1 {name=l64 lab=vrf}
 T {200 kOhm} 1420 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CF model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CF model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 970 0 1 {name=l65 lab=vrf}
 C {lab_pin.sym} 100 1030 0 1 {name=l66 lab=vss}
-T {2 pF} 160 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=MNFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 970 0 1 {name=l67 lab=vrf}
-C {lab_pin.sym} 500 1000 0 0 {name=l68 lab=hold}
-C {lab_pin.sym} 540 1030 0 1 {name=l69 lab=rep1}
-C {lab_pin.sym} 540 1000 0 1 {name=l70 lab=vss}
-T {shorts RF during hold} 580 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1000 0 0 {name=MPFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1030 0 1 {name=l71 lab=vrf}
-C {lab_pin.sym} 920 1000 0 0 {name=l72 lab=holdb}
-C {lab_pin.sym} 960 970 0 1 {name=l73 lab=rep1}
-C {lab_pin.sym} 960 1000 0 1 {name=l74 lab=vdd}
+T {0.5 pF, so vrf follows the DC of rep1 within the first microsecond} 160 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1000 0 0 {name=MNFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 970 0 1 {name=l67 lab=vrf}
+C {lab_pin.sym} 920 1000 0 0 {name=l68 lab=hold}
+C {lab_pin.sym} 960 1030 0 1 {name=l69 lab=rep1}
+C {lab_pin.sym} 960 1000 0 1 {name=l70 lab=vss}
+T {shorts RF during hold} 1000 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1000 0 0 {name=MPFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1030 0 1 {name=l71 lab=vrf}
+C {lab_pin.sym} 1340 1000 0 0 {name=l72 lab=holdb}
+C {lab_pin.sym} 1380 970 0 1 {name=l73 lab=rep1}
+C {lab_pin.sym} 1380 1000 0 1 {name=l74 lab=vdd}
 T {replica load} 0 1160 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 100 1260 0 0 {name=RD w=0.5u l=30.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1230 0 1 {name=l75 lab=rep1}
@@ -141,61 +141,61 @@ T {200 kOhm} 160 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1520 0 0 {name=CPT model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1490 0 1 {name=l79 lab=pth}
 C {lab_pin.sym} 520 1550 0 1 {name=l80 lab=vdd}
-T {1.5 pF, 0.3 us} 580 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1520 0 0 {name=MPTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1550 0 1 {name=l81 lab=pth}
-C {lab_pin.sym} 920 1520 0 0 {name=l82 lab=holdb}
-C {lab_pin.sym} 960 1490 0 1 {name=l83 lab=pref}
-C {lab_pin.sym} 960 1520 0 1 {name=l84 lab=vdd}
-T {shorts RPT during hold, so the threshold is up at release} 1000 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1680 0 0 {name=MNTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1650 0 1 {name=l85 lab=pth}
-C {lab_pin.sym} 80 1680 0 0 {name=l86 lab=hold}
-C {lab_pin.sym} 120 1710 0 1 {name=l87 lab=pref}
-C {lab_pin.sym} 120 1680 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1680 0 0 {name=MPIT l=2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1710 0 1 {name=l89 lab=gp}
-C {lab_pin.sym} 500 1680 0 0 {name=l90 lab=pth}
-C {lab_pin.sym} 540 1650 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 540 1680 0 1 {name=l92 lab=vdd}
-T {3.1 uA} 580 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1680 0 0 {name=MPIS l=2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1710 0 1 {name=l93 lab=ism}
-C {lab_pin.sym} 920 1680 0 0 {name=l94 lab=pth}
-C {lab_pin.sym} 960 1650 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 960 1680 0 1 {name=l96 lab=vdd}
-T {as MPIT} 1000 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1680 0 0 {name=MNID l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1650 0 1 {name=l97 lab=ism}
-C {lab_pin.sym} 1340 1680 0 0 {name=l98 lab=ism}
-C {lab_pin.sym} 1380 1710 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 1380 1680 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 1840 0 0 {name=RTP1 w=0.5u l=30.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1810 0 1 {name=l101 lab=gp}
-C {lab_pin.sym} 100 1870 0 1 {name=l102 lab=tp1}
-T {two RD units, so rppd cancels} 160 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 1840 0 0 {name=RTP2 w=0.5u l=30.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 1810 0 1 {name=l103 lab=tp1}
-C {lab_pin.sym} 940 1870 0 1 {name=l104 lab=vrf}
-C {sg13g2_pr/rppd.sym} 1360 1840 0 0 {name=RTN1 w=0.5u l=30.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 1810 0 1 {name=l105 lab=vrf}
-C {lab_pin.sym} 1360 1870 0 1 {name=l106 lab=tn1}
-C {sg13g2_pr/rppd.sym} 100 2000 0 0 {name=RTN2 w=0.5u l=30.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1970 0 1 {name=l107 lab=tn1}
-C {lab_pin.sym} 100 2030 0 1 {name=l108 lab=gv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=MNIT l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1970 0 1 {name=l109 lab=gv}
-C {lab_pin.sym} 500 2000 0 0 {name=l110 lab=ism}
-C {lab_pin.sym} 540 2030 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 540 2000 0 1 {name=l112 lab=vss}
-T {a copy of MPIT, so next to nothing is left to flow through RF} 580 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 2000 0 0 {name=CGP model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 1970 0 1 {name=l113 lab=gp}
-C {lab_pin.sym} 1360 2030 0 1 {name=l114 lab=vss}
-T {0.25 pF} 1420 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2160 0 0 {name=CGV model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2130 0 1 {name=l115 lab=gv}
-C {lab_pin.sym} 100 2190 0 1 {name=l116 lab=vss}
+T {1.5 pF, 0.3 us, slower than the PI zero so that an iref step does not overshoot} 580 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1680 0 0 {name=MPTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1710 0 1 {name=l81 lab=pth}
+C {lab_pin.sym} 80 1680 0 0 {name=l82 lab=holdb}
+C {lab_pin.sym} 120 1650 0 1 {name=l83 lab=pref}
+C {lab_pin.sym} 120 1680 0 1 {name=l84 lab=vdd}
+T {shorts RPT during hold, so the threshold is up at release} 160 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1680 0 0 {name=MNTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1650 0 1 {name=l85 lab=pth}
+C {lab_pin.sym} 920 1680 0 0 {name=l86 lab=hold}
+C {lab_pin.sym} 960 1710 0 1 {name=l87 lab=pref}
+C {lab_pin.sym} 960 1680 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1680 0 0 {name=MPIT l=2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1710 0 1 {name=l89 lab=gp}
+C {lab_pin.sym} 1340 1680 0 0 {name=l90 lab=pth}
+C {lab_pin.sym} 1380 1650 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 1380 1680 0 1 {name=l92 lab=vdd}
+T {3.1 uA} 1420 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1840 0 0 {name=MPIS l=2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1870 0 1 {name=l93 lab=ism}
+C {lab_pin.sym} 80 1840 0 0 {name=l94 lab=pth}
+C {lab_pin.sym} 120 1810 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 120 1840 0 1 {name=l96 lab=vdd}
+T {as MPIT} 160 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1840 0 0 {name=MNID l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1810 0 1 {name=l97 lab=ism}
+C {lab_pin.sym} 500 1840 0 0 {name=l98 lab=ism}
+C {lab_pin.sym} 540 1870 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 540 1840 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/rppd.sym} 940 1840 0 0 {name=RTP1 w=0.5u l=30.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 1810 0 1 {name=l101 lab=gp}
+C {lab_pin.sym} 940 1870 0 1 {name=l102 lab=tp1}
+T {two RD units, so rppd cancels} 1000 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2000 0 0 {name=RTP2 w=0.5u l=30.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1970 0 1 {name=l103 lab=tp1}
+C {lab_pin.sym} 100 2030 0 1 {name=l104 lab=vrf}
+C {sg13g2_pr/rppd.sym} 520 2000 0 0 {name=RTN1 w=0.5u l=30.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1970 0 1 {name=l105 lab=vrf}
+C {lab_pin.sym} 520 2030 0 1 {name=l106 lab=tn1}
+C {sg13g2_pr/rppd.sym} 940 2000 0 0 {name=RTN2 w=0.5u l=30.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 1970 0 1 {name=l107 lab=tn1}
+C {lab_pin.sym} 940 2030 0 1 {name=l108 lab=gv}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2160 0 0 {name=MNIT l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2130 0 1 {name=l109 lab=gv}
+C {lab_pin.sym} 80 2160 0 0 {name=l110 lab=ism}
+C {lab_pin.sym} 120 2190 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 120 2160 0 1 {name=l112 lab=vss}
+T {a copy of MPIT, so next to nothing is left to flow through RF} 160 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 2160 0 0 {name=CGP model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 2130 0 1 {name=l113 lab=gp}
+C {lab_pin.sym} 940 2190 0 1 {name=l114 lab=vss}
+T {0.25 pF} 1000 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 2160 0 0 {name=CGV model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 2130 0 1 {name=l115 lab=gv}
+C {lab_pin.sym} 1360 2190 0 1 {name=l116 lab=vss}
 T {peak hold and its reference follower} 0 2320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2420 0 0 {name=MNPK l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 2390 0 1 {name=l117 lab=dpk}
