@@ -465,12 +465,12 @@ C {lab_pin.sym} 540 5810 0 1 {name=l305 lab=ncode}
 C {lab_pin.sym} 500 5840 0 0 {name=l306 lab=trim4}
 C {lab_pin.sym} 540 5870 0 1 {name=l307 lab=k4}
 C {lab_pin.sym} 540 5840 0 1 {name=l308 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 5840 0 0 {name=MNKP l=2u w=35u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 5840 0 0 {name=MNKP l=2u w=38u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 5810 0 1 {name=l309 lab=pp}
 C {lab_pin.sym} 920 5840 0 0 {name=l310 lab=ncode}
 C {lab_pin.sym} 960 5870 0 1 {name=l311 lab=vss}
 C {lab_pin.sym} 960 5840 0 1 {name=l312 lab=vss}
-T {8.75 uA at code 16} 1000 5780 0 0 0.2 0.2 {}
+T {9.5 uA at code 16} 1000 5780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 5840 0 0 {name=MPPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 5870 0 1 {name=l313 lab=pp}
 C {lab_pin.sym} 1340 5840 0 0 {name=l314 lab=pp}
@@ -486,147 +486,148 @@ C {lab_pin.sym} 540 6030 0 1 {name=l321 lab=vpre}
 C {lab_pin.sym} 500 6000 0 0 {name=l322 lab=pp}
 C {lab_pin.sym} 540 5970 0 1 {name=l323 lab=pe}
 C {lab_pin.sym} 540 6000 0 1 {name=l324 lab=vdd}
-T {35 uA, charges CI within the hold time} 580 5940 0 0 0.2 0.2 {}
+T {38 uA, charges CI within the hold time} 580 5940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 6160 0 0 {name=MNVP l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 6130 0 1 {name=l325 lab=vpre}
 C {lab_pin.sym} 80 6160 0 0 {name=l326 lab=vpre}
 C {lab_pin.sym} 120 6190 0 1 {name=l327 lab=svr}
 C {lab_pin.sym} 120 6160 0 1 {name=l328 lab=vss}
-T {four MNV, so vpre sets the tail drive to 8.75 uA at code 16} 160 6100 0 0 0.2 0.2 {}
+T {four MNV, so vpre sets the tail drive to 9.5 uA at code 16} 160 6100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 940 6160 0 0 {name=RVP w=0.5u l=4.8u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 6130 0 1 {name=l329 lab=svr}
 C {lab_pin.sym} 940 6190 0 1 {name=l330 lab=vss}
 T {2.5 kOhm, a quarter of RV} 1000 6100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6160 0 0 {name=MNPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 6130 0 1 {name=l331 lab=vint}
-C {lab_pin.sym} 1340 6160 0 0 {name=l332 lab=hold}
-C {lab_pin.sym} 1380 6190 0 1 {name=l333 lab=vpre}
-C {lab_pin.sym} 1380 6160 0 1 {name=l334 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 6320 0 0 {name=MPPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 6350 0 1 {name=l335 lab=vint}
-C {lab_pin.sym} 80 6320 0 0 {name=l336 lab=holdb}
-C {lab_pin.sym} 120 6290 0 1 {name=l337 lab=vpre}
-C {lab_pin.sym} 120 6320 0 1 {name=l338 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 6320 0 0 {name=MNPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 6290 0 1 {name=l339 lab=vctl}
-C {lab_pin.sym} 500 6320 0 0 {name=l340 lab=hold}
-C {lab_pin.sym} 540 6350 0 1 {name=l341 lab=vpre}
-C {lab_pin.sym} 540 6320 0 1 {name=l342 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 6320 0 0 {name=MPPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 6350 0 1 {name=l343 lab=vctl}
-C {lab_pin.sym} 920 6320 0 0 {name=l344 lab=holdb}
-C {lab_pin.sym} 960 6290 0 1 {name=l345 lab=vpre}
-C {lab_pin.sym} 960 6320 0 1 {name=l346 lab=vdd}
-T {tail drive, set by vctl alone so that an iref step does not reach the tail} 0 6480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6580 0 0 {name=MNV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6550 0 1 {name=l347 lab=s}
-C {lab_pin.sym} 80 6580 0 0 {name=l348 lab=vctl}
-C {lab_pin.sym} 120 6610 0 1 {name=l349 lab=sv}
-C {lab_pin.sym} 120 6580 0 1 {name=l350 lab=vss}
-T {8.8 uA at the preset, 7 uA at regulation} 160 6520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 6580 0 0 {name=RV w=0.5u l=19.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 6550 0 1 {name=l351 lab=sv}
-C {lab_pin.sym} 940 6610 0 1 {name=l352 lab=vss}
-T {10 kOhm} 1000 6520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 6580 0 0 {name=MPSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 6610 0 1 {name=l353 lab=s}
-C {lab_pin.sym} 1340 6580 0 0 {name=l354 lab=s}
-C {lab_pin.sym} 1380 6550 0 1 {name=l355 lab=vdd}
-C {lab_pin.sym} 1380 6580 0 1 {name=l356 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 100 6740 0 0 {name=CS model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 6710 0 1 {name=l357 lab=s}
-C {lab_pin.sym} 100 6770 0 1 {name=l358 lab=vdd}
-T {1 pF} 160 6680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 6740 0 0 {name=MPSC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 6770 0 1 {name=l359 lab=vtail}
-C {lab_pin.sym} 500 6740 0 0 {name=l360 lab=s}
-C {lab_pin.sym} 540 6710 0 1 {name=l361 lab=vdd}
-C {lab_pin.sym} 540 6740 0 1 {name=l362 lab=vdd}
-T {1:2 into the master} 580 6680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 6740 0 0 {name=MNTM l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 6710 0 1 {name=l363 lab=vtail}
-C {lab_pin.sym} 920 6740 0 0 {name=l364 lab=vtail}
-C {lab_pin.sym} 960 6770 0 1 {name=l365 lab=vss}
-C {lab_pin.sym} 960 6740 0 1 {name=l366 lab=vss}
-T {tail master, one tail unit} 1000 6680 0 0 0.2 0.2 {}
-T {rails while en is low} 0 6900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 7000 0 0 {name=MNX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6970 0 1 {name=l367 lab=vr}
-C {lab_pin.sym} 80 7000 0 0 {name=l368 lab=enb}
-C {lab_pin.sym} 120 7030 0 1 {name=l369 lab=vss}
-C {lab_pin.sym} 120 7000 0 1 {name=l370 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7000 0 0 {name=MNX16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 6970 0 1 {name=l371 lab=ism}
-C {lab_pin.sym} 500 7000 0 0 {name=l372 lab=enb}
-C {lab_pin.sym} 540 7030 0 1 {name=l373 lab=vss}
-C {lab_pin.sym} 540 7000 0 1 {name=l374 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7000 0 0 {name=MNX2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 6970 0 1 {name=l375 lab=pt}
-C {lab_pin.sym} 920 7000 0 0 {name=l376 lab=enb}
-C {lab_pin.sym} 960 7030 0 1 {name=l377 lab=vss}
-C {lab_pin.sym} 960 7000 0 1 {name=l378 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7000 0 0 {name=MPX3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 7030 0 1 {name=l379 lab=vt}
-C {lab_pin.sym} 1340 7000 0 0 {name=l380 lab=en}
-C {lab_pin.sym} 1380 6970 0 1 {name=l381 lab=vdd}
-C {lab_pin.sym} 1380 7000 0 1 {name=l382 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 7160 0 0 {name=MNX4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 7130 0 1 {name=l383 lab=pcs}
-C {lab_pin.sym} 80 7160 0 0 {name=l384 lab=enb}
-C {lab_pin.sym} 120 7190 0 1 {name=l385 lab=vss}
-C {lab_pin.sym} 120 7160 0 1 {name=l386 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7160 0 0 {name=MNX5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7130 0 1 {name=l387 lab=dnm}
-C {lab_pin.sym} 500 7160 0 0 {name=l388 lab=enb}
-C {lab_pin.sym} 540 7190 0 1 {name=l389 lab=vss}
-C {lab_pin.sym} 540 7160 0 1 {name=l390 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 7160 0 0 {name=MPX6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 7190 0 1 {name=l391 lab=ncs}
-C {lab_pin.sym} 920 7160 0 0 {name=l392 lab=en}
-C {lab_pin.sym} 960 7130 0 1 {name=l393 lab=vdd}
-C {lab_pin.sym} 960 7160 0 1 {name=l394 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7160 0 0 {name=MPX7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 7190 0 1 {name=l395 lab=dpm}
-C {lab_pin.sym} 1340 7160 0 0 {name=l396 lab=en}
-C {lab_pin.sym} 1380 7130 0 1 {name=l397 lab=vdd}
-C {lab_pin.sym} 1380 7160 0 1 {name=l398 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 7320 0 0 {name=MPX14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 7350 0 1 {name=l399 lab=dpd}
-C {lab_pin.sym} 80 7320 0 0 {name=l400 lab=en}
-C {lab_pin.sym} 120 7290 0 1 {name=l401 lab=vdd}
-C {lab_pin.sym} 120 7320 0 1 {name=l402 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7320 0 0 {name=MNX15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7290 0 1 {name=l403 lab=dnu}
-C {lab_pin.sym} 500 7320 0 0 {name=l404 lab=enb}
-C {lab_pin.sym} 540 7350 0 1 {name=l405 lab=vss}
-C {lab_pin.sym} 540 7320 0 1 {name=l406 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7320 0 0 {name=MNX8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7290 0 1 {name=l407 lab=vpre}
-C {lab_pin.sym} 920 7320 0 0 {name=l408 lab=enb}
-C {lab_pin.sym} 960 7350 0 1 {name=l409 lab=vss}
-C {lab_pin.sym} 960 7320 0 1 {name=l410 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7320 0 0 {name=MNX9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 7290 0 1 {name=l411 lab=ncode}
-C {lab_pin.sym} 1340 7320 0 0 {name=l412 lab=enb}
-C {lab_pin.sym} 1380 7350 0 1 {name=l413 lab=vss}
-C {lab_pin.sym} 1380 7320 0 1 {name=l414 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 7480 0 0 {name=MPX10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 7510 0 1 {name=l415 lab=s}
-C {lab_pin.sym} 80 7480 0 0 {name=l416 lab=en}
-C {lab_pin.sym} 120 7450 0 1 {name=l417 lab=vdd}
-C {lab_pin.sym} 120 7480 0 1 {name=l418 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 7480 0 0 {name=MPX11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 7510 0 1 {name=l419 lab=pp}
-C {lab_pin.sym} 500 7480 0 0 {name=l420 lab=en}
-C {lab_pin.sym} 540 7450 0 1 {name=l421 lab=vdd}
-C {lab_pin.sym} 540 7480 0 1 {name=l422 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7480 0 0 {name=MNX12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7450 0 1 {name=l423 lab=vtail}
-C {lab_pin.sym} 920 7480 0 0 {name=l424 lab=enb}
-C {lab_pin.sym} 960 7510 0 1 {name=l425 lab=vss}
-C {lab_pin.sym} 960 7480 0 1 {name=l426 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7480 0 0 {name=MNX13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 7450 0 1 {name=l427 lab=rep2}
-C {lab_pin.sym} 1340 7480 0 0 {name=l428 lab=enb}
-C {lab_pin.sym} 1380 7510 0 1 {name=l429 lab=vss}
-C {lab_pin.sym} 1380 7480 0 1 {name=l430 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6320 0 0 {name=MNPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6290 0 1 {name=l331 lab=vint}
+C {lab_pin.sym} 80 6320 0 0 {name=l332 lab=hold}
+C {lab_pin.sym} 120 6350 0 1 {name=l333 lab=vpre}
+C {lab_pin.sym} 120 6320 0 1 {name=l334 lab=vss}
+T {wide, vint sits mid-rail where both halves conduct weakly at cold} 160 6260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 6320 0 0 {name=MPPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 6350 0 1 {name=l335 lab=vint}
+C {lab_pin.sym} 920 6320 0 0 {name=l336 lab=holdb}
+C {lab_pin.sym} 960 6290 0 1 {name=l337 lab=vpre}
+C {lab_pin.sym} 960 6320 0 1 {name=l338 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6320 0 0 {name=MNPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 6290 0 1 {name=l339 lab=vctl}
+C {lab_pin.sym} 1340 6320 0 0 {name=l340 lab=hold}
+C {lab_pin.sym} 1380 6350 0 1 {name=l341 lab=vpre}
+C {lab_pin.sym} 1380 6320 0 1 {name=l342 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 6480 0 0 {name=MPPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 6510 0 1 {name=l343 lab=vctl}
+C {lab_pin.sym} 80 6480 0 0 {name=l344 lab=holdb}
+C {lab_pin.sym} 120 6450 0 1 {name=l345 lab=vpre}
+C {lab_pin.sym} 120 6480 0 1 {name=l346 lab=vdd}
+T {tail drive, set by vctl alone so that an iref step does not reach the tail} 0 6640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6740 0 0 {name=MNV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6710 0 1 {name=l347 lab=s}
+C {lab_pin.sym} 80 6740 0 0 {name=l348 lab=vctl}
+C {lab_pin.sym} 120 6770 0 1 {name=l349 lab=sv}
+C {lab_pin.sym} 120 6740 0 1 {name=l350 lab=vss}
+T {9.5 uA at the preset, 7 uA at regulation} 160 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 6740 0 0 {name=RV w=0.5u l=19.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 6710 0 1 {name=l351 lab=sv}
+C {lab_pin.sym} 940 6770 0 1 {name=l352 lab=vss}
+T {10 kOhm} 1000 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 6740 0 0 {name=MPSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 6770 0 1 {name=l353 lab=s}
+C {lab_pin.sym} 1340 6740 0 0 {name=l354 lab=s}
+C {lab_pin.sym} 1380 6710 0 1 {name=l355 lab=vdd}
+C {lab_pin.sym} 1380 6740 0 1 {name=l356 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 100 6900 0 0 {name=CS model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 6870 0 1 {name=l357 lab=s}
+C {lab_pin.sym} 100 6930 0 1 {name=l358 lab=vdd}
+T {1 pF} 160 6840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 6900 0 0 {name=MPSC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 6930 0 1 {name=l359 lab=vtail}
+C {lab_pin.sym} 500 6900 0 0 {name=l360 lab=s}
+C {lab_pin.sym} 540 6870 0 1 {name=l361 lab=vdd}
+C {lab_pin.sym} 540 6900 0 1 {name=l362 lab=vdd}
+T {1:2 into the master} 580 6840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 6900 0 0 {name=MNTM l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 6870 0 1 {name=l363 lab=vtail}
+C {lab_pin.sym} 920 6900 0 0 {name=l364 lab=vtail}
+C {lab_pin.sym} 960 6930 0 1 {name=l365 lab=vss}
+C {lab_pin.sym} 960 6900 0 1 {name=l366 lab=vss}
+T {tail master, one tail unit} 1000 6840 0 0 0.2 0.2 {}
+T {rails while en is low} 0 7060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 7160 0 0 {name=MNX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 7130 0 1 {name=l367 lab=vr}
+C {lab_pin.sym} 80 7160 0 0 {name=l368 lab=enb}
+C {lab_pin.sym} 120 7190 0 1 {name=l369 lab=vss}
+C {lab_pin.sym} 120 7160 0 1 {name=l370 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7160 0 0 {name=MNX16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 7130 0 1 {name=l371 lab=ism}
+C {lab_pin.sym} 500 7160 0 0 {name=l372 lab=enb}
+C {lab_pin.sym} 540 7190 0 1 {name=l373 lab=vss}
+C {lab_pin.sym} 540 7160 0 1 {name=l374 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 7160 0 0 {name=MNX2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 7130 0 1 {name=l375 lab=pt}
+C {lab_pin.sym} 920 7160 0 0 {name=l376 lab=enb}
+C {lab_pin.sym} 960 7190 0 1 {name=l377 lab=vss}
+C {lab_pin.sym} 960 7160 0 1 {name=l378 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7160 0 0 {name=MPX3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 7190 0 1 {name=l379 lab=vt}
+C {lab_pin.sym} 1340 7160 0 0 {name=l380 lab=en}
+C {lab_pin.sym} 1380 7130 0 1 {name=l381 lab=vdd}
+C {lab_pin.sym} 1380 7160 0 1 {name=l382 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 7320 0 0 {name=MNX4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 7290 0 1 {name=l383 lab=pcs}
+C {lab_pin.sym} 80 7320 0 0 {name=l384 lab=enb}
+C {lab_pin.sym} 120 7350 0 1 {name=l385 lab=vss}
+C {lab_pin.sym} 120 7320 0 1 {name=l386 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7320 0 0 {name=MNX5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 7290 0 1 {name=l387 lab=dnm}
+C {lab_pin.sym} 500 7320 0 0 {name=l388 lab=enb}
+C {lab_pin.sym} 540 7350 0 1 {name=l389 lab=vss}
+C {lab_pin.sym} 540 7320 0 1 {name=l390 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 7320 0 0 {name=MPX6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 7350 0 1 {name=l391 lab=ncs}
+C {lab_pin.sym} 920 7320 0 0 {name=l392 lab=en}
+C {lab_pin.sym} 960 7290 0 1 {name=l393 lab=vdd}
+C {lab_pin.sym} 960 7320 0 1 {name=l394 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7320 0 0 {name=MPX7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 7350 0 1 {name=l395 lab=dpm}
+C {lab_pin.sym} 1340 7320 0 0 {name=l396 lab=en}
+C {lab_pin.sym} 1380 7290 0 1 {name=l397 lab=vdd}
+C {lab_pin.sym} 1380 7320 0 1 {name=l398 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 7480 0 0 {name=MPX14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 7510 0 1 {name=l399 lab=dpd}
+C {lab_pin.sym} 80 7480 0 0 {name=l400 lab=en}
+C {lab_pin.sym} 120 7450 0 1 {name=l401 lab=vdd}
+C {lab_pin.sym} 120 7480 0 1 {name=l402 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7480 0 0 {name=MNX15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 7450 0 1 {name=l403 lab=dnu}
+C {lab_pin.sym} 500 7480 0 0 {name=l404 lab=enb}
+C {lab_pin.sym} 540 7510 0 1 {name=l405 lab=vss}
+C {lab_pin.sym} 540 7480 0 1 {name=l406 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 7480 0 0 {name=MNX8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 7450 0 1 {name=l407 lab=vpre}
+C {lab_pin.sym} 920 7480 0 0 {name=l408 lab=enb}
+C {lab_pin.sym} 960 7510 0 1 {name=l409 lab=vss}
+C {lab_pin.sym} 960 7480 0 1 {name=l410 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7480 0 0 {name=MNX9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 7450 0 1 {name=l411 lab=ncode}
+C {lab_pin.sym} 1340 7480 0 0 {name=l412 lab=enb}
+C {lab_pin.sym} 1380 7510 0 1 {name=l413 lab=vss}
+C {lab_pin.sym} 1380 7480 0 1 {name=l414 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 7640 0 0 {name=MPX10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 7670 0 1 {name=l415 lab=s}
+C {lab_pin.sym} 80 7640 0 0 {name=l416 lab=en}
+C {lab_pin.sym} 120 7610 0 1 {name=l417 lab=vdd}
+C {lab_pin.sym} 120 7640 0 1 {name=l418 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 7640 0 0 {name=MPX11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 7670 0 1 {name=l419 lab=pp}
+C {lab_pin.sym} 500 7640 0 0 {name=l420 lab=en}
+C {lab_pin.sym} 540 7610 0 1 {name=l421 lab=vdd}
+C {lab_pin.sym} 540 7640 0 1 {name=l422 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 7640 0 0 {name=MNX12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 7610 0 1 {name=l423 lab=vtail}
+C {lab_pin.sym} 920 7640 0 0 {name=l424 lab=enb}
+C {lab_pin.sym} 960 7670 0 1 {name=l425 lab=vss}
+C {lab_pin.sym} 960 7640 0 1 {name=l426 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7640 0 0 {name=MNX13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 7610 0 1 {name=l427 lab=rep2}
+C {lab_pin.sym} 1340 7640 0 0 {name=l428 lab=enb}
+C {lab_pin.sym} 1380 7670 0 1 {name=l429 lab=vss}
+C {lab_pin.sym} 1380 7640 0 1 {name=l430 lab=vss}
