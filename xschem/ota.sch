@@ -162,7 +162,7 @@ T {4 x MXB} 580 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 2160 0 0 {name=RIS w=8u l=8.95u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2130 0 1 {name=l93 lab=sia}
 C {lab_pin.sym} 100 2190 0 1 {name=l94 lab=sib}
-T {0.30 kOhm, RXS/4 and 11 % more, which takes 3.5 % off io2 to centre the ratio over the corners} 160 2100 0 0 0.2 0.2 {}
+T {0.30 kOhm, RXS/4 and 11 % more, which takes about 4 % off io2 to centre the ratio over the corners} 160 2100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2160 0 0 {name=MTIA l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2130 0 1 {name=l95 lab=sia}
 C {lab_pin.sym} 1340 2160 0 0 {name=l96 lab=vti}
