@@ -2,17 +2,17 @@ POTQ design review
 ==================
 
 The plan was reviewed before any circuit existed, mostly by reading and hand calculation, with a few
-small ngspice benches at tt on single stages and on an ideal model of the loop. Nothing was run at
-slow, cold or fast. Rows R1 to R14 are that review, and rows S1 to S3 come from a second reading once
-the first cut had been sized. Each row names the testbench row or test that covers it, or says that
-none does yet.
+small ngspice benches at tt on single stages and on an ideal model of the loop. Rows R1 to R14 are that
+review, and rows S1 to S3 come from a second reading once the first cut had been sized. Rows F1 to F9
+come from reading the first cut's netlists and its clean-clone sign-off runs at tt and cold. The changed
+architecture that answers them (the peak and valley detector of the agc and the folded-cascode input
+stage of the CDU) was read once more before it was built, by a reader who saw only the specification
+and the plan of the change, and rows V1 to V5 are what that reading found.
 
-The first cut is built and has been through full sign-off runs at schematic level, at all four
-corners and with 8 mismatch samples per corner for phase and ratio. The figures below come from the last
-one, made after the agc tail moved to iref. Every row that it failed stands in signoff/pending, apart
-from four pending rows that it found met (function, freq, amp and settle), which have since been taken
-off the list. A row that is not met says so and names its key in signoff/pending (for example
-potq:spec:thd).
+Each row names the testbench row or test that covers it, or says that none does yet. Figures come from
+the last full run, ``signoff run signoff/potq.toml -j 8`` on the schematic at all four corners with 8
+fixed-seed mismatch samples per corner (the README's results table). A row that is not met names its key
+in signoff/pending (for example potq:spec:thd).
 
 .. list-table::
    :header-rows: 1
@@ -41,32 +41,24 @@ potq:spec:thd).
        0.03 V, the tail drops into triode and the agc can no longer steer gm.
      - breaks function at cold
      - z's DC level is set by the OTA input stack instead of vdd/2. vref is one pair finger over
-       9 kOhm, which gives the tails 0.18 V, and z settles at vref, so vref sits at 0.73 V at cold.
-       The pair is NMOS, because a PMOS pair left z no window at cold (POTQ design notes, PMOS input
-       pair). The IP now oscillates at cold, since the agc's tail base and steering come from iref
-       (POTQ design notes, agc tail from iref). Not met in full: at cold the xp PMOS cascode sits
-       127 mV into triode at the xp peak and the CDU input cascodes about 30 mV, which leaves the
-       ratio at 1.173 and THD at 14.3% there (POTQ design notes, Cold corner). Listed in
-       signoff/pending (potq:spec:ratio, potq:spec:thd).
-     - function, amp and thd rows at cold. The full run reads function 1 and amp 107.2 uA at cold,
-       and thd 14.3%.
+       20 kOhm, which gives the tails 0.2 V, and z settles near vref (0.74 V at cold). The pair is
+       NMOS in weak inversion (W 64 um, L 0.13 um), because a PMOS pair left z no window at cold
+       (POTQ design notes, PMOS input pair). Met: the IP oscillates at every corner and in every
+       sample.
+     - function row at every corner, and the osc testbench's sat_margin_mv, which includes the
+       tails (MTXA, MTIA).
    * - R3
      - xp swings into the triode region of its output device.
      - With xp at the n input's level (about 0.3 V) and a swing near 180 mV, the xp device is in
        triode for about a third of each cycle. THD comes out at 4 to 10% and the xp current drifts
        8% from its io2 copy.
      - breaks thd and ratio
-     - About 70 uA of DC through R (MPXS) lifts xp, and a 70 uA sink at the n input (MSX) takes it
-       back. MPXS is a 1:7 PMOS mirror of one nref unit (MNXD, MPXD), with less Vdsat than the pref
-       line, and the tail-tracking sources are twice as wide (MPXT 32 um, MPIT 128 um). At tt xp
-       bottoms at 0.528 V, MCX keeps 25 mV over Vdsat and MPXC is 0.4 mV into triode at the xp peak.
-       At slow MPXC is 147 mV into triode and MCX 8 mV, and at cold MPXC is 127 mV into triode. Not
-       met at slow and cold. THD (9.40% at tt, 11.36% at fast, 14.3% at cold) did not follow the xp
-       headroom, and a scratch run traces it to the agc ripple (POTQ design notes, THD and the agc
-       ripple). Listed in signoff/pending (potq:spec:thd, potq:spec:ratio).
-     - thd row at every corner. osc prints xp_min_v and the worst Vds - Vdsat over the last us of
-       MCX, MPXC, MCI and MPIC (xp_out_margin_v, xp_src_margin_v, io2_out_margin_v,
-       io2_src_margin_v). test_idd_and_xp
+     - About 67 uA of DC through R (MPXS) lifts xp, and a 70 uA sink at the n input (MSX) takes it
+       back. MPXS is a PMOS mirror of four nref units (MNXD, MPXD) whose master sits at MPXS's own Vds
+       (MPDC). The xp cascode MPXC keeps 1.3 mV at tt and 7.3 mV at fast over Vdsat, but sits
+       96.8 mV into triode at slow. Not met at slow (potq:spec:sat_margin).
+     - sat_margin row at every corner (osc prints the worst device by name), thd and ratio rows.
+       test_idd_and_xp
    * - R4
      - A mirror in the OTA output path cannot be both matched and fast.
      - A device matched to 0.8% at 40 uA needs 17 to 48 um^2, which puts the mirror pole at 30 to
@@ -74,27 +66,26 @@ potq:spec:thd).
        to about 14 MHz.
      - breaks phase and freq
      - xp is taken from the vref-side drain of the pair through the NMOS cascode MCX, and io2 from
-       the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The DC
-       is cancelled by cascoded PMOS sources. The cascode and tail bias lines carry 1 pF each and
-       vref 2 pF, but the z to io2 lag still reads 5.13 deg at 26 MHz against the 0.7 deg budget.
-       Not met: the nominal phase error at tt is +2.89 deg, and the worst sample reads 6.04 deg
-       (cold, sample 4). Listed in signoff/pending (potq:spec:phase).
-     - phase row with mismatch at every corner. cdu prints lag_io2_deg, the z to io2 lag at 26 MHz.
-       test_io2_lag, test_cdu_post
+       the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The
+       z-side drains feed a small charge back into the tail gates (CNX, CNI), and the io2 tails sit
+       on their own gate node behind 10 kOhm (RTI), so CNI takes about 1.2 deg of lag off io2
+       without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met at
+       nominal: phase reads -0.54 deg at tt and -1.29 deg at slow, and -1.99 to +1.1 deg over the
+       samples.
+     - phase row with mismatch at every corner. cdu prints lag_io1_deg and lag_io2_deg, the z to
+       io1 and z to io2 lags at 20 MHz. test_io2_lag, test_cdu_post
    * - R5
      - The ratio budget leaves out the xp node and the CDU current gains.
      - Io2/Io1 = sqrt((1 + R/Rx)(1 + Cx/C1)) / sqrt(alpha_p alpha_n). Rx of 21 kOhm alone gives
        1.113, Cx of 0.1 pF gives 1.031 and alpha of 0.915 gives 1.093. Every term raises the ratio.
      - breaks ratio
      - Cx is kept under 30 fF and Rx above 500 kOhm (cascoded PMOS sources and an NMOS cascode at
-       xp). The CDU uses low-voltage cascode mirrors with master and copy at equal Vds. The io2 to xp
-       gain is exactly 4 (pair, tails and Rs scaled by 4) and is left free for centring the sum.
-       Not met: the inputs read 278.7 ohm (p) and 310.1 ohm (n) at tt and up to 439.5 and 503.6 ohm
-       at slow, against 100 ohm (potq:spec:rin_p, potq:spec:rin_n). The ratio reads 1.010 at tt
-       nominal but 0.945 to 1.293 over the samples and corners, worst at cold, where MPXC in triode
-       lowers Rx (potq:spec:ratio).
-     - ratio row with mismatch at every corner, on the schematic now and on the extracted core
-       later. rin_p and rin_n rows. test_xp_capacitance bounds rtrim's share of Cx at 15 fF.
+       xp). The CDU inputs are regulated cascodes under 100 ohm at every corner, and the mirrors are
+       low-voltage cascodes with master and copy at equal Vds. RIS is 11% over RXS/4, which takes
+       about 4% off io2 and centres the sum over the corners. Nominal ratio 0.978 (fast) to 1.024
+       (slow). Not met over the samples: 0.948 at fast sample 5 (potq:spec:ratio).
+     - ratio row with mismatch at every corner, rin_p and rin_n rows. test_xp_capacitance bounds
+       rtrim's share of Cx at 15 fF.
    * - R6
      - A z copy does not sit at its master's drain voltage.
      - z is cascoded, so its mirror devices sit at the cascode sources while a plain copy sits at
@@ -102,18 +93,18 @@ potq:spec:thd).
      - breaks ratio and amp
      - Every z copy (the four io1 copies and the two half-size agc replicas) has an output cascode
        on vcp and vcn, biased like z's. The mirror itself stays simple.
-     - ratio and amp rows. amp reads 102.7 uA at tt, and 98.6 to 110.0 uA over the four corners.
-       Met.
+     - ratio and amp rows. amp reads 92.1 uA (cold) to 113.0 uA (fast). Met.
    * - R7
      - Trim code 0 lies outside the agc range.
      - At code 0, R is 0.744 of nominal and gm_crit rises by 34%. A preset 30% above the code-16
        value leaves gm R at 0.97 k, and the oscillator never starts.
      - breaks function at a trim end
-     - None yet. The first cut is built and run at code 16 only. The agc's tail range comes from
-       iref (12 to 32 uA of tail-master current), so the OTA tail follows neither the trim code nor
-       the rppd spread, and that range alone must cover the higher gm_crit at code 0.
-     - not covered yet: the trim sweep make target (start and settle at codes 0 and 31 at slow, cold
-       and fast) is not written. Listed in signoff/pending (trim_sweep).
+     - The agc preset follows the trim code. A 10 uA line into 24 fixed units plus the code's
+       binary-weighted units sets the preset current as 1/(24 + code), like 1/R (MNK0 to MNK4), and
+       the preset sits 9% above the code-16 critical level. The loop itself settles on amplitude,
+       whatever R is.
+     - make trim (codes 0 and 31 at slow, cold and fast), run outside CI and recorded in the long
+       runs record. test_monotonic and test_resistance_tt cover rtrim's codes.
    * - R8
      - A power-up with en already high skips the start state.
      - If the preset and the z hold act only while en is low, a supply ramp with en tied high starts
@@ -121,31 +112,27 @@ potq:spec:thd).
        starts from simulator residue. A testbench that raises en never sees this.
      - breaks function and settle at power-up
      - hold is the NAND of en and ready, with ready delayed by 200 kOhm and 1.5 pF (about 300 ns)
-       inside the agc. While hold is high the integrator is preset to vpre through a transmission
-       gate, and MHZ holds z 0.2 V under vref (RVH, 10.4 kOhm). Both are released once en is high
-       and the delayed ready is asserted, and the release kicks z by that step, so the oscillation
-       starts near its final amplitude.
-     - agc testbench, which ramps the supply with en tied high and then steps iref (agc_stable row
-       at every corner). bias_start is met, 0.026 us worst at slow. agc_stable is not met: 150.9% at
-       tt, 198.7% at fast and 75.1% at slow, and no figure at cold (potq:spec:agc_stable).
+       inside the agc. While hold is high the integrator and vctl are preset to vpre through
+       transmission gates, the hold capacitors are clamped to the threshold followers, and MHZ holds
+       z 0.2 V under vref. The release kicks z by that step, so the oscillation starts near its final
+       amplitude. settle reads 1.36 us at tt and 1.57 us at cold.
+     - agc testbench (supply ramp with en tied high, then an iref step), agc_stable row at every
+       corner, settle row. bias_start is met. agc_stable is not: its window check refuses tt, slow
+       and fast, because the envelope still rings before the step (potq:spec:agc_stable).
    * - R9
      - The agc cannot settle within 2 us from a preset 30% high.
      - The envelope gain is w0/2, about 6e7 per second, so a 1 MHz crossover means Kp of about 0.1.
        Envelope models gave overshoot of 1.7 to 3.4 times, which cuts off the inputs, and settling
        in 2.3 to 5.6 us. The osc measurement window was still moving.
      - breaks settle, wrong figures
-     - The replica is compared with an 8 uA threshold, and an inverter drives a charge pump of
-       0.5 uA up and 5 uA down (duty 0.1 at the target) into a PI filter of 80 kOhm and 1 pF, with
-       0.25 pF for the ripple pole. The fast attack trips at 12.8 uA (1.6 times the threshold,
-       clear of the replicas' offsets) and sinks 10 uA from the integrator. The measurement refuses
-       a window in which the envelope moves more than 1%. settle is met, at 0.32 us at tt, 0.40 us at
-       slow, 0.32 us at cold and 0.76 us at fast. The loop is still not stable: agc_stable reads
-       198.7% at fast and 150.9% at tt, worse than with the fast attack at 1.3 times (10.9% at tt),
-       while far more sample runs settle. Two sample runs (sample 3 at slow, sample 2 at fast) are still
-       refused by the window check (POTQ design notes, agc loop filter, agc filter trials and Fast
-       attack threshold). Listed in signoff/pending (potq:spec:agc_stable, potq:spec:phase,
+     - A linear peak and valley detector replaced the comparator and charge pump (F1). The two
+       35 nA difference pairs set the loop gain, and a PI filter of 100 kOhm and 1.6 pF (zero at
+       1 MHz) drives the tail. The fast attack trips at 1.4 times the regulated replica peak and
+       sinks 2.5 uA. The measurement refuses a window in which the envelope moves more than 1%.
+       settle is met. The loop still rings with a period of 0.4 to 1.2 us, and one sample run (slow,
+       sample 4) moves 3.3% in its last microsecond (potq:spec:agc_stable, potq:spec:phase,
        potq:spec:ratio).
-     - settle row at every corner, met. test_moving_envelope_refused,
+     - settle row at every corner. test_moving_envelope_refused,
        test_growing_record_refused_by_post, test_settle_takes_the_last_excursion
    * - R10
      - The amplitude loop cannot reach gm_crit.
@@ -153,21 +140,19 @@ potq:spec:thd).
        tail of 120 to 160 uA the gm falls as the tail rises, which reverses the agc's sign.
      - breaks function at tt
      - Rx is kept high by the cascodes at xp. k = 1.5 (C1 1.37 pF, C2 2.05 pF, R 5 kOhm) puts
-       gm_crit near 0.3 mS. Rs is 1.5 kOhm, because at 2 kOhm the pair's Gm saturated near gm_crit
-       (POTQ design notes, Gm ceiling at Rs = 2 kOhm). The tail master takes a 12 uA base plus 0 to
-       20 uA from a long NMOS steering pair, both from iref, so it runs from 12 to 32 uA, and every
-       tail is built of the same unit. Scratch runs with an ideal tail put gm_crit at a tail-master
-       current of 17.7 uA at tt, 19.5 uA at cold, about 18 uA at fast and above 22 uA at slow (POTQ
-       design notes, agc tail from iref). Met.
-     - function_tt row, met. function row, met with 1 at every corner.
+       gm_crit near 0.3 mS. The xp pair is degenerated by 1.07 kOhm and each side has four tail
+       units, so the pair regulates at a modulation near 0.5, inside the range where gm still rises
+       with the tail (POTQ design notes, Gm ceiling at Rs = 2 kOhm). Met.
+     - function_tt and function rows, met at every corner and in every sample.
    * - R11
      - The p input's regulated cascode loses phase margin.
      - C1 is a short at GHz, so the p node also carries xp's capacitance. Cp of 115 to 155 fF, against
        133 fF for 45 degrees at 1.2 GHz, gives 40 to 48 degrees at slow.
      - margin loss on pm_p
-     - Cx under 30 fF. The cdu testbench breaks each loop at the cascode gate with the real xp
-       network attached. pm_p reads 66.2 deg worst (fast) and 70.5 deg at slow. pm_n reads 45.4 deg
-       worst (fast), 48.7 deg at tt and 53.3 deg at slow. Met, with little margin on pm_n.
+     - Cx under 30 fF. The p amplifier's input pair is narrower than the n one (MAP1 5.5 um against
+       MAN1 8 um), and 5 pF on each amplifier's tail node lets the pair work with its full gm above
+       20 MHz. The cdu testbench breaks each loop at the cascode gate with the real xp network
+       attached. pm_p reads 46.9 deg and pm_n 50.4 deg at the worst corner. Met, with little margin.
      - pm_p and pm_n rows, met at every corner. test_phase_margin_two_poles,
        test_phase_margin_first_crossing
    * - R12
@@ -177,22 +162,18 @@ potq:spec:thd).
      - breaks ratio, adds THD
      - rtrim's switched segments sit at the n end, which stays at DC.
      - freq and ratio rows. test_xp_capacitance (under 15 fF at code 16, tt and cold),
-       test_switch_on_resistance_cold. Other codes wait for the trim sweep target, which is not
-       written (trim_sweep in signoff/pending).
+       test_switch_on_resistance_cold. make trim runs codes 0 and 31.
    * - R13
      - The agc senses io2's replica while the amp row judges io1.
      - io1 = io2/ratio, so every ratio error lands in the amplitude. The replica's DC at 0.6 V,
        left uncorrected, also gives about -6 uA of detector offset on 25 uA.
      - margin loss on amp
-     - The agc senses a half-size replica of z (rep1), cascoded like z, against an 8 uA PMOS
-       threshold mirrored from iref. A second half-size replica (rep2) feeds the fast attack. Not
-       met: the replicas copy the z mirror devices (L 0.13 um, 0.26 to 0.52 um^2), so their DC
-       offset against the threshold is several uA, and the regulated amplitude over the tt samples
-       spreads from 97 to 139 uA. This fix assumed far better matching. Open (POTQ design notes,
-       Replica offset). It is not in signoff/pending, because the amp row judges the nominal run
-       only and is met.
-     - amp row at every corner, which judges the nominal run only (98.6 to 110.0 uA over the four
-       corners, met). The osc testbench prints the amplitude of every sample.
+     - The agc senses a half-size replica of z (rep1), cascoded like z, into 16 kOhm around a
+       reference that follows rep1's own DC through 200 kOhm and 0.5 pF, so the replica's DC offset
+       drops out of the peak and valley difference. The replicas are sized from the kit's mismatch
+       figures (1.5 um^2 PMOS, 2.0 %; 1 um^2 NMOS, 3.8 %). Over the samples io1 spreads from 85.3 uA
+       (cold, sample 5) to 122 uA (fast, sample 6) against 80 to 120 uA (potq:spec:amp_samples).
+     - amp row at every corner (nominal), and the own amp_samples row on every sample.
    * - R14
      - The testbench definitions could not fail, or had no known floor.
      - Overshoot relative to the final amplitude can never reach 25% on a 10% step, so agc_stable
@@ -210,34 +191,151 @@ potq:spec:thd).
      - With a lag of phi radians per mirror at w0, the extra mirror raises Io2/Io1 by about phi/2,
        and the two lags together pull the frequency down by about 1.5 phi.
      - margin loss on ratio and freq
-     - Measured in scratch runs at tt (POTQ design notes, mirror lag). The n path lags more than the
-       p path in this cut, the opposite of this case's assumption, because the n master also drives
-       the four io1 copies and the two replicas. Masters at L = 0.13 um give 2.6 deg (p) and 3.7 deg
-       (n) at 20 MHz, and C1 and C2 were scaled by 0.86 to bring the frequency back. Not met: the
-       ratio reads 1.010 at tt nominal but 0.945 to 1.293 over the samples and corners, worst at
-       cold. Listed in signoff/pending (potq:spec:ratio).
-     - ratio and freq rows. The cdu testbench prints rin and phase margin but not the path lags,
-       which are scratch figures only.
+     - The n master drives seven copies and lags more than the p path, the opposite of this case's
+       assumption (POTQ design notes, Mirror lag). C1 and C2 were scaled to bring the frequency
+       back, and the ratio is centred by RIS (R5). Frequency reads 16.93 MHz (slow) to 24.69 MHz
+       (fast), met. Ratio over the samples: see R5.
+     - ratio and freq rows. The path lags are scratch figures only.
    * - S2
      - The plan's OTA pair runs at a modulation that costs THD.
      - At k = 4 and N = 2 each pair device needs 1.6 mS at 83 uA, and the pair reaches 2 to 3% third
        harmonic.
      - breaks thd
-     - k = 1.5 and N = 4 bring gm to about 0.3 mS, where the pair alone reads under 1% THD at tt
-       (POTQ design notes, OTA pair sweep). The first cut regulates at a modulation of about 0.4.
-       Not met: THD reads 9.4% at tt, which a scratch run traces to the agc ripple on the tail
-       (POTQ design notes, THD and the agc ripple). Listed in signoff/pending (potq:spec:thd).
+     - k = 1.5 and N = 4 bring gm to about 0.3 mS. THD reads 2.29% at tt (h2 1.86%, h3 1.33%),
+       1.31% at slow, 2.71% at cold and 2.74% at fast. Not met (potq:spec:thd).
      - thd row at every corner, thd_stretch at tt (a stretch row, printed and gating nothing)
    * - S3
      - The constant-gm currents fall at cold.
      - At cold the constant-gm currents drop by about 40% while iref holds the signal current, so a
        block biased from that line runs short of current for its signal.
      - breaks function at cold
-     - The CDU and z-copy bias comes from iref through the nref and pref lines of the bias cell, and
-       it holds at cold (CDU input bias 28.6 uA at cold against 28.4 uA at tt, at the operating
-       point). The agc's tail base and steering now come from nref as well, because the constant-gm
-       line falls to 60% of its tt value at cold (7.5 against 12 uA in the bias testbench), and the
-       IP oscillates at cold (POTQ design notes, agc tail from iref). Fixed for the CDU, the z copies
-       and the OTA tail range. The ratio and THD at cold are still open (POTQ design notes, Cold
-       corner), listed in signoff/pending (potq:spec:ratio, potq:spec:thd).
-     - function and amp rows at cold, met (1 and 107.2 uA). ratio and thd rows at cold
+     - Every signal-path bias comes from iref through nref and pref, and so do the agc's tail drive
+       and preset. ngm serves only the bias cell's start-up and ready. Met: the IP oscillates at
+       cold in every sample.
+     - function and amp rows at cold
+   * - F1
+     - The agc modulates the OTA at f0.
+     - THD 9.4% at tt is mostly second harmonic. One charge packet per cycle steps vctl by about
+       100 mV and the tail by several percent, so gm is amplitude-modulated at f0. agc_stable reads
+       151% at tt and 199% at fast.
+     - breaks thd and agc_stable
+     - A linear peak follower (MNPK) and valley follower (MPVL) on rep1, each with 1 pF and a 1 uA
+       bleed, against threshold followers of the same devices (MNPR, MPVR). The peak and the valley
+       are recharged in opposite half-cycles, so the summed ripple sits at 2 f0. The tail drive
+       follows vctl alone. tail_ripple_pct reads 0.17% (slow) to 0.47% (fast) against 0.1%, and the
+       loop rings (R9). Not met (potq:spec:tail_ripple, potq:spec:thd, potq:spec:agc_stable).
+     - osc prints tail_ripple_pct (own row), thd row, agc_stable row.
+   * - F2
+     - The input stack does not fit 1.08 V at -40 C.
+     - At cold MCN and MCP sit 108 and 84 mV under Vdsat, the PMOS masters and copies 66 to 93 mV
+       under, and MPXC 127 mV under, each for about half of every cycle.
+     - breaks thd and ratio at cold
+     - p and n sit near 0.25 V under PMOS-input folded-cascode amplifiers, the input devices run in
+       weak inversion (MCP, MCN 16 um at L 0.13 um), and the masters are L 0.25 um. Each stack's cold
+       sum is written beside it in the cell. sat_margin reads +1.3 mV at tt, -23.2 mV at cold (MPZ2)
+       and -96.8 mV at slow (MPXC, then MNZ1 and MNF1 near -50 mV). Not met at cold and slow
+       (potq:spec:sat_margin).
+     - own sat_margin row at every corner.
+   * - F3
+     - The regulated cascodes are too slow.
+     - rin_p and rin_n read 279 and 310 ohm at tt and 440 and 504 ohm at slow, with the regulating
+       amplifiers on 5 uA.
+     - breaks rin_p and rin_n
+     - Folded-cascode amplifiers on 60 uA tails, split 40/20 towards the input device, with the
+       inputs at 42 uA. rin_p reads 57 to 95 ohm and rin_n 53 to 87 ohm over the corners, pm_p at
+       least 46.9 deg and pm_n at least 50.4 deg. Met.
+     - rin_p, rin_n, pm_p and pm_n rows at every corner.
+   * - F4
+     - z is not a pure capacitor, and io2 lags.
+     - Rz is about 200 kOhm at tt and 100 to 130 kOhm at cold, which alone is 1.1 deg of phase at
+       tt and 2.2 deg at cold. z to io2 lags 5.1 deg at 26 MHz against 0.7 deg in the budget.
+     - breaks phase
+     - The z mirrors are longer (NMOS L 0.5 um, PMOS L 0.25 um) and cascoded, and the io2 lag is
+       cancelled by the tail neutralization on its own node (R4). Rz reads 317 to 525 kOhm, lag_io1
+       1.10 to 1.13 deg and lag_io2 0.25 to 1.86 deg over the corners. Phase is met at nominal.
+     - cdu prints rz_kohm, lag_io1_deg and lag_io2_deg; phase row.
+   * - F5
+     - Matching.
+     - Over the 8 tt samples the ratio spread from 0.971 to 1.079, phase from 0.31 to 4.65 deg and
+       io1 from 97 to 139 uA, and sample 8 did not oscillate at slow or cold. The mirrors were
+       L 0.13 um with 0.26 to 1 um^2 of gate.
+     - breaks phase, ratio and amp
+     - Every signal-path mirror, z copy, pair and replica is sized from the kit's mismatch
+       parameters, with its area and sigma beside it in the cell (3 um^2 PMOS masters, 1.4 %; 2 um^2
+       NMOS flip, 2.7 %). Over the 32 sample runs the ratio reads 0.948 to 1.03 and the phase -1.99
+       to +1.1 deg, and every sample oscillates. The ratio misses at fast sample 5
+       (potq:spec:ratio), and one sample at slow is refused by the window check (R9).
+     - phase and ratio rows with 8 samples at every corner. make mc (100 samples at tt), run
+       outside CI and recorded in the long runs record.
+   * - F6
+     - Current.
+     - 1.277 mA at tt, of which the OTA takes 872 uA. The io2 pair's tails take 613 uA, and its
+       z-side drains draw 278 uA from vdd that reach no output.
+     - margin loss on idd
+     - The OTA's share came down to 713 uA and the CDU's regulating amplifiers took the current
+       that F3 needs. A scratch run at tt with a supply source per block, averaged over the last us,
+       reads 351 uA for the CDU, 200 uA for zcopy, 713 uA for the OTA, 50 uA for the agc and 41 uA
+       for the bias. idd reads 1.355 mA at tt nominal. Met.
+     - idd row at tt; osc prints idd_ma for every sample.
+   * - F7
+     - DC at the outputs.
+     - io2 carries -31 uA of DC into its load at tt, io1 +1.6 uA.
+     - margin loss on the load
+     - MPXS's master sits at MPXS's Vds (MPDC) and at four nref units, and MPIT is 3% over four
+       MPXT, which centres io2 over the corners. io2_dc reads -1.9 uA at tt and -3.5 uA at fast.
+       Met at nominal. Over the samples io2_dc spreads from -25.5 to +16.1 uA, which no row judges.
+     - own io1_dc and io2_dc rows at every corner (nominal). test_output_dc
+   * - F8
+     - Floating bias lines with en low.
+     - The osc testbench's operating point converges only through ngspice's transient fallback.
+     - note on every run
+     - Every bias line of every block is pulled to a rail while en is low (MOV, MOX, MOG, MOO, MOT,
+       MOS in the OTA, MXP, MXN, MXK, MXA, MXB in the CDU, the MNX and MPX switches in the agc). The
+       operating point now converges by gmin stepping and signoff prints no fallback note.
+     - osc prints idd_off_ua, the supply current before en rises.
+   * - F9
+     - Trim.
+     - The OTA tail follows neither the trim code nor rppd, and codes 0 and 31 had never been run.
+     - breaks function at a trim end
+     - See R7: the preset follows the code as 1/(24 + code), and vpre comes from a replica of the
+       tail drive (MNVP over RVP, a quarter of RV), so the preset follows rppd as well.
+     - make trim, run outside CI and recorded in the long runs record.
+   * - V1
+     - A PMOS-pair amplifier with a plain load cannot hold the input cascode gate at cold.
+     - With a PMOS input pair and a plain NMOS load the amplifier output reaches only 0.625 V at
+       cold, while MCP and MCN need their gates at 0.74 to 0.76 V.
+     - breaks rin at cold
+     - The amplifiers are folded cascodes (MFP, MKP, MLP and MFN, MKN, MLN), so the output swings
+       up to about 0.82 V at cold and leaves the PMOS load 0.26 V.
+     - rin_p and rin_n rows at cold, met.
+   * - V2
+     - An NMOS pair on the peak side of the detector has no headroom.
+     - The peak hold sits one Vgs under rep1's crest, and an NMOS pair on it leaves its tail in
+       triode at cold.
+     - breaks agc at cold
+     - The peak side compares through a PMOS pair (MPQ1, MPQ2) and the valley side through an NMOS
+       pair (MNQ1, MNQ2), summed crosswise into vctl.
+     - agc_stable row at cold (2.16% overshoot, met) and function at cold.
+   * - V3
+     - The hold followers' Vgs offsets the crest by 45 to 60 mV.
+     - A crest offset of that size, left uncorrected, moves the regulated io1 to 124 uA at slow.
+     - breaks amp
+     - The threshold levels pass through followers that match the peak and valley followers
+       (MNPR as MNPK, MPVR as MPVL, with the same bleeds), so the Vgs cancels.
+     - amp row at every corner (92.1 to 113.0 uA) and amp_samples.
+   * - V4
+     - Hold capacitors that start from a rail recover too slowly.
+     - A hold capacitor released from vss or vdd recovers at about 0.1 V/us through its 1 uA bleed,
+       which takes longer than the 2 us settle.
+     - breaks settle
+     - During hold the peak and valley capacitors are clamped to the threshold followers (MNCP,
+       MNCV, MPCV), so they start at the regulated level.
+     - settle row at every corner, met.
+   * - V5
+     - The input device's gm is too low for the regulated cascode.
+     - At 30 uA MCP's gm reads 0.61 to 0.79 mS, which leaves rin over 100 ohm at slow with any
+       amplifier gain the headroom allows.
+     - breaks rin at slow
+     - The inputs run at 42 uA (MSP, MSN) in weak inversion, and the amplifier tails are split 40/20
+       towards the input side.
+     - rin_p and rin_n rows at slow, met (95 and 87 ohm).

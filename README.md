@@ -23,11 +23,11 @@ holds them there.
       |       v                            |                |                    |
       |   +--------------------+        +--+----------------+------+             |
       |   | zcopy              |------->| agc                      |             |
-      |   | io1: four z copies | rep1,  | comparator, charge pump, |             |
+      |   | io1: four z copies | rep1,  | peak and valley detector,|             |
       |   | two half replicas  | rep2   | PI filter, fast attack,  |             |
-      |   +--------------------+        | preset, hold, steering   |             |
+      |   +--------------------+        | trimmed preset, hold     |             |
       |             |                   +--------------------------+             |
-      |             v io1                      ^ en, ready                       |
+      |             v io1                      ^ en, ready, trim                 |
       |                                                                          |
       |              +---------------------------------+                         |
       +--------------| rtrim  R = 5 kOhm at code 16    |-------------------------+
@@ -46,45 +46,62 @@ unit's z current is the all-pass response to it. That current charges C2, and th
 back into current, which closes the loop. io1 is four copies of the z current, and io2 comes from a second
 pair four times the xp pair, so it carries four times the OTA current and lags io1 by 90 degrees.
 
+Every bias of the signal path comes from iref through the nref and pref lines of the bias cell (10 uA
+units, NMOS 2 um and PMOS 4 um at L 1 um). The constant-gm core serves only the start-up and ready. While
+en is low every bias line sits at a rail.
+
+### CDU and z copies
+
+p and n are regulated cascodes. Each input device (MCP, MCN, 16 um at L 0.13 um in weak inversion) carries
+42 uA from an nref sink and is driven by a folded-cascode amplifier with a PMOS input pair, which holds
+the input near 0.25 V (vri). The amplifiers run on 60 uA tails, split 40/20 towards the input, with
+5 pF on each tail node. The n input also sinks the 70 uA of xp DC that R carries (MSX).
+
+The input currents go to low-voltage cascode PMOS masters (12 um at L 0.25 um, 3 um^2, 1.4 % sigma),
+whose copies make z. The p current is flipped once more in an NMOS mirror (4 um at L 0.5 um, 2.7 %),
+so z carries Ip - In. zcopy holds four copies of the z devices for io1 and two half-size copies (rep1 and
+rep2) for the agc, each with an output cascode on vcp and vcn like z's, so every copy sits at its
+master's Vds. The sizes come from the kit's mismatch figures, and each device's area and sigma stand
+beside it in its cell.
+
 ### OTA
 
-The OTA has two degenerated NMOS pairs between z and vref. The xp pair (MXA, MXB) is W 32 um, L 0.13 um
-in 4 fingers with 1.5 kOhm between the sources, and each side has four tail units of W 5 um, L 0.5 um.
+The OTA has two degenerated NMOS pairs between z and vref. The xp pair (MXA, MXB) is W 64 um, L 0.13 um
+in 4 fingers with 1.07 kOhm between the sources, and each side has four tail units of W 5 um, L 0.5 um.
 xp is taken from the vref-side drain through the NMOS cascode MCX, so no mirror sits in the signal path.
-The io2 pair is the xp pair times four in every device (375 Ohm, sixteen tail units, cascode MCI).
+The io2 pair is the xp pair times four (sixteen tail units, cascode MCI). Its degeneration is 11% over a
+quarter of the xp pair's, which takes about 4% off io2 and centres the ratio over the corners.
 
-Cascoded PMOS sources supply the DC at xp and io2. MPXT (32 um) and MPIT (128 um) cancel the tail current
-and follow the agc through ptail. ptail comes from a replica branch, one pair finger (MRP) over one tail
-unit (MTR) into the 8 um diode MPTD, so the replica sits at the tails' own Vds. MPXS adds 70 uA at xp,
-which flows through R and returns through the 70 uA sink at the n input. It is a 1:7 PMOS mirror of one
-nref unit (MNXD, MPXD, and MPXS at W 28 um, L 0.5 um), which needs less Vdsat than a copy of the pref
-line. The cascode gates vcx and vco each take 10 uA through a diode and a resistor (32 kOhm for vcx,
-20 kOhm for vco), and every bias line (vcx, vco, ptail, vtail) carries 1 pF.
+Cascoded PMOS sources supply the DC at xp and io2. MPXT and MPIT cancel the tail current and follow the
+agc through ptail, which comes from a replica branch (two pair fingers over two tail units into MPTD),
+so the replica sits at the tails' own Vds. MPXS adds 67 uA at xp, which flows through R and returns
+through the 70 uA sink at the n input. It mirrors four nref units through a master held at its own Vds,
+so io2, which carries four times the error between the two, stays within a few uA of zero.
 
-vref is one pair finger (MNV) over 9 kOhm, fed with 20 uA, which leaves the tails 0.18 V. It carries 2 pF
-against the pairs' gate coupling. While hold is high, MHZ ties z to a level 0.2 V under vref (RVH,
-10.4 kOhm). Releasing hold kicks z by that step, so the oscillation starts near its final amplitude
-instead of growing from noise.
+The z-side sources of the pairs follow z and pull the tail gates through the tails' Cgd. A cmim from
+each z-side drain feeds the opposite charge back (CNX, CNI). The io2 tails sit on their own gate node
+behind 10 kOhm (RTI), where CNI drives it past neutral and takes about 1.2 deg of lag off io2.
+
+vref is one pair finger over 20 kOhm on 10 uA, which leaves the tails 0.2 V, and it carries 2 pF against
+the pairs' gate coupling. While hold is high, MHZ ties z to a level 0.2 V under vref. Releasing hold
+kicks z by that step, so the oscillation starts near its final amplitude.
 
 ### agc
 
-The agc compares the half-size z replica rep1 with an 8 uA PMOS threshold mirrored from iref (MPT). An
-inverter on the comparator node switches a 5 uA down current into the PI filter while the replica's
-peak passes the threshold, against a steady 0.5 uA up current, so the loop settles where the pulse
-covers a tenth of each cycle. The filter is 80 kOhm and 1 pF, with 0.25 pF for the ripple pole. Its
-output vctl steers 0 to 20 uA from a long NMOS pair (tail MNST, two nref units) into the tail master,
-which also takes a 12 uA base (MNB, 1.2 nref units). The master therefore runs from 12 to 32 uA and sits
-at 22 uA at the preset, and vtail sets every tail of the OTA (each xp tail side is four master units).
-Base and steering come from iref and not from the constant-gm line, because the constant-gm current
-falls to 60 % of its tt value at cold and took the whole range under the critical tail there.
+The agc follows the crests of rep1, a half-size z replica working into 16 kOhm around a level that
+tracks rep1's own DC. A peak follower and a valley follower hold the crests on 1 pF each, and threshold
+followers of the same size turn the iref-derived threshold ladder into matching levels, so the
+followers' Vgs cancels. The peak and the valley are recharged in opposite half-cycles, so their ripple
+sits at 2 f0. Two difference pairs on 35 nA (PMOS on the peak side, NMOS on the valley side) compare
+them and sum into vctl, which drives a PI filter (100 kOhm, 1.6 pF) and the tail drive (MNV over RV,
+mirrored 1:2 into the tail master MNTM). vtail sets every tail of the OTA.
 
-The second replica, rep2, drives the fast attack. It trips at 12.8 uA, 1.6 times the threshold, and
-then sinks 10 uA from the integrator. We keep it that far above the threshold, because the replicas'
-DC offset is several uA, and a closer trip point fought the main loop.
-
-hold is the NAND of en and ready, where ready is delayed by 200 kOhm and 1.5 pF (about 300 ns). While
-hold is high, a transmission gate presets the integrator to vpre and the OTA holds z. Both loops then
-start from known levels, whether en is raised on a running supply or tied high through a supply ramp.
+The fast attack compares rep2 with 1.4 times the regulated replica peak and then pulls the integrator
+down by 2.5 uA. hold is the NAND of en and ready, where ready is delayed by 200 kOhm and 1.5 pF (about
+300 ns). While hold is high, the integrator and vctl are preset to vpre, the hold capacitors are clamped
+to the threshold followers, and the OTA holds z. vpre comes from a replica of the tail drive fed with
+10 uA times 38/(24 + code), so the preset follows the trim code like 1/R, and both loops start from
+known levels whether en is raised on a running supply or tied high through a supply ramp.
 
 ## Results
 

@@ -1,11 +1,12 @@
 # POTQ design notes
 
-The first cut of POTQ is sized at tt, at schematic level, and has been through full sign-off runs at
-all four corners. The problems we ran into on the way are below, each with its cause and what we
-changed, or a note that it is still open. A figure given under its testbench name (settle_us,
-lag_io2_deg and so on) or under a row name comes from the last full run on the netlists as built, made
-after the agc tail moved to iref. The other figures come from scratch runs that are not committed, unless
-a section says otherwise.
+The first cut of POTQ was sized at tt and run at all four corners, and the corner pass that followed
+rebuilt the CDU inputs, the OTA and the agc detector. The problems we ran into on the way are below, in
+the order we met them, each with its cause and what we changed. Where a later section changed the
+outcome, the earlier one says so in its last paragraph. A figure given under its testbench name
+(settle_us, lag_io2_deg and so on) or under a row name comes from the last full run recorded in the
+README's results table, unless a section names an earlier run. The other figures come from scratch runs
+that are not committed.
 
 ## Floating rppd body
 
@@ -24,8 +25,8 @@ Rx = 500 kOhm against R = 5 kOhm already costs 0.5%. We replaced them with casco
 
 Rx and Cx at xp depend on the drain junctions of MCX and MPXC, so we check that the junction areas
 reach the devices at all. The cdu testbench prints mcx_cjd_ff, the drain junction capacitance of MCX
-(W 16 um) at its operating point. It reads 5.18 fF at tt (4.70 to 5.80 fF over the corners), with the
-drain area of 5.44 um^2 that the kit's subcircuit computes from the width.
+at its operating point. With MCX at W 16 um it read 5.18 fF at tt (4.70 to 5.80 fF over the corners),
+with the drain area of 5.44 um^2 that the kit's subcircuit computes from the width. MCX is now 12 um.
 
 ## CDU current gain
 
@@ -82,14 +83,14 @@ We first drew the PMOS masters at W = 16 um and L = 0.25 um. Current injected at
 4.8 deg late at 20 MHz, and current injected at n 7.75 deg late, and the loop oscillated at 16.4 MHz
 instead of 19.9 MHz. The n path has only one mirror, but seven devices hang on the n master's gate
 (z, the four io1 copies and the two agc replicas), so it lags more than the p path. This is the
-opposite of the estimate above, and the first tt runs read a ratio of 0.980, below 1. After the later
-changes the full run reads 1.010 at tt nominal, and 0.945 to 1.293 over the samples and corners, with
-cold the worst (Cold corner, below).
+opposite of the estimate above, and the first tt runs read a ratio of 0.980, below 1.
 
-The masters and their copies are now L = 0.13 um at half the width (8 um), which brought the lags to
-2.6 deg on the p path and 3.7 deg on the n path. C1 and C2 were then scaled by 0.86 to bring the
-frequency back up, to C1 = 1.37 pF and C2 = 2.05 pF. The cdu testbench does not print the two path
-lags, so these lag figures come from scratch runs only.
+The first cut then went to L = 0.13 um at half the width (8 um), which brought the lags to 2.6 deg on
+the p path and 3.7 deg on the n path, and C1 and C2 were scaled by 0.86 to bring the frequency back up,
+to C1 = 1.37 pF and C2 = 2.05 pF. The matching of those short mirrors was poor (Mirror sizes from the
+mismatch figures, below), and the masters are now 12 um at L = 0.25 um with their copies, and the NMOS
+flip 4 um at 0.5 um. The cdu testbench prints lag_io1_deg, the z to io1 lag at 20 MHz, which reads 1.10
+to 1.13 deg over the corners.
 
 ## Tail replica Vds
 
@@ -111,16 +112,17 @@ now has 2 pF (CV) and comes from a 20 uA replica (MPV).
 The cascode gate lines swung with the signal through the gate capacitance of the 64 um and 128 um
 cascodes, vcx by 26% of z and vco by 28%. On that scratch netlist the cdu testbench read a lag_io2_deg
 of 6.7 deg at 26 MHz. We put 1 pF on each bias line (vcx and vco in the OTA, vcp and vcn in the CDU,
-ptail and vtail). The lines now swing by 4 to 5% and lag_io2_deg reads 5.13 deg at tt. That is still far
-above the 0.7 deg that the phase budget gives the z to io2 path, and it stays open.
+ptail and vtail). The lines then swung by 4 to 5%, and lag_io2_deg read 5.13 deg at tt. The rest of that
+lag came from the tails' coupling into vtail, and a neutralization now cancels it (Tail coupling into
+vtail, below).
 
 ## z hold level
 
 While hold is asserted, MHZ pulls z to a hold level a little under vref. The level first came through
 3 kOhm from a 10 uA replica, and the hold switch pulled it from 0.65 V down to 0.32 V. The hold level
 now hangs under vref on the 20 uA replica that also makes vref. At first it sat 60 mV under vref. We
-moved it to 0.2 V under (RVH, 10.4 kOhm), so releasing hold kicks z and the oscillation starts near its
-final amplitude. settle_us reads 0.32 us at tt, 0.40 us at slow, 0.32 us at cold and 0.76 us at fast.
+moved it to 0.2 V under (now RVH, 20.8 kOhm on 10 uA), so releasing hold kicks z and the oscillation
+starts near its final amplitude.
 
 ## agc preset
 
@@ -137,8 +139,9 @@ moves the filter. The first cut uses 1 pF with 80 kOhm, 0.5 uA up and 5 uA down.
 read 1.10 us at tt, but 2 of the 8 mismatch samples at tt were still moving at 3 us, and the measurement
 refused their window. With the hold kick (z hold level, above) and the later fast attack (Fast attack
 threshold, below), settle_us reads 0.32 us at tt, and 2 of the 32 sample runs (one at slow, one at fast)
-are still refused. The loop is not stable enough either. agc_stable reads 150.9% at tt, 198.7% at fast
-and 75.1% at slow against 25%, and at cold the envelope is still moving at the end of the record. This is open.
+are still refused. The loop was not stable enough either. agc_stable read 150.9% at tt, 198.7% at fast
+and 75.1% at slow against 25%. The comparator and charge pump have since given way to a linear detector
+(Peak and valley detector, below).
 
 ## Gm ceiling at Rs = 2 kOhm
 
@@ -147,13 +150,15 @@ oscillation by only 2 to 3% per cycle-time constant, and start-up took 2 us. We 
 (375 Ohm in the x4 io2 pair). The agc then settled the tail near 70 uA, where the pair runs at a
 modulation of about 0.4, and THD read 5 to 7% at tt. The pair-alone sweep above promised under 1% at
 83 mV and 85 uA, so the pair in the loop does much worse than the pair alone. A later scratch run points
-at the agc ripple instead of the pair or xp (THD and the agc ripple, below).
+at the agc ripple instead of the pair or xp (THD and the agc ripple, below). The OTA now has four tail
+units a side and 1.07 kOhm between the sources, and regulates at a modulation near 0.5.
 
 ## Cold headroom of the input cascodes
 
 A scratch operating point at cold (ss, -40 C, 1.08 V), not committed, puts p and n at 0.37 V and the
 PMOS masters' diode node at 0.45 V. That leaves the input cascodes 0.08 V of Vds, 30 mV under Vdsat,
-and the PMOS masters sit 20 mV into triode. No fix is in this cut (Cold corner, below).
+and the PMOS masters sit 20 mV into triode. The inputs were later lowered to about 0.25 V (Input
+stack at cold, below).
 
 ## THD and the agc ripple
 
@@ -164,8 +169,8 @@ MPIT 128 um, MPTD 8 um) and vco moved up (20 kOhm). xp_src_margin_v now reads -0
 did not follow (thd_pct 9.40 at tt, 11.36 at fast, 4.94 at slow and 14.3 at cold).
 
 A scratch run, not committed, points elsewhere. vctl ripples by 100 mV peak to peak at w0, and vtail
-by 8.8 mV, which moves the tail current, and with it the OTA's gm, by several percent once a cycle. THD
-is open.
+by 8.8 mV, which moves the tail current, and with it the OTA's gm, by several percent once a cycle. This
+led to the linear detector (Peak and valley detector, below).
 
 ## agc filter trials
 
@@ -173,7 +178,7 @@ We tried a slower, better filtered PI in scratch runs: 400 kOhm with 2.5 to 5 pF
 filter on vtail. It cut the ripple but ran a limit cycle at slow and fast, with periods near 1 to 2 us.
 The vtail filter alone made the committed loop cycle at every corner. We kept the faster loop. The
 comparator has a dead zone below the threshold and gives one pulse per cycle, so there is little room
-between ripple and phase margin. A linear peak detector is the likely way out.
+between ripple and phase margin, and we went to a linear detector (Peak and valley detector, below).
 
 ## Fast attack threshold
 
@@ -185,16 +190,18 @@ sinks 10 uA. Scratch reruns of the sign-off's sample decks show the same seeds s
 the agc tail moved to iref.
 
 The step response paid for it. agc_stable read 10.9% at tt with the fast attack at 1.3 times, 54% at
-1.6 times, and 151% after the iref change. We keep 1.6 times for now, because far more of the mismatch
-runs settle and give a phase and ratio figure, and the agc_stable row stays open.
+1.6 times, and 151% after the iref change. With the linear detector the fast attack trips at 1.4 times
+the regulated replica peak (MPF, 17.5 uA) and sinks 2.5 uA, because a stronger pull ran that loop into a
+limit cycle.
 
 ## Replica offset
 
 The agc replicas copy the z mirror devices at half size (L 0.13 um, 0.26 to 0.52 um^2 of gate), so
 their DC offset against the 8 uA threshold is several uA. Over the tt samples the regulated amplitude
 spreads from 97 to 139 uA, and the samples of the other corners stay inside that span, while the
-nominal runs read 98.6 to 110.0 uA. The amp row judges the nominal runs only and is met, so this is not
-in the pending list. The fix in the design review (R13) assumed far better matching. This is open.
+nominal runs read 98.6 to 110.0 uA. The replicas are now sized from the mismatch figures (1.5 um^2
+PMOS, 1 um^2 NMOS), and the detector's reference follows rep1's own DC (Peak and valley detector, below).
+The own amp_samples row judges every sample.
 
 ## agc tail from iref
 
@@ -216,8 +223,9 @@ master runs from 12 to 32 uA and sits at 22 uA at the preset. The agc cell has n
 ngm now serves only the bias cell's start-up and ready. This is the fix that case S3 of the POTQ design
 review made for the CDU bias, carried over to the tail. Note that the OTA tail no longer follows the
 rppd spread through the constant-gm line, so the agc range alone has to cover it. The tracking of the
-trim code in R7 of the same review was never built either. At slow the preset sits under the critical tail, and the loop still settles in
-0.40 us. The IP now oscillates at all four corners, and function, freq, amp and settle are met.
+trim code in R7 of the same review was never built either. At slow the preset sat under the critical
+tail, and the loop still settled in 0.40 us. The IP then oscillated at all four corners. The tail drive
+has since moved to the PI output alone (Tail drive and iref steps, below).
 
 ## Cold corner
 
@@ -229,12 +237,113 @@ cascodes, above). A PMOS source in triode lowers Rx, which raises Io2/Io1. The c
 against 107.2 uA for io1. THD is worst at cold as well, at 14.3%, and sample 8 at cold still does not
 oscillate.
 
-Lowering p and n with a wider regulating amplifier made the cold loop worse in a scratch run. The xp DC
-point needs a window that still holds at 1.08 V, and that is work for the corner pass. This is open
-under ratio and thd.
+Lowering p and n with a wider regulating amplifier made the cold loop worse in a scratch run, because
+the amplifier's own output could not reach the cascode gate (Input stack at cold, below).
+
+## Input stack at cold
+
+At cold the first cut's input stack did not fit 1.08 V. p and n sat one Vgs of the regulating
+amplifier up (0.37 V), and the diode-plus-cascode PMOS master took the rest. Over the last us of the cold
+run MCN and MCP sat 108 and 84 mV under Vdsat, the PMOS masters and copies 66 to 93 mV under, for about
+half of every cycle.
+
+The regulating amplifiers now have PMOS input pairs, so p and n can sit near 0.25 V (set by vri, 5 uA
+into RBR), and MCP and MCN are wide (16 um at L 0.13 um) to run in weak inversion with a low Vgs. Our
+first version of that amplifier had a plain NMOS load, and its output reached only 0.625 V at cold,
+while the cascode gates need 0.74 to 0.76 V. The amplifiers are now folded cascodes (MFP, MKP, MLP and
+the n side), whose output reaches about 0.82 V at cold. The PMOS masters went to L 0.25 um, and each
+stack's cold sum is written beside it in cdu.cells.
+
+## Input resistance at slow
+
+With 5 uA in each regulating amplifier, rin_p and rin_n read 279 and 310 ohm at tt and 440 and 504 ohm at
+slow. The amplifier's loop gain at 60 MHz was about 7. We raised the amplifier tails to 60 uA, split
+40/20 between the input device and the dummy half (MAP1, MAP2), so the input side gets most of the gm,
+and put 5 pF on each tail node (CSP, CSN) to hold it above 20 MHz. MCP at 30 uA gave only 0.61 to 0.79 mS
+and left rin over 100 ohm at slow whatever the amplifier did, so the inputs now run at 42 uA. The p
+amplifier's pair is narrower than the n one (MAP1 5.5 um, MAN1 8 um), because C1 puts xp's capacitance
+on p and cost the p loop its margin. rin_p now reads 57 to 95 ohm and rin_n 53 to 87 ohm, with pm_p at
+least 46.9 deg and pm_n at least 50.4 deg.
+
+## Mirror sizes from the mismatch figures
+
+The first cut's mirrors, z copies and replicas were L 0.13 um with 0.26 to 1 um^2 of gate, and over the
+tt samples the ratio spread from 0.971 to 1.079 and the phase from 0.31 to 4.65 deg. Each matched
+device is now sized from the kit's mismatch parameters, with sigma(dI/I) = sqrt((gm/I dVt)^2 + dbeta^2),
+where dVt is 3.9 mV um (NMOS) or 2.2 mV um (PMOS) over sqrt(W L), and dbeta 0.5 or 0.33 % um. With gm/I
+of 10.7 for the PMOS mirrors and 9.6 for the NMOS flip at tt, a 3 um^2 PMOS master gives 1.4 % and a
+2 um^2 NMOS flip 2.7 %. The area and sigma stand beside each device. The ratio now reads 0.948 to 1.03
+and the phase -1.99 to +1.1 deg over the 32 sample runs.
+
+## Peak and valley detector
+
+The comparator and charge pump of the first cut put one charge packet per cycle into the filter, which
+modulated the tail at f0 (THD and the agc ripple, above). The agc now follows rep1's crests with a
+linear peak follower (MNPK into CPK, 1 pF with a 1 uA bleed) and a valley follower (MPVL into CVL). The
+two are recharged in opposite half-cycles, so their summed ripple sits at 2 f0. rep1 works into 16 kOhm
+(RD) around vr, which follows rep1's own DC through 200 kOhm and 0.5 pF (RF, CF), so the replica's DC
+offset drops out.
+
+Three things went wrong on the way. An NMOS difference pair on the peak hold had no headroom at cold, so
+the peak side compares through a PMOS pair (MPQ1, MPQ2) and the valley side through an NMOS pair (MNQ1,
+MNQ2), summed crosswise into vctl. The followers' own Vgs put the held crests 45 to 60 mV off, which
+regulated io1 to 124 uA at slow. The threshold levels now pass through followers of the same size and
+bleed (MNPR, MPVR), so the Vgs cancels. Hold capacitors released from a rail recovered at about 0.1 V/us,
+too slow for the 2 us settle, so during hold they are clamped to the threshold followers (MNCP, MNCV,
+MPCV).
+
+The loop gain is set by the 35 nA tails of the two pairs (MPQT, MNQT), and the PI filter is 100 kOhm and
+1.6 pF. tail_ripple_pct reads 0.17% (slow) to 0.47% (fast), short of 0.1%, and the envelope rings with a
+period of about 1.2 us at tt and 0.4 us at fast. Both are open.
+
+## Tail drive and iref steps
+
+With the tail master taking a base from nref and a steered part from vctl, an iref step reached the tail
+at once, ahead of the loop, and the envelope overshot. The tail drive now follows vctl alone (MNV over
+RV, mirrored 1:2 into the master MNTM), so an iref step reaches the amplitude only through the threshold,
+which is filtered by RPT and CPT (0.3 us) to stay slower than the PI zero. At slow the step still lifts
+io1 by 15% and then dips by 18% in the agc testbench.
+
+## Tail coupling into vtail
+
+The z-side sources of the pairs follow z and pull the tail gates through the tails' Cgd, and the one-unit
+agc master cannot hold vtail at 20 MHz. That put a few percent of f0 ripple on every tail and lag on io2.
+The z-side drains swing against z, so a cmim from each of them feeds the opposite charge back to the tail
+gates (CNX, CNI). MOS capacitors tracked the Cgd better, but their voltage dependence put about 1% of h2
+into the tail currents. The io2 tails then moved to their own gate node behind 10 kOhm (RTI), and CNI
+drives that node past neutral, so it takes about 1.2 deg of lag off io2 while the loop's own tails stay
+quiet. lag_io2_deg reads 0.25 to 1.86 deg over the corners, against 5.13 deg in the first cut.
+
+## Output DC
+
+io2 carries four times the error between the xp DC source (MPXS) and the n input's sink (MSX), and the
+first cut put -31 uA into the io2 load at tt. MPXS is now a mirror of four nref units whose master sits at
+MPXS's own Vds (MNXC, MPDC), and MPIT is 3% over four MPXT. io2_dc_ua reads -1.9 uA at tt and -3.5 uA at
+fast. Over the mismatch samples it spreads from -25.5 to +16.1 uA, which no row judges.
+
+## Trim code and the preset
+
+At trim code 0, R is 0.744 of nominal and the critical gm rises by 34%, so a fixed preset either starts
+code 0 too low or code 31 too high. A 10 uA line into 24 fixed units plus the code's binary-weighted
+units (MNK, MNK0 to MNK4) now sets the preset current as 1/(24 + code), like 1/R, and vpre comes from a
+replica of the tail drive (MNVP over RVP), so it follows rppd too. The first version left code 0 without a
+start at slow and cold, and the preset is now 9% higher with wider preset switches.
+
+## Flip cascode margin at slow
+
+sat_margin reads -96.8 mV at slow, with MPXC the worst, and the CDU's NMOS flip (MNF1) and z copy (MNZ1)
+near -50 mV. A scratch probe of the flip mirror alone at slow, not committed, drove 20 to 60 uA through
+it, because the flip current swings from about 21 to 57 uA. With a fixed cascode bias on vcn, no size of
+MNF1 and MNF2 and no RBN kept both devices above Vdsat over the whole swing (best about -41 mV), because
+MNF1's margin falls while MNF2's rises. A self-biased cascode, with an rppd resistor between the cascode
+gate node and the master gate so that Vds1 = Vgs1 + I R - Vgs2, did better: MNF2 at 48 um and L 0.25 um
+(8 fingers) with rppd w 0.5 um, l 6 um gave -9.5 mV at slow and +6.9 mV at cold. It needs the copies'
+cascode gates on the same node and CBN removed, and it is not built. This is the first recorded attempt
+on sat_margin.
 
 ## Operating point of the osc testbench
 
-With en low most bias lines float, so the osc testbench's operating point converges only through
-ngspice's transient fallback, and signoff prints this as a note. The testbench starts with en low, so
-the state at 0.1 us is set by the switches and the run itself is defined. The note stands all the same.
+With en low most bias lines floated, so the osc testbench's operating point converged only through
+ngspice's transient fallback, and signoff printed this as a note. Every bias line of every block is now
+pulled to a rail while en is low, and the operating point converges by gmin stepping. The osc testbench
+prints idd_off_ua, the supply current before en rises.
