@@ -135,12 +135,12 @@ C {lab_pin.sym} 920 1580 0 0 {name=l74 lab=ptail}
 C {lab_pin.sym} 960 1550 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 960 1580 0 1 {name=l76 lab=vdd}
 T {cancels the tail DC, two MPTD copies} 1000 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1740 0 0 {name=MPXS l=0.5u w=54u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1740 0 0 {name=MPXS l=0.5u w=51.8u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1770 0 1 {name=l77 lab=xa}
 C {lab_pin.sym} 80 1740 0 0 {name=l78 lab=pxs}
 C {lab_pin.sym} 120 1710 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 120 1740 0 1 {name=l80 lab=vdd}
-T {67 uA of xp DC, trimmed against the n input's sink so io2 DC centres} 160 1680 0 0 0.2 0.2 {}
+T {64 uA of xp DC, trimmed against the n input's sink so the xp pair sits balanced} 160 1680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 1740 0 0 {name=MPXC l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1770 0 1 {name=l81 lab=xp}
 C {lab_pin.sym} 920 1740 0 0 {name=l82 lab=vco}
@@ -180,12 +180,12 @@ C {lab_pin.sym} 500 2320 0 0 {name=l104 lab=vcx}
 C {lab_pin.sym} 540 2350 0 1 {name=l105 lab=dib}
 C {lab_pin.sym} 540 2320 0 1 {name=l106 lab=vss}
 T {4 x MCX} 580 2260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2320 0 0 {name=MPIT l=0.5u w=264u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2320 0 0 {name=MPIT l=0.5u w=250.88u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 2350 0 1 {name=l107 lab=ia}
 C {lab_pin.sym} 920 2320 0 0 {name=l108 lab=ptail}
 C {lab_pin.sym} 960 2290 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 960 2320 0 1 {name=l110 lab=vdd}
-T {4 x MPXT and 3 % more, which centres io2 DC over the corners} 1000 2260 0 0 0.2 0.2 {}
+T {4 x MPXT less 2 %, which centres io2 DC over the corners} 1000 2260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2480 0 0 {name=MPIC l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2510 0 1 {name=l111 lab=io2}
 C {lab_pin.sym} 80 2480 0 0 {name=l112 lab=vco}
@@ -233,82 +233,88 @@ C {lab_pin.sym} 960 3190 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 960 3160 0 1 {name=l132 lab=vss}
 T {two tail units, 5 um2, about 2 % against the 32 io2 tail units} 1000 3100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3320 0 0 {name=MPTD l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3350 0 1 {name=l133 lab=ptail}
+C {lab_pin.sym} 120 3350 0 1 {name=l133 lab=ptd}
 C {lab_pin.sym} 80 3320 0 0 {name=l134 lab=ptail}
 C {lab_pin.sym} 120 3290 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 120 3320 0 1 {name=l136 lab=vdd}
 T {wide for a low Vdsat in every copy, 16 um2} 160 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 3320 0 0 {name=MPTC l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 3350 0 1 {name=l137 lab=ptail}
+C {lab_pin.sym} 920 3320 0 0 {name=l138 lab=vco}
+C {lab_pin.sym} 960 3290 0 1 {name=l139 lab=ptd}
+C {lab_pin.sym} 960 3320 0 1 {name=l140 lab=vdd}
+T {at MPXC's current density, so MPTD sits at the Vds of MPXT and MPIT} 1000 3260 0 0 0.2 0.2 {}
 T {xp DC source line} 0 3480 0 0 0.3 0.3 {}
 T {io2 DC is four times the error between MPXS and the n input's sink, so both sit at matched Vds} 1720 3500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3580 0 0 {name=MNXD l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3550 0 1 {name=l137 lab=nxd}
-C {lab_pin.sym} 80 3580 0 0 {name=l138 lab=nref}
-C {lab_pin.sym} 120 3610 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 120 3580 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 120 3550 0 1 {name=l141 lab=nxd}
+C {lab_pin.sym} 80 3580 0 0 {name=l142 lab=nref}
+C {lab_pin.sym} 120 3610 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 120 3580 0 1 {name=l144 lab=vss}
 T {four nref units, 8 um2, 1.7 %, because io2 DC carries four times MPXS's error} 160 3520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3580 0 0 {name=MNXC l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3550 0 1 {name=l141 lab=pxs}
-C {lab_pin.sym} 920 3580 0 0 {name=l142 lab=vcx}
-C {lab_pin.sym} 960 3610 0 1 {name=l143 lab=nxd}
-C {lab_pin.sym} 960 3580 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 960 3550 0 1 {name=l145 lab=pxs}
+C {lab_pin.sym} 920 3580 0 0 {name=l146 lab=vcx}
+C {lab_pin.sym} 960 3610 0 1 {name=l147 lab=nxd}
+C {lab_pin.sym} 960 3580 0 1 {name=l148 lab=vss}
 T {holds MNXD near the n input's Vds} 1000 3520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3740 0 0 {name=MPXD l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3770 0 1 {name=l145 lab=pxd}
-C {lab_pin.sym} 80 3740 0 0 {name=l146 lab=pxs}
-C {lab_pin.sym} 120 3710 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 120 3740 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 120 3770 0 1 {name=l149 lab=pxd}
+C {lab_pin.sym} 80 3740 0 0 {name=l150 lab=pxs}
+C {lab_pin.sym} 120 3710 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 120 3740 0 1 {name=l152 lab=vdd}
 T {four MPXS fingers at 40 uA} 160 3680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3740 0 0 {name=MPDC l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 3770 0 1 {name=l149 lab=pxs}
-C {lab_pin.sym} 500 3740 0 0 {name=l150 lab=vco}
-C {lab_pin.sym} 540 3710 0 1 {name=l151 lab=pxd}
-C {lab_pin.sym} 540 3740 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 540 3770 0 1 {name=l153 lab=pxs}
+C {lab_pin.sym} 500 3740 0 0 {name=l154 lab=vco}
+C {lab_pin.sym} 540 3710 0 1 {name=l155 lab=pxd}
+C {lab_pin.sym} 540 3740 0 1 {name=l156 lab=vdd}
 T {at MPXC's current density, so MPXD sits at MPXS's Vds} 580 3680 0 0 0.2 0.2 {}
 T {cascode bias} 0 3900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 4000 0 0 {name=MBX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4030 0 1 {name=l153 lab=vcx}
-C {lab_pin.sym} 80 4000 0 0 {name=l154 lab=pref}
-C {lab_pin.sym} 120 3970 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 120 4000 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 120 4030 0 1 {name=l157 lab=vcx}
+C {lab_pin.sym} 80 4000 0 0 {name=l158 lab=pref}
+C {lab_pin.sym} 120 3970 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 120 4000 0 1 {name=l160 lab=vdd}
 T {5 uA, half a pref unit} 160 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 4000 0 0 {name=RBX w=0.5u l=154.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3970 0 1 {name=l157 lab=vcx}
-C {lab_pin.sym} 520 4030 0 1 {name=l158 lab=vcxd}
+C {lab_pin.sym} 520 3970 0 1 {name=l161 lab=vcx}
+C {lab_pin.sym} 520 4030 0 1 {name=l162 lab=vcxd}
 T {80 kOhm above the diode} 580 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 4000 0 0 {name=MBXD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3970 0 1 {name=l159 lab=vcxd}
-C {lab_pin.sym} 920 4000 0 0 {name=l160 lab=vcxd}
-C {lab_pin.sym} 960 4030 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 960 4000 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 960 3970 0 1 {name=l163 lab=vcxd}
+C {lab_pin.sym} 920 4000 0 0 {name=l164 lab=vcxd}
+C {lab_pin.sym} 960 4030 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 960 4000 0 1 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4000 0 0 {name=MBO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 3970 0 1 {name=l163 lab=vco}
-C {lab_pin.sym} 1340 4000 0 0 {name=l164 lab=nref}
-C {lab_pin.sym} 1380 4030 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 1380 4000 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 1380 3970 0 1 {name=l167 lab=vco}
+C {lab_pin.sym} 1340 4000 0 0 {name=l168 lab=nref}
+C {lab_pin.sym} 1380 4030 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 1380 4000 0 1 {name=l170 lab=vss}
 T {5 uA, half an nref unit} 1420 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 4160 0 0 {name=RBO w=0.5u l=82.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 4130 0 1 {name=l167 lab=vcod}
-C {lab_pin.sym} 100 4190 0 1 {name=l168 lab=vco}
+C {lab_pin.sym} 100 4130 0 1 {name=l171 lab=vcod}
+C {lab_pin.sym} 100 4190 0 1 {name=l172 lab=vco}
 T {43 kOhm under the diode} 160 4100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 4160 0 0 {name=MBOD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 4190 0 1 {name=l169 lab=vcod}
-C {lab_pin.sym} 500 4160 0 0 {name=l170 lab=vcod}
-C {lab_pin.sym} 540 4130 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 540 4160 0 1 {name=l172 lab=vdd}
+C {lab_pin.sym} 540 4190 0 1 {name=l173 lab=vcod}
+C {lab_pin.sym} 500 4160 0 0 {name=l174 lab=vcod}
+C {lab_pin.sym} 540 4130 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 540 4160 0 1 {name=l176 lab=vdd}
 T {bias decoupling} 0 4320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 4420 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4390 0 1 {name=l173 lab=vcx}
-C {lab_pin.sym} 100 4450 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 100 4390 0 1 {name=l177 lab=vcx}
+C {lab_pin.sym} 100 4450 0 1 {name=l178 lab=vss}
 T {1 pF, the cascode gates would follow the drains through Cgd} 160 4360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 4420 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 4390 0 1 {name=l175 lab=vco}
-C {lab_pin.sym} 940 4450 0 1 {name=l176 lab=vdd}
+C {lab_pin.sym} 940 4390 0 1 {name=l179 lab=vco}
+C {lab_pin.sym} 940 4450 0 1 {name=l180 lab=vdd}
 T {1 pF} 1000 4360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 4420 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 4390 0 1 {name=l177 lab=ptail}
-C {lab_pin.sym} 1360 4450 0 1 {name=l178 lab=vdd}
+C {lab_pin.sym} 1360 4390 0 1 {name=l181 lab=ptail}
+C {lab_pin.sym} 1360 4450 0 1 {name=l182 lab=vdd}
 T {1 pF} 1420 4360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 4580 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4550 0 1 {name=l179 lab=vtail}
-C {lab_pin.sym} 100 4610 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 100 4550 0 1 {name=l183 lab=vtail}
+C {lab_pin.sym} 100 4610 0 1 {name=l184 lab=vss}
 T {1 pF} 160 4520 0 0 0.2 0.2 {}
