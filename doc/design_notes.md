@@ -100,6 +100,10 @@ its tail unit (MRP), so it sits at the tails' Vds. The first replica was also na
 20 um tails), and its threshold differed from the tails' by 37 mV. Every tail is therefore made of
 fingers of the same 5 um unit, four for each xp tail and sixteen for each io2 tail.
 
+The ptail diode MPTD itself sat at a larger Vsd than its copies MPXT and MPIT, which matters at cold
+(Where the THD comes from, below). It now has a cascode on vco (MPTC) at MPXC's current density, so it
+sits at its copies' Vsd.
+
 ## vref coupling
 
 vref drives the reference side of both pairs. With 0.5 pF of decoupling and a 6 kOhm source, vref
@@ -175,6 +179,51 @@ The vtail filter alone made the committed loop cycle at every corner. We kept th
 comparator has a dead zone below the threshold and gives one pulse per cycle, so there is little room
 between ripple and phase margin. A linear peak detector is the likely way out.
 
+## Where the THD comes from
+
+With the ripple down (tail_ripple_pct 0.19 at tt), the osc testbench at tt still read thd_pct 2.29, with
+h2 at 1.86% and h3 at 1.33% of io1's fundamental. To split it we used scratch copies of the osc
+testbench, not committed, which print the harmonics of every branch current in the signal path, and
+variants in which one block was made ideal.
+
+| scratch osc run at tt | thd_pct | h2 (%) | h3 (%) |
+|---|---|---|---|
+| as built | 2.29 | 1.86 | 1.33 |
+| xp tails replaced by ideal sources that follow the tail replica | 2.45 | 2.00 | 1.43 |
+| CDU and z copies replaced by ideal current arithmetic, xp pair balanced | 0.95 | 0.30 | 0.90 |
+| every CDU mirror master and copy at half its W and L | 1.50 | 1.08 | 1.04 |
+| RXS at 1.36 kOhm and RIS scaled with it, MPTC in place | 1.96 | 1.83 | 0.71 |
+
+Note that the all-pass passes the harmonics of the xp current to io1 at full size, and the loop gain at
+k w0 is 1/k of that at w0, so a harmonic made anywhere in the loop comes round again. At tt the loop
+raises h2 by about 1.5 and h3 by about 1.2.
+
+Most of h2 comes from the CDU mirrors. A diode node such as dn swings by 47 mV with 5 to 6% of h2,
+because the input current is modulated by 47% and Vgs follows its square root. The gates on the node
+(seven PMOS gates and 21 um^2 at dn) draw C dV/dt from the input before it reaches the master, and the
+copies reproduce the master's current. The linear part of that current is the mirror lag, and the h2
+part comes to about 0.85% of the signal on the n path and 0.9% on the p path. It shows as the step in
+h2 between MCN and MPN2, which carry the same branch current (0.91% and 1.64%). The n and p currents are
+in quadrature, so their squares are in antiphase and the two errors add in io1. The error goes with
+the gate area on the node times the modulation. Halving W and L quarters the area and cuts h2 to 1.08%,
+but it doubles the mirror sigma, which the ratio and phase rows cannot take. Shorter and wider devices
+at the same area (L 0.72 times, W 1.39 times) changed nothing (2.27% at tt). A lower modulation needs
+more bias in every copy.
+
+Most of h3 comes from the xp pair. The agc sets the tail where Gm reaches its critical value, which
+puts the pair at a modulation of 0.49 at tt and 0.58 at cold, and the pair alone then gives about 1.3%
+of h3. A larger RXS makes the agc settle at a larger tail (72 uA against 56 uA at tt), which costs
+about 160 uA of supply and takes the tails 15 mV into triode at tt, so it was not kept.
+
+At cold the pair itself also made about 1.8% of h2, because it sat off balance. Its z side carried
+6.4 uA more than its reference side, which is the error of the xp DC sources against the n input's
+sink. Most of that error came from MPXT, which ran 9% under two replica units at cold (5% at tt),
+because MPTD sat at 0.50 V of Vsd against 0.18 V for MPXT. MPTD now has a cascode of its own on vco
+(MPTC), MPXS was trimmed to 64 uA and MPIT to 2% under four MPXT. The cold imbalance fell to 3.9 uA and
+thd_pct at cold from 2.71 to 2.37 (osc testbench, nominal), while tt reads 2.31 and fast 2.81.
+
+Within the supply and matching budgets no sizing we found brings thd_pct under 1%, and the row stays open.
+
 ## Fast attack threshold
 
 The fast attack first tripped at 10.5 uA (1.3 times the threshold) and sank 20 uA. With that, 4 of the
@@ -232,6 +281,29 @@ oscillate.
 Lowering p and n with a wider regulating amplifier made the cold loop worse in a scratch run. The xp DC
 point needs a window that still holds at 1.08 V, and that is work for the corner pass. This is open
 under ratio and thd.
+
+## Saturation margin at slow
+
+At slow (ss, 1.08 V, 125 C) the osc testbench reads sat_margin_mv -96.9 at nominal. Nearly every stack
+is short, not one device. The worst devices are MPXC (-96.9 mV), MNZ1 (-54.4), MNO1A (-53.7), MNF1
+(-50.4), MTIA (-43.6), MTXA (-41.0), MPZ2 (-38.7), MPO1A (-38.4), MPZ1 and MPN1 (-35.9), MCI (-32.3),
+MNF2 (-29.8), MPF1 (-28.1) and MPP1 (-26.6). In the xp stack the tail, pair and cascode, xp's swing of
+0.23 V peak to peak, MPXC and MPXS add up to about 0.11 V more than the supply, and the z and flip stacks
+are about as far short. Moving a bias line only trades one device of a stack against another.
+
+We tried the self-biased cascode for the NMOS flip in a scratch run at slow, not committed. MPF2 fed
+the cascode gate node, an rppd resistor ran from there to gnf, vcn became that node for every NMOS
+cascode, and the vcn bias and CBN were removed. The cascodes stayed at 12 um, like the copies'.
+
+| resistor | MNF1 margin | MPF2 margin | thd_pct |
+|---|---|---|---|
+| none (as built) | -50.4 mV | above 0 | 1.37 |
+| 2.1 kOhm | -79.6 mV | above -41 mV | 1.61 |
+| 3.1 kOhm | -61.2 mV | -92.0 mV | 1.75 |
+| 4.2 kOhm | -41.7 mV | -138.1 mV | 3.26 |
+
+The resistor's drop lifts the drain of MPF2, so the PMOS flip copy loses what MNF1 gains, and the cascode
+gates of the copies load the p path's input, which adds h2. It was not kept.
 
 ## Operating point of the osc testbench
 
