@@ -193,6 +193,8 @@ variants in which one block was made ideal.
 | CDU and z copies replaced by ideal current arithmetic, xp pair balanced | 0.95 | 0.30 | 0.90 |
 | every CDU mirror master and copy at half its W and L | 1.50 | 1.08 | 1.04 |
 | RXS at 1.36 kOhm and RIS scaled with it, MPTC in place | 1.96 | 1.83 | 0.71 |
+| ideal unity-gain buffers from dn, dp and gnf to the copies' gates, MPTC in place | 1.43 | 1.00 | 1.01 |
+| the same buffers with RXS at 1.36 kOhm | 1.10 | 1.00 | 0.46 |
 
 Note that the all-pass passes the harmonics of the xp current to io1 at full size, and the loop gain at
 k w0 is 1/k of that at w0, so a harmonic made anywhere in the loop comes round again. At tt the loop
@@ -223,6 +225,12 @@ because MPTD sat at 0.50 V of Vsd against 0.18 V for MPXT. MPTD now has a cascod
 thd_pct at cold from 2.71 to 2.37 (osc testbench, nominal), while tt reads 2.31 and fast 2.81.
 
 Within the supply and matching budgets no sizing we found brings thd_pct under 1%, and the row stays open.
+The buffer runs show what it takes. With the copies' gates driven from a buffer, so that only the
+master's own gate loads each diode node, thd_pct reads 1.43 at tt, 1.92 at cold and 1.65 at fast. With
+the larger tail as well it reads 1.10, 1.00 and 1.19, and the tail then sits at 89 uA at tt, far over
+the supply budget. Gate-driven mirrors and a transconductor that is linear at a modulation of 0.5 are
+both needed, and the residual h2 of about 1% then comes from the masters' own gates and from the
+second mirror on the p path.
 
 ## Fast attack threshold
 
