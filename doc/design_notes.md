@@ -214,8 +214,8 @@ more bias in every copy.
 
 Most of h3 comes from the xp pair. The agc sets the tail where Gm reaches its critical value, which
 puts the pair at a modulation of 0.49 at tt and 0.58 at cold, and the pair alone then gives about 1.3%
-of h3. A larger RXS makes the agc settle at a larger tail (72 uA against 56 uA at tt), which costs
-about 160 uA of supply and takes the tails 15 mV into triode at tt, so it was not kept.
+of h3. A larger RXS makes the agc settle at a larger tail (72 uA against 56 uA at tt), so the tails carry
+about 160 uA more in all and sit 15 mV into triode at tt. It was not kept.
 
 At cold the pair itself also made about 1.8% of h2, because it sat off balance. Its z side carried
 6.4 uA more than its reference side, which is the error of the xp DC sources against the n input's
@@ -296,8 +296,8 @@ At slow (ss, 1.08 V, 125 C) the osc testbench reads sat_margin_mv -96.9 at nomin
 is short, not one device. The worst devices are MPXC (-96.9 mV), MNZ1 (-54.4), MNO1A (-53.7), MNF1
 (-50.4), MTIA (-43.6), MTXA (-41.0), MPZ2 (-38.7), MPO1A (-38.4), MPZ1 and MPN1 (-35.9), MCI (-32.3),
 MNF2 (-29.8), MPF1 (-28.1) and MPP1 (-26.6). In the xp stack the tail, pair and cascode, xp's swing of
-0.23 V peak to peak, MPXC and MPXS add up to about 0.11 V more than the supply, and the z and flip stacks
-are about as far short. Moving a bias line only trades one device of a stack against another.
+0.23 V peak to peak, MPXC and MPXS need about 0.11 V more than the supply, and the z and flip stacks
+are short as well. Moving a bias line only trades one device of a stack against another.
 
 We tried the self-biased cascode for the NMOS flip in a scratch run at slow, not committed. MPF2 fed
 the cascode gate node, an rppd resistor ran from there to gnf, vcn became that node for every NMOS
@@ -305,7 +305,7 @@ cascode, and the vcn bias and CBN were removed. The cascodes stayed at 12 um, li
 
 | resistor | MNF1 margin | MPF2 margin | thd_pct |
 |---|---|---|---|
-| none (as built) | -50.4 mV | above 0 | 1.37 |
+| none (as built) | -50.4 mV | 99.4 mV | 1.37 |
 | 2.1 kOhm | -79.6 mV | above -41 mV | 1.61 |
 | 3.1 kOhm | -61.2 mV | -92.0 mV | 1.75 |
 | 4.2 kOhm | -41.7 mV | -138.1 mV | 3.26 |
