@@ -223,6 +223,9 @@ sink. Most of that error came from MPXT, which ran 9% under two replica units at
 because MPTD sat at 0.50 V of Vsd against 0.18 V for MPXT. MPTD now has a cascode of its own on vco
 (MPTC), MPXS was trimmed to 64 uA and MPIT to 2% under four MPXT. The cold imbalance fell to 3.9 uA and
 thd_pct at cold from 2.71 to 2.37 (osc testbench, nominal), while tt reads 2.31 and fast 2.81.
+An ideal servo that held the pair balanced at every corner (scratch runs) read 2.40 at tt, 2.33 at
+cold and 2.83 at fast, because the h3 of the lower tail took back what the h2 gave, so a DC correction
+loop for the balance would not pay for itself.
 
 Within the supply and matching budgets no sizing we found brings thd_pct under 1%, and the row stays open.
 The buffer runs show what it takes. With the copies' gates driven from a buffer, so that only the
