@@ -217,6 +217,14 @@ puts the pair at a modulation of 0.49 at tt and 0.58 at cold, and the pair alone
 of h3. A larger RXS makes the agc settle at a larger tail (72 uA against 56 uA at tt), so the tails carry
 about 160 uA more in all and sit 15 mV into triode at tt. It was not kept.
 
+We also tried to give only the loop's pair the lower modulation, in scratch runs. With RXS at
+1.36 kOhm and the io2 tails cut to 13 units (RIS 0.27 kOhm, MPIT scaled with them), thd_pct read 1.93
+at tt, 1.48 at cold and 2.28 at fast. The io2 pair then compressed more than the xp pair, so io2/io1
+read 1.087 at tt, the phase error moved by about -0.9 deg (-1.9 deg at cold nominal), and MTXA sat
+20 mV into triode at tt. With five-unit xp tails, RXS at 1.51 kOhm and RIS at 0.38 kOhm, the ratio came
+back (0.99 at tt) and cold read 1.01%, but the agc settled the tails at 88 uA (xp) and 285 uA (io2) at
+tt, far over the supply budget and 31 mV into triode. Neither was kept.
+
 At cold the pair itself also made about 1.8% of h2, because it sat off balance. Its z side carried
 6.4 uA more than its reference side, which is the error of the xp DC sources against the n input's
 sink. Most of that error came from MPXT, which ran 9% under two replica units at cold (5% at tt),
