@@ -202,7 +202,7 @@ raises h2 by about 1.5 and h3 by about 1.2.
 
 Most of h2 comes from the CDU mirrors. A diode node such as dn swings by 47 mV with 5 to 6% of h2,
 because the input current is modulated by 47% and Vgs follows its square root. The gates on the node
-(seven PMOS gates and 21 um^2 at dn) draw C dV/dt from the input before it reaches the master, and the
+(the master, the z copy, four io1 copies and two replicas, 21 um^2 of PMOS gate at dn) draw C dV/dt from the input before it reaches the master, and the
 copies reproduce the master's current. The linear part of that current is the mirror lag, and the h2
 part comes to about 0.85% of the signal on the n path and 0.9% on the p path. It shows as the step in
 h2 between MCN and MPN2, which carry the same branch current (0.91% and 1.64%). The n and p currents are
