@@ -297,7 +297,7 @@ has since moved to the PI output alone (Tail drive and iref steps, below).
 
 ## Cold corner
 
-At cold (ss, -40 C, 1.08 V) the IP now runs at 15.70 MHz and 107.2 uA, but the headroom at xp and at the
+In the first cut, at cold (ss, -40 C, 1.08 V), the IP ran at 15.70 MHz and 107.2 uA, but the headroom at xp and at the
 CDU inputs is still short. The xp PMOS cascode MPXC sits 127 mV into triode at the xp peak
 (xp_src_margin_v, -147 mV at slow), and the CDU input cascodes about 30 mV (Cold headroom of the input
 cascodes, above). A PMOS source in triode lowers Rx, which raises Io2/Io1. The cold runs read a ratio of
@@ -397,18 +397,6 @@ units (MNK, MNK0 to MNK4) now sets the preset current as 1/(24 + code), like 1/R
 replica of the tail drive (MNVP over RVP), so it follows rppd too. The first version left code 0 without a
 start at slow and cold, and the preset is now 9% higher with wider preset switches.
 
-## Flip cascode margin at slow
-
-sat_margin reads -96.8 mV at slow, with MPXC the worst, and the CDU's NMOS flip (MNF1) and z copy (MNZ1)
-near -50 mV. A scratch probe of the flip mirror alone at slow, not committed, drove 20 to 60 uA through
-it, because the flip current swings from about 21 to 57 uA. With a fixed cascode bias on vcn, no size of
-MNF1 and MNF2 and no RBN kept both devices above Vdsat over the whole swing (best about -41 mV), because
-MNF1's margin falls while MNF2's rises. A self-biased cascode, with an rppd resistor between the cascode
-gate node and the master gate so that Vds1 = Vgs1 + I R - Vgs2, did better: MNF2 at 48 um and L 0.25 um
-(8 fingers) with rppd w 0.5 um, l 6 um gave -9.5 mV at slow and +6.9 mV at cold. It needs the copies'
-cascode gates on the same node and CBN removed, and it is not built. This is the first recorded attempt
-on sat_margin.
-
 ## Saturation margin at slow
 
 At slow (ss, 1.08 V, 125 C) the osc testbench reads sat_margin_mv -96.9 at nominal. Nearly every stack
@@ -418,7 +406,14 @@ MNF2 (-29.8), MPF1 (-28.1) and MPP1 (-26.6). In the xp stack the tail, pair and 
 0.23 V peak to peak, MPXC and MPXS need about 0.11 V more than the supply, and the z and flip stacks
 are short as well. Moving a bias line only trades one device of a stack against another.
 
-We tried the self-biased cascode for the NMOS flip in a scratch run at slow, not committed. MPF2 fed
+A first scratch probe at slow, not committed, drove the flip mirror alone with 20 to 60 uA, because the
+flip current swings from about 21 to 57 uA. With a fixed cascode bias on vcn, no size of MNF1 and MNF2
+and no RBN kept both devices above Vdsat over the whole swing (best about -41 mV), because MNF1's margin
+falls as MNF2's rises. A self-biased cascode, with an rppd resistor between the cascode gate node and the
+master gate so that Vds1 = Vgs1 + I R - Vgs2, did better on the bench: MNF2 at 48 um and L 0.25 um with
+rppd w 0.5 um, l 6 um gave -9.5 mV at slow and +6.9 mV at cold.
+
+We then tried the self-biased cascode in the whole loop, in a scratch osc run at slow, not committed. MPF2 fed
 the cascode gate node, an rppd resistor ran from there to gnf, vcn became that node for every NMOS
 cascode, and the vcn bias and CBN were removed. The cascodes stayed at 12 um, like the copies'.
 
@@ -431,6 +426,12 @@ cascode, and the vcn bias and CBN were removed. The cascodes stayed at 12 um, li
 
 The resistor's drop lifts the drain of MPF2, so the PMOS flip copy loses what MNF1 gains, and the cascode
 gates of the copies load the p path's input, which adds h2. It was not kept.
+
+Together with the earlier rebalancing of the cascode bias lines (vcp, vcn and vco, which only moved the
+deficit between devices), these are three recorded attempts on sat_margin at slow. The xp stack alone is
+about 0.11 V short of 1.08 V, so the row needs fewer stacked devices or less swing at xp, which is a change
+of architecture. The CDU's cold figure (MPZ2, -19.5 mV) has no slack either: splitting vcp leaves both
+MPZ devices near -4 mV, and a lower vref pushes the tails at tt under zero.
 
 ## Operating point of the osc testbench
 
