@@ -234,7 +234,7 @@ C {lab_pin.sym} 80 3020 0 0 {name=l130 lab=pref}
 C {lab_pin.sym} 120 2990 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 120 3020 0 1 {name=l132 lab=vdd}
 T {5 uA} 160 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3020 0 0 {name=RBK w=0.5u l=107.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 3020 0 0 {name=RBK w=0.5u l=140u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 2990 0 1 {name=l133 lab=vkn}
 C {lab_pin.sym} 520 3050 0 1 {name=l134 lab=vknd}
 T {56 kOhm, fold nodes near 0.28 V} 580 2960 0 0 0.2 0.2 {}
