@@ -333,6 +333,16 @@ amplifier's pair is narrower than the n one (MAP1 5.5 um, MAN1 8 um), because C1
 on p and cost the p loop its margin. rin_p now reads 57 to 95 ohm and rin_n 53 to 87 ohm, with pm_p at
 least 46.9 deg and pm_n at least 50.4 deg.
 
+## Input resistance at the crossing corners
+
+The crossing runs (`make crossings`) read rin_p 101.9 ohm at ss, 125 C, 1.08 V with low rppd and cmim,
+where |Zp| rises from 68 ohm at 20 MHz to its peak at the 60 MHz band edge. The low rppd pulled the fold
+cascode bias vkn down and left MFP about 40 mV less Vds. A wider MAP1 (6 um) gave 99.7 ohm but only 45.4
+deg of pm_p at ff, -40 C with high rppd, and a 70 uA amplifier tail or a lighter load (MLP 2 um at
+0.25 um) pushed pm_p under 45 deg at cold. A narrower fold cascode (MKP 4 um) read 112 ohm. RBK now is
+73 kOhm, which gives MFP 75 mV over Vdsat at that corner, and rin_p reads 97.0 ohm there, with pm_p at
+least 46.2 deg over the corners in the cdu testbench.
+
 ## Mirror sizes from the mismatch figures
 
 The first cut's mirrors, z copies and replicas were L 0.13 um with 0.26 to 1 um^2 of gate, and over the
