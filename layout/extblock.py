@@ -1,0 +1,21 @@
+"""Add EXTBlock over the pSD of every rppd that Magic wrote, in place."""
+
+import sys
+
+import klayout.db as db
+
+path = sys.argv[1]
+layout = db.Layout()
+layout.read(path)
+poly = layout.layer(5, 0)
+marker = layout.layer(128, 0)
+block = layout.layer(111, 0)
+
+for cell in layout.each_cell():
+    if not cell.name.startswith("rppd"):
+        continue
+    # The resistor's own pSD enclosure of its poly, which keeps the guard ring's contacts outside
+    body = db.Region(cell.begin_shapes_rec(poly)) + db.Region(cell.begin_shapes_rec(marker))
+    cell.shapes(block).insert(body.merged().sized(180))
+
+layout.write(path)
