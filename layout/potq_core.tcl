@@ -1,4 +1,10 @@
-# POTQ core layout: cdu, zcopy, ota, C1 and C2 on IHP SG13G2, written to build/layout
+# POTQ core layout on IHP SG13G2: cdu, zcopy, ota, C1 and C2, written to build/layout
+
+# Sizes and nets come from the netlists by instance name. The rows below hold only the
+# placement, the matching groups and the dummies, so a resized device needs no edit here.
+
+set root [pwd]
+set leaves {cdu zcopy ota}
 
 # Start from an empty folder, since load would pick up the cells of an earlier run
 file mkdir build/layout
@@ -8,268 +14,298 @@ load potq_core
 units microns
 drc off
 
-# Device table
+# Netlists
+
+proc microns {value} {
+    set value [string tolower $value]
+    foreach {suffix scale} {u 1.0 n 1e-3 m 1e3} {
+        if {[string match *$suffix $value]} {
+            return [expr {[string range $value 0 end-1] * $scale}]
+        }
+    }
+    return [expr {$value * 1e6}]
+}
+
+proc spice_lines {path} {
+    set file [open $path]
+    set text [string map {"\n+" " "} [read $file]]
+    close $file
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        lappend lines $line
+    }
+    return $lines
+}
+
+# netlist(CELL:NAME) is {model pins params}, leaf_ports(CELL) the subcircuit's pin list
+proc read_leaf {cell path} {
+    global netlist leaf_ports
+    set models {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim}
+    foreach line [spice_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set leaf_ports($cell) [lrange $words 2 end]
+            continue
+        }
+        if {[string index $first 0] ne "x"} continue
+        set index [lsearch -regexp $words {^(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)$}]
+        if {$index < 0} {error "$path: $line: no device this script can draw"}
+        set params {}
+        foreach word [lrange $words [expr {$index + 1}] end] {
+            lassign [split $word =] key value
+            dict set params [string tolower $key] $value
+        }
+        set netlist($cell:[string range [lindex $words 0] 1 end]) \
+            [list [lindex $words $index] [lrange $words 1 [expr {$index - 1}]] $params]
+    }
+}
+
+foreach leaf $leaves {read_leaf $leaf $root/build/netlist/$leaf.spice}
+
+# The core: its ports, the leaf instances' nets, and the C1 and C2 units
+set core_params {}
+foreach line [spice_lines $root/spice/potq_core.spice] {
+    set words [regexp -all -inline {\S+} $line]
+    switch -glob -- [string tolower [lindex $words 0]] {
+        .subckt {set core_ports [lrange $words 2 end]}
+        .param {
+            foreach word [lrange $words 1 end] {
+                lassign [split $word =] key value
+                dict set core_params $key $value
+            }
+        }
+        x* {
+            set model [lindex $words end-3]
+            if {[lsearch -exact $leaves [lindex $words end]] >= 0} {
+                set leaf [lindex $words end]
+                set outer($leaf) [lrange $words 1 end-1]
+            } elseif {$model eq "cap_cmim"} {
+                set params {}
+                foreach word [lrange $words end-2 end] {
+                    lassign [split $word =] key value
+                    dict set params $key $value
+                }
+                set netlist(core:[string range [lindex $words 0] 1 end]) \
+                    [list cap_cmim [lrange $words 1 2] $params]
+            } else {
+                error "potq_core: [lindex $words 0] is neither a leaf cell nor a MIM unit"
+            }
+        }
+    }
+}
+
+proc value {params key} {
+    global core_params
+    set value [dict get $params $key]
+    if {[regexp {^\{(\w+)\}$} $value -> name]} {set value [dict get $core_params $name]}
+    return [microns $value]
+}
+
+# A leaf's own nets take the leaf's name, so cdu_enb and ota_enb stay apart
+proc net {cell name} {
+    global leaf_ports outer
+    if {$cell eq "core"} {return $name}
+    set index [lsearch -exact $leaf_ports($cell) $name]
+    if {$index >= 0} {return [lindex $outer($cell) $index]}
+    return ${cell}_$name
+}
+
+foreach leaf $leaves {
+    if {[llength $leaf_ports($leaf)] != [llength $outer($leaf)]} {
+        error "potq_core: x$leaf has [llength $outer($leaf)] nets for [llength $leaf_ports($leaf)] ports"
+    }
+}
+
+# Placement
 #
-# Rows run from the bottom up. A MOS is {name n|p w_total l nf d g s b}, a resistor
-# {name r w l r1 r2} with its guard ring on vss, a cap {name c side top bottom}.
-# Split devices (name.1, name.2) are merged again by netgen as parallel parts, and
-# dummies tie every terminal to one net, so LVS drops them.
+# Rows run from the bottom up. CELL:NAME places a device whole and CELL:NAME/K one of K
+# equal parts of its fingers, which netgen merges again. dummy:CELL:NAME is one finger
+# (or one unit) with that device's finger size, every terminal on its bulk (or on vss).
+# Long resistors are folded into series segments in their row.
 
 set rows {}
 
-# Big caps first, away from the transistors
-lappend rows {
-    {CSP c 57.7 sap vdd}
-    {CSN c 57.7 san vdd}
-    {CV c 36.5 vref vss}
-}
+# Large decoupling caps first, away from the transistors
+lappend rows {cdu:CSP cdu:CSN ota:CV}
 
-# C1 and C2 units, dummies at both ends
-lappend rows {
-    {DC0 c 21.36 vss vss}
-    {C2A c 21.36 z vss}
-    {C1A c 21.36 xp p}
-    {C2B c 21.36 z vss}
-    {C1B c 21.36 xp p}
-    {C2C c 21.36 z vss}
-    {DC1 c 21.36 vss vss}
-}
+# C1 and C2 in one array of equal units, with a ring of dummies
+set ring [lrepeat 7 dummy:core:c1a]
+lappend rows $ring
+lappend rows {dummy:core:c1a core:c2a core:c1a core:c2b core:c1b core:c2c dummy:core:c1a}
+lappend rows $ring
 
 # Bias and neutralization caps
-lappend rows {
-    {CBR c 25.8 vri vss}
-    {CBP c 25.8 vcp vdd}
-    {CBN c 25.8 vcn vss}
-    {CBK c 12.9 vkn vss}
-    {CBX c 25.8 vcx vss}
-    {CBO c 25.8 vco vdd}
-    {CBT c 25.8 ptail vdd}
-    {CBV c 25.8 vtail vss}
-    {CNX c 2 dxa vtail}
-    {CNI c 6 dia vti}
-}
+lappend rows {cdu:CBR cdu:CBP cdu:CBN cdu:CBK ota:CBX ota:CBO ota:CBT ota:CBV ota:CNX ota:CNI}
 
-# Resistors, the long ones folded into series segments
-set resistors {
-    {RBR 0.5 100 vri vss}
-    {RBK 0.5 107.7 vkn vknd}
-    {RBP 0.5 123.1 vcpd vcp}
-    {RBN 0.5 94 vcn vcnd}
-    {RVH 1 80 vref vhd}
-    {RVS 1 76.9 vsr vss}
-    {RBX 0.5 154.5 vcx vcxd}
-    {RBO 0.5 82.6 vcod vco}
-    {RTI 0.5 19 vtail vti}
-    {RXS 2 8 sxa sxb}
-    {RIS 8 8.95 sia sib}
-    {RXL 0.5 4 vdd dxa}
-    {RIL 2 4 vdd dia}
+# Resistors
+lappend rows {
+    cdu:RBR cdu:RBK cdu:RBP cdu:RBN ota:RVH ota:RVS ota:RBX ota:RBO ota:RTI
+    ota:RXS ota:RIS ota:RXL ota:RIL
 }
-set segment_max 25.0
-set row {}
-foreach resistor $resistors {
-    lassign $resistor name width length first last
-    set count [expr {int(ceil($length / $segment_max - 1e-9))}]
-    set piece [expr {floor($length / $count * 100.0) / 100.0}]
-    set previous $first
-    set top 1
-    for {set i 0} {$i < $count} {incr i} {
-        if {$i == $count - 1} {
-            set part [expr {$length - $piece * ($count - 1)}]
-            set next $last
-        } else {
-            set part $piece
-            set next ${name}_$i
-        }
-        set part [format %.2f $part]
-        # Folding alternates the ends, so each joint is one short track
-        if {$top} {
-            lappend row [list $name.$i r $width $part $previous $next]
-        } else {
-            lappend row [list $name.$i r $width $part $next $previous]
-        }
-        set top [expr {!$top}]
-        set previous $next
-    }
-}
-lappend rows $row
 
 # OTA tails, ABBA with dummies, and the tail replica between the two pairs
 lappend rows {
-    {DTX0 n 5 0.5 1 vss vss vss vss}
-    {MTXA.1 n 10 0.5 2 sxa vtail vss vss}
-    {MTXB.1 n 10 0.5 2 sxb vtail vss vss}
-    {MTXB.2 n 10 0.5 2 sxb vtail vss vss}
-    {MTXA.2 n 10 0.5 2 sxa vtail vss vss}
-    {DTX1 n 5 0.5 1 vss vss vss vss}
-    {MTR n 10 0.5 2 srep vtail vss vss}
-    {DTI0 n 5 0.5 1 vss vss vss vss}
-    {MTIA.1 n 40 0.5 8 sia vti vss vss}
-    {MTIB.1 n 40 0.5 8 sib vti vss vss}
-    {MTIB.2 n 40 0.5 8 sib vti vss vss}
-    {MTIA.2 n 40 0.5 8 sia vti vss vss}
-    {DTI1 n 5 0.5 1 vss vss vss vss}
+    dummy:ota:MTXA ota:MTXA/2 ota:MTXB/2 ota:MTXB/2 ota:MTXA/2 dummy:ota:MTXA
+    ota:MTR
+    dummy:ota:MTIA ota:MTIA/2 ota:MTIB/2 ota:MTIB/2 ota:MTIA/2 dummy:ota:MTIA
 }
 
 # OTA input pairs, ABBA with dummies
 lappend rows {
-    {DXP0 n 16 0.13 1 vss vss vss vss}
-    {MXA.1 n 32 0.13 2 dxa z sxa vss}
-    {MXB.1 n 32 0.13 2 dxb vref sxb vss}
-    {MXB.2 n 32 0.13 2 dxb vref sxb vss}
-    {MXA.2 n 32 0.13 2 dxa z sxa vss}
-    {DXP1 n 16 0.13 1 vss vss vss vss}
-    {DIP0 n 16 0.13 1 vss vss vss vss}
-    {MIA.1 n 128 0.13 8 dia z sia vss}
-    {MIB.1 n 128 0.13 8 dib vref sib vss}
-    {MIB.2 n 128 0.13 8 dib vref sib vss}
-    {MIA.2 n 128 0.13 8 dia z sia vss}
-    {DIP1 n 16 0.13 1 vss vss vss vss}
+    dummy:ota:MXA ota:MXA/2 ota:MXB/2 ota:MXB/2 ota:MXA/2 dummy:ota:MXA
+    dummy:ota:MIA ota:MIA/2 ota:MIB/2 ota:MIB/2 ota:MIA/2 dummy:ota:MIA
 }
 
 # OTA cascodes, replica and enable pull-downs
 lappend rows {
-    {MCX n 12 0.13 1 xp vcx dxb vss}
-    {MCI n 48 0.13 4 io2 vcx dib vss}
-    {MRP n 32 0.13 2 ptail vref srep vss}
-    {MNXC n 32 0.13 4 pxs vcx nxd vss}
-    {MNXD n 8 1 4 nxd nref vss vss}
-    {MBO n 1 1 1 vco nref vss vss}
-    {MNV n 16 0.13 1 vhd vref vsr vss}
-    {MHZ n 1 0.13 1 z hold vhd vss}
-    {MBXD n 0.5 0.5 1 vcxd vcxd vss vss}
-    {MOV n 1 0.13 1 vref ota_enb vss vss}
-    {MOX n 1 0.13 1 vcx ota_enb vss vss}
-    {MOG n 1 0.13 1 vtail ota_enb vss vss}
-    {OTA_MEN n 0.5 0.13 1 ota_enb en vss vss}
+    ota:MCX ota:MCI ota:MRP ota:MNXC ota:MNXD ota:MBO ota:MNV ota:MHZ ota:MBXD
+    ota:MOV ota:MOX ota:MOG ota:MEN
 }
 
-# OTA PMOS sources, the ptail master between its copies
-lappend rows {
-    {MPXS p 54 0.5 7 xa pxs vdd vdd}
-    {MPXD p 32 0.5 4 pxd pxs vdd vdd}
-    {MPXT p 64 0.5 16 xa ptail vdd vdd}
-    {MPTD p 32 0.5 8 ptail ptail vdd vdd}
-    {MPIT.1 p 132 0.5 32 ia ptail vdd vdd}
-    {MPIT.2 p 132 0.5 32 ia ptail vdd vdd}
-}
+# OTA PMOS sources, the ptail diode beside its copies
+lappend rows {ota:MPXS ota:MPXD ota:MPXT ota:MPTD ota:MPIT/2 ota:MPIT/2}
 
 # OTA PMOS cascodes, bias and enable pull-ups
 lappend rows {
-    {MPXC p 32 0.13 4 xp vco xa vdd}
-    {MPIC p 32 0.13 4 io2 vco ia vdd}
-    {MPDC p 24 0.13 4 pxs vco pxd vdd}
-    {MPV p 4 1 1 vref pref vdd vdd}
-    {MBX p 2 1 1 vcx pref vdd vdd}
-    {MBOD p 1 0.5 1 vcod vcod vdd vdd}
-    {OTA_MEP p 1 0.13 1 ota_enb en vdd vdd}
-    {MOO p 1 0.13 1 vco en vdd vdd}
-    {MOT p 1 0.13 1 ptail en vdd vdd}
-    {MOS p 1 0.13 1 pxs en vdd vdd}
+    ota:MPXC ota:MPIC ota:MPDC ota:MPV ota:MBX ota:MBOD ota:MEP ota:MOO ota:MOT ota:MOS
 }
 
-# nref mirror copies of the cdu
+# nref copies of the cdu, with dummies
 lappend rows {
-    {MSP n 8.5 1 3 p nref vss vss}
-    {MSN n 8.5 1 3 n nref vss vss}
-    {MSX n 14 1 7 n nref vss vss}
-    {MFP n 12 1 6 fap nref vss vss}
-    {MFN n 12 1 6 fan nref vss vss}
-    {MBPN n 1 1 1 vcp nref vss vss}
+    dummy:cdu:MSP cdu:MSP cdu:MFP cdu:MSX cdu:MBPN cdu:MFN cdu:MSN dummy:cdu:MSN
 }
 
 # cdu NMOS cascodes, diodes and enable pull-downs
 lappend rows {
-    {MCP n 16 0.13 2 dp gp p vss}
-    {MCN n 16 0.13 2 dn gn n vss}
-    {MKP n 8 0.25 2 gp vkn fap vss}
-    {MKN n 8 0.25 2 gn vkn fan vss}
-    {MBKD n 2 0.25 1 vknd vknd vss vss}
-    {MBND n 1.5 0.25 1 vcnd vcnd vss vss}
-    {CDU_MEN n 0.5 0.13 1 cdu_enb en vss vss}
-    {MXN n 1 0.13 1 vcn cdu_enb vss vss}
-    {MXK n 0.5 0.13 1 vkn cdu_enb vss vss}
-    {MXA n 0.5 0.13 1 gp cdu_enb vss vss}
-    {MXB n 0.5 0.13 1 gn cdu_enb vss vss}
+    cdu:MCP cdu:MCN cdu:MKP cdu:MKN cdu:MBKD cdu:MBND cdu:MEN cdu:MXN cdu:MXK cdu:MXA cdu:MXB
 }
 
-# gnf mirror, master MNF1 in the middle of its copies
+# gnf mirror, the master MNF1 in the middle of its copies
 lappend rows {
-    {MNO1A n 4 0.5 1 bo1 gnf vss vss}
-    {MNO1B n 4 0.5 1 bo1 gnf vss vss}
-    {MNR1 n 2 0.5 1 br1 gnf vss vss}
-    {MNZ1 n 4 0.5 1 bz gnf vss vss}
-    {MNF1 n 4 0.5 1 bf gnf vss vss}
-    {MNS1 n 2 0.5 1 bs1 gnf vss vss}
-    {MNO1C n 4 0.5 1 bo1 gnf vss vss}
-    {MNO1D n 4 0.5 1 bo1 gnf vss vss}
+    dummy:zcopy:MNO1A zcopy:MNO1A zcopy:MNO1B zcopy:MNR1 cdu:MNZ1 cdu:MNF1 zcopy:MNS1
+    zcopy:MNO1C zcopy:MNO1D dummy:zcopy:MNO1D
 }
 
 # vcn cascodes in the same order
 lappend rows {
-    {MNO2A n 12 0.25 2 io1 vcn bo1 vss}
-    {MNO2B n 12 0.25 2 io1 vcn bo1 vss}
-    {MNR2 n 6 0.25 1 rep1 vcn br1 vss}
-    {MNZ2 n 12 0.25 2 z vcn bz vss}
-    {MNF2 n 12 0.25 2 gnf vcn bf vss}
-    {MNS2 n 6 0.25 1 rep2 vcn bs1 vss}
-    {MNO2C n 12 0.25 2 io1 vcn bo1 vss}
-    {MNO2D n 12 0.25 2 io1 vcn bo1 vss}
+    dummy:zcopy:MNO2A zcopy:MNO2A zcopy:MNO2B zcopy:MNR2 cdu:MNZ2 cdu:MNF2 zcopy:MNS2
+    zcopy:MNO2C zcopy:MNO2D dummy:zcopy:MNO2D
 }
 
 # vcp cascodes in the order of the mirror row above
 lappend rows {
-    {MPO2A p 16 0.25 2 io1 vcp ao1 vdd}
-    {MPO2B p 16 0.25 2 io1 vcp ao1 vdd}
-    {MPR2 p 8 0.25 1 rep1 vcp ar1 vdd}
-    {MPZ2 p 16 0.25 2 z vcp az vdd}
-    {MPN2 p 16 0.25 2 dn vcp an vdd}
-    {MPP2 p 16 0.25 2 dp vcp ap vdd}
-    {MPF2 p 16 0.25 2 gnf vcp af vdd}
-    {MPS2 p 8 0.25 1 rep2 vcp as1 vdd}
-    {MPO2C p 16 0.25 2 io1 vcp ao1 vdd}
-    {MPO2D p 16 0.25 2 io1 vcp ao1 vdd}
+    dummy:zcopy:MPO2A zcopy:MPO2A zcopy:MPO2B zcopy:MPR2 cdu:MPZ2 cdu:MPN2 cdu:MPP2
+    cdu:MPF2 zcopy:MPS2 zcopy:MPO2C zcopy:MPO2D dummy:zcopy:MPO2D
 }
 
 # dn and dp mirrors, both masters (MPN1, MPP1) in the middle
 lappend rows {
-    {MPO1A p 12 0.25 1 ao1 dn vdd vdd}
-    {MPO1B p 12 0.25 1 ao1 dn vdd vdd}
-    {MPR1 p 6 0.25 1 ar1 dn vdd vdd}
-    {MPZ1 p 12 0.25 1 az dn vdd vdd}
-    {MPN1 p 12 0.25 1 an dn vdd vdd}
-    {MPP1 p 12 0.25 1 ap dp vdd vdd}
-    {MPF1 p 12 0.25 1 af dp vdd vdd}
-    {MPS1 p 6 0.25 1 as1 dn vdd vdd}
-    {MPO1C p 12 0.25 1 ao1 dn vdd vdd}
-    {MPO1D p 12 0.25 1 ao1 dn vdd vdd}
+    dummy:zcopy:MPO1A zcopy:MPO1A zcopy:MPO1B zcopy:MPR1 cdu:MPZ1 cdu:MPN1 cdu:MPP1
+    cdu:MPF1 zcopy:MPS1 zcopy:MPO1C zcopy:MPO1D dummy:zcopy:MPO1D
 }
 
-# pref copies, bias diodes, and the two input pairs in their own wells (ABA)
+# pref copies, bias diodes, and the two input stages in their own wells
 lappend rows {
-    {MTP p 24 1 6 sap pref vdd vdd}
-    {MTN p 24 1 6 san pref vdd vdd}
-    {MLP p 4 0.5 1 gp pref vdd vdd}
-    {MLN p 4 0.5 1 gn pref vdd vdd}
-    {MBR p 2 1 1 vri pref vdd vdd}
-    {MBK p 2 1 1 vkn pref vdd vdd}
-    {MBNP p 2 1 1 vcn pref vdd vdd}
-    {MBPD p 2 0.25 1 vcpd vcpd vdd vdd}
-    {CDU_MEP p 1 0.13 1 cdu_enb en vdd vdd}
-    {MXP p 1 0.13 1 vcp en vdd vdd}
-    {DAP0 p 2.75 0.13 1 sap sap sap sap}
-    {MAP1.1 p 2.75 0.13 1 fap p sap sap}
-    {MAP2 p 2.75 0.13 1 vss vri sap sap}
-    {MAP1.2 p 2.75 0.13 1 fap p sap sap}
-    {DAP1 p 2.75 0.13 1 sap sap sap sap}
-    {DAN0 p 4 0.13 1 san san san san}
-    {MAN1.1 p 4 0.13 1 fan n san san}
-    {MAN2 p 4 0.13 1 vss vri san san}
-    {MAN1.2 p 4 0.13 1 fan n san san}
-    {DAN1 p 4 0.13 1 san san san san}
+    cdu:MTP cdu:MTN cdu:MLP cdu:MLN cdu:MBR cdu:MBK cdu:MBNP cdu:MBPD cdu:MEP cdu:MXP
+    dummy:cdu:MAP1 cdu:MAP1/2 cdu:MAP2 cdu:MAP1/2 dummy:cdu:MAP1
+    dummy:cdu:MAN1 cdu:MAN1/2 cdu:MAN2 cdu:MAN1/2 dummy:cdu:MAN1
 }
 
-set ports {vdd vss en xp n io1 io2 rep1 rep2 vtail hold nref pref}
+set ports $core_ports
+
+# Resolve the rows into device entries: {name n|p w_finger l nf d g s b},
+# {name r w l r1 r2} and {name c side top bottom}
+
+set segment_max 25.0
+set number 0
+set resolved {}
+foreach row $rows {
+    set entries {}
+    foreach item $row {
+        set dummy [string match dummy:* $item]
+        if {$dummy} {set item [string range $item 6 end]}
+        set parts 1
+        regexp {^(.*)/(\d+)$} $item -> item parts
+        if {![info exists netlist($item)]} {error "potq_core: $item is in no netlist"}
+        lassign [split $item :] cell name
+        lassign $netlist($item) model pins params
+        if {[dict exists $params m] && [dict get $params m] != 1} {
+            error "potq_core: $item has m=[dict get $params m]; repeat the instance instead"
+        }
+        set nets {}
+        foreach pin $pins {lappend nets [net $cell $pin]}
+        set tag [string map {: _} $item]_[incr number]
+        switch $model {
+            sg13_lv_nmos - sg13_lv_pmos {
+                set type [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
+                set fingers [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+                set width [expr {[value $params w] / $fingers}]
+                if {$fingers % $parts} {error "potq_core: $item has $fingers fingers, not $parts equal parts"}
+                lassign $nets drain gate source bulk
+                if {$dummy} {
+                    lappend entries [list D$tag $type $width [value $params l] 1 $bulk $bulk $bulk $bulk]
+                } else {
+                    lappend entries [list $tag $type $width [value $params l] \
+                        [expr {$fingers / $parts}] $drain $gate $source $bulk]
+                }
+            }
+            cap_cmim {
+                set side [value $params w]
+                if {abs($side - [value $params l]) > 1e-6} {error "potq_core: $item is not square"}
+                if {$dummy} {
+                    lappend entries [list D$tag c $side vss vss]
+                } else {
+                    lappend entries [list $tag c $side {*}$nets]
+                }
+            }
+            rppd {
+                if {[dict exists $params b] && [dict get $params b] != 0} {
+                    error "potq_core: $item is bent (b=[dict get $params b])"
+                }
+                set width [value $params w]
+                set length [value $params l]
+                lassign $nets first last
+                set count [expr {int(ceil($length / $segment_max - 1e-9))}]
+                set piece [expr {floor($length / $count * 100.0) / 100.0}]
+                set previous $first
+                set top 1
+                for {set i 0} {$i < $count} {incr i} {
+                    if {$i == $count - 1} {
+                        set part [expr {$length - $piece * ($count - 1)}]
+                        set next $last
+                    } else {
+                        set part $piece
+                        set next ${tag}_$i
+                    }
+                    set part [format %.2f $part]
+                    # Folding alternates the ends, so each joint is one short track
+                    if {$top} {
+                        lappend entries [list ${tag}_$i r $width $part $previous $next]
+                    } else {
+                        lappend entries [list ${tag}_$i r $width $part $next $previous]
+                    }
+                    set top [expr {!$top}]
+                    set previous $next
+                }
+            }
+        }
+        if {!$dummy} {
+            if {![info exists used($item)]} {set used($item) 0.0}
+            set used($item) [expr {$used($item) + 1.0 / $parts}]
+        }
+    }
+    lappend resolved $entries
+}
+set rows $resolved
+
+# Every device of the netlists is placed exactly once
+foreach item [lsort [array names netlist]] {
+    if {![info exists used($item)]} {error "potq_core: $item is not placed; add it to a row"}
+    if {abs($used($item) - 1.0) > 1e-6} {error "potq_core: $item is placed $used($item) times"}
+}
 
 # Wiring grid
 #
@@ -309,10 +345,6 @@ proc boundary {cell} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-proc finger {value count} {
-    return [format %.2f [expr {round(double($value) / $count * 100.0) / 100.0}]]
-}
-
 # A device gives its cell, its kind for spacing, and its terminals as
 # {dx dy net up|down layer} from the cell centre.
 proc device {entry} {
@@ -321,29 +353,54 @@ proc device {entry} {
     set extras {}
     switch $type {
         n - p {
-            lassign $entry name type total length count drain gate source bulk
-            set width [finger $total $count]
+            lassign $entry name type width length count drain gate source bulk
+            set width [format %.2f $width]
             set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
             set params [list w $width l $length nf $count guard 1]
             if {$count > 1} {lappend params conn_gates 1}
+            # Long gates and narrow fingers keep full-length source and drain vias, which come
+            # within 0.15 um of the metal2 gate strap (M2.b), so shorten them at each end
+            # A narrow single finger gets its own short, wide metal2 pads instead (M2.d)
+            set narrow [expr {$count == 1 && $width < 0.78}]
+            if {$narrow} {
+                lappend params viasrc 0 viadrn 0
+            } elseif {$length >= 0.42} {
+                set cover [expr {int(floor(100.0 * (1.0 - 0.14 / ($width - 0.06))))}]
+                lappend params viasrc $cover viadrn $cover
+            } elseif {$width < 0.78} {
+                error "potq_core: $name has narrow fingers, which get no metal2 of legal area"
+            }
             set cell [generate $kind $params]
             lassign [boundary $cell] cw ch
             set terminals {}
             set step [expr {$length + 0.38}]
             # On the narrowest fingers the via sits high, clear of the gate strap
-            set dy [expr {$width < 0.8 ? 0.05 : 0.0}]
+            set dy [expr {$width < 0.8 && $count > 1 ? 0.05 : 0.0}]
             for {set k 0} {$k <= $count} {incr k} {
                 set dx [expr {($k - $count / 2.0) * $step}]
                 set net [expr {$k % 2 == 0 ? $drain : $source}]
                 lappend terminals [list $dx $dy $net up via2]
             }
+            # The gate via sits on the lower gate pad,
             set gy [expr {$width / 2.0 + 0.22}]
-            lappend terminals [list 0 [expr {-$gy}] $gate down via2]
+            # and on a narrow finger its via steps out, clear of the source and drain straps (M3.b)
+            lappend terminals [list 0 [expr {-$gy - ($narrow ? 0.1 : 0.0)}] $gate down via2]
             lappend terminals [list [expr {-$cw / 2.0 + 0.3}] [expr {-$ch / 2.0 - 0.3}] $bulk down ring]
             # A single finger's gate pads are under metal2's minimum area
             if {$count == 1} {
                 lappend extras [list m2 -0.1 [expr {-$gy - 0.605}] 0.1 [expr {-$gy + 0.145}]]
                 lappend extras [list m2 -0.1 [expr {$gy - 0.145}] 0.1 [expr {$gy + 0.605}]]
+            }
+            # So are the source and drain strips of a narrow finger: widen the outer two outwards
+            if {$narrow} {
+                set half [expr {$step / 2.0}]
+                lappend extras [list via1 [expr {-$half - 0.1}] -0.1 [expr {-$half + 0.1}] 0.1]
+                lappend extras [list via1 [expr {$half - 0.1}] -0.1 [expr {$half + 0.1}] 0.1]
+                # Endcaps run along x, so the pads stay 0.2 um tall and clear of the gate pads
+                set inner [expr {$half - 0.145}]
+                set outer [expr {$inner + 0.73}]
+                lappend extras [list m2 -$outer -0.1 -$inner 0.1]
+                lappend extras [list m2 $inner -0.1 $outer 0.1]
             }
             set family [expr {$type eq "n" ? "n" : "p:$bulk"}]
         }
