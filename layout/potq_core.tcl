@@ -128,23 +128,14 @@ foreach leaf $leaves {
 
 set rows {}
 
-# Large decoupling caps first, away from the transistors
-lappend rows {cdu:CSP cdu:CSN ota:CV}
-
-# C1 and C2 in one array of equal units, with a ring of dummies
-set ring [lrepeat 7 dummy:core:c1a]
-lappend rows $ring
-lappend rows {dummy:core:c1a core:c2a core:c1a core:c2b core:c1b core:c2c dummy:core:c1a}
-lappend rows $ring
-
-# Bias and neutralization caps
-lappend rows {cdu:CBR cdu:CBP cdu:CBN cdu:CBK ota:CBX ota:CBO ota:CBT ota:CBV ota:CNX ota:CNI}
-
 # Resistors
 lappend rows {
-    cdu:RBR cdu:RBK cdu:RBP cdu:RBN ota:RVH ota:RVS ota:RBX ota:RBO ota:RTI
-    ota:RXS ota:RIS ota:RXL ota:RIL
+    ota:RTI ota:RXS ota:RIS ota:RXL ota:RIL ota:RVH ota:RVS ota:RBX ota:RBO
+    cdu:RBR cdu:RBK cdu:RBP cdu:RBN
 }
+
+# Bias, reference and neutralization caps
+lappend rows {ota:CNX ota:CNI ota:CBV ota:CBX ota:CBO ota:CBT ota:CV cdu:CBR cdu:CBP cdu:CBN cdu:CBK}
 
 # OTA tails, ABBA with dummies, and the tail replica between the two pairs
 lappend rows {
@@ -161,17 +152,23 @@ lappend rows {
 
 # OTA cascodes, replica and enable pull-downs
 lappend rows {
-    ota:MCX ota:MCI ota:MRP ota:MNXC ota:MNXD ota:MBO ota:MNV ota:MHZ ota:MBXD
+    ota:MCX ota:MCI ota:MHZ ota:MNV ota:MRP ota:MNXC ota:MNXD ota:MBO ota:MBXD
     ota:MOV ota:MOX ota:MOG ota:MEN
 }
 
 # OTA PMOS sources, the ptail diode beside its copies
-lappend rows {ota:MPXS ota:MPXD ota:MPXT ota:MPTD ota:MPIT/2 ota:MPIT/2}
+lappend rows {ota:MPXS ota:MPXT ota:MPTD ota:MPIT/2 ota:MPIT/2 ota:MPXD}
 
 # OTA PMOS cascodes, bias and enable pull-ups
 lappend rows {
     ota:MPXC ota:MPIC ota:MPDC ota:MPV ota:MBX ota:MBOD ota:MEP ota:MOO ota:MOT ota:MOS
 }
+
+# C1 and C2 in one array of equal units, with a ring of dummies, between the OTA and the cdu
+set ring [lrepeat 7 dummy:core:c1a]
+lappend rows $ring
+lappend rows {dummy:core:c1a core:c2a core:c1a core:c2b core:c1b core:c2c dummy:core:c1a}
+lappend rows $ring
 
 # nref copies of the cdu, with dummies
 lappend rows {
@@ -180,7 +177,14 @@ lappend rows {
 
 # cdu NMOS cascodes, diodes and enable pull-downs
 lappend rows {
-    cdu:MCP cdu:MCN cdu:MKP cdu:MKN cdu:MBKD cdu:MBND cdu:MEN cdu:MXN cdu:MXK cdu:MXA cdu:MXB
+    cdu:MCP cdu:MKP cdu:MKN cdu:MCN cdu:MXA cdu:MXB cdu:MBKD cdu:MBND cdu:MEN cdu:MXN cdu:MXK
+}
+
+# cdu input stages in their own wells, their pref sources and loads, and the bias diodes
+lappend rows {
+    dummy:cdu:MAP1 cdu:MAP1/2 cdu:MAP2 cdu:MAP1/2 dummy:cdu:MAP1
+    dummy:cdu:MAN1 cdu:MAN1/2 cdu:MAN2 cdu:MAN1/2 dummy:cdu:MAN1
+    cdu:MTP cdu:MTN cdu:MLP cdu:MLN cdu:MBR cdu:MBK cdu:MBNP cdu:MBPD cdu:MEP cdu:MXP
 }
 
 # gnf mirror, the master MNF1 in the middle of its copies
@@ -207,12 +211,8 @@ lappend rows {
     cdu:MPF1 zcopy:MPS1 zcopy:MPO1C zcopy:MPO1D dummy:zcopy:MPO1D
 }
 
-# pref copies, bias diodes, and the two input stages in their own wells
-lappend rows {
-    cdu:MTP cdu:MTN cdu:MLP cdu:MLN cdu:MBR cdu:MBK cdu:MBNP cdu:MBPD cdu:MEP cdu:MXP
-    dummy:cdu:MAP1 cdu:MAP1/2 cdu:MAP2 cdu:MAP1/2 dummy:cdu:MAP1
-    dummy:cdu:MAN1 cdu:MAN1/2 cdu:MAN2 cdu:MAN1/2 dummy:cdu:MAN1
-}
+# Decoupling of the input stages' sources, where wiring adds nothing
+lappend rows {cdu:CSP cdu:CSN}
 
 set ports $core_ports
 
@@ -314,8 +314,8 @@ foreach item [lsort [array names netlist]] {
 # channel above or below its row. Nets with more than one track, and the ports, join
 # their tracks on a metal5 spine in the column at the left of the rows.
 
-set pitch 0.42
-set spine_pitch 0.5
+set pitch 0.6
+set spine_pitch 1.0
 set row_gap 0.8
 set channel_margin 0.7
 
@@ -494,10 +494,33 @@ set spined $ports
 foreach net $nets {
     if {$tracks($net) > 1 && [lsearch -exact $spined $net] < 0} {lappend spined $net}
 }
+
+# Spines run on metal5, which the MIM rows use for their bottom plates. Ports, and nets
+# whose spine would cross a MIM row, go to the column at the left of the rows. Every
+# other spine runs over the transistor rows beside its own devices, to keep it short.
+for {set r 0} {$r < $count} {incr r} {
+    set mim($r) 0
+    foreach item [lindex $devices $r] {
+        if {[lindex $item 5] eq "c"} {set mim($r) 1}
+    }
+}
 set index 0
+set local {}
 foreach net $spined {
-    set spine($net) [expr {0.5 + $index * $spine_pitch}]
-    incr index
+    set channels {}
+    for {set c 0} {$c <= $count} {incr c} {
+        if {[lsearch -exact [concat $lower($c) $upper($c)] $net] >= 0} {lappend channels $c}
+    }
+    set crossing 0
+    for {set r [lindex $channels 0]} {$r < [lindex $channels end]} {incr r} {
+        if {$mim($r)} {set crossing 1}
+    }
+    if {$crossing || [lsearch -exact $ports $net] >= 0} {
+        set spine($net) [expr {0.5 + $index * $spine_pitch}]
+        incr index
+    } else {
+        lappend local $net
+    }
 }
 set left [expr {0.5 + $index * $spine_pitch + 2.0}]
 
@@ -621,6 +644,41 @@ foreach end $ends {
     cut via3 $x $ty
 }
 
+# Local spines, each in the free column nearest the middle of its net's terminals
+
+foreach end $ends {
+    lassign $end r x y net
+    lappend terminal_x($net) $x
+}
+foreach key [array names span] {
+    lassign [split $key ,] c net direction
+    set zone [expr {$direction eq "up" ? "lower" : "upper"}]
+    lappend track_y($net) $track($c,$net,$zone)
+}
+set taken {}
+foreach net $local {
+    set ys [lsort -real $track_y($net)]
+    set y1 [expr {[lindex $ys 0] - 1.0}]
+    set y2 [expr {[lindex $ys end] + 1.0}]
+    set xs [lsort -real $terminal_x($net)]
+    set middle [expr {round([lindex $xs [expr {[llength $xs] / 2}]] * 2.0) / 2.0}]
+    for {set k 0} {1} {incr k} {
+        set x [expr {$middle + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $spine_pitch}]
+        if {$x < $left} continue
+        set free 1
+        foreach other $taken {
+            lassign $other ox oy1 oy2
+            if {abs($x - $ox) < $spine_pitch - 1e-6 && $y1 < $oy2 && $oy1 < $y2} {
+                set free 0
+                break
+            }
+        }
+        if {$free} break
+    }
+    set spine($net) $x
+    lappend taken [list $x $y1 $y2]
+}
+
 # Tracks, and the spines that join them
 
 foreach key [array names span] {
@@ -631,11 +689,14 @@ foreach key [array names span] {
     set x1 [lindex $xs 0]
     set x2 [lindex $xs end]
     if {[info exists spine($net)]} {
-        set x1 $spine($net)
-        cut via4 $x1 $ty
+        set x1 [expr {min($x1, $spine($net))}]
+        set x2 [expr {max($x2, $spine($net))}]
+        cut via4 $spine($net) $ty
         lappend reach($net) $ty
     }
-    rect m4 [expr {$x1 - 0.15}] [expr {$ty - 0.1}] [expr {$x2 + 0.15}] [expr {$ty + 0.1}]
+    # Every track has its own height in the channel, so a short one can grow to metal4's minimum area
+    set grow [expr {max(0.15, (0.73 - ($x2 - $x1)) / 2.0)}]
+    rect m4 [expr {$x1 - $grow}] [expr {$ty - 0.1}] [expr {$x2 + $grow}] [expr {$ty + 0.1}]
 }
 
 foreach net $spined {
