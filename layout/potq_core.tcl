@@ -170,21 +170,21 @@ lappend rows $ring
 lappend rows {dummy:core:c1a core:c2a core:c1a core:c2b core:c1b core:c2c dummy:core:c1a}
 lappend rows $ring
 
-# nref copies of the cdu, with dummies
+# nref copies of the cdu's input sinks, with dummies
+lappend rows {dummy:cdu:MSP cdu:MSP cdu:MSX cdu:MBPN cdu:MSN dummy:cdu:MSN}
+
+# cdu input cascodes with their amplifiers' current sources, keys and loads, each gate
+# node (gp, gn) kept within a few devices, since wiring there slows the cascode loops
 lappend rows {
-    dummy:cdu:MSP cdu:MSP cdu:MFP cdu:MSX cdu:MBPN cdu:MFN cdu:MSN dummy:cdu:MSN
+    cdu:MFP cdu:MKP cdu:MLP cdu:MXA cdu:MCP cdu:MCN cdu:MXB cdu:MLN cdu:MKN cdu:MFN
+    cdu:MBKD cdu:MBND cdu:MEN cdu:MXN cdu:MXK
 }
 
-# cdu NMOS cascodes, diodes and enable pull-downs
-lappend rows {
-    cdu:MCP cdu:MKP cdu:MKN cdu:MCN cdu:MXA cdu:MXB cdu:MBKD cdu:MBND cdu:MEN cdu:MXN cdu:MXK
-}
-
-# cdu input stages in their own wells, their pref sources and loads, and the bias diodes
+# cdu input stages in their own wells, their pref sources, and the bias diodes
 lappend rows {
     dummy:cdu:MAP1 cdu:MAP1/2 cdu:MAP2 cdu:MAP1/2 dummy:cdu:MAP1
     dummy:cdu:MAN1 cdu:MAN1/2 cdu:MAN2 cdu:MAN1/2 dummy:cdu:MAN1
-    cdu:MTP cdu:MTN cdu:MLP cdu:MLN cdu:MBR cdu:MBK cdu:MBNP cdu:MBPD cdu:MEP cdu:MXP
+    cdu:MTP cdu:MTN cdu:MBR cdu:MBK cdu:MBNP cdu:MBPD cdu:MEP cdu:MXP
 }
 
 # gnf mirror, the master MNF1 in the middle of its copies
@@ -378,7 +378,8 @@ proc device {entry} {
             set dy [expr {$width < 0.8 && $count > 1 ? 0.05 : 0.0}]
             for {set k 0} {$k <= $count} {incr k} {
                 set dx [expr {($k - $count / 2.0) * $step}]
-                set net [expr {$k % 2 == 0 ? $drain : $source}]
+                # Drains on the inner strips, as the models assume for an even finger count
+                set net [expr {$k % 2 == 0 ? $source : $drain}]
                 lappend terminals [list $dx $dy $net up via2]
             }
             # The gate via sits on the lower gate pad,
