@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 TYPED := $(patsubst xschem/cells/%.cells,xschem/%.sch,$(wildcard xschem/cells/*.cells))
 
-.PHONY: all setup netlists schematics sim test signoff mc trim crossings clean
+.PHONY: all setup netlists schematics sim test signoff mc trim crossings clean layout
 all: netlists
 
 # apt packages, the venv and a check of the tools (.ci/setup)
@@ -44,6 +44,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | $(VENV)/ready
 	  -o $(@D) --netlist_filename $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; cat $@.log; exit 1; }
 	@! grep -q -i 'error' $@.log || { cat $@.log; exit 1; }
+
+# Core layout from the leaf netlists; Magic leaves EXTBlock off its rppd resistors, so it is added after
+layout: netlists
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/potq_core.tcl > build/layout/magic.log 2>&1
+	@test -s build/layout/potq_core.gds || { grep -i error build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/potq_core.gds
 
 sim: netlists
 	signoff sim signoff/potq.toml $(BENCH) --corner $(CORNER)

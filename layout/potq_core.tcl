@@ -134,8 +134,9 @@ lappend rows {
     cdu:RBR cdu:RBK cdu:RBP cdu:RBN
 }
 
-# Bias, reference and neutralization caps
-lappend rows {ota:CNX ota:CNI ota:CBV ota:CBX ota:CBO ota:CBT ota:CV cdu:CBR cdu:CBP cdu:CBN cdu:CBK}
+# Bias, reference and neutralization caps, in two rows as wide as the C1 and C2 array
+lappend rows {ota:CV cdu:CBR cdu:CBP cdu:CBN cdu:CBK}
+lappend rows {ota:CNX ota:CNI ota:CBV ota:CBX ota:CBO ota:CBT}
 
 # OTA tails, ABBA with dummies, and the tail replica between the two pairs
 lappend rows {
