@@ -122,9 +122,9 @@ foreach leaf $leaves {
 # Placement
 #
 # Rows run from the bottom up. CELL:NAME places a device whole and CELL:NAME/K one of K
-# equal parts of its fingers, which netgen merges again. dummy:CELL:NAME is one finger
-# (or one unit) with that device's finger size, every terminal on its bulk (or on vss).
-# Long resistors are folded into series segments in their row.
+# equal parts of its fingers (or of a MIM's area), which netgen merges again.
+# dummy:CELL:NAME is one finger (or one unit) with that device's finger size, every
+# terminal on its bulk (or on vss). Long resistors are folded into series segments.
 
 set rows {}
 
@@ -134,9 +134,10 @@ lappend rows {
     cdu:RBR cdu:RBK cdu:RBP cdu:RBN
 }
 
-# Bias, reference and neutralization caps, in two rows as wide as the C1 and C2 array
-lappend rows {ota:CV cdu:CBR cdu:CBP cdu:CBN cdu:CBK}
-lappend rows {ota:CNX ota:CNI ota:CBV ota:CBX ota:CBO ota:CBT}
+# Bias, reference and neutralization caps, in two rows as wide as the C1 and C2 array,
+# and no MIM unit over 30 um a side
+lappend rows {ota:CV/4 ota:CV/4 ota:CV/4 ota:CV/4 cdu:CBR cdu:CBP cdu:CBN}
+lappend rows {cdu:CBK ota:CNX ota:CNI ota:CBV ota:CBX ota:CBO ota:CBT}
 
 # OTA tails, ABBA with dummies, and the tail replica between the two pairs
 lappend rows {
@@ -212,8 +213,9 @@ lappend rows {
     cdu:MPF1 zcopy:MPS1 zcopy:MPO1C zcopy:MPO1D dummy:zcopy:MPO1D
 }
 
-# Decoupling of the input stages' sources, where wiring adds nothing
-lappend rows {cdu:CSP cdu:CSN}
+# Decoupling of the input stages' sources, where wiring adds nothing, four units each
+lappend rows {cdu:CSP/4 cdu:CSP/4 cdu:CSN/4 cdu:CSN/4}
+lappend rows {cdu:CSP/4 cdu:CSP/4 cdu:CSN/4 cdu:CSN/4}
 
 set ports $core_ports
 
@@ -256,6 +258,7 @@ foreach row $rows {
             cap_cmim {
                 set side [value $params w]
                 if {abs($side - [value $params l]) > 1e-6} {error "potq_core: $item is not square"}
+                set side [format %.2f [expr {$side / sqrt($parts)}]]
                 if {$dummy} {
                     lappend entries [list D$tag c $side vss vss]
                 } else {
@@ -420,7 +423,7 @@ proc device {entry} {
         c {
             lassign $entry name type side top bottom
             set params [list w $side l $side]
-            if {$side > 30} {lappend params wmax 60 lmax 60}
+            if {$side > 30} {error "potq_core: $name is a MIM unit of $side um; split it into equal units"}
             set cell [generate cap_cmim $params]
             lassign [boundary $cell] cw ch
             set terminals [list \
