@@ -490,6 +490,25 @@ for {set r 0} {$r < $count} {incr r} {
     }
 }
 
+# The nets that load the cdu's cascode loops and the oscillator get the tracks nearest
+# their rows, so their straps are the shortest in each channel
+set critical {gn gp cdu_fan cdu_fap dn cdu_dp n p z xp}
+proc nearest_first {nets critical} {
+    set first {}
+    foreach net $critical {
+        if {[lsearch -exact $nets $net] >= 0} {lappend first $net}
+    }
+    set rest {}
+    foreach net $nets {
+        if {[lsearch -exact $critical $net] < 0} {lappend rest $net}
+    }
+    return [concat $first $rest]
+}
+for {set c 0} {$c <= $count} {incr c} {
+    set lower($c) [nearest_first $lower($c) $critical]
+    set upper($c) [lreverse [nearest_first $upper($c) $critical]]
+}
+
 # Spines for nets with more than one track, and for every port
 foreach net $nets {set tracks($net) 0}
 for {set c 0} {$c <= $count} {incr c} {
