@@ -122,22 +122,19 @@ foreach leaf $leaves {
 # Placement
 #
 # Rows run from the bottom up. CELL:NAME places a device whole and CELL:NAME/K one of K
-# equal parts of its fingers (or of a MIM's area), which netgen merges again.
+# equal parts of its fingers (or of a MIM's area), which netgen merges again. A MOS
+# marked CELL:NAME^ takes its gate from above, into the channel of its drain's track.
 # dummy:CELL:NAME is one finger (or one unit) with that device's finger size, every
 # terminal on its bulk (or on vss). Long resistors are folded into series segments.
 
 set rows {}
 
-# Resistors
-lappend rows {
-    ota:RTI ota:RXS ota:RIS ota:RXL ota:RIL ota:RVH ota:RVS ota:RBX ota:RBO
-    cdu:RBR cdu:RBK cdu:RBP cdu:RBN
-}
+# The OTA's reference, bias and neutralization caps, below its resistors so that no bias
+# net has to cross a MIM row. No MIM unit is over 30 um a side.
+lappend rows {ota:CV/4 ota:CV/4 ota:CV/4 ota:CV/4 ota:CBX ota:CBO ota:CBT ota:CBV ota:CNX ota:CNI}
 
-# Bias, reference and neutralization caps, in two rows as wide as the C1 and C2 array,
-# and no MIM unit over 30 um a side
-lappend rows {ota:CV/4 ota:CV/4 ota:CV/4 ota:CV/4 cdu:CBR cdu:CBP cdu:CBN}
-lappend rows {cdu:CBK ota:CNX ota:CNI ota:CBV ota:CBX ota:CBO ota:CBT}
+# OTA resistors
+lappend rows {ota:RTI ota:RXS ota:RIS ota:RXL ota:RIL ota:RVH ota:RVS ota:RBX ota:RBO}
 
 # OTA tails, ABBA with dummies, and the tail replica between the two pairs
 lappend rows {
@@ -172,13 +169,17 @@ lappend rows $ring
 lappend rows {dummy:core:c1a core:c2a core:c1a core:c2b core:c1b core:c2c dummy:core:c1a}
 lappend rows $ring
 
+# The cdu's bias caps and resistors, just below the devices they bias
+lappend rows {cdu:CBR cdu:CBK cdu:CBP cdu:CBN}
+lappend rows {cdu:RBR cdu:RBK cdu:RBP cdu:RBN}
+
 # nref copies of the cdu's input sinks, with dummies
 lappend rows {dummy:cdu:MSP cdu:MSP cdu:MSX cdu:MBPN cdu:MSN dummy:cdu:MSN}
 
 # cdu input cascodes with their amplifiers' current sources, keys and loads, each gate
 # node (gp, gn) kept within a few devices, since wiring there slows the cascode loops
 lappend rows {
-    cdu:MFP cdu:MKP cdu:MLP cdu:MXA cdu:MCP cdu:MCN cdu:MXB cdu:MLN cdu:MKN cdu:MFN
+    cdu:MFP cdu:MKP cdu:MLP cdu:MXA cdu:MCP^ cdu:MCN^ cdu:MXB cdu:MLN cdu:MKN cdu:MFN
     cdu:MBKD cdu:MBND cdu:MEN cdu:MXN cdu:MXK
 }
 
@@ -213,9 +214,10 @@ lappend rows {
     cdu:MPF1 zcopy:MPS1 zcopy:MPO1C zcopy:MPO1D dummy:zcopy:MPO1D
 }
 
-# Decoupling of the input stages' sources, where wiring adds nothing, four units each
-lappend rows {cdu:CSP/4 cdu:CSP/4 cdu:CSN/4 cdu:CSN/4}
-lappend rows {cdu:CSP/4 cdu:CSP/4 cdu:CSN/4 cdu:CSN/4}
+# Decoupling of the input stages' sources, one row each, with the top plates turned
+# down towards the devices
+lappend rows {flipped cdu:CSP/4 cdu:CSP/4 cdu:CSP/4 cdu:CSP/4}
+lappend rows {flipped cdu:CSN/4 cdu:CSN/4 cdu:CSN/4 cdu:CSN/4}
 
 set ports $core_ports
 
@@ -227,10 +229,17 @@ set number 0
 set resolved {}
 foreach row $rows {
     set entries {}
+    set flipped ""
+    if {[lindex $row 0] eq "flipped"} {
+        set flipped flipped
+        set row [lrange $row 1 end]
+    }
     foreach item $row {
         set dummy [string match dummy:* $item]
         if {$dummy} {set item [string range $item 6 end]}
         set parts 1
+        set gate_side down
+        if {[regexp {^(.*)\^$} $item -> item]} {set gate_side up}
         regexp {^(.*)/(\d+)$} $item -> item parts
         if {![info exists netlist($item)]} {error "potq_core: $item is in no netlist"}
         lassign [split $item :] cell name
@@ -252,7 +261,7 @@ foreach row $rows {
                     lappend entries [list D$tag $type $width [value $params l] 1 $bulk $bulk $bulk $bulk]
                 } else {
                     lappend entries [list $tag $type $width [value $params l] \
-                        [expr {$fingers / $parts}] $drain $gate $source $bulk]
+                        [expr {$fingers / $parts}] $drain $gate $source $bulk $gate_side]
                 }
             }
             cap_cmim {
@@ -260,9 +269,9 @@ foreach row $rows {
                 if {abs($side - [value $params l]) > 1e-6} {error "potq_core: $item is not square"}
                 set side [format %.2f [expr {$side / sqrt($parts)}]]
                 if {$dummy} {
-                    lappend entries [list D$tag c $side vss vss]
+                    lappend entries [list D$tag c $side vss vss $flipped]
                 } else {
-                    lappend entries [list $tag c $side {*}$nets]
+                    lappend entries [list $tag c $side {*}$nets $flipped]
                 }
             }
             rppd {
@@ -320,6 +329,7 @@ foreach item [lsort [array names netlist]] {
 
 set pitch 0.6
 set spine_pitch 1.0
+set column_pitch 2.0
 set row_gap 0.8
 set channel_margin 0.7
 
@@ -357,7 +367,7 @@ proc device {entry} {
     set extras {}
     switch $type {
         n - p {
-            lassign $entry name type width length count drain gate source bulk
+            lassign $entry name type width length count drain gate source bulk gate_side
             set width [format %.2f $width]
             set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
             set params [list w $width l $length nf $count guard 1]
@@ -389,7 +399,18 @@ proc device {entry} {
             # The gate via sits on the lower gate pad,
             set gy [expr {$width / 2.0 + 0.22}]
             # and on a narrow finger its via steps out, clear of the source and drain straps (M3.b)
-            lappend terminals [list 0 [expr {-$gy - ($narrow ? 0.1 : 0.0)}] $gate down via2]
+            if {$gate_side eq "up"} {
+                # Up from the top gate strap, extended past the outer drain or source strap
+                # so its metal3 clears theirs
+                if {$count < 2} {error "potq_core: $name has one finger and takes its gate from below"}
+                set half [expr {$count / 2.0 * $step}]
+                set gx [expr {-$half - 0.41}]
+                lappend terminals [list $gx $gy $gate up via2]
+                lappend extras [list m2 [expr {$gx - 0.145}] [expr {$gy - 0.145}] \
+                    [expr {-$half + $step / 2.0 + 0.1}] [expr {$gy + 0.145}]]
+            } else {
+                lappend terminals [list 0 [expr {-$gy - ($narrow ? 0.1 : 0.0)}] $gate down via2]
+            }
             lappend terminals [list [expr {-$cw / 2.0 + 0.3}] [expr {-$ch / 2.0 - 0.3}] $bulk down ring]
             # A single finger's gate pads are under metal2's minimum area
             if {$count == 1} {
@@ -421,14 +442,20 @@ proc device {entry} {
             set family n
         }
         c {
-            lassign $entry name type side top bottom
+            lassign $entry name type side top bottom flipped
             set params [list w $side l $side]
             if {$side > 30} {error "potq_core: $name is a MIM unit of $side um; split it into equal units"}
             set cell [generate cap_cmim $params]
             lassign [boundary $cell] cw ch
-            set terminals [list \
-                [list 0 [expr {$ch / 2.0 + 1.6}] $top up m6] \
-                [list 0 [expr {-$ch / 2.0 - 1.0}] $bottom down m5]]
+            if {$flipped eq "flipped"} {
+                set terminals [list \
+                    [list 0 [expr {-$ch / 2.0 - 1.6}] $top down m6f] \
+                    [list 0 [expr {$ch / 2.0 + 1.0}] $bottom up m5f]]
+            } else {
+                set terminals [list \
+                    [list 0 [expr {$ch / 2.0 + 1.6}] $top up m6] \
+                    [list 0 [expr {-$ch / 2.0 - 1.0}] $bottom down m5]]
+            }
             set family c
         }
     }
@@ -437,7 +464,7 @@ proc device {entry} {
     set below 0.0
     foreach terminal $terminals {
         lassign $terminal dx dy net direction layer
-        set reach [dict get {via2 0.15 ring 0.3 m2r 0.25 m5 0.5 m6 0.9} $layer]
+        set reach [dict get {via2 0.15 ring 0.3 m2r 0.25 m5 0.5 m6 0.9 m5f 0.5 m6f 0.9} $layer]
         set above [expr {max($above, $dy + $reach - $ch / 2.0)}]
         set below [expr {max($below, -$dy + $reach - $ch / 2.0)}]
     }
@@ -514,7 +541,13 @@ foreach net $nets {set tracks($net) 0}
 for {set c 0} {$c <= $count} {incr c} {
     foreach net [concat $lower($c) $upper($c)] {incr tracks($net)}
 }
-set spined $ports
+# The bias lines come first, each beside a supply, and the static controls keep them
+# apart from the signal spines, since coupling from z into pref closes a loop through
+# the cdu's amplifier tails
+set spined {nref vss pref vdd en hold vtail}
+foreach net $ports {
+    if {[lsearch -exact $spined $net] < 0} {lappend spined $net}
+}
 foreach net $nets {
     if {$tracks($net) > 1 && [lsearch -exact $spined $net] < 0} {lappend spined $net}
 }
@@ -540,13 +573,13 @@ foreach net $spined {
         if {$mim($r)} {set crossing 1}
     }
     if {$crossing || [lsearch -exact $ports $net] >= 0} {
-        set spine($net) [expr {0.5 + $index * $spine_pitch}]
+        set spine($net) [expr {0.5 + $index * $column_pitch}]
         incr index
     } else {
         lappend local $net
     }
 }
-set left [expr {0.5 + $index * $spine_pitch + 2.0}]
+set left [expr {0.5 + $index * $column_pitch + 2.0}]
 
 # Vertical plan
 for {set r 0} {$r < $count} {incr r} {
@@ -643,16 +676,20 @@ foreach end $ends {
             rect m2 [expr {$x - 0.18}] [expr {$y - 0.235}] [expr {$x + 0.18}] [expr {$y + 0.235}]
             cut via2 $x $y
         }
-        m5 {
+        m5 - m5f {
             # Bottom plate: a metal5 tab to a stack down to metal3
-            rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 1.0}]
+            set side [expr {$layer eq "m5" ? 1.0 : -1.0}]
+            rect m5 [expr {$x - 0.5}] [expr {min($y - 0.5 * $side, $y + 1.0 * $side)}] \
+                [expr {$x + 0.5}] [expr {max($y - 0.5 * $side, $y + 1.0 * $side)}]
             cut via4 $x $y
             rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
             cut via3 $x $y
         }
-        m6 {
+        m6 - m6f {
             # Top plate: a TopMetal1 tab out of the cap to a TopVia1 on its own metal5 pad
-            rect m6 [expr {$x - 0.9}] [expr {$y - 2.6}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+            set side [expr {$layer eq "m6" ? 1.0 : -1.0}]
+            rect m6 [expr {$x - 0.9}] [expr {min($y - 2.6 * $side, $y + 0.9 * $side)}] \
+                [expr {$x + 0.9}] [expr {max($y - 2.6 * $side, $y + 0.9 * $side)}]
             cut via5 $x $y 0.31
             rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
             cut via4 $x $y
