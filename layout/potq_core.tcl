@@ -42,7 +42,6 @@ proc spice_lines {path} {
 # netlist(CELL:NAME) is {model pins params}, leaf_ports(CELL) the subcircuit's pin list
 proc read_leaf {cell path} {
     global netlist leaf_ports
-    set models {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim}
     foreach line [spice_lines $path] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -221,8 +220,8 @@ lappend rows {flipped cdu:CSN/4 cdu:CSN/4 cdu:CSN/4 cdu:CSN/4}
 
 set ports $core_ports
 
-# Resolve the rows into device entries: {name n|p w_finger l nf d g s b},
-# {name r w l r1 r2} and {name c side top bottom}
+# Resolve the rows into device entries: {name n|p finger_w l nf d g s b gate_side},
+# {name r w l r1 r2} and {name c side top bottom flipped}
 
 set segment_max 25.0
 set number 0
@@ -325,12 +324,11 @@ foreach item [lsort [array names netlist]] {
 # Every terminal rises (drain, source, resistor top, cap top) or falls (gate, ring,
 # resistor bottom, cap bottom) on a metal3 strap to a metal4 track of its net in the
 # channel above or below its row. Nets with more than one track, and the ports, join
-# their tracks on a metal5 spine in the column at the left of the rows.
+# their tracks on a metal5 spine.
 
 set pitch 0.6
 set spine_pitch 1.0
 set column_pitch 2.0
-set row_gap 0.8
 set channel_margin 0.7
 
 proc rect {layer x1 y1 x2 y2} {
@@ -372,9 +370,9 @@ proc device {entry} {
             set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
             set params [list w $width l $length nf $count guard 1]
             if {$count > 1} {lappend params conn_gates 1}
-            # Long gates and narrow fingers keep full-length source and drain vias, which come
-            # within 0.15 um of the metal2 gate strap (M2.b), so shorten them at each end
-            # A narrow single finger gets its own short, wide metal2 pads instead (M2.d)
+            # Long gates keep full-length source and drain vias, which come within 0.15 um of
+            # the metal2 gate strap (M2.b), so they are shortened at each end. A narrow single
+            # finger gets its own short, wide metal2 pads instead (M2.d).
             set narrow [expr {$count == 1 && $width < 0.78}]
             if {$narrow} {
                 lappend params viasrc 0 viadrn 0
