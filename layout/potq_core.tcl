@@ -121,8 +121,7 @@ foreach leaf $leaves {
 # Placement
 #
 # Rows run from the bottom up. CELL:NAME places a device whole and CELL:NAME/K one of K
-# equal parts of its fingers (or of a MIM's area), which netgen merges again. A MOS
-# marked CELL:NAME^ takes its gate from above, into the channel of its drain's track.
+# equal parts of its fingers (or of a MIM's area), which netgen merges again.
 # dummy:CELL:NAME is one finger (or one unit) with that device's finger size, every
 # terminal on its bulk (or on vss). Long resistors are folded into series segments.
 
@@ -178,7 +177,7 @@ lappend rows {dummy:cdu:MSP cdu:MSP cdu:MSX cdu:MBPN cdu:MSN dummy:cdu:MSN}
 # cdu input cascodes with their amplifiers' current sources, keys and loads, each gate
 # node (gp, gn) kept within a few devices, since wiring there slows the cascode loops
 lappend rows {
-    cdu:MFP cdu:MKP cdu:MLP cdu:MXA cdu:MCP^ cdu:MCN^ cdu:MXB cdu:MLN cdu:MKN cdu:MFN
+    cdu:MFP cdu:MKP cdu:MLP cdu:MXA cdu:MCP cdu:MCN cdu:MXB cdu:MLN cdu:MKN cdu:MFN
     cdu:MBKD cdu:MBND cdu:MEN cdu:MXN cdu:MXK
 }
 
@@ -220,7 +219,7 @@ lappend rows {flipped cdu:CSN/4 cdu:CSN/4 cdu:CSN/4 cdu:CSN/4}
 
 set ports $core_ports
 
-# Resolve the rows into device entries: {name n|p finger_w l nf d g s b gate_side},
+# Resolve the rows into device entries: {name n|p finger_w l nf d g s b},
 # {name r w l r1 r2} and {name c side top bottom flipped}
 
 set segment_max 25.0
@@ -237,8 +236,6 @@ foreach row $rows {
         set dummy [string match dummy:* $item]
         if {$dummy} {set item [string range $item 6 end]}
         set parts 1
-        set gate_side down
-        if {[regexp {^(.*)\^$} $item -> item]} {set gate_side up}
         regexp {^(.*)/(\d+)$} $item -> item parts
         if {![info exists netlist($item)]} {error "potq_core: $item is in no netlist"}
         lassign [split $item :] cell name
@@ -260,7 +257,7 @@ foreach row $rows {
                     lappend entries [list D$tag $type $width [value $params l] 1 $bulk $bulk $bulk $bulk]
                 } else {
                     lappend entries [list $tag $type $width [value $params l] \
-                        [expr {$fingers / $parts}] $drain $gate $source $bulk $gate_side]
+                        [expr {$fingers / $parts}] $drain $gate $source $bulk]
                 }
             }
             cap_cmim {
@@ -365,7 +362,7 @@ proc device {entry} {
     set extras {}
     switch $type {
         n - p {
-            lassign $entry name type width length count drain gate source bulk gate_side
+            lassign $entry name type width length count drain gate source bulk
             set width [format %.2f $width]
             set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
             set params [list w $width l $length nf $count guard 1]
@@ -373,8 +370,19 @@ proc device {entry} {
             # Long gates keep full-length source and drain vias, which come within 0.15 um of
             # the metal2 gate strap (M2.b), so they are shortened at each end. A narrow single
             # finger gets its own short, wide metal2 pads instead (M2.d).
+            # Wide fingers keep their drain vias in the upper part and their source vias in the
+            # lower part, and the two leave the row on opposite sides, so drain and source
+            # metal do not run side by side. The gate then leaves from above.
             set narrow [expr {$count == 1 && $width < 0.78}]
-            if {$narrow} {
+            set split [expr {$count >= 2 && $width >= 2.0}]
+            if {$split && $length >= 0.42} {
+                lappend params viasrc 40 viadrn 40
+                set drain_y [expr {round((0.2 * ($width - 0.06) - 0.15) * 100.0) / 100.0}]
+            } elseif {$split} {
+                # The generator's source strips are the odd ones, which carry the drains here
+                lappend params viasrc -40 viadrn +40
+                set drain_y [expr {round(($width / 2.0 - 0.235 - 0.2 * ($width - 0.14)) * 100.0) / 100.0}]
+            } elseif {$narrow} {
                 lappend params viasrc 0 viadrn 0
             } elseif {$length >= 0.42} {
                 set cover [expr {int(floor(100.0 * (1.0 - 0.14 / ($width - 0.06))))}]
@@ -391,16 +399,21 @@ proc device {entry} {
             for {set k 0} {$k <= $count} {incr k} {
                 set dx [expr {($k - $count / 2.0) * $step}]
                 # Drains on the inner strips, as the models assume for an even finger count
-                set net [expr {$k % 2 == 0 ? $source : $drain}]
-                lappend terminals [list $dx $dy $net up via2]
+                if {!$split} {
+                    set net [expr {$k % 2 == 0 ? $source : $drain}]
+                    lappend terminals [list $dx $dy $net up via2]
+                } elseif {$k % 2} {
+                    lappend terminals [list $dx $drain_y $drain up via2]
+                } else {
+                    lappend terminals [list $dx -$drain_y $source down via2]
+                }
             }
             # The gate via sits on the lower gate pad,
             set gy [expr {$width / 2.0 + 0.22}]
             # and on a narrow finger its via steps out, clear of the source and drain straps (M3.b)
-            if {$gate_side eq "up"} {
-                # Up from the top gate strap, extended past the outer drain or source strap
-                # so its metal3 clears theirs
-                if {$count < 2} {error "potq_core: $name has one finger and takes its gate from below"}
+            if {$split} {
+                # Up from the top gate strap, extended past the outer source strap so its metal3
+                # clears the drains'
                 set half [expr {$count / 2.0 * $step}]
                 set gx [expr {-$half - 0.41}]
                 lappend terminals [list $gx $gy $gate up via2]
@@ -409,7 +422,9 @@ proc device {entry} {
             } else {
                 lappend terminals [list 0 [expr {-$gy - ($narrow ? 0.1 : 0.0)}] $gate down via2]
             }
-            lappend terminals [list [expr {-$cw / 2.0 + 0.3}] [expr {-$ch / 2.0 - 0.3}] $bulk down ring]
+            # The ring leaves below a corner, or below the first drain strip when sources leave below
+            set ring_x [expr {$split ? -$half + $step : -$cw / 2.0 + 0.3}]
+            lappend terminals [list $ring_x [expr {-$ch / 2.0 - 0.3}] $bulk down ring]
             # A single finger's gate pads are under metal2's minimum area
             if {$count == 1} {
                 lappend extras [list m2 -0.1 [expr {-$gy - 0.605}] 0.1 [expr {-$gy + 0.145}]]
