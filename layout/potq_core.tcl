@@ -127,9 +127,10 @@ foreach leaf $leaves {
 
 set rows {}
 
-# The OTA's reference, bias and neutralization caps, below its resistors so that no bias
-# net has to cross a MIM row. No MIM unit is over 30 um a side.
-lappend rows {ota:CV/4 ota:CV/4 ota:CV/4 ota:CV/4 ota:CBX ota:CBO ota:CBT ota:CBV ota:CNX ota:CNI}
+# The OTA's neutralization, reference and bias caps, below its resistors so that no bias
+# net has to cross a MIM row, the small neutralization caps nearest the input pairs. No
+# MIM unit is over 30 um a side.
+lappend rows {ota:CNX ota:CNI ota:CV/4 ota:CV/4 ota:CV/4 ota:CV/4 ota:CBX ota:CBO ota:CBT ota:CBV}
 
 # OTA resistors
 lappend rows {ota:RTI ota:RXS ota:RIS ota:RXL ota:RIL ota:RVH ota:RVS ota:RBX ota:RBO}
@@ -532,15 +533,28 @@ for {set r 0} {$r < $count} {incr r} {
 
 # The nets that load the cdu's cascode loops and the oscillator get the tracks nearest
 # their rows, so their straps are the shortest in each channel
-set critical {gn gp cdu_fan cdu_fap dn cdu_dp n p z xp}
+set critical {
+    gn gp cdu_fan cdu_fap dn cdu_dp n p z xp
+    ota_dxa ota_dxb ota_dia ota_dib ota_sxa ota_sxb ota_sia ota_sib ota_xa ota_ia
+}
+# A supply track in the same zone goes between z and xp, which run side by side over the
+# C1 and C2 array
 proc nearest_first {nets critical} {
     set first {}
     foreach net $critical {
         if {[lsearch -exact $nets $net] >= 0} {lappend first $net}
     }
+    set shields {}
+    foreach net {vss vdd} {
+        if {[lsearch -exact $nets $net] >= 0} {lappend shields $net}
+    }
+    set z [lsearch -exact $first z]
+    if {$z >= 0 && [lsearch -exact $first xp] >= 0 && [llength $shields] > 0} {
+        set first [linsert $first [expr {$z + 1}] [lindex $shields 0]]
+    }
     set rest {}
     foreach net $nets {
-        if {[lsearch -exact $critical $net] < 0} {lappend rest $net}
+        if {[lsearch -exact $first $net] < 0} {lappend rest $net}
     }
     return [concat $first $rest]
 }
