@@ -563,6 +563,10 @@ for {set c 0} {$c <= $count} {incr c} {
     set upper($c) [lreverse [nearest_first $upper($c) $critical]]
 }
 
+# z and xp carry C2 and C1, and their tracks cross the whole array, so each keeps a free
+# track on both sides
+set spaced {z xp}
+
 # Spines for nets with more than one track, and for every port
 foreach net $nets {set tracks($net) 0}
 for {set c 0} {$c <= $count} {incr c} {
@@ -623,13 +627,19 @@ for {set c 0} {$c <= $count} {incr c} {
     if {$c > 0} {set y [expr {$y + $above([expr {$c - 1}])}]}
     set i 0
     foreach net $lower($c) {
+        set apart [expr {[lsearch -exact $spaced $net] >= 0}]
+        if {$apart && $i > 0} {incr i}
         set track($c,$net,lower) [expr {$y + $i * $pitch}]
+        incr i $apart
         incr i
     }
     if {$i > 0} {set y [expr {$y + $i * $pitch + 0.6}]}
     set i 0
     foreach net $upper($c) {
+        set apart [expr {[lsearch -exact $spaced $net] >= 0}]
+        if {$apart && $i > 0} {incr i}
         set track($c,$net,upper) [expr {$y + $i * $pitch}]
+        incr i $apart
         incr i
     }
     if {$i > 0} {set y [expr {$y + $i * $pitch}]}
