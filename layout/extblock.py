@@ -1,4 +1,4 @@
-"""Add EXTBlock over the pSD of every rppd that Magic wrote, in place."""
+"""Add EXTBlock over the body of every rppd that Magic wrote, in place."""
 
 import sys
 

@@ -319,10 +319,12 @@ foreach item [lsort [array names netlist]] {
 
 # Wiring grid
 #
-# Every terminal rises (drain, source, resistor top, cap top) or falls (gate, ring,
-# resistor bottom, cap bottom) on a metal3 strap to a metal4 track of its net in the
-# channel above or below its row. Nets with more than one track, and the ports, join
-# their tracks on a metal5 spine.
+# Every terminal rises or falls on a metal3 strap to a metal4 track of its net in the
+# channel above or below its row. Drains, sources, resistor tops and cap top plates rise,
+# and gates, rings, resistor bottoms and cap bottom plates fall, except that wide
+# multi-finger devices take their gates up and their sources down, and a flipped cap row
+# turns its plates round. Nets with more than one track, and the ports, join their
+# tracks on a metal5 spine.
 
 set pitch 0.6
 set spine_pitch 1.0
