@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 TYPED := $(patsubst xschem/cells/%.cells,xschem/%.sch,$(wildcard xschem/cells/*.cells))
 
-.PHONY: all setup netlists schematics sim test signoff mc trim crossings clean layout
+.PHONY: all setup netlists schematics layout rules sim test signoff mc trim crossings clean layout
 all: netlists
 
 # apt packages, the venv and a check of the tools (.ci/setup)
@@ -53,6 +53,10 @@ layout: netlists
 	@test -s build/layout/potq_core.gds || { grep -i error build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/potq_core.gds
 
+# own checks of LU.b and the wide-metal spacing on the core's GDS
+rules: layout
+	$(PYTHON) -m potq.layout_rules build/layout/potq_core.gds potq_core
+
 sim: netlists
 	signoff sim signoff/potq.toml $(BENCH) --corner $(CORNER)
 
@@ -60,8 +64,9 @@ sim: netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/potq.toml
+	signoff run signoff/core.toml
 
 # Long runs outside CI; their results are recorded in doc/long_runs.md
 MC_SAMPLES ?= 100

@@ -237,94 +237,94 @@ T {5 uA} 160 2960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 3020 0 0 {name=RBK w=0.5u l=140u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 2990 0 1 {name=l133 lab=vkn}
 C {lab_pin.sym} 520 3050 0 1 {name=l134 lab=vknd}
-T {56 kOhm, fold nodes near 0.28 V} 580 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3020 0 0 {name=MBKD l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2990 0 1 {name=l135 lab=vknd}
-C {lab_pin.sym} 1340 3020 0 0 {name=l136 lab=vknd}
-C {lab_pin.sym} 1380 3050 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 1380 3020 0 1 {name=l138 lab=vss}
-T {a quarter of MKP} 1420 2960 0 0 0.2 0.2 {}
-T {PMOS cascode bias} 0 3180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 3280 0 0 {name=MBPN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3250 0 1 {name=l139 lab=vcp}
-C {lab_pin.sym} 80 3280 0 0 {name=l140 lab=nref}
-C {lab_pin.sym} 120 3310 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 120 3280 0 1 {name=l142 lab=vss}
-T {5 uA} 160 3220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3280 0 0 {name=RBP w=0.5u l=123.1u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3250 0 1 {name=l143 lab=vcpd}
-C {lab_pin.sym} 520 3310 0 1 {name=l144 lab=vcp}
-T {64 kOhm, 0.22 to 0.24 V of master Vsd, because the narrow diode sits about 70 mV under the cascodes' Vsg} 580 3220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3440 0 0 {name=MBPD l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3470 0 1 {name=l145 lab=vcpd}
-C {lab_pin.sym} 80 3440 0 0 {name=l146 lab=vcpd}
-C {lab_pin.sym} 120 3410 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 120 3440 0 1 {name=l148 lab=vdd}
-T {an eighth of the cascodes} 160 3380 0 0 0.2 0.2 {}
-T {NMOS cascode bias} 0 3600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3700 0 0 {name=MBNP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3730 0 1 {name=l149 lab=vcn}
-C {lab_pin.sym} 80 3700 0 0 {name=l150 lab=pref}
-C {lab_pin.sym} 120 3670 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 120 3700 0 1 {name=l152 lab=vdd}
-T {5 uA} 160 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3700 0 0 {name=RBN w=0.5u l=94u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3670 0 1 {name=l153 lab=vcn}
-C {lab_pin.sym} 520 3730 0 1 {name=l154 lab=vcnd}
-T {49 kOhm, flip master Vds} 580 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3700 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3670 0 1 {name=l155 lab=vcnd}
-C {lab_pin.sym} 920 3700 0 0 {name=l156 lab=vcnd}
-C {lab_pin.sym} 960 3730 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} 960 3700 0 1 {name=l158 lab=vss}
-T {an eighth of the cascodes} 1000 3640 0 0 0.2 0.2 {}
-T {decoupling} 0 3860 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 3960 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 3930 0 1 {name=l159 lab=vcp}
-C {lab_pin.sym} 100 3990 0 1 {name=l160 lab=vdd}
-T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 3900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 3960 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 3930 0 1 {name=l161 lab=vcn}
-C {lab_pin.sym} 940 3990 0 1 {name=l162 lab=vss}
-T {1 pF} 1000 3900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 3960 0 0 {name=CBK model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 3930 0 1 {name=l163 lab=vkn}
-C {lab_pin.sym} 1360 3990 0 1 {name=l164 lab=vss}
-T {0.25 pF} 1420 3900 0 0 0.2 0.2 {}
-T {bias off while en is low} 0 4120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 4220 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4250 0 1 {name=l165 lab=enb}
-C {lab_pin.sym} 80 4220 0 0 {name=l166 lab=en}
-C {lab_pin.sym} 120 4190 0 1 {name=l167 lab=vdd}
-C {lab_pin.sym} 120 4220 0 1 {name=l168 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4220 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 4190 0 1 {name=l169 lab=enb}
-C {lab_pin.sym} 500 4220 0 0 {name=l170 lab=en}
-C {lab_pin.sym} 540 4250 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 540 4220 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 4220 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 4250 0 1 {name=l173 lab=vcp}
-C {lab_pin.sym} 920 4220 0 0 {name=l174 lab=en}
-C {lab_pin.sym} 960 4190 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 960 4220 0 1 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4220 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 4190 0 1 {name=l177 lab=vcn}
-C {lab_pin.sym} 1340 4220 0 0 {name=l178 lab=enb}
-C {lab_pin.sym} 1380 4250 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 1380 4220 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 4380 0 0 {name=MXK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 4350 0 1 {name=l181 lab=vkn}
-C {lab_pin.sym} 80 4380 0 0 {name=l182 lab=enb}
-C {lab_pin.sym} 120 4410 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 120 4380 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4380 0 0 {name=MXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 4350 0 1 {name=l185 lab=gpa}
-C {lab_pin.sym} 500 4380 0 0 {name=l186 lab=enb}
-C {lab_pin.sym} 540 4410 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 540 4380 0 1 {name=l188 lab=vss}
-T {input cascodes off} 580 4320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 4380 0 0 {name=MXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 4350 0 1 {name=l189 lab=gna}
-C {lab_pin.sym} 920 4380 0 0 {name=l190 lab=enb}
-C {lab_pin.sym} 960 4410 0 1 {name=l191 lab=vss}
-C {lab_pin.sym} 960 4380 0 1 {name=l192 lab=vss}
+T {73 kOhm, so MFP keeps 75 mV over Vdsat at ss, 125 C with low rppd, where rin_p peaks} 580 2960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3180 0 0 {name=MBKD l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3150 0 1 {name=l135 lab=vknd}
+C {lab_pin.sym} 80 3180 0 0 {name=l136 lab=vknd}
+C {lab_pin.sym} 120 3210 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 120 3180 0 1 {name=l138 lab=vss}
+T {a quarter of MKP} 160 3120 0 0 0.2 0.2 {}
+T {PMOS cascode bias} 0 3340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3440 0 0 {name=MBPN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3410 0 1 {name=l139 lab=vcp}
+C {lab_pin.sym} 80 3440 0 0 {name=l140 lab=nref}
+C {lab_pin.sym} 120 3470 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 120 3440 0 1 {name=l142 lab=vss}
+T {5 uA} 160 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3440 0 0 {name=RBP w=0.5u l=123.1u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3410 0 1 {name=l143 lab=vcpd}
+C {lab_pin.sym} 520 3470 0 1 {name=l144 lab=vcp}
+T {64 kOhm, 0.22 to 0.24 V of master Vsd, because the narrow diode sits about 70 mV under the cascodes' Vsg} 580 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3600 0 0 {name=MBPD l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3630 0 1 {name=l145 lab=vcpd}
+C {lab_pin.sym} 80 3600 0 0 {name=l146 lab=vcpd}
+C {lab_pin.sym} 120 3570 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 120 3600 0 1 {name=l148 lab=vdd}
+T {an eighth of the cascodes} 160 3540 0 0 0.2 0.2 {}
+T {NMOS cascode bias} 0 3760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3860 0 0 {name=MBNP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3890 0 1 {name=l149 lab=vcn}
+C {lab_pin.sym} 80 3860 0 0 {name=l150 lab=pref}
+C {lab_pin.sym} 120 3830 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 120 3860 0 1 {name=l152 lab=vdd}
+T {5 uA} 160 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3860 0 0 {name=RBN w=0.5u l=94u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3830 0 1 {name=l153 lab=vcn}
+C {lab_pin.sym} 520 3890 0 1 {name=l154 lab=vcnd}
+T {49 kOhm, flip master Vds} 580 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3860 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3830 0 1 {name=l155 lab=vcnd}
+C {lab_pin.sym} 920 3860 0 0 {name=l156 lab=vcnd}
+C {lab_pin.sym} 960 3890 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 960 3860 0 1 {name=l158 lab=vss}
+T {an eighth of the cascodes} 1000 3800 0 0 0.2 0.2 {}
+T {decoupling} 0 4020 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 4120 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 4090 0 1 {name=l159 lab=vcp}
+C {lab_pin.sym} 100 4150 0 1 {name=l160 lab=vdd}
+T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 4060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 4120 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 4090 0 1 {name=l161 lab=vcn}
+C {lab_pin.sym} 940 4150 0 1 {name=l162 lab=vss}
+T {1 pF} 1000 4060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 4120 0 0 {name=CBK model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 4090 0 1 {name=l163 lab=vkn}
+C {lab_pin.sym} 1360 4150 0 1 {name=l164 lab=vss}
+T {0.25 pF} 1420 4060 0 0 0.2 0.2 {}
+T {bias off while en is low} 0 4280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4380 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4410 0 1 {name=l165 lab=enb}
+C {lab_pin.sym} 80 4380 0 0 {name=l166 lab=en}
+C {lab_pin.sym} 120 4350 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 120 4380 0 1 {name=l168 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4380 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4350 0 1 {name=l169 lab=enb}
+C {lab_pin.sym} 500 4380 0 0 {name=l170 lab=en}
+C {lab_pin.sym} 540 4410 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 540 4380 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 4380 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 4410 0 1 {name=l173 lab=vcp}
+C {lab_pin.sym} 920 4380 0 0 {name=l174 lab=en}
+C {lab_pin.sym} 960 4350 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 960 4380 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4380 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 4350 0 1 {name=l177 lab=vcn}
+C {lab_pin.sym} 1340 4380 0 0 {name=l178 lab=enb}
+C {lab_pin.sym} 1380 4410 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 1380 4380 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 4540 0 0 {name=MXK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 4510 0 1 {name=l181 lab=vkn}
+C {lab_pin.sym} 80 4540 0 0 {name=l182 lab=enb}
+C {lab_pin.sym} 120 4570 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 120 4540 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4540 0 0 {name=MXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4510 0 1 {name=l185 lab=gpa}
+C {lab_pin.sym} 500 4540 0 0 {name=l186 lab=enb}
+C {lab_pin.sym} 540 4570 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 540 4540 0 1 {name=l188 lab=vss}
+T {input cascodes off} 580 4480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 4540 0 0 {name=MXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 4510 0 1 {name=l189 lab=gna}
+C {lab_pin.sym} 920 4540 0 0 {name=l190 lab=enb}
+C {lab_pin.sym} 960 4570 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 960 4540 0 1 {name=l192 lab=vss}
