@@ -166,8 +166,9 @@ make test
 
 Both start with `make setup`, which runs .ci/setup once, and again only after the script changes. The
 script installs the apt packages that are missing (ca-certificates, make, python3, python3-venv,
-python3-pip) as root or through sudo, and builds a venv under build/venv with numpy, scipy and pytest.
-It then checks that ngspice 45, xschem and signoff are on PATH and that the PDK is under PDK_ROOT
+python3-pip) as root or through sudo, and builds a venv under build/venv with numpy, scipy, pytest and
+KLayout's Python module. It then checks that ngspice 45, xschem, signoff, magic, netgen and klayout are on
+PATH and that the PDK is under PDK_ROOT
 (default /opt/pdk), and stops with an error if any of them is missing, because the project does not
 install them. Every make target puts build/venv/bin first on PATH, since signoff runs each testbench's
 post command as `python3` from PATH. On a machine without make, run `bash .ci/setup` once first.
@@ -175,14 +176,17 @@ post command as `python3` from PATH. On a machine without make, run `bash .ci/se
 `make sim` exports the netlists and runs `signoff sim signoff/potq.toml osc --corner tt`, which runs the
 osc testbench at tt with its mismatch samples and prints the osc figures. BENCH (osc, cdu, agc or bias)
 and CORNER (tt, slow, cold or fast) choose another testbench or corner, for example `make sim BENCH=cdu
-CORNER=slow`. The figures are also left in build/signoff/potq.sim.BENCH/spec/table.md and values.csv. Like signoff itself, `make sim` exits with an error while any row that it prints is missed, which at tt today means phase, ratio and thd.
+CORNER=slow`. The figures are also left in build/signoff/potq.sim.BENCH/spec/table.md and values.csv.
+Like signoff itself, `make sim` exits with an error while any row that it prints is missed, which at tt
+today means thd and the own sat_margin and tail_ripple rows.
 `make test` exports the netlists as well and runs pytest on tests/, where the rtrim tests simulate the
 exported rtrim netlist.
 
 The full sign-off is `make signoff`, which runs every testbench at every corner and takes a long time.
 CI runs `bash .ci/run`. It sets HOME to a temporary folder if HOME is empty or not writable, runs
-.ci/setup and `make test`, prints signoff/pending, and runs `signoff run` on every configuration in
-signoff/ except the limits file.
+.ci/setup and `make test`, draws the core (`make layout`) and runs the own layout-rule checks on it
+(`make rules`), prints signoff/pending, and runs `signoff run` on every configuration in signoff/ except
+the limits file.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands
 in signoff/pending, and it exits with 0. signoff also fails a pending row under which nothing fails
@@ -196,7 +200,9 @@ any more, so the list must be trimmed as rows are met.
 | ngspice 45 | every testbench and the rtrim tests |
 | xschem | netlist export of the leaf cells |
 | IHP SG13G2 PDK | under PDK_ROOT (default /opt/pdk), as PDK_ROOT/ihp-sg13g2 |
-| python3 with numpy, scipy, pytest | measurement code and tests, in build/venv, built by `make setup` |
+| magic | draws the core from layout/potq_core.tcl with the kit's device generators |
+| netgen, KLayout | used by signoff for LVS and DRC of the drawn core |
+| python3 with numpy, scipy, pytest, klayout | measurement code, tests and the own layout-rule checks, in build/venv, built by `make setup` |
 
 ## Repository layout
 
@@ -204,12 +210,14 @@ any more, so the list must be trimmed as rows are met.
 |---|---|
 | xschem/cells/ | device lists of the leaf cells (cdu, zcopy, ota, bias, agc, rtrim), hand-written |
 | xschem/*.sch, xschem/*.sym | leaf schematics and symbols, typed out from the device lists by xschem/typeset.py |
-| spice/ | the potq_core and potq levels, hand-written SPICE |
+| spice/ | the potq_core and potq levels, hand-written SPICE, and the core with its leaf netlists for LVS (potq_core_top) |
+| layout/ | the core's layout script for Magic, the EXTBlock pass for its rppd resistors, its picture script and the drawn core's input testbench |
+| long/ | the crossing corners of `make crossings` |
 | benches/ | ngspice testbenches osc, cdu, agc and bias |
 | potq/ | measurement code that the testbenches' post commands run |
 | tests/ | pytest tests, with the project's own test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits it includes, and the list of open rows (pending) |
-| doc/ | design notes and design review |
+| signoff/ | the sign-off configurations (potq.toml for the IP, core.toml for the drawn core), the locked limits, and the list of open rows (pending) |
+| doc/ | design notes, design review, the record of the long runs and the core's layout picture |
 | .ci/setup | the set-up script behind `make setup` |
 | .ci/run | the CI script |
 
@@ -222,7 +230,12 @@ any more, so the list must be trimmed as rows are met.
 | schematics | types out xschem/CELL.sch and CELL.sym from xschem/cells/CELL.cells |
 | sim | netlists, then `signoff sim signoff/potq.toml $(BENCH) --corner $(CORNER)` (BENCH osc, cdu, agc or bias, default osc; CORNER tt, slow, cold or fast, default tt) |
 | test | netlists, then pytest on tests/ with the venv's Python |
-| signoff | netlists, then `signoff run signoff/potq.toml` |
+| layout | netlists, then draws the core into build/layout/potq_core.gds with Magic and adds EXTBlock over its rppd resistors |
+| rules | layout, then the own LU.b and wide-metal checks (potq/layout_rules.py) on the core's GDS |
+| signoff | netlists and layout, then `signoff run` on signoff/potq.toml and signoff/core.toml |
+| mc | 100 fixed-seed mismatch samples of osc at tt and their mean, sigma and worst (MC_SAMPLES sets the count), outside CI |
+| trim | osc at trim codes 0 and 31 at slow, cold and fast, outside CI |
+| crossings | the bias, cdu and osc testbenches at the crossing corners of long/crossings.toml, outside CI |
 | clean | removes build/netlist, build/signoff, build/typeset.stamp and spec/, and keeps the venv |
 
 A fresh build folder types out every leaf cell again, because a checkout gives the .cells and .sch files
