@@ -286,80 +286,85 @@ C {lab_pin.sym} 920 3420 0 0 {name=l174 lab=holdb}
 C {lab_pin.sym} 960 3390 0 1 {name=l175 lab=vt}
 C {lab_pin.sym} 960 3420 0 1 {name=l176 lab=vdd}
 T {difference amplifier, PMOS pair on the peak side, NMOS pair on the valley side} 0 3580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3680 0 0 {name=MPQT l=34u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3680 0 0 {name=MPQT l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 3710 0 1 {name=l177 lab=pcs}
-C {lab_pin.sym} 80 3680 0 0 {name=l178 lab=pref}
+C {lab_pin.sym} 80 3680 0 0 {name=l178 lab=qp}
 C {lab_pin.sym} 120 3650 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 120 3680 0 1 {name=l180 lab=vdd}
-T {35 nA, sets the loop gain} 160 3620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3680 0 0 {name=MPQ1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 3710 0 1 {name=l181 lab=dnu}
-C {lab_pin.sym} 500 3680 0 0 {name=l182 lab=pk}
-C {lab_pin.sym} 540 3650 0 1 {name=l183 lab=pcs}
-C {lab_pin.sym} 540 3680 0 1 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 3680 0 0 {name=MPQ2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 3710 0 1 {name=l185 lab=dnm}
-C {lab_pin.sym} 920 3680 0 0 {name=l186 lab=pt}
-C {lab_pin.sym} 960 3650 0 1 {name=l187 lab=pcs}
-C {lab_pin.sym} 960 3680 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3680 0 0 {name=MNQT l=34u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 3650 0 1 {name=l189 lab=ncs}
-C {lab_pin.sym} 1340 3680 0 0 {name=l190 lab=nref}
-C {lab_pin.sym} 1380 3710 0 1 {name=l191 lab=vss}
-C {lab_pin.sym} 1380 3680 0 1 {name=l192 lab=vss}
-T {35 nA} 1420 3620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 3840 0 0 {name=MNQ1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3810 0 1 {name=l193 lab=dpm}
-C {lab_pin.sym} 80 3840 0 0 {name=l194 lab=vl}
-C {lab_pin.sym} 120 3870 0 1 {name=l195 lab=ncs}
-C {lab_pin.sym} 120 3840 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3840 0 0 {name=MNQ2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 3810 0 1 {name=l197 lab=dpd}
-C {lab_pin.sym} 500 3840 0 0 {name=l198 lab=vt}
-C {lab_pin.sym} 540 3870 0 1 {name=l199 lab=ncs}
-C {lab_pin.sym} 540 3840 0 1 {name=l200 lab=vss}
+T {58 nA at tt and 106 nA at slow, sets the loop gain} 160 3620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 3680 0 0 {name=MPQ1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 3710 0 1 {name=l181 lab=dnu}
+C {lab_pin.sym} 920 3680 0 0 {name=l182 lab=pk}
+C {lab_pin.sym} 960 3650 0 1 {name=l183 lab=pcs}
+C {lab_pin.sym} 960 3680 0 1 {name=l184 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 3680 0 0 {name=MPQ2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 3710 0 1 {name=l185 lab=dnm}
+C {lab_pin.sym} 1340 3680 0 0 {name=l186 lab=pt}
+C {lab_pin.sym} 1380 3650 0 1 {name=l187 lab=pcs}
+C {lab_pin.sym} 1380 3680 0 1 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3840 0 0 {name=MNQT l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3810 0 1 {name=l189 lab=ncs}
+C {lab_pin.sym} 80 3840 0 0 {name=l190 lab=qn}
+C {lab_pin.sym} 120 3870 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 120 3840 0 1 {name=l192 lab=vss}
+T {109 nA at tt and 169 nA at slow} 160 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3840 0 0 {name=MNQ1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3810 0 1 {name=l193 lab=dpm}
+C {lab_pin.sym} 920 3840 0 0 {name=l194 lab=vl}
+C {lab_pin.sym} 960 3870 0 1 {name=l195 lab=ncs}
+C {lab_pin.sym} 960 3840 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3840 0 0 {name=MNQ2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 3810 0 1 {name=l197 lab=dpd}
+C {lab_pin.sym} 1340 3840 0 0 {name=l198 lab=vt}
+C {lab_pin.sym} 1380 3870 0 1 {name=l199 lab=ncs}
+C {lab_pin.sym} 1380 3840 0 1 {name=l200 lab=vss}
 T {up and down currents summed crosswise, so vctl swings rail to rail} 0 4000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 4100 0 0 {name=MNU1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {These mirrors run at 50 to 340 nA, so their gate area sets a pole at every node. With 8 to 32 um2 those poles} 1720 4020 0 0 0.2 0.2 {}
+T {sat near 1.5 MHz, on the loop's crossover, and the loop rang at cold and fast. At 1 to 2 um2 they sit near 10 MHz.} 1720 4050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 4100 0 0 {name=MNU1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 4070 0 1 {name=l201 lab=dnu}
 C {lab_pin.sym} 80 4100 0 0 {name=l202 lab=dnu}
 C {lab_pin.sym} 120 4130 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 120 4100 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4100 0 0 {name=MNU2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 4070 0 1 {name=l205 lab=dpm}
-C {lab_pin.sym} 500 4100 0 0 {name=l206 lab=dnu}
-C {lab_pin.sym} 540 4130 0 1 {name=l207 lab=vss}
-C {lab_pin.sym} 540 4100 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 4100 0 0 {name=MPW1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 4130 0 1 {name=l209 lab=dpd}
-C {lab_pin.sym} 920 4100 0 0 {name=l210 lab=dpd}
-C {lab_pin.sym} 960 4070 0 1 {name=l211 lab=vdd}
-C {lab_pin.sym} 960 4100 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 4100 0 0 {name=MPW2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 4130 0 1 {name=l213 lab=dnm}
-C {lab_pin.sym} 1340 4100 0 0 {name=l214 lab=dpd}
-C {lab_pin.sym} 1380 4070 0 1 {name=l215 lab=vdd}
-C {lab_pin.sym} 1380 4100 0 1 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 4260 0 0 {name=MPM1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4290 0 1 {name=l217 lab=dpm}
-C {lab_pin.sym} 80 4260 0 0 {name=l218 lab=dpm}
-C {lab_pin.sym} 120 4230 0 1 {name=l219 lab=vdd}
-C {lab_pin.sym} 120 4260 0 1 {name=l220 lab=vdd}
-T {MNQ1 still needs drain headroom when vl sits near vdd at zero amplitude} 160 4200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 4260 0 0 {name=MPM2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 4290 0 1 {name=l221 lab=vctl}
-C {lab_pin.sym} 920 4260 0 0 {name=l222 lab=dpm}
-C {lab_pin.sym} 960 4230 0 1 {name=l223 lab=vdd}
-C {lab_pin.sym} 960 4260 0 1 {name=l224 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4260 0 0 {name=MNM1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 4230 0 1 {name=l225 lab=dnm}
-C {lab_pin.sym} 1340 4260 0 0 {name=l226 lab=dnm}
-C {lab_pin.sym} 1380 4290 0 1 {name=l227 lab=vss}
-C {lab_pin.sym} 1380 4260 0 1 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 4420 0 0 {name=MNM2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 4390 0 1 {name=l229 lab=vctl}
-C {lab_pin.sym} 80 4420 0 0 {name=l230 lab=dnm}
-C {lab_pin.sym} 120 4450 0 1 {name=l231 lab=vss}
-C {lab_pin.sym} 120 4420 0 1 {name=l232 lab=vss}
+T {small for a fast node, 1 um2 and 3.9 mV sigma, about 2 % of amplitude} 160 4040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 4100 0 0 {name=MNU2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 4070 0 1 {name=l205 lab=dpm}
+C {lab_pin.sym} 920 4100 0 0 {name=l206 lab=dnu}
+C {lab_pin.sym} 960 4130 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 960 4100 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 4100 0 0 {name=MPW1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 4130 0 1 {name=l209 lab=dpd}
+C {lab_pin.sym} 1340 4100 0 0 {name=l210 lab=dpd}
+C {lab_pin.sym} 1380 4070 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1380 4100 0 1 {name=l212 lab=vdd}
+T {small for a fast node} 1420 4040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4260 0 0 {name=MPW2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4290 0 1 {name=l213 lab=dnm}
+C {lab_pin.sym} 80 4260 0 0 {name=l214 lab=dpd}
+C {lab_pin.sym} 120 4230 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 120 4260 0 1 {name=l216 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4260 0 0 {name=MPM1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 4290 0 1 {name=l217 lab=dpm}
+C {lab_pin.sym} 500 4260 0 0 {name=l218 lab=dpm}
+C {lab_pin.sym} 540 4230 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 540 4260 0 1 {name=l220 lab=vdd}
+T {small for a fast node, MNQ1 keeps its drain headroom when vl sits near vdd} 580 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 4260 0 0 {name=MPM2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 4290 0 1 {name=l221 lab=vctl}
+C {lab_pin.sym} 1340 4260 0 0 {name=l222 lab=dpm}
+C {lab_pin.sym} 1380 4230 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 1380 4260 0 1 {name=l224 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 4420 0 0 {name=MNM1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 4390 0 1 {name=l225 lab=dnm}
+C {lab_pin.sym} 80 4420 0 0 {name=l226 lab=dnm}
+C {lab_pin.sym} 120 4450 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 120 4420 0 1 {name=l228 lab=vss}
+T {small for a fast node} 160 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4420 0 0 {name=MNM2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 4390 0 1 {name=l229 lab=vctl}
+C {lab_pin.sym} 500 4420 0 0 {name=l230 lab=dnm}
+C {lab_pin.sym} 540 4450 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 540 4420 0 1 {name=l232 lab=vss}
 T {PI filter} 0 4580 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 100 4680 0 0 {name=RZ w=0.5u l=192u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 4650 0 1 {name=l233 lab=vctl}
@@ -397,237 +402,293 @@ C {lab_pin.sym} 500 5100 0 0 {name=l254 lab=nref}
 C {lab_pin.sym} 540 5130 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 540 5100 0 1 {name=l256 lab=vss}
 T {2.5 uA, a stronger pull ran the loop into a limit cycle} 580 5040 0 0 0.2 0.2 {}
-T {trim line and preset, on only while hold is high} 0 5260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 5360 0 0 {name=MPKE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 5390 0 1 {name=l257 lab=kp}
-C {lab_pin.sym} 80 5360 0 0 {name=l258 lab=holdb}
+T {pair tail reference} 0 5260 0 0 0.3 0.3 {}
+T {The loop gain falls with temperature, because slow runs more tail through a larger RV and the pairs' gm/I} 1720 5280 0 0 0.2 0.2 {}
+T {falls as 1/T. The pair tails copy I(MPGB) times a triode's resistance over RGC, which rises with temperature} 1720 5310 0 0 0.2 0.2 {}
+T {and falls with vdd, so slow gets 2.5 times the old tail current while fast keeps it.} 1720 5340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 5360 0 0 {name=MPGB l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 5390 0 1 {name=l257 lab=qb}
+C {lab_pin.sym} 80 5360 0 0 {name=l258 lab=pref}
 C {lab_pin.sym} 120 5330 0 1 {name=l259 lab=vdd}
 C {lab_pin.sym} 120 5360 0 1 {name=l260 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 5360 0 0 {name=MPK l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 5390 0 1 {name=l261 lab=ncode}
-C {lab_pin.sym} 500 5360 0 0 {name=l262 lab=pref}
-C {lab_pin.sym} 540 5330 0 1 {name=l263 lab=kp}
-C {lab_pin.sym} 540 5360 0 1 {name=l264 lab=vdd}
-T {10 uA} 580 5300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 5360 0 0 {name=MNK l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 5330 0 1 {name=l265 lab=ncode}
-C {lab_pin.sym} 920 5360 0 0 {name=l266 lab=ncode}
+T {5 uA} 160 5300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5360 0 0 {name=MNGB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5330 0 1 {name=l261 lab=qb}
+C {lab_pin.sym} 500 5360 0 0 {name=l262 lab=qb}
+C {lab_pin.sym} 540 5390 0 1 {name=l263 lab=qs}
+C {lab_pin.sym} 540 5360 0 1 {name=l264 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 5360 0 0 {name=MNGR l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 5330 0 1 {name=l265 lab=qs}
+C {lab_pin.sym} 920 5360 0 0 {name=l266 lab=vdd}
 C {lab_pin.sym} 960 5390 0 1 {name=l267 lab=vss}
 C {lab_pin.sym} 960 5360 0 1 {name=l268 lab=vss}
-T {24 fixed units of 1u/2u, so the preset scales as 1/(24 + code) like 1/R} 1000 5300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 5520 0 0 {name=MNK0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 5490 0 1 {name=l269 lab=k0}
-C {lab_pin.sym} 80 5520 0 0 {name=l270 lab=ncode}
-C {lab_pin.sym} 120 5550 0 1 {name=l271 lab=vss}
+T {triode} 1000 5300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 5520 0 0 {name=MNGC l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 5490 0 1 {name=l269 lab=qp}
+C {lab_pin.sym} 80 5520 0 0 {name=l270 lab=qb}
+C {lab_pin.sym} 120 5550 0 1 {name=l271 lab=qc}
 C {lab_pin.sym} 120 5520 0 1 {name=l272 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5520 0 0 {name=MNW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5490 0 1 {name=l273 lab=ncode}
-C {lab_pin.sym} 500 5520 0 0 {name=l274 lab=trim0}
-C {lab_pin.sym} 540 5550 0 1 {name=l275 lab=k0}
-C {lab_pin.sym} 540 5520 0 1 {name=l276 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 5520 0 0 {name=MNK1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 5490 0 1 {name=l277 lab=k1}
-C {lab_pin.sym} 920 5520 0 0 {name=l278 lab=ncode}
-C {lab_pin.sym} 960 5550 0 1 {name=l279 lab=vss}
-C {lab_pin.sym} 960 5520 0 1 {name=l280 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5520 0 0 {name=MNW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 5490 0 1 {name=l281 lab=ncode}
-C {lab_pin.sym} 1340 5520 0 0 {name=l282 lab=trim1}
-C {lab_pin.sym} 1380 5550 0 1 {name=l283 lab=k1}
-C {lab_pin.sym} 1380 5520 0 1 {name=l284 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 5680 0 0 {name=MNK2 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 5650 0 1 {name=l285 lab=k2}
-C {lab_pin.sym} 80 5680 0 0 {name=l286 lab=ncode}
-C {lab_pin.sym} 120 5710 0 1 {name=l287 lab=vss}
-C {lab_pin.sym} 120 5680 0 1 {name=l288 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5680 0 0 {name=MNW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5650 0 1 {name=l289 lab=ncode}
-C {lab_pin.sym} 500 5680 0 0 {name=l290 lab=trim2}
-C {lab_pin.sym} 540 5710 0 1 {name=l291 lab=k2}
-C {lab_pin.sym} 540 5680 0 1 {name=l292 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 5680 0 0 {name=MNK3 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 5650 0 1 {name=l293 lab=k3}
-C {lab_pin.sym} 920 5680 0 0 {name=l294 lab=ncode}
-C {lab_pin.sym} 960 5710 0 1 {name=l295 lab=vss}
-C {lab_pin.sym} 960 5680 0 1 {name=l296 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5680 0 0 {name=MNW3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 5650 0 1 {name=l297 lab=ncode}
-C {lab_pin.sym} 1340 5680 0 0 {name=l298 lab=trim3}
-C {lab_pin.sym} 1380 5710 0 1 {name=l299 lab=k3}
-C {lab_pin.sym} 1380 5680 0 1 {name=l300 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 5840 0 0 {name=MNK4 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 5810 0 1 {name=l301 lab=k4}
-C {lab_pin.sym} 80 5840 0 0 {name=l302 lab=ncode}
-C {lab_pin.sym} 120 5870 0 1 {name=l303 lab=vss}
-C {lab_pin.sym} 120 5840 0 1 {name=l304 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5840 0 0 {name=MNW4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5810 0 1 {name=l305 lab=ncode}
-C {lab_pin.sym} 500 5840 0 0 {name=l306 lab=trim4}
-C {lab_pin.sym} 540 5870 0 1 {name=l307 lab=k4}
-C {lab_pin.sym} 540 5840 0 1 {name=l308 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 5840 0 0 {name=MNKP l=2u w=38u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 5810 0 1 {name=l309 lab=pp}
-C {lab_pin.sym} 920 5840 0 0 {name=l310 lab=ncode}
-C {lab_pin.sym} 960 5870 0 1 {name=l311 lab=vss}
-C {lab_pin.sym} 960 5840 0 1 {name=l312 lab=vss}
-T {9.5 uA at code 16} 1000 5780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 5840 0 0 {name=MPPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 5870 0 1 {name=l313 lab=pp}
-C {lab_pin.sym} 1340 5840 0 0 {name=l314 lab=pp}
-C {lab_pin.sym} 1380 5810 0 1 {name=l315 lab=vdd}
-C {lab_pin.sym} 1380 5840 0 1 {name=l316 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 6000 0 0 {name=MPPE l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 6030 0 1 {name=l317 lab=pe}
-C {lab_pin.sym} 80 6000 0 0 {name=l318 lab=holdb}
-C {lab_pin.sym} 120 5970 0 1 {name=l319 lab=vdd}
-C {lab_pin.sym} 120 6000 0 1 {name=l320 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 6000 0 0 {name=MPPM l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 6030 0 1 {name=l321 lab=vpre}
-C {lab_pin.sym} 500 6000 0 0 {name=l322 lab=pp}
-C {lab_pin.sym} 540 5970 0 1 {name=l323 lab=pe}
-C {lab_pin.sym} 540 6000 0 1 {name=l324 lab=vdd}
-T {38 uA, charges CI within the hold time} 580 5940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6160 0 0 {name=MNVP l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6130 0 1 {name=l325 lab=vpre}
-C {lab_pin.sym} 80 6160 0 0 {name=l326 lab=vpre}
-C {lab_pin.sym} 120 6190 0 1 {name=l327 lab=svr}
-C {lab_pin.sym} 120 6160 0 1 {name=l328 lab=vss}
-T {four MNV, so vpre sets the tail drive to 9.5 uA at code 16} 160 6100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 6160 0 0 {name=RVP w=0.5u l=4.8u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 6130 0 1 {name=l329 lab=svr}
-C {lab_pin.sym} 940 6190 0 1 {name=l330 lab=vss}
-T {2.5 kOhm, a quarter of RV} 1000 6100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6320 0 0 {name=MNPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6290 0 1 {name=l331 lab=vint}
-C {lab_pin.sym} 80 6320 0 0 {name=l332 lab=hold}
-C {lab_pin.sym} 120 6350 0 1 {name=l333 lab=vpre}
-C {lab_pin.sym} 120 6320 0 1 {name=l334 lab=vss}
-T {wide, vint sits mid-rail where both halves conduct weakly at cold} 160 6260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 6320 0 0 {name=MPPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 6350 0 1 {name=l335 lab=vint}
-C {lab_pin.sym} 920 6320 0 0 {name=l336 lab=holdb}
-C {lab_pin.sym} 960 6290 0 1 {name=l337 lab=vpre}
-C {lab_pin.sym} 960 6320 0 1 {name=l338 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6320 0 0 {name=MNPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 6290 0 1 {name=l339 lab=vctl}
-C {lab_pin.sym} 1340 6320 0 0 {name=l340 lab=hold}
-C {lab_pin.sym} 1380 6350 0 1 {name=l341 lab=vpre}
-C {lab_pin.sym} 1380 6320 0 1 {name=l342 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 6480 0 0 {name=MPPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 6510 0 1 {name=l343 lab=vctl}
-C {lab_pin.sym} 80 6480 0 0 {name=l344 lab=holdb}
-C {lab_pin.sym} 120 6450 0 1 {name=l345 lab=vpre}
-C {lab_pin.sym} 120 6480 0 1 {name=l346 lab=vdd}
-T {tail drive, set by vctl alone so that an iref step does not reach the tail} 0 6640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6740 0 0 {name=MNV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6710 0 1 {name=l347 lab=s}
-C {lab_pin.sym} 80 6740 0 0 {name=l348 lab=vctl}
-C {lab_pin.sym} 120 6770 0 1 {name=l349 lab=sv}
-C {lab_pin.sym} 120 6740 0 1 {name=l350 lab=vss}
-T {9.5 uA at the preset, 7 uA at regulation} 160 6680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 6740 0 0 {name=RV w=0.5u l=19.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 6710 0 1 {name=l351 lab=sv}
-C {lab_pin.sym} 940 6770 0 1 {name=l352 lab=vss}
-T {10 kOhm} 1000 6680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 6740 0 0 {name=MPSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 6770 0 1 {name=l353 lab=s}
-C {lab_pin.sym} 1340 6740 0 0 {name=l354 lab=s}
-C {lab_pin.sym} 1380 6710 0 1 {name=l355 lab=vdd}
-C {lab_pin.sym} 1380 6740 0 1 {name=l356 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 100 6900 0 0 {name=CS model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 6870 0 1 {name=l357 lab=s}
-C {lab_pin.sym} 100 6930 0 1 {name=l358 lab=vdd}
-T {1 pF} 160 6840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 6900 0 0 {name=MPSC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 6930 0 1 {name=l359 lab=vtail}
-C {lab_pin.sym} 500 6900 0 0 {name=l360 lab=s}
-C {lab_pin.sym} 540 6870 0 1 {name=l361 lab=vdd}
-C {lab_pin.sym} 540 6900 0 1 {name=l362 lab=vdd}
-T {1:2 into the master} 580 6840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 6900 0 0 {name=MNTM l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 6870 0 1 {name=l363 lab=vtail}
-C {lab_pin.sym} 920 6900 0 0 {name=l364 lab=vtail}
-C {lab_pin.sym} 960 6930 0 1 {name=l365 lab=vss}
-C {lab_pin.sym} 960 6900 0 1 {name=l366 lab=vss}
-T {tail master, one tail unit} 1000 6840 0 0 0.2 0.2 {}
-T {rails while en is low} 0 7060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 7160 0 0 {name=MNX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 7130 0 1 {name=l367 lab=vr}
-C {lab_pin.sym} 80 7160 0 0 {name=l368 lab=enb}
-C {lab_pin.sym} 120 7190 0 1 {name=l369 lab=vss}
-C {lab_pin.sym} 120 7160 0 1 {name=l370 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7160 0 0 {name=MNX16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7130 0 1 {name=l371 lab=ism}
-C {lab_pin.sym} 500 7160 0 0 {name=l372 lab=enb}
-C {lab_pin.sym} 540 7190 0 1 {name=l373 lab=vss}
-C {lab_pin.sym} 540 7160 0 1 {name=l374 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7160 0 0 {name=MNX2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7130 0 1 {name=l375 lab=pt}
-C {lab_pin.sym} 920 7160 0 0 {name=l376 lab=enb}
-C {lab_pin.sym} 960 7190 0 1 {name=l377 lab=vss}
-C {lab_pin.sym} 960 7160 0 1 {name=l378 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7160 0 0 {name=MPX3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 7190 0 1 {name=l379 lab=vt}
-C {lab_pin.sym} 1340 7160 0 0 {name=l380 lab=en}
-C {lab_pin.sym} 1380 7130 0 1 {name=l381 lab=vdd}
-C {lab_pin.sym} 1380 7160 0 1 {name=l382 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 7320 0 0 {name=MNX4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 7290 0 1 {name=l383 lab=pcs}
-C {lab_pin.sym} 80 7320 0 0 {name=l384 lab=enb}
-C {lab_pin.sym} 120 7350 0 1 {name=l385 lab=vss}
-C {lab_pin.sym} 120 7320 0 1 {name=l386 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7320 0 0 {name=MNX5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7290 0 1 {name=l387 lab=dnm}
-C {lab_pin.sym} 500 7320 0 0 {name=l388 lab=enb}
-C {lab_pin.sym} 540 7350 0 1 {name=l389 lab=vss}
-C {lab_pin.sym} 540 7320 0 1 {name=l390 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 7320 0 0 {name=MPX6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 7350 0 1 {name=l391 lab=ncs}
-C {lab_pin.sym} 920 7320 0 0 {name=l392 lab=en}
-C {lab_pin.sym} 960 7290 0 1 {name=l393 lab=vdd}
-C {lab_pin.sym} 960 7320 0 1 {name=l394 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7320 0 0 {name=MPX7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 7350 0 1 {name=l395 lab=dpm}
-C {lab_pin.sym} 1340 7320 0 0 {name=l396 lab=en}
-C {lab_pin.sym} 1380 7290 0 1 {name=l397 lab=vdd}
-C {lab_pin.sym} 1380 7320 0 1 {name=l398 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 7480 0 0 {name=MPX14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 7510 0 1 {name=l399 lab=dpd}
-C {lab_pin.sym} 80 7480 0 0 {name=l400 lab=en}
-C {lab_pin.sym} 120 7450 0 1 {name=l401 lab=vdd}
-C {lab_pin.sym} 120 7480 0 1 {name=l402 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7480 0 0 {name=MNX15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7450 0 1 {name=l403 lab=dnu}
-C {lab_pin.sym} 500 7480 0 0 {name=l404 lab=enb}
-C {lab_pin.sym} 540 7510 0 1 {name=l405 lab=vss}
-C {lab_pin.sym} 540 7480 0 1 {name=l406 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7480 0 0 {name=MNX8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7450 0 1 {name=l407 lab=vpre}
-C {lab_pin.sym} 920 7480 0 0 {name=l408 lab=enb}
-C {lab_pin.sym} 960 7510 0 1 {name=l409 lab=vss}
-C {lab_pin.sym} 960 7480 0 1 {name=l410 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7480 0 0 {name=MNX9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 7450 0 1 {name=l411 lab=ncode}
-C {lab_pin.sym} 1340 7480 0 0 {name=l412 lab=enb}
-C {lab_pin.sym} 1380 7510 0 1 {name=l413 lab=vss}
-C {lab_pin.sym} 1380 7480 0 1 {name=l414 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 7640 0 0 {name=MPX10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 7670 0 1 {name=l415 lab=s}
-C {lab_pin.sym} 80 7640 0 0 {name=l416 lab=en}
-C {lab_pin.sym} 120 7610 0 1 {name=l417 lab=vdd}
-C {lab_pin.sym} 120 7640 0 1 {name=l418 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 7640 0 0 {name=MPX11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 7670 0 1 {name=l419 lab=pp}
-C {lab_pin.sym} 500 7640 0 0 {name=l420 lab=en}
-C {lab_pin.sym} 540 7610 0 1 {name=l421 lab=vdd}
-C {lab_pin.sym} 540 7640 0 1 {name=l422 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7640 0 0 {name=MNX12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7610 0 1 {name=l423 lab=vtail}
-C {lab_pin.sym} 920 7640 0 0 {name=l424 lab=enb}
-C {lab_pin.sym} 960 7670 0 1 {name=l425 lab=vss}
-C {lab_pin.sym} 960 7640 0 1 {name=l426 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7640 0 0 {name=MNX13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 7610 0 1 {name=l427 lab=rep2}
-C {lab_pin.sym} 1340 7640 0 0 {name=l428 lab=enb}
-C {lab_pin.sym} 1380 7670 0 1 {name=l429 lab=vss}
-C {lab_pin.sym} 1380 7640 0 1 {name=l430 lab=vss}
+T {a fifth of MNGB, near its current density} 160 5460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 5520 0 0 {name=RGC w=0.5u l=260u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 5490 0 1 {name=l273 lab=qc}
+C {lab_pin.sym} 940 5550 0 1 {name=l274 lab=vss}
+T {135 kOhm} 1000 5460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 5520 0 0 {name=MPGD l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 5550 0 1 {name=l275 lab=qp}
+C {lab_pin.sym} 1340 5520 0 0 {name=l276 lab=qp}
+C {lab_pin.sym} 1380 5490 0 1 {name=l277 lab=vdd}
+C {lab_pin.sym} 1380 5520 0 1 {name=l278 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 5680 0 0 {name=MPGE l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 5710 0 1 {name=l279 lab=qn}
+C {lab_pin.sym} 80 5680 0 0 {name=l280 lab=qp}
+C {lab_pin.sym} 120 5650 0 1 {name=l281 lab=vdd}
+C {lab_pin.sym} 120 5680 0 1 {name=l282 lab=vdd}
+T {copy for the NMOS pair's tail} 160 5620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 5680 0 0 {name=MNGD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 5650 0 1 {name=l283 lab=qn}
+C {lab_pin.sym} 920 5680 0 0 {name=l284 lab=qn}
+C {lab_pin.sym} 960 5710 0 1 {name=l285 lab=vss}
+C {lab_pin.sym} 960 5680 0 1 {name=l286 lab=vss}
+T {trim line and preset, on only while hold is high} 0 5840 0 0 0.3 0.3 {}
+T {The regulated MNV current rises with temperature (5.3 uA at cold, 7.1 at tt, 8.5 at slow, 6.8 at fast), and the} 1720 5860 0 0 0.2 0.2 {}
+T {fixed 9.5 uA preset sat 85 % above it at cold. The triode under the replica raises its resistance with temperature} 1720 5890 0 0 0.2 0.2 {}
+T {and lowers it with vdd, so the preset reads 7.2, 8.0, 10.0 and 7.2 uA at code 16.} 1720 5920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 5940 0 0 {name=MPKE l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 5970 0 1 {name=l287 lab=kp}
+C {lab_pin.sym} 80 5940 0 0 {name=l288 lab=holdb}
+C {lab_pin.sym} 120 5910 0 1 {name=l289 lab=vdd}
+C {lab_pin.sym} 120 5940 0 1 {name=l290 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 5940 0 0 {name=MPK l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 5970 0 1 {name=l291 lab=ncode}
+C {lab_pin.sym} 500 5940 0 0 {name=l292 lab=pref}
+C {lab_pin.sym} 540 5910 0 1 {name=l293 lab=kp}
+C {lab_pin.sym} 540 5940 0 1 {name=l294 lab=vdd}
+T {10 uA} 580 5880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 5940 0 0 {name=MNK l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 5910 0 1 {name=l295 lab=ncode}
+C {lab_pin.sym} 920 5940 0 0 {name=l296 lab=ncode}
+C {lab_pin.sym} 960 5970 0 1 {name=l297 lab=vss}
+C {lab_pin.sym} 960 5940 0 1 {name=l298 lab=vss}
+T {24 fixed units of 1u/2u, so the preset scales as 1/(24 + code) like 1/R} 1000 5880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6100 0 0 {name=MNK0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6070 0 1 {name=l299 lab=k0}
+C {lab_pin.sym} 80 6100 0 0 {name=l300 lab=ncode}
+C {lab_pin.sym} 120 6130 0 1 {name=l301 lab=vss}
+C {lab_pin.sym} 120 6100 0 1 {name=l302 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 6100 0 0 {name=MNW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 6070 0 1 {name=l303 lab=ncode}
+C {lab_pin.sym} 500 6100 0 0 {name=l304 lab=trim0}
+C {lab_pin.sym} 540 6130 0 1 {name=l305 lab=k0}
+C {lab_pin.sym} 540 6100 0 1 {name=l306 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 6100 0 0 {name=MNK1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 6070 0 1 {name=l307 lab=k1}
+C {lab_pin.sym} 920 6100 0 0 {name=l308 lab=ncode}
+C {lab_pin.sym} 960 6130 0 1 {name=l309 lab=vss}
+C {lab_pin.sym} 960 6100 0 1 {name=l310 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6100 0 0 {name=MNW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 6070 0 1 {name=l311 lab=ncode}
+C {lab_pin.sym} 1340 6100 0 0 {name=l312 lab=trim1}
+C {lab_pin.sym} 1380 6130 0 1 {name=l313 lab=k1}
+C {lab_pin.sym} 1380 6100 0 1 {name=l314 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6260 0 0 {name=MNK2 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6230 0 1 {name=l315 lab=k2}
+C {lab_pin.sym} 80 6260 0 0 {name=l316 lab=ncode}
+C {lab_pin.sym} 120 6290 0 1 {name=l317 lab=vss}
+C {lab_pin.sym} 120 6260 0 1 {name=l318 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 6260 0 0 {name=MNW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 6230 0 1 {name=l319 lab=ncode}
+C {lab_pin.sym} 500 6260 0 0 {name=l320 lab=trim2}
+C {lab_pin.sym} 540 6290 0 1 {name=l321 lab=k2}
+C {lab_pin.sym} 540 6260 0 1 {name=l322 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 6260 0 0 {name=MNK3 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 6230 0 1 {name=l323 lab=k3}
+C {lab_pin.sym} 920 6260 0 0 {name=l324 lab=ncode}
+C {lab_pin.sym} 960 6290 0 1 {name=l325 lab=vss}
+C {lab_pin.sym} 960 6260 0 1 {name=l326 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6260 0 0 {name=MNW3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 6230 0 1 {name=l327 lab=ncode}
+C {lab_pin.sym} 1340 6260 0 0 {name=l328 lab=trim3}
+C {lab_pin.sym} 1380 6290 0 1 {name=l329 lab=k3}
+C {lab_pin.sym} 1380 6260 0 1 {name=l330 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6420 0 0 {name=MNK4 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6390 0 1 {name=l331 lab=k4}
+C {lab_pin.sym} 80 6420 0 0 {name=l332 lab=ncode}
+C {lab_pin.sym} 120 6450 0 1 {name=l333 lab=vss}
+C {lab_pin.sym} 120 6420 0 1 {name=l334 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 6420 0 0 {name=MNW4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 6390 0 1 {name=l335 lab=ncode}
+C {lab_pin.sym} 500 6420 0 0 {name=l336 lab=trim4}
+C {lab_pin.sym} 540 6450 0 1 {name=l337 lab=k4}
+C {lab_pin.sym} 540 6420 0 1 {name=l338 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 6420 0 0 {name=MNKP l=2u w=38u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 6390 0 1 {name=l339 lab=pp}
+C {lab_pin.sym} 920 6420 0 0 {name=l340 lab=ncode}
+C {lab_pin.sym} 960 6450 0 1 {name=l341 lab=vss}
+C {lab_pin.sym} 960 6420 0 1 {name=l342 lab=vss}
+T {9.5 uA at code 16} 1000 6360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 6420 0 0 {name=MPPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 6450 0 1 {name=l343 lab=pp}
+C {lab_pin.sym} 1340 6420 0 0 {name=l344 lab=pp}
+C {lab_pin.sym} 1380 6390 0 1 {name=l345 lab=vdd}
+C {lab_pin.sym} 1380 6420 0 1 {name=l346 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 6580 0 0 {name=MPPE l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 6610 0 1 {name=l347 lab=pe}
+C {lab_pin.sym} 80 6580 0 0 {name=l348 lab=holdb}
+C {lab_pin.sym} 120 6550 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} 120 6580 0 1 {name=l350 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 6580 0 0 {name=MPPM l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 6610 0 1 {name=l351 lab=vpre}
+C {lab_pin.sym} 500 6580 0 0 {name=l352 lab=pp}
+C {lab_pin.sym} 540 6550 0 1 {name=l353 lab=pe}
+C {lab_pin.sym} 540 6580 0 1 {name=l354 lab=vdd}
+T {33 uA at code 16, charges CI within the hold time} 580 6520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6740 0 0 {name=MNVP l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6710 0 1 {name=l355 lab=vpre}
+C {lab_pin.sym} 80 6740 0 0 {name=l356 lab=vpre}
+C {lab_pin.sym} 120 6770 0 1 {name=l357 lab=svr}
+C {lab_pin.sym} 120 6740 0 1 {name=l358 lab=vss}
+T {four MNV, near MNV's current density} 160 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 6740 0 0 {name=RVP w=0.5u l=0.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 6710 0 1 {name=l359 lab=svr}
+C {lab_pin.sym} 940 6770 0 1 {name=l360 lab=svt}
+T {0.3 kOhm} 1000 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6740 0 0 {name=MNVT l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 6710 0 1 {name=l361 lab=svt}
+C {lab_pin.sym} 1340 6740 0 0 {name=l362 lab=vdd}
+C {lab_pin.sym} 1380 6770 0 1 {name=l363 lab=vss}
+C {lab_pin.sym} 1380 6740 0 1 {name=l364 lab=vss}
+T {triode, about 2 kOhm at tt} 1420 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6900 0 0 {name=MNPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6870 0 1 {name=l365 lab=vint}
+C {lab_pin.sym} 80 6900 0 0 {name=l366 lab=hold}
+C {lab_pin.sym} 120 6930 0 1 {name=l367 lab=vpre}
+C {lab_pin.sym} 120 6900 0 1 {name=l368 lab=vss}
+T {wide, vint sits mid-rail where both halves conduct weakly at cold} 160 6840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 6900 0 0 {name=MPPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 6930 0 1 {name=l369 lab=vint}
+C {lab_pin.sym} 920 6900 0 0 {name=l370 lab=holdb}
+C {lab_pin.sym} 960 6870 0 1 {name=l371 lab=vpre}
+C {lab_pin.sym} 960 6900 0 1 {name=l372 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6900 0 0 {name=MNPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 6870 0 1 {name=l373 lab=vctl}
+C {lab_pin.sym} 1340 6900 0 0 {name=l374 lab=hold}
+C {lab_pin.sym} 1380 6930 0 1 {name=l375 lab=vpre}
+C {lab_pin.sym} 1380 6900 0 1 {name=l376 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 7060 0 0 {name=MPPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 7090 0 1 {name=l377 lab=vctl}
+C {lab_pin.sym} 80 7060 0 0 {name=l378 lab=holdb}
+C {lab_pin.sym} 120 7030 0 1 {name=l379 lab=vpre}
+C {lab_pin.sym} 120 7060 0 1 {name=l380 lab=vdd}
+T {tail drive, set by vctl alone so that an iref step does not reach the tail} 0 7220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 7320 0 0 {name=MNV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 7290 0 1 {name=l381 lab=s}
+C {lab_pin.sym} 80 7320 0 0 {name=l382 lab=vctl}
+C {lab_pin.sym} 120 7350 0 1 {name=l383 lab=sv}
+C {lab_pin.sym} 120 7320 0 1 {name=l384 lab=vss}
+T {7 to 10 uA at the preset, 5 to 8.5 uA at regulation} 160 7260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 7320 0 0 {name=RV w=0.5u l=19.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 7290 0 1 {name=l385 lab=sv}
+C {lab_pin.sym} 940 7350 0 1 {name=l386 lab=vss}
+T {10 kOhm} 1000 7260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7320 0 0 {name=MPSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 7350 0 1 {name=l387 lab=s}
+C {lab_pin.sym} 1340 7320 0 0 {name=l388 lab=s}
+C {lab_pin.sym} 1380 7290 0 1 {name=l389 lab=vdd}
+C {lab_pin.sym} 1380 7320 0 1 {name=l390 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 100 7480 0 0 {name=CS model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 7450 0 1 {name=l391 lab=s}
+C {lab_pin.sym} 100 7510 0 1 {name=l392 lab=vdd}
+T {1 pF} 160 7420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 7480 0 0 {name=MPSC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 7510 0 1 {name=l393 lab=vtail}
+C {lab_pin.sym} 500 7480 0 0 {name=l394 lab=s}
+C {lab_pin.sym} 540 7450 0 1 {name=l395 lab=vdd}
+C {lab_pin.sym} 540 7480 0 1 {name=l396 lab=vdd}
+T {1:2 into the master} 580 7420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 7480 0 0 {name=MNTM l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 7450 0 1 {name=l397 lab=vtail}
+C {lab_pin.sym} 920 7480 0 0 {name=l398 lab=vtail}
+C {lab_pin.sym} 960 7510 0 1 {name=l399 lab=vss}
+C {lab_pin.sym} 960 7480 0 1 {name=l400 lab=vss}
+T {tail master, one tail unit} 1000 7420 0 0 0.2 0.2 {}
+T {rails while en is low} 0 7640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 7740 0 0 {name=MNX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 7710 0 1 {name=l401 lab=vr}
+C {lab_pin.sym} 80 7740 0 0 {name=l402 lab=enb}
+C {lab_pin.sym} 120 7770 0 1 {name=l403 lab=vss}
+C {lab_pin.sym} 120 7740 0 1 {name=l404 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7740 0 0 {name=MNX16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 7710 0 1 {name=l405 lab=ism}
+C {lab_pin.sym} 500 7740 0 0 {name=l406 lab=enb}
+C {lab_pin.sym} 540 7770 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 540 7740 0 1 {name=l408 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 7740 0 0 {name=MNX2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 7710 0 1 {name=l409 lab=pt}
+C {lab_pin.sym} 920 7740 0 0 {name=l410 lab=enb}
+C {lab_pin.sym} 960 7770 0 1 {name=l411 lab=vss}
+C {lab_pin.sym} 960 7740 0 1 {name=l412 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7740 0 0 {name=MPX3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 7770 0 1 {name=l413 lab=vt}
+C {lab_pin.sym} 1340 7740 0 0 {name=l414 lab=en}
+C {lab_pin.sym} 1380 7710 0 1 {name=l415 lab=vdd}
+C {lab_pin.sym} 1380 7740 0 1 {name=l416 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 7900 0 0 {name=MNX4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 7870 0 1 {name=l417 lab=pcs}
+C {lab_pin.sym} 80 7900 0 0 {name=l418 lab=enb}
+C {lab_pin.sym} 120 7930 0 1 {name=l419 lab=vss}
+C {lab_pin.sym} 120 7900 0 1 {name=l420 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7900 0 0 {name=MNX5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 7870 0 1 {name=l421 lab=dnm}
+C {lab_pin.sym} 500 7900 0 0 {name=l422 lab=enb}
+C {lab_pin.sym} 540 7930 0 1 {name=l423 lab=vss}
+C {lab_pin.sym} 540 7900 0 1 {name=l424 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 7900 0 0 {name=MPX6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 7930 0 1 {name=l425 lab=ncs}
+C {lab_pin.sym} 920 7900 0 0 {name=l426 lab=en}
+C {lab_pin.sym} 960 7870 0 1 {name=l427 lab=vdd}
+C {lab_pin.sym} 960 7900 0 1 {name=l428 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7900 0 0 {name=MPX7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 7930 0 1 {name=l429 lab=dpm}
+C {lab_pin.sym} 1340 7900 0 0 {name=l430 lab=en}
+C {lab_pin.sym} 1380 7870 0 1 {name=l431 lab=vdd}
+C {lab_pin.sym} 1380 7900 0 1 {name=l432 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 8060 0 0 {name=MPX14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 8090 0 1 {name=l433 lab=dpd}
+C {lab_pin.sym} 80 8060 0 0 {name=l434 lab=en}
+C {lab_pin.sym} 120 8030 0 1 {name=l435 lab=vdd}
+C {lab_pin.sym} 120 8060 0 1 {name=l436 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 8060 0 0 {name=MNX15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 8030 0 1 {name=l437 lab=dnu}
+C {lab_pin.sym} 500 8060 0 0 {name=l438 lab=enb}
+C {lab_pin.sym} 540 8090 0 1 {name=l439 lab=vss}
+C {lab_pin.sym} 540 8060 0 1 {name=l440 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 8060 0 0 {name=MNX8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 8030 0 1 {name=l441 lab=vpre}
+C {lab_pin.sym} 920 8060 0 0 {name=l442 lab=enb}
+C {lab_pin.sym} 960 8090 0 1 {name=l443 lab=vss}
+C {lab_pin.sym} 960 8060 0 1 {name=l444 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 8060 0 0 {name=MNX9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 8030 0 1 {name=l445 lab=ncode}
+C {lab_pin.sym} 1340 8060 0 0 {name=l446 lab=enb}
+C {lab_pin.sym} 1380 8090 0 1 {name=l447 lab=vss}
+C {lab_pin.sym} 1380 8060 0 1 {name=l448 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 8220 0 0 {name=MPX10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 8250 0 1 {name=l449 lab=s}
+C {lab_pin.sym} 80 8220 0 0 {name=l450 lab=en}
+C {lab_pin.sym} 120 8190 0 1 {name=l451 lab=vdd}
+C {lab_pin.sym} 120 8220 0 1 {name=l452 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 8220 0 0 {name=MPX11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 8250 0 1 {name=l453 lab=pp}
+C {lab_pin.sym} 500 8220 0 0 {name=l454 lab=en}
+C {lab_pin.sym} 540 8190 0 1 {name=l455 lab=vdd}
+C {lab_pin.sym} 540 8220 0 1 {name=l456 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 8220 0 0 {name=MNX12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 8190 0 1 {name=l457 lab=vtail}
+C {lab_pin.sym} 920 8220 0 0 {name=l458 lab=enb}
+C {lab_pin.sym} 960 8250 0 1 {name=l459 lab=vss}
+C {lab_pin.sym} 960 8220 0 1 {name=l460 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 8220 0 0 {name=MNX13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 8190 0 1 {name=l461 lab=rep2}
+C {lab_pin.sym} 1340 8220 0 0 {name=l462 lab=enb}
+C {lab_pin.sym} 1380 8250 0 1 {name=l463 lab=vss}
+C {lab_pin.sym} 1380 8220 0 1 {name=l464 lab=vss}
