@@ -219,6 +219,104 @@ rppd spread through the constant-gm line, so the agc range alone has to cover it
 trim code in R7 of the same review was never built either. At slow the preset sits under the critical tail, and the loop still settles in
 0.40 us. The IP now oscillates at all four corners, and function, freq, amp and settle are met.
 
+## Amplitude loop dynamics
+
+Before this pass the loop rang at cold and fast (envelope periods of about 0.8 us and 0.4 us) and crept at
+slow, where one of the eight mismatch samples was still moving by 3.3 % across the osc window. We broke the
+loop into its parts and measured each in scratch runs, which are not committed.
+
+| part | what it does | figure |
+|---|---|---|
+| oscillator envelope | first-order lag, because the OTA's own compression pulls the amplitude to a level set by the tail | vctl held at 2 us, 1 mV step at the MNV gate: +1.7 % with 0.25 us at slow, +3.6 % with 0.15 us at fast |
+| tail drive | MNV over RV, 1:2 into MNTM | 1/(I(MNV) (RV + 1/gm)), about 3 per volt at slow and 5.5 per volt at fast |
+| peak and valley holds | fast attack on a rising envelope, 1 V/us release on a falling one | pk - pt plus vt - vl moves about 0.27 V per unit of ln(A) |
+| pairs and mirrors | weak-inversion pairs, gm/I = 1/(2 n Vt), summed crosswise | mirror node poles estimated near 1.5 MHz with the old 8 to 32 um2 devices |
+| PI filter | RZ and CI | zero at 1 MHz |
+| tail nodes | s and vtail | poles above 15 MHz |
+
+Two things followed. The crosswise mirrors carry only 50 to 340 nA, and their gate area put a pole at every
+mirror node close to the crossover, which is where the phase went at cold and fast. They are now 1 to 2 um2
+each, which moves those poles to an estimated 10 MHz. The loop gain also spread by about 3.6 times from slow
+to fast. The tail drive gives 1.8 of that, because slow runs 25 % more tail current through a 26 % larger RV,
+and the pairs' gm/I falls as 1/T, which gives most of the rest. A gain that rang at fast was far too slow at
+slow. The pair tails now come from a small reference (MPGB to MNGD) that copies 5 uA times a triode's
+resistance over RGC. The triode's resistance rises with temperature and falls with vdd, so relative to the old
+tails slow gets 2.5 times the current, cold 1.3, tt 1.35 and fast 1.04. A DC check also showed that the old
+0.25 um and 0.5 um wide tails gave 66 to 88 nA and 44 to 53 nA, not the 35 nA in their comments, because of
+the narrow width. The new tails are 0.5 um wide.
+
+The preset was a fixed 9.5 uA in MNV, against 5.3 uA at regulation at cold, 7.1 at tt, 8.5 at slow and 6.8 at
+fast (MTR's current in the osc runs, scaled), so the first microsecond at cold and fast started 85 % and 44 %
+too hot. A triode (MNVT) under the preset's replica now gives 7.2, 8.0, 10.0 and 7.2 uA at code 16. The
+largest start-up envelope in the agc testbench at fast (averaged over 0.2 us) fell from about 270 uA to about
+150 uA.
+
+With these changes every mismatch sample of the osc testbench gives its figures at slow, cold and fast, and
+the agc testbench gives one at tt, cold and fast. The figures below come from `signoff sim` runs of the
+committed cells, each corner on its own (nominal, and eight samples where a range is given).
+
+| corner | osc settle_us | io1_amp_ua | io1_amp_ua over samples | tail_ripple_pct | agc overshoot_pct |
+|---|---|---|---|---|---|
+| tt | 0.82 | 101.6 | TTRANGE | 0.18 | 1.0 |
+| slow | 0.99 | 100.2 | 94.0 to 110.9 | 0.20 | refused, -4.1 % across 2 to 3 us |
+| cold | 1.35 | 89.6 | 83.2 to 95.5 | 0.59 | 2.1 |
+| fast | 0.64 | 107.1 | 100.0 to 118.4 | 0.25 | 0.5 |
+
+The samples settle within 1.91 us at slow and 1.07 us at fast. At cold, sample 4 takes 2.26 us, because the
+release transient drives both holds far past their thresholds, the loop pulls the tail under critical and the
+oscillation restarts from 6 uA. idd reads 1.36 mA at tt.
+
+The agc testbench still refuses its first window at slow. After hold is released there, the first cycles of
+the kick die within 100 ns and the oscillation grows again from about 28 uA. The pairs saturate while it
+grows, the integrator winds up by about 28 mV in 0.3 us, and the envelope overshoots to 125 uA at 1.6 us and
+still moves by -4.1 % across 2 to 3 us. The window after the iref step moves by +1.1 %, just over the limit.
+
+The new pairs and mirrors moved the regulated amplitude by corner, and the fast samples reached 124 uA. The
+threshold current (MPIT and MPIS) is now 8 % lower, which takes about 4 % off io1 at every corner.
+
+### Attempts that failed
+
+- Degenerated pairs (0.5 uA on each side, 400 kOhm between the sources, 4:1 output mirrors, RZ 50 kOhm, CI 3.2
+  pF). Fast settled with 1 % overshoot, but io1 rose to 147 uA at fast and slow still crept. The L = 0.5 um
+  cross mirrors sit at 0.2 V against 0.9 V of Vds, and drain-induced barrier lowering in weak inversion gave
+  about 100 mV of input offset, which the degenerated pairs (gm/I of 7 per volt) no longer kept small. Mirrors
+  of L = 2 to 4 um brought io1 down to 126 uA.
+- The same pairs with 2:1 mirrors, RZ 160 kOhm and CI 1.5 pF. Fast settled (0.6 % overshoot) and slow came
+  close (-4.9 % across 2 to 3 us), but at cold the oscillation died after hold release. The pairs deliver up
+  to 0.5 uA, so RZ kicked vctl 80 mV down when the first deep trough reached the valley hold, and since that
+  hold releases at 1 V/us, the tail stayed under critical for 0.3 us. A proportional path fast enough for slow
+  needs a kick of at least about 25 mV with weak-inversion pairs, and more with degeneration.
+- Doubling the bleeds to 2 uA cured the collapse at cold but gave 2.9 % tail ripple and 40 % overshoot,
+  because the bleed sets both the release rate and the sawtooth on the holds.
+- Releasing the hold clamps 70 ns after hold with the degenerated pairs, so the release transient is not
+  captured, only softened the dip at cold (to 6 uA). Removing the fast attack did not change it.
+- Less degeneration (0.25 uA, 200 kOhm) and weak-inversion pairs at twice the current with RZ 200 kOhm and CI
+  1 pF both ran limit cycles at cold and fast, with periods of 0.4 to 0.6 us.
+- RZ of 300 kOhm with the small mirrors ran limit cycles at cold and fast. The holds respond at once to a
+  rising envelope but only at the bleed rate to a falling one, and a large proportional gain turns that
+  asymmetry into a limit cycle.
+- Releasing the hold clamps about 70 ns after hold with the final loop. Cold sample 4 then settled in 1.68 us,
+  but the agc testbench at cold moved by -4.3 % across 2 to 3 us, slow by -8.3 %, and the step overshoot at
+  fast rose to 46 %. A preset 7 % or 14 % higher (MPPM 15 or 16 um) brought cold sample 4 only to 2.13 and
+  2.00 us.
+- 4 pF on vtail, with and without 3 pF more on s, and 8 pF on vtail. The tail ripple did not fall (see below),
+  the step overshoot at fast grew to 117 % with 4 pF, and the fast corner rang with 8 pF.
+
+### Tail ripple
+
+The tail_ripple row reads MTR's current, and MTR's drain is srep, the source of MRP, whose gate is vref. In a
+scratch osc run at fast, vref carried 3.8 mV at f0 and srep 3.2 mV, and through MTR's output conductance that
+alone is 0.1 uA, or 0.37 % of MTR's 27 uA. vtail itself carried only 0.07 mV. The agc's own share is small at
+fast, so there the row depends on the ripple on vref and on MTR's drain, which are in the OTA.
+
+At cold the agc's share dominates. vtail carried 0.43 mV at f0 in phase with MTR's current, and tail_ripple
+read 0.59 % against 0.27 % before this pass. The peak and valley sawtooths (23 and 15 mV at f0) are meant to
+cancel where the two pairs' currents meet at dpm and dnm, but the peak side passes one mirror more. With the
+old large mirrors both paths were filtered hard at f0. With the small ones the extra mirror's pole near 10 MHz
+turns the peak path by an estimated 60 degrees at f0, and the cancellation is lost. Matching the sawtooths'
+size (CPK 1.4 pF, 16.8 against 15.1 mV) made it worse (0.64 %), which points at the phase. Every filter that
+would help at f0 (vtail, s or vctl capacitance) costs the damping at fast, so this is open.
+
 ## Cold corner
 
 At cold (ss, -40 C, 1.08 V) the IP now runs at 15.70 MHz and 107.2 uA, but the headroom at xp and at the
