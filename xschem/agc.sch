@@ -319,8 +319,9 @@ C {lab_pin.sym} 1340 4000 0 0 {name=l198 lab=vt}
 C {lab_pin.sym} 1380 4030 0 1 {name=l199 lab=ncs}
 C {lab_pin.sym} 1380 4000 0 1 {name=l200 lab=vss}
 T {up and down currents summed crosswise, so vctl swings rail to rail} 0 4160 0 0 0.3 0.3 {}
-T {These mirrors run at 50 to 340 nA, so their gate area sets a pole at every node. With 8 to 32 um2 those poles} 1720 4180 0 0 0.2 0.2 {}
-T {sat near 1.5 MHz, on the loop's crossover, and the loop rang at cold and fast. At 1 to 2 um2 they sit near 10 MHz.} 1720 4210 0 0 0.2 0.2 {}
+T {These mirrors run at 20 to 280 nA, so their gate area sets a pole at every node. With 8 to 32 um2 those poles} 1720 4180 0 0 0.2 0.2 {}
+T {sat near 1.5 MHz (estimated), on the loop's crossover, and the loop rang at cold and fast. At 1 to 2 um2 they} 1720 4210 0 0 0.2 0.2 {}
+T {sit near 10 MHz.} 1720 4240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 4260 0 0 {name=MNU1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 4230 0 1 {name=l201 lab=dnu}
 C {lab_pin.sym} 80 4260 0 0 {name=l202 lab=dnu}
