@@ -257,14 +257,14 @@ committed cells, each corner on its own (nominal, and eight samples where a rang
 
 | corner | osc settle_us | io1_amp_ua | io1_amp_ua over samples | tail_ripple_pct | agc overshoot_pct |
 |---|---|---|---|---|---|
-| tt | 0.82 | 101.6 | TTRANGE | 0.18 | 1.0 |
+| tt | 0.82 | 101.6 | 95.4 to 111.9 | 0.18 | 1.0 |
 | slow | 0.99 | 100.2 | 94.0 to 110.9 | 0.20 | refused, -4.1 % across 2 to 3 us |
 | cold | 1.35 | 89.6 | 83.2 to 95.5 | 0.59 | 2.1 |
 | fast | 0.64 | 107.1 | 100.0 to 118.4 | 0.25 | 0.5 |
 
-The samples settle within 1.91 us at slow and 1.07 us at fast. At cold, sample 4 takes 2.26 us, because the
-release transient drives both holds far past their thresholds, the loop pulls the tail under critical and the
-oscillation restarts from 6 uA. idd reads 1.36 mA at tt.
+The samples settle within 1.51 us at tt, 1.91 us at slow and 1.07 us at fast. At cold, sample 4 takes 2.26 us,
+because the release transient drives both holds far past their thresholds, the loop pulls the tail under
+critical and the oscillation restarts from 6 uA. idd reads 1.36 mA at tt.
 
 The agc testbench still refuses its first window at slow. After hold is released there, the first cycles of
 the kick die within 100 ns and the oscillation grows again from about 28 uA. The pairs saturate while it
