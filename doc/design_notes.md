@@ -299,6 +299,9 @@ threshold current (MPIT and MPIS) is now 8 % lower, which takes about 4 % off io
   but the agc testbench at cold moved by -4.3 % across 2 to 3 us, slow by -8.3 %, and the step overshoot at
   fast rose to 46 %. A preset 7 % or 14 % higher (MPPM 15 or 16 um) brought cold sample 4 only to 2.13 and
   2.00 us.
+- CI of 1.28 pF with the final loop. The agc testbench at slow then undershot (+2.4 % across 2 to 3 us, the
+  step window passed), and the step overshoot at fast rose to 79 %. CI of 2 pF made slow worse (-6.0 % and
+  +4.5 %).
 - 4 pF on vtail, with and without 3 pF more on s, and 8 pF on vtail. The tail ripple did not fall (see below),
   the step overshoot at fast grew to 117 % with 4 pF, and the fast corner rang with 8 pF.
 
