@@ -465,121 +465,121 @@ C {lab_pin.sym} 500 6100 0 0 {name=l292 lab=pref}
 C {lab_pin.sym} 540 6070 0 1 {name=l293 lab=kp}
 C {lab_pin.sym} 540 6100 0 1 {name=l294 lab=vdd}
 T {10 uA} 580 6040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 6100 0 0 {name=MNK l=2u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 6070 0 1 {name=l295 lab=ncode}
-C {lab_pin.sym} 920 6100 0 0 {name=l296 lab=ncode}
-C {lab_pin.sym} 960 6130 0 1 {name=l297 lab=vss}
-C {lab_pin.sym} 960 6100 0 1 {name=l298 lab=vss}
-T {24 fixed units of 1u/2u, so the preset scales as 1/(24 + code) like 1/R} 1000 6040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6260 0 0 {name=MNK0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6230 0 1 {name=l299 lab=k0}
-C {lab_pin.sym} 80 6260 0 0 {name=l300 lab=ncode}
-C {lab_pin.sym} 120 6290 0 1 {name=l301 lab=vss}
-C {lab_pin.sym} 120 6260 0 1 {name=l302 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 6260 0 0 {name=MNW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 6230 0 1 {name=l303 lab=ncode}
-C {lab_pin.sym} 500 6260 0 0 {name=l304 lab=trim0}
-C {lab_pin.sym} 540 6290 0 1 {name=l305 lab=k0}
-C {lab_pin.sym} 540 6260 0 1 {name=l306 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 6260 0 0 {name=MNK1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 6230 0 1 {name=l307 lab=k1}
-C {lab_pin.sym} 920 6260 0 0 {name=l308 lab=ncode}
-C {lab_pin.sym} 960 6290 0 1 {name=l309 lab=vss}
-C {lab_pin.sym} 960 6260 0 1 {name=l310 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6260 0 0 {name=MNW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 6230 0 1 {name=l311 lab=ncode}
-C {lab_pin.sym} 1340 6260 0 0 {name=l312 lab=trim1}
-C {lab_pin.sym} 1380 6290 0 1 {name=l313 lab=k1}
-C {lab_pin.sym} 1380 6260 0 1 {name=l314 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6420 0 0 {name=MNK2 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6390 0 1 {name=l315 lab=k2}
-C {lab_pin.sym} 80 6420 0 0 {name=l316 lab=ncode}
-C {lab_pin.sym} 120 6450 0 1 {name=l317 lab=vss}
-C {lab_pin.sym} 120 6420 0 1 {name=l318 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 6420 0 0 {name=MNW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 6390 0 1 {name=l319 lab=ncode}
-C {lab_pin.sym} 500 6420 0 0 {name=l320 lab=trim2}
-C {lab_pin.sym} 540 6450 0 1 {name=l321 lab=k2}
-C {lab_pin.sym} 540 6420 0 1 {name=l322 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 6420 0 0 {name=MNK3 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 6390 0 1 {name=l323 lab=k3}
-C {lab_pin.sym} 920 6420 0 0 {name=l324 lab=ncode}
-C {lab_pin.sym} 960 6450 0 1 {name=l325 lab=vss}
-C {lab_pin.sym} 960 6420 0 1 {name=l326 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6420 0 0 {name=MNW3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 6390 0 1 {name=l327 lab=ncode}
-C {lab_pin.sym} 1340 6420 0 0 {name=l328 lab=trim3}
-C {lab_pin.sym} 1380 6450 0 1 {name=l329 lab=k3}
-C {lab_pin.sym} 1380 6420 0 1 {name=l330 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6580 0 0 {name=MNK4 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6550 0 1 {name=l331 lab=k4}
-C {lab_pin.sym} 80 6580 0 0 {name=l332 lab=ncode}
-C {lab_pin.sym} 120 6610 0 1 {name=l333 lab=vss}
-C {lab_pin.sym} 120 6580 0 1 {name=l334 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 6580 0 0 {name=MNW4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 6550 0 1 {name=l335 lab=ncode}
-C {lab_pin.sym} 500 6580 0 0 {name=l336 lab=trim4}
-C {lab_pin.sym} 540 6610 0 1 {name=l337 lab=k4}
-C {lab_pin.sym} 540 6580 0 1 {name=l338 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 6580 0 0 {name=MNKP l=2u w=38u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 6550 0 1 {name=l339 lab=pp}
-C {lab_pin.sym} 920 6580 0 0 {name=l340 lab=ncode}
-C {lab_pin.sym} 960 6610 0 1 {name=l341 lab=vss}
-C {lab_pin.sym} 960 6580 0 1 {name=l342 lab=vss}
-T {9.5 uA at code 16} 1000 6520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 6580 0 0 {name=MPPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 6610 0 1 {name=l343 lab=pp}
-C {lab_pin.sym} 1340 6580 0 0 {name=l344 lab=pp}
-C {lab_pin.sym} 1380 6550 0 1 {name=l345 lab=vdd}
-C {lab_pin.sym} 1380 6580 0 1 {name=l346 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 6740 0 0 {name=MPPE l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 6770 0 1 {name=l347 lab=pe}
-C {lab_pin.sym} 80 6740 0 0 {name=l348 lab=holdb}
-C {lab_pin.sym} 120 6710 0 1 {name=l349 lab=vdd}
-C {lab_pin.sym} 120 6740 0 1 {name=l350 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 6740 0 0 {name=MPPM l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 6770 0 1 {name=l351 lab=vpre}
-C {lab_pin.sym} 500 6740 0 0 {name=l352 lab=pp}
-C {lab_pin.sym} 540 6710 0 1 {name=l353 lab=pe}
-C {lab_pin.sym} 540 6740 0 1 {name=l354 lab=vdd}
-T {33 uA at code 16, charges CI within the hold time} 580 6680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 6900 0 0 {name=MNVP l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 6870 0 1 {name=l355 lab=vpre}
-C {lab_pin.sym} 80 6900 0 0 {name=l356 lab=vpre}
-C {lab_pin.sym} 120 6930 0 1 {name=l357 lab=svr}
-C {lab_pin.sym} 120 6900 0 1 {name=l358 lab=vss}
-T {four MNV, near MNV's current density} 160 6840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 6900 0 0 {name=RVP w=0.5u l=0.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 6870 0 1 {name=l359 lab=svr}
-C {lab_pin.sym} 940 6930 0 1 {name=l360 lab=svt}
-T {0.3 kOhm} 1000 6840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6900 0 0 {name=MNVT l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 6870 0 1 {name=l361 lab=svt}
-C {lab_pin.sym} 1340 6900 0 0 {name=l362 lab=vdd}
-C {lab_pin.sym} 1380 6930 0 1 {name=l363 lab=vss}
-C {lab_pin.sym} 1380 6900 0 1 {name=l364 lab=vss}
-T {triode, about 2 kOhm at tt} 1420 6840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 7060 0 0 {name=MNPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 7030 0 1 {name=l365 lab=vint}
-C {lab_pin.sym} 80 7060 0 0 {name=l366 lab=hold}
-C {lab_pin.sym} 120 7090 0 1 {name=l367 lab=vpre}
-C {lab_pin.sym} 120 7060 0 1 {name=l368 lab=vss}
-T {wide, vint sits mid-rail where both halves conduct weakly at cold} 160 7000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 7060 0 0 {name=MPPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 7090 0 1 {name=l369 lab=vint}
-C {lab_pin.sym} 920 7060 0 0 {name=l370 lab=holdb}
-C {lab_pin.sym} 960 7030 0 1 {name=l371 lab=vpre}
-C {lab_pin.sym} 960 7060 0 1 {name=l372 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7060 0 0 {name=MNPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 7030 0 1 {name=l373 lab=vctl}
-C {lab_pin.sym} 1340 7060 0 0 {name=l374 lab=hold}
-C {lab_pin.sym} 1380 7090 0 1 {name=l375 lab=vpre}
-C {lab_pin.sym} 1380 7060 0 1 {name=l376 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 7220 0 0 {name=MPPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 7250 0 1 {name=l377 lab=vctl}
-C {lab_pin.sym} 80 7220 0 0 {name=l378 lab=holdb}
-C {lab_pin.sym} 120 7190 0 1 {name=l379 lab=vpre}
-C {lab_pin.sym} 120 7220 0 1 {name=l380 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6260 0 0 {name=MNK l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6230 0 1 {name=l295 lab=ncode}
+C {lab_pin.sym} 80 6260 0 0 {name=l296 lab=ncode}
+C {lab_pin.sym} 120 6290 0 1 {name=l297 lab=vss}
+C {lab_pin.sym} 120 6260 0 1 {name=l298 lab=vss}
+T {12 fixed units of 1u/2u, so the preset scales as 1/(12 + code), twice from code 16 to 0, because the regulated tail does} 160 6200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6260 0 0 {name=MNK0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 6230 0 1 {name=l299 lab=k0}
+C {lab_pin.sym} 1340 6260 0 0 {name=l300 lab=ncode}
+C {lab_pin.sym} 1380 6290 0 1 {name=l301 lab=vss}
+C {lab_pin.sym} 1380 6260 0 1 {name=l302 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6420 0 0 {name=MNW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6390 0 1 {name=l303 lab=ncode}
+C {lab_pin.sym} 80 6420 0 0 {name=l304 lab=trim0}
+C {lab_pin.sym} 120 6450 0 1 {name=l305 lab=k0}
+C {lab_pin.sym} 120 6420 0 1 {name=l306 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 6420 0 0 {name=MNK1 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 6390 0 1 {name=l307 lab=k1}
+C {lab_pin.sym} 500 6420 0 0 {name=l308 lab=ncode}
+C {lab_pin.sym} 540 6450 0 1 {name=l309 lab=vss}
+C {lab_pin.sym} 540 6420 0 1 {name=l310 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 6420 0 0 {name=MNW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 6390 0 1 {name=l311 lab=ncode}
+C {lab_pin.sym} 920 6420 0 0 {name=l312 lab=trim1}
+C {lab_pin.sym} 960 6450 0 1 {name=l313 lab=k1}
+C {lab_pin.sym} 960 6420 0 1 {name=l314 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6420 0 0 {name=MNK2 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 6390 0 1 {name=l315 lab=k2}
+C {lab_pin.sym} 1340 6420 0 0 {name=l316 lab=ncode}
+C {lab_pin.sym} 1380 6450 0 1 {name=l317 lab=vss}
+C {lab_pin.sym} 1380 6420 0 1 {name=l318 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6580 0 0 {name=MNW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6550 0 1 {name=l319 lab=ncode}
+C {lab_pin.sym} 80 6580 0 0 {name=l320 lab=trim2}
+C {lab_pin.sym} 120 6610 0 1 {name=l321 lab=k2}
+C {lab_pin.sym} 120 6580 0 1 {name=l322 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 6580 0 0 {name=MNK3 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 6550 0 1 {name=l323 lab=k3}
+C {lab_pin.sym} 500 6580 0 0 {name=l324 lab=ncode}
+C {lab_pin.sym} 540 6610 0 1 {name=l325 lab=vss}
+C {lab_pin.sym} 540 6580 0 1 {name=l326 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 6580 0 0 {name=MNW3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 6550 0 1 {name=l327 lab=ncode}
+C {lab_pin.sym} 920 6580 0 0 {name=l328 lab=trim3}
+C {lab_pin.sym} 960 6610 0 1 {name=l329 lab=k3}
+C {lab_pin.sym} 960 6580 0 1 {name=l330 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6580 0 0 {name=MNK4 l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 6550 0 1 {name=l331 lab=k4}
+C {lab_pin.sym} 1340 6580 0 0 {name=l332 lab=ncode}
+C {lab_pin.sym} 1380 6610 0 1 {name=l333 lab=vss}
+C {lab_pin.sym} 1380 6580 0 1 {name=l334 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 6740 0 0 {name=MNW4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 6710 0 1 {name=l335 lab=ncode}
+C {lab_pin.sym} 80 6740 0 0 {name=l336 lab=trim4}
+C {lab_pin.sym} 120 6770 0 1 {name=l337 lab=k4}
+C {lab_pin.sym} 120 6740 0 1 {name=l338 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 6740 0 0 {name=MNKP l=2u w=27u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 6710 0 1 {name=l339 lab=pp}
+C {lab_pin.sym} 500 6740 0 0 {name=l340 lab=ncode}
+C {lab_pin.sym} 540 6770 0 1 {name=l341 lab=vss}
+C {lab_pin.sym} 540 6740 0 1 {name=l342 lab=vss}
+T {9.6 uA at code 16} 580 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 6740 0 0 {name=MPPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 6770 0 1 {name=l343 lab=pp}
+C {lab_pin.sym} 920 6740 0 0 {name=l344 lab=pp}
+C {lab_pin.sym} 960 6710 0 1 {name=l345 lab=vdd}
+C {lab_pin.sym} 960 6740 0 1 {name=l346 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 6740 0 0 {name=MPPE l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 6770 0 1 {name=l347 lab=pe}
+C {lab_pin.sym} 1340 6740 0 0 {name=l348 lab=holdb}
+C {lab_pin.sym} 1380 6710 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} 1380 6740 0 1 {name=l350 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 6900 0 0 {name=MPPM l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 6930 0 1 {name=l351 lab=vpre}
+C {lab_pin.sym} 80 6900 0 0 {name=l352 lab=pp}
+C {lab_pin.sym} 120 6870 0 1 {name=l353 lab=pe}
+C {lab_pin.sym} 120 6900 0 1 {name=l354 lab=vdd}
+T {33 uA at code 16, charges CI within the hold time} 160 6840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 6900 0 0 {name=MNVP l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 6870 0 1 {name=l355 lab=vpre}
+C {lab_pin.sym} 920 6900 0 0 {name=l356 lab=vpre}
+C {lab_pin.sym} 960 6930 0 1 {name=l357 lab=svr}
+C {lab_pin.sym} 960 6900 0 1 {name=l358 lab=vss}
+T {four MNV, near MNV's current density} 1000 6840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 7060 0 0 {name=RVP w=0.5u l=0.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 7030 0 1 {name=l359 lab=svr}
+C {lab_pin.sym} 100 7090 0 1 {name=l360 lab=svt}
+T {0.3 kOhm} 160 7000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7060 0 0 {name=MNVT l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 7030 0 1 {name=l361 lab=svt}
+C {lab_pin.sym} 500 7060 0 0 {name=l362 lab=vdd}
+C {lab_pin.sym} 540 7090 0 1 {name=l363 lab=vss}
+C {lab_pin.sym} 540 7060 0 1 {name=l364 lab=vss}
+T {triode, about 2 kOhm at tt} 580 7000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 7060 0 0 {name=MNPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 7030 0 1 {name=l365 lab=vint}
+C {lab_pin.sym} 920 7060 0 0 {name=l366 lab=hold}
+C {lab_pin.sym} 960 7090 0 1 {name=l367 lab=vpre}
+C {lab_pin.sym} 960 7060 0 1 {name=l368 lab=vss}
+T {wide, vint sits mid-rail where both halves conduct weakly at cold} 1000 7000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 7220 0 0 {name=MPPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 7250 0 1 {name=l369 lab=vint}
+C {lab_pin.sym} 80 7220 0 0 {name=l370 lab=holdb}
+C {lab_pin.sym} 120 7190 0 1 {name=l371 lab=vpre}
+C {lab_pin.sym} 120 7220 0 1 {name=l372 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7220 0 0 {name=MNPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 7190 0 1 {name=l373 lab=vctl}
+C {lab_pin.sym} 500 7220 0 0 {name=l374 lab=hold}
+C {lab_pin.sym} 540 7250 0 1 {name=l375 lab=vpre}
+C {lab_pin.sym} 540 7220 0 1 {name=l376 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 7220 0 0 {name=MPPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 7250 0 1 {name=l377 lab=vctl}
+C {lab_pin.sym} 920 7220 0 0 {name=l378 lab=holdb}
+C {lab_pin.sym} 960 7190 0 1 {name=l379 lab=vpre}
+C {lab_pin.sym} 960 7220 0 1 {name=l380 lab=vdd}
 T {tail drive, set by vctl alone so that an iref step does not reach the tail} 0 7380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 7480 0 0 {name=MNV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 7450 0 1 {name=l381 lab=s}

@@ -471,9 +471,8 @@ bleed (MNPR, MPVR), so the Vgs cancels. Hold capacitors released from a rail rec
 too slow for the 2 us settle, so during hold they are clamped to the threshold followers (MNCP, MNCV,
 MPCV).
 
-The loop gain is set by the 35 nA tails of the two pairs (MPQT, MNQT), and the PI filter is 100 kOhm and
-1.6 pF. tail_ripple_pct reads 0.17% (slow) to 0.47% (fast), short of 0.1%, and the envelope rings with a
-period of about 1.2 us at tt and 0.4 us at fast. Both are open.
+The loop gain is set by the tails of the two pairs, and the PI filter is 100 kOhm and 1.6 pF. How the
+loop was damped, and why the tail ripple is still over 0.1%, is in Amplitude loop dynamics, above.
 
 ## Tail drive and iref steps
 
