@@ -693,3 +693,18 @@ C {lab_pin.sym} 1380 8350 0 1 {name=l461 lab=rep2}
 C {lab_pin.sym} 1340 8380 0 0 {name=l462 lab=enb}
 C {lab_pin.sym} 1380 8410 0 1 {name=l463 lab=vss}
 C {lab_pin.sym} 1380 8380 0 1 {name=l464 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 8540 0 0 {name=MNX17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 8510 0 1 {name=l465 lab=qb}
+C {lab_pin.sym} 80 8540 0 0 {name=l466 lab=enb}
+C {lab_pin.sym} 120 8570 0 1 {name=l467 lab=vss}
+C {lab_pin.sym} 120 8540 0 1 {name=l468 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 8540 0 0 {name=MPX18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 8570 0 1 {name=l469 lab=qp}
+C {lab_pin.sym} 500 8540 0 0 {name=l470 lab=en}
+C {lab_pin.sym} 540 8510 0 1 {name=l471 lab=vdd}
+C {lab_pin.sym} 540 8540 0 1 {name=l472 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 8540 0 0 {name=MNX19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 8510 0 1 {name=l473 lab=qn}
+C {lab_pin.sym} 920 8540 0 0 {name=l474 lab=enb}
+C {lab_pin.sym} 960 8570 0 1 {name=l475 lab=vss}
+C {lab_pin.sym} 960 8540 0 1 {name=l476 lab=vss}
