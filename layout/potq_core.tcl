@@ -154,8 +154,8 @@ lappend rows {
     ota:MOV ota:MOX ota:MOG ota:MEN
 }
 
-# OTA PMOS sources, the ptail diode beside its copies
-lappend rows {ota:MPXS ota:MPXT ota:MPTD ota:MPIT/2 ota:MPIT/2 ota:MPXD}
+# OTA PMOS sources, the ptail diode and its cascode beside the copies
+lappend rows {ota:MPXS ota:MPXT ota:MPTC ota:MPTD ota:MPIT/2 ota:MPIT/2 ota:MPXD}
 
 # OTA PMOS cascodes, bias and enable pull-ups
 lappend rows {
