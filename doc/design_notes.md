@@ -449,3 +449,108 @@ With en low most bias lines floated, so the osc testbench's operating point conv
 ngspice's transient fallback, and signoff printed this as a note. Every bias line of every block is now
 pulled to a rail while en is low, and the operating point converges by gmin stepping. The osc testbench
 prints idd_off_ua, the supply current before en rises.
+
+## Core layout
+
+The core (cdu, zcopy, ota, C1 and C2) is drawn by a Magic script that reads every device's size and nets
+from the leaf netlists, so a resized device needs no edit in the layout. The script holds only the rows,
+the matching groups and the wiring, and it stops with the device's name when a netlist gains a device
+that no row places. `make layout` writes the GDS, and the core measures 247.2 by 590.8 um.
+
+The rows run from the OTA at the bottom to the cdu and the z copies at the top, with the C1 and C2 array
+between them. The OTA's tail sources and input pairs are ABBA groups with a dummy at each end, and the
+tail replica sits between the two tail groups. The ptail diode MPTD and its cascode MPTC sit beside the
+copies MPXT and MPIT. C1 and C2 are five equal MIM units of 21.36 um, interleaved in one row
+(C2, C1, C2, C1, C2) and closed in by a ring of dummy units. In the cdu each input stage's amplifier
+device is split around its dummy half (MAP1, MAP2 and the n side), and the gnf, dn and dp mirrors
+keep their masters in the middle of their copies, with the vcn and vcp cascodes in rows of the same
+order beside them. Every MOS has its own guard ring, and every rppd is folded into segments of at most
+25 um.
+
+Each terminal rises or falls on a metal3 strap to a metal4 track in the channel above or below its row.
+A net with more than one track joins them on a metal5 spine. Since the MIM units use metal5 for their
+bottom plates, a spine that would cross a MIM row, and every port, runs in a column at the left of the
+rows, and every other spine runs over its own devices. The nets of the cascode loops and the oscillator
+(gn, gp, p, n, z, xp and the OTA's inner nodes) take the tracks nearest their rows.
+
+The input impedance of the drawn core is checked in the core's own sign-off configuration, with the
+oscillator loop opened at xp (the rin_n row, at most 100 ohm). rin_p comes from a scratch copy of the
+same testbench with the test current moved to p, which is not committed. Both were run on the drawn core
+and on the schematic core with `signoff sim signoff/core.toml rin --corner tt,slow,cold,fast --samples 0`
+(with `--schematic` for the second).
+
+| corner | rin_n drawn | rin_n schematic | rin_p drawn | rin_p schematic |
+|---|---|---|---|---|
+| tt | 67.3 ohm | 61.7 ohm | 78.2 ohm | 70.4 ohm |
+| slow | 92.8 ohm | 83.8 ohm | 108.3 ohm | 96.4 ohm |
+| cold | 56.1 ohm | 54.8 ohm | 64.2 ohm | 59.4 ohm |
+| fast | 54.9 ohm | 51.3 ohm | 63.7 ohm | 58.1 ohm |
+
+The wiring adds about 9 ohm to rin_n and 12 ohm to rin_p at slow. rin_p on the drawn core is over
+100 ohm at slow. The p node carries 73 fF of wiring, 47.7 fF of it to vss, since it runs
+from the C1 units along the array's channel to the left column and then up to the cdu rows.
+
+The problems we met while drawing the core are below, in the order we met them. The figures given for
+the older layouts come from scratch variants of today's script with only that one change put back, each
+built, extracted and run through the same testbench at slow. They are not committed.
+
+### Integer finger width
+
+The first device table gave total widths as whole numbers, and Tcl divides two integers as integers, so
+the finger width of a device whose total did not divide evenly by its finger count was cut down. The
+width is now taken as a real number in microns before the division and passed to the generator with two
+decimals.
+
+### Stale cells
+
+Magic's `load` picks up any .mag file of the same name in its working folder, so a rerun brought back
+cells of the previous run. The script now deletes every .mag and GDS file in build/layout before it
+loads the top cell.
+
+### EXTBlock over the guard contacts
+
+Magic writes rppd without the EXTBlock layer, so it is added to the GDS afterwards. Our first EXTBlock
+covered the whole resistor cell, guard ring included. The DRC deck takes every contact under an
+EXTBlock that covers an rppd for a resistor contact, so the ring's contacts broke Rppd.c. The EXTBlock
+now covers only the resistor's poly and marker, grown by 0.18 um.
+
+### DRC errors of the generated devices
+
+The kit's device generators, used as they are, gave several metal errors once the straps were added.
+On long gates the full-length source and drain vias came within 0.15 um of the metal2 gate strap
+(M2.b), so the vias are shortened at each end. A single finger's gate pads, and the source and drain
+strips of a narrow finger, are under metal2's minimum area (M2.d), so the script adds its own metal2
+pads there. The gate via of a narrow finger steps out, clear of the source and drain straps (M3.b).
+Short metal4 tracks grow to the minimum area, and every spine is at least a micron long for the same
+reason on metal5.
+
+### Long spines
+
+The first wiring ran every spine in the column at the left of the rows, and rin_n read 166 ohm in the
+core's rin_n row (`signoff run -j 1 signoff/core.toml`). Spines that cross no MIM row now run over
+their own devices. With every spine in the column again, today's script reads 98.6 ohm at slow, against
+92.8 ohm as built. The rest of the gain from 166 ohm came with later steps (the nearest tracks for the
+critical nets and the ones below), which we did not measure one by one.
+
+### Bias resistors far from the cdu
+
+The cdu's bias resistors and caps first shared the OTA's resistor and cap rows at the bottom, so vkn, vcp
+and vcn ran from the bottom rows up to the cdu. With them back in those rows, vkn carries 148.9 fF of wiring
+(37.8 fF as built) and vcp 172.9 fF (65.7 fF), with 43.2 fF between the two, and rin_n reads 94.8 ohm at
+slow. They now sit in two rows just below the cdu devices they bias.
+
+### pref spine beside z
+
+With the spines in port order, pref, the last port, got a column 4 um from z, the first signal net that
+crosses the array, with only the OTA's vti spine between them. The 3.6 fF between pref and z closes a loop from z through pref into the tails of the cdu's
+amplifiers, and rin_n read 133.8 ohm at slow with its peak at 0.75 MHz, far below the band edge where it
+peaks otherwise. The bias lines now take the first columns, each beside a supply (nref, vss, pref, vdd),
+and the static controls en, hold and vtail keep them apart from the signal spines. pref and z now share
+0.11 fF.
+
+### Neutralization caps far from the OTA
+
+CNX and CNI first sat at the far end of the OTA's cap row, so the pair drains dxa and dia ran the length
+of the row to reach them. dxa carried 53.6 fF of wiring, 20.6 fF of it to dia, against 24.3 fF and less
+than 1.1 fF to dia with the caps at the near end, nearest the pairs, where they are now. rin_n does not
+move with this (92.8 ohm at slow either way).
