@@ -124,6 +124,8 @@ foreach leaf $leaves {
 # equal parts of its fingers (or of a MIM's area), which netgen merges again.
 # dummy:CELL:NAME is one finger (or one unit) with that device's finger size, every
 # terminal on its bulk (or on vss). Long resistors are folded into series segments.
+# A raised row aligns the tops of its devices rather than the bottoms, which shortens
+# the straps that rise from its short devices.
 
 set rows {}
 
@@ -176,9 +178,10 @@ lappend rows {cdu:RBR cdu:RBK cdu:RBP cdu:RBN}
 lappend rows {dummy:cdu:MSP cdu:MSP cdu:MSX cdu:MBPN cdu:MSN dummy:cdu:MSN}
 
 # cdu input cascodes with their amplifiers' current sources, keys and loads, each gate
-# node (gp, gn) kept within a few devices, since wiring there slows the cascode loops
+# node (gp, gn) kept within a few devices, since wiring there slows the cascode loops.
+# Both gate nodes rise, so the row is raised.
 lappend rows {
-    cdu:MFP cdu:MKP cdu:MLP cdu:MXA cdu:MCP cdu:MCN cdu:MXB cdu:MLN cdu:MKN cdu:MFN
+    raised cdu:MFP cdu:MKP cdu:MLP cdu:MXA cdu:MCP cdu:MCN cdu:MXB cdu:MLN cdu:MKN cdu:MFN
     cdu:MBKD cdu:MBND cdu:MEN cdu:MXN cdu:MXK
 }
 
@@ -231,6 +234,11 @@ foreach row $rows {
     set flipped ""
     if {[lindex $row 0] eq "flipped"} {
         set flipped flipped
+        set row [lrange $row 1 end]
+    }
+    set raised([llength $resolved]) 0
+    if {[lindex $row 0] eq "raised"} {
+        set raised([llength $resolved]) 1
         set row [lrange $row 1 end]
     }
     foreach item $row {
@@ -653,11 +661,12 @@ for {set c 0} {$c <= $count} {incr c} {
         set height [expr {max($height, [lindex $item 3])}]
     }
     set base($c) $y
+    set row_height($c) $height
     set y [expr {$y + $height}]
 }
 set top $y
 
-# Place the devices, bottoms aligned in each row
+# Place the devices, bottoms aligned in each row, or tops in a raised row
 
 box 0um 0um 0um 0um
 set ends {}
@@ -668,11 +677,13 @@ for {set r 0} {$r < $count} {incr r} {
     foreach item [lindex $devices $r] {
         lassign $item name cell cw ch terminals family extras
         if {$previous ne ""} {set x [expr {$x + [spacing $previous $family]}]}
-        box values ${x}um $base($r)um ${x}um $base($r)um
+        set bottom $base($r)
+        if {$raised($r)} {set bottom [expr {$base($r) + $row_height($r) - $ch}]}
+        box values ${x}um ${bottom}um ${x}um ${bottom}um
         getcell $cell
         identify [string map {. _} $name]
         set cx [expr {$x + $cw / 2.0}]
-        set cy [expr {$base($r) + $ch / 2.0}]
+        set cy [expr {$bottom + $ch / 2.0}]
         foreach shape $extras {
             lassign $shape layer x1 y1 x2 y2
             rect $layer [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]

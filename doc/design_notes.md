@@ -481,18 +481,22 @@ and on the schematic core with `signoff sim signoff/core.toml rin --corner tt,sl
 
 | corner | rin_n drawn | rin_n schematic | rin_p drawn | rin_p schematic |
 |---|---|---|---|---|
-| tt | 67.3 ohm | 61.7 ohm | 78.2 ohm | 70.4 ohm |
-| slow | 92.8 ohm | 83.8 ohm | 108.3 ohm | 96.4 ohm |
-| cold | 56.1 ohm | 54.8 ohm | 64.2 ohm | 59.4 ohm |
-| fast | 54.9 ohm | 51.3 ohm | 63.7 ohm | 58.1 ohm |
+| tt | 64.7 ohm | 61.7 ohm | 75.3 ohm | 70.4 ohm |
+| slow | 89.5 ohm | 83.8 ohm | 104.4 ohm | 96.4 ohm |
+| cold | 56.1 ohm | 54.8 ohm | 62.0 ohm | 59.4 ohm |
+| fast | 52.7 ohm | 51.3 ohm | 61.3 ohm | 58.1 ohm |
 
-The wiring adds about 9 ohm to rin_n and 12 ohm to rin_p at slow. rin_p on the drawn core is over
-100 ohm at slow. The p node carries 73 fF of wiring, 47.7 fF of it to vss, since it runs
-from the C1 units along the array's channel to the left column and then up to the cdu rows.
+The wiring adds about 6 ohm to rin_n and 8 ohm to rin_p at slow, and rin_p on the drawn core stays over
+100 ohm there. Almost all of it comes from the cascode gate nodes gp and gn. In the same scratch deck,
+20 fF more on gp raises rin_p at slow by 39 ohm, while 20 fF more or less on p moves it by under 0.1 ohm.
+So the p node's 73 fF of wiring, which runs from the C1 units along the array's channel to the left
+column and up to the cdu rows, can stay as it is, and gp (6.6 fF) and gn (6.3 fF) are the nets to keep
+short.
 
 The problems we met while drawing the core are below, in the order we met them. The figures given for
-the older layouts come from scratch variants of today's script with only that one change put back, each
-built, extracted and run through the same testbench at slow. They are not committed.
+the older layouts come from scratch variants of the script as it stood before the last step below
+(rin_n 92.8 ohm at slow), with only that one change put back, each built, extracted and run through the
+same testbench at slow. They are not committed.
 
 ### Integer finger width
 
@@ -528,8 +532,8 @@ reason on metal5.
 
 The first wiring ran every spine in the column at the left of the rows, and rin_n read 166 ohm in the
 core's rin_n row (`signoff run -j 1 signoff/core.toml`). Spines that cross no MIM row now run over
-their own devices. With every spine in the column again, today's script reads 98.6 ohm at slow, against
-92.8 ohm as built. The rest of the gain from 166 ohm came with later steps (the nearest tracks for the
+their own devices. With every spine in the column again, the script reads 98.6 ohm at slow, against
+92.8 ohm without that change. The rest of the gain from 166 ohm came with later steps (the nearest tracks for the
 critical nets and the ones below), which we did not measure one by one.
 
 ### Bias resistors far from the cdu
@@ -554,3 +558,11 @@ CNX and CNI first sat at the far end of the OTA's cap row, so the pair drains dx
 of the row to reach them. dxa carried 53.6 fF of wiring, 20.6 fF of it to dia, against 24.3 fF and less
 than 1.1 fF to dia with the caps at the near end, nearest the pairs, where they are now. rin_n does not
 move with this (92.8 ohm at slow either way).
+
+### Long straps on the cascode gates
+
+The cdu's cascode row first had its devices' bottoms aligned. gp and gn rise to the channel above the
+row, so the straps from the short devices on them (MKP, MLP, MXA and the n side) climbed past the tall
+cascodes MCP and MCN, and gp carried 8.6 fF and gn 8.3 fF of wiring. Moving the gp track nearest the
+row only traded 0.3 fF between the two nets. The row now aligns its devices' tops, which brought gp to
+6.6 fF and gn to 6.3 fF, rin_n at slow from 92.8 to 89.5 ohm and rin_p from 108.3 to 104.4 ohm.
