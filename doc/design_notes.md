@@ -487,8 +487,9 @@ and on the schematic core with `signoff sim signoff/core.toml rin --corner tt,sl
 | fast | 52.7 ohm | 51.3 ohm | 61.3 ohm | 58.1 ohm |
 
 The wiring adds about 6 ohm to rin_n and 8 ohm to rin_p at slow, and rin_p on the drawn core stays over
-100 ohm there. Almost all of it comes from the cascode gate nodes gp and gn. In the same scratch deck,
-20 fF more on gp raises rin_p at slow by 39 ohm, while 20 fF more or less on p moves it by under 0.1 ohm.
+100 ohm there. The cascode gate nodes gp and gn are the nets that matter. In the same scratch deck,
+20 fF more on gp raises rin_p at slow by 39 ohm and 20 fF on the fold node fap by 2.8 ohm, while 20 fF
+more or less on p moves it by under 0.1 ohm.
 So the p node's 73 fF of wiring, which runs from the C1 units along the array's channel to the left
 column and up to the cdu rows, can stay as it is, and gp (6.6 fF) and gn (6.3 fF) are the nets to keep
 short.
