@@ -502,10 +502,28 @@ fast. Over the mismatch samples it spreads from -25.5 to +16.1 uA, which no row 
 ## Trim code and the preset
 
 At trim code 0, R is 0.744 of nominal and the critical gm rises by 34%, so a fixed preset either starts
-code 0 too low or code 31 too high. A 10 uA line into 24 fixed units plus the code's binary-weighted
-units (MNK, MNK0 to MNK4) now sets the preset current as 1/(24 + code), like 1/R, and vpre comes from a
-replica of the tail drive (MNVP over RVP), so it follows rppd too. The first version left code 0 without a
-start at slow and cold, and the preset is now 9% higher with wider preset switches.
+code 0 too low or code 31 too high. A 10 uA line into fixed units plus the code's binary-weighted units
+(MNK, MNK0 to MNK4) sets the preset current, and vpre comes from a replica of the tail drive, so it
+follows rppd too. The first version used 24 fixed units, so the preset scaled as 1/(24 + code), like 1/R,
+and left code 0 without a start at slow and cold. Raising the preset by 9% with wider preset switches was
+the first attempt.
+
+The trim runs of `make trim` then showed that the regulated tail does not follow 1/R. Scratch runs with
+8 us of record, not committed, read the replica tail current (MTR) at regulation:
+
+| corner | code 16 | code 0 |
+|---|---|---|
+| slow | 34 uA | none, no start with the tail at its 90 uA limit |
+| cold | 21.1 uA | about 47 uA |
+| fast | 27.2 uA | about 57 uA |
+
+So 34% more gm takes 2.1 to 2.2 times the tail, because the pair's gm rises only as about the 0.4th
+power of its tail once the tails and MPXC lose their headroom. At slow the tail never reaches the
+critical gm of code 0, and the decaying kick is gone by 1 us. The second attempt uses 12 fixed units, so
+the preset doubles from code 16 to code 0 (MNKP 27 units keeps code 16 at 9.6 uA). Code 31 still starts
+and settles at slow, cold and fast, but code 0 does not settle within the 4 us record at cold and fast
+and does not start at slow. The figures are in the long runs record. This needs more headroom in the OTA
+at high tail currents, which is the same shortfall as the slow saturation margin.
 
 ## Saturation margin at slow
 
@@ -667,3 +685,8 @@ row, so the straps from the short devices on them (MKP, MLP, MXA and the n side)
 cascodes MCP and MCN, and gp carried 8.6 fF and gn 8.3 fF of wiring. Moving the gp track nearest the
 row only traded 0.3 fF between the two nets. The row now aligns its devices' tops, which brought gp to
 6.6 fF and gn to 6.3 fF, rin_n at slow from 92.8 to 89.5 ohm and rin_p from 108.3 to 104.4 ohm.
+
+The agc's pair-tail reference (qb, qp, qn) later came in without switches of its own, and three of the
+eight cold samples fell back to the transient operating point again. One of them read a ratio of 1.063,
+which the same seed no longer gives once the reference is held at the rails while en is low (MNX17, MPX18,
+MNX19).
