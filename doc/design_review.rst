@@ -55,8 +55,9 @@ in signoff/pending (for example potq:spec:thd).
      - breaks thd and ratio
      - About 67 uA of DC through R (MPXS) lifts xp, and a 70 uA sink at the n input (MSX) takes it
        back. MPXS is a PMOS mirror of four nref units (MNXD, MPXD) whose master sits at MPXS's own Vds
-       (MPDC). The xp cascode MPXC keeps 1.3 mV at tt and 7.3 mV at fast over Vdsat, but sits
-       96.8 mV into triode at slow. Not met at slow (potq:spec:sat_margin).
+       (MPDC). The xp cascode MPXC keeps 10.2 mV over Vdsat at fast, but the signal path's worst
+       device sits 5.3 mV into triode at tt and MPXC 76.6 mV at slow. Not met
+       (potq:spec:sat_margin).
      - sat_margin row at every corner (osc prints the worst device by name), thd and ratio rows.
        test_idd_and_xp
    * - R4
@@ -69,9 +70,8 @@ in signoff/pending (for example potq:spec:thd).
        the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The
        z-side drains feed a small charge back into the tail gates (CNX, CNI), and the io2 tails sit
        on their own gate node behind 10 kOhm (RTI), so CNI takes about 1.2 deg of lag off io2
-       without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met at
-       nominal: phase reads -0.54 deg at tt and -1.29 deg at slow, and -1.99 to +1.1 deg over the
-       samples.
+       without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met: phase reads -0.53 deg at tt and -1.24 deg at slow nominal, and -1.87 to +1.06 deg over
+       the 32 sample runs.
      - phase row with mismatch at every corner. cdu prints lag_io1_deg and lag_io2_deg, the z to
        io1 and z to io2 lags at 20 MHz. test_io2_lag, test_cdu_post
    * - R5
@@ -82,8 +82,8 @@ in signoff/pending (for example potq:spec:thd).
      - Cx is kept under 30 fF and Rx above 500 kOhm (cascoded PMOS sources and an NMOS cascode at
        xp). The CDU inputs are regulated cascodes under 100 ohm at every corner, and the mirrors are
        low-voltage cascodes with master and copy at equal Vds. RIS is 11% over RXS/4, which takes
-       about 4% off io2 and centres the sum over the corners. Nominal ratio 0.978 (fast) to 1.024
-       (slow). Not met over the samples: 0.948 at fast sample 5 (potq:spec:ratio).
+       about 4% off io2 and centres the sum over the corners. Nominal ratio 0.978 (fast) to 1.021
+       (slow), and 0.961 to 1.039 over the 32 sample runs. Met.
      - ratio row with mismatch at every corner, rin_p and rin_n rows. test_xp_capacitance bounds
        rtrim's share of Cx at 15 fF.
    * - R6
@@ -93,16 +93,18 @@ in signoff/pending (for example potq:spec:thd).
      - breaks ratio and amp
      - Every z copy (the four io1 copies and the two half-size agc replicas) has an output cascode
        on vcp and vcn, biased like z's. The mirror itself stays simple.
-     - ratio and amp rows. amp reads 92.1 uA (cold) to 113.0 uA (fast). Met.
+     - ratio and amp rows. amp reads 89.4 uA (cold) to 107.0 uA (fast). Met.
    * - R7
      - Trim code 0 lies outside the agc range.
      - At code 0, R is 0.744 of nominal and gm_crit rises by 34%. A preset 30% above the code-16
        value leaves gm R at 0.97 k, and the oscillator never starts.
      - breaks function at a trim end
-     - The agc preset follows the trim code. A 10 uA line into 24 fixed units plus the code's
-       binary-weighted units sets the preset current as 1/(24 + code), like 1/R (MNK0 to MNK4), and
-       the preset sits 9% above the code-16 critical level. The loop itself settles on amplitude,
-       whatever R is.
+     - The agc preset follows the trim code. A 10 uA line into 12 fixed units plus the code's
+       binary-weighted units sets the preset current as 1/(12 + code) (MNK0 to MNK4), because the
+       regulated tail doubles from code 16 to code 0. Code 31 starts and settles at slow, cold and
+       fast. Code 0 does not: the OTA's gm runs into its ceiling before the critical gm of code 0,
+       so it never starts at slow and still moves at the end of the record at cold and fast (POTQ
+       design notes, Trim code and the preset). Listed in signoff/pending (trim_code0).
      - make trim (codes 0 and 31 at slow, cold and fast), run outside CI and recorded in the long
        runs record. test_monotonic and test_resistance_tt cover rtrim's codes.
    * - R8
@@ -115,10 +117,11 @@ in signoff/pending (for example potq:spec:thd).
        inside the agc. While hold is high the integrator and vctl are preset to vpre through
        transmission gates, the hold capacitors are clamped to the threshold followers, and MHZ holds
        z 0.2 V under vref. The release kicks z by that step, so the oscillation starts near its final
-       amplitude. settle reads 1.36 us at tt and 1.57 us at cold.
+       amplitude. settle reads 0.82 us at tt and 1.34 us at cold.
      - agc testbench (supply ramp with en tied high, then an iref step), agc_stable row at every
-       corner, settle row. bias_start is met. agc_stable is not: its window check refuses tt, slow
-       and fast, because the envelope still rings before the step (potq:spec:agc_stable).
+       corner, settle row. bias_start is met. agc_stable reads 23.1% at tt, 2.0% at cold and 0.5% at fast,
+       and its window check refuses slow, where the envelope still moves 3.6% before the step
+       (potq:spec:agc_stable).
    * - R9
      - The agc cannot settle within 2 us from a preset 30% high.
      - The envelope gain is w0/2, about 6e7 per second, so a 1 MHz crossover means Kp of about 0.1.
@@ -126,12 +129,13 @@ in signoff/pending (for example potq:spec:thd).
        in 2.3 to 5.6 us. The osc measurement window was still moving.
      - breaks settle, wrong figures
      - A linear peak and valley detector replaced the comparator and charge pump (F1). The two
-       35 nA difference pairs set the loop gain, and a PI filter of 100 kOhm and 1.6 pF (zero at
-       1 MHz) drives the tail. The fast attack trips at 1.4 times the regulated replica peak and
-       sinks 2.5 uA. The measurement refuses a window in which the envelope moves more than 1%.
-       settle is met. The loop still rings with a period of 0.4 to 1.2 us, and one sample run (slow,
-       sample 4) moves 3.3% in its last microsecond (potq:spec:agc_stable, potq:spec:phase,
-       potq:spec:ratio).
+       difference pairs set the loop gain, with tails that rise with temperature so the gain holds
+       from slow to fast, and a PI filter of 100 kOhm and 1.6 pF (zero at 1 MHz) drives the tail.
+       The summing mirrors are small, so their poles sit near 10 MHz, and the preset follows
+       temperature. The fast attack trips at 1.4 times the regulated replica peak and sinks 2.5 uA.
+       The measurement refuses a window in which the envelope moves more than 1%. settle is met,
+       and every sample run settles in its window. The agc testbench at slow is still refused
+       (potq:spec:agc_stable).
      - settle row at every corner. test_moving_envelope_refused,
        test_growing_record_refused_by_post, test_settle_takes_the_last_excursion
    * - R10
@@ -152,7 +156,7 @@ in signoff/pending (for example potq:spec:thd).
      - Cx under 30 fF. The p amplifier's input pair is narrower than the n one (MAP1 5.5 um against
        MAN1 8 um), and 5 pF on each amplifier's tail node lets the pair work with its full gm above
        20 MHz. The cdu testbench breaks each loop at the cascode gate with the real xp network
-       attached. pm_p reads 46.9 deg and pm_n 50.4 deg at the worst corner. Met, with little margin.
+       attached. pm_p reads 46.3 deg and pm_n 50.5 deg at the worst corner. Met, with little margin.
      - pm_p and pm_n rows, met at every corner. test_phase_margin_two_poles,
        test_phase_margin_first_crossing
    * - R12
@@ -171,8 +175,8 @@ in signoff/pending (for example potq:spec:thd).
      - The agc senses a half-size replica of z (rep1), cascoded like z, into 16 kOhm around a
        reference that follows rep1's own DC through 200 kOhm and 0.5 pF, so the replica's DC offset
        drops out of the peak and valley difference. The replicas are sized from the kit's mismatch
-       figures (1.5 um^2 PMOS, 2.0 %; 1 um^2 NMOS, 3.8 %). Over the samples io1 spreads from 85.3 uA
-       (cold, sample 5) to 122 uA (fast, sample 6) against 80 to 120 uA (potq:spec:amp_samples).
+       figures (1.5 um^2 PMOS, 2.0 %; 1 um^2 NMOS, 3.8 %). Over the samples io1 spreads from 85.8 uA
+       (cold, sample 7) to 116.6 uA (fast, sample 1), inside 80 to 120 uA. Met.
      - amp row at every corner (nominal), and the own amp_samples row on every sample.
    * - R14
      - The testbench definitions could not fail, or had no known floor.
@@ -193,7 +197,7 @@ in signoff/pending (for example potq:spec:thd).
      - margin loss on ratio and freq
      - The n master drives seven copies and lags more than the p path, the opposite of this case's
        assumption (POTQ design notes, Mirror lag). C1 and C2 were scaled to bring the frequency
-       back, and the ratio is centred by RIS (R5). Frequency reads 16.93 MHz (slow) to 24.69 MHz
+       back, and the ratio is centred by RIS (R5). Frequency reads 16.93 MHz (slow) to 24.74 MHz
        (fast), met. Ratio over the samples: see R5.
      - ratio and freq rows. The path lags are scratch figures only.
    * - S2
@@ -201,8 +205,10 @@ in signoff/pending (for example potq:spec:thd).
      - At k = 4 and N = 2 each pair device needs 1.6 mS at 83 uA, and the pair reaches 2 to 3% third
        harmonic.
      - breaks thd
-     - k = 1.5 and N = 4 bring gm to about 0.3 mS. THD reads 2.29% at tt (h2 1.86%, h3 1.33%),
-       1.31% at slow, 2.71% at cold and 2.74% at fast. Not met (potq:spec:thd).
+     - k = 1.5 and N = 4 bring gm to about 0.3 mS. THD reads 2.23% at tt, 1.48% at slow, 2.28%
+       at cold and 2.65% at fast. h2 comes mostly from the gate charge of the CDU mirror copies on
+       the diode nodes, h3 from the pair at a modulation near 0.5 (POTQ design notes, Where the THD
+       comes from). Not met (potq:spec:thd).
      - thd row at every corner, thd_stretch at tt (a stretch row, printed and gating nothing)
    * - S3
      - The constant-gm currents fall at cold.
@@ -222,8 +228,9 @@ in signoff/pending (for example potq:spec:thd).
      - A linear peak follower (MNPK) and valley follower (MPVL) on rep1, each with 1 pF and a 1 uA
        bleed, against threshold followers of the same devices (MNPR, MPVR). The peak and the valley
        are recharged in opposite half-cycles, so the summed ripple sits at 2 f0. The tail drive
-       follows vctl alone. tail_ripple_pct reads 0.17% (slow) to 0.47% (fast) against 0.1%, and the
-       loop rings (R9). Not met (potq:spec:tail_ripple, potq:spec:thd, potq:spec:agc_stable).
+       follows vctl alone. tail_ripple_pct reads 0.18% (tt) to 0.62% (cold) against 0.1% (POTQ design
+       notes, Amplitude loop dynamics). Not met (potq:spec:tail_ripple, potq:spec:thd,
+       potq:spec:agc_stable).
      - osc prints tail_ripple_pct (own row), thd row, agc_stable row.
    * - F2
      - The input stack does not fit 1.08 V at -40 C.
@@ -232,9 +239,8 @@ in signoff/pending (for example potq:spec:thd).
      - breaks thd and ratio at cold
      - p and n sit near 0.25 V under PMOS-input folded-cascode amplifiers, the input devices run in
        weak inversion (MCP, MCN 16 um at L 0.13 um), and the masters are L 0.25 um. Each stack's cold
-       sum is written beside it in the cell. sat_margin reads +1.3 mV at tt, -23.2 mV at cold (MPZ2)
-       and -96.8 mV at slow (MPXC, then MNZ1 and MNF1 near -50 mV). Not met at cold and slow
-       (potq:spec:sat_margin).
+       sum is written beside it in the cell. sat_margin reads +10.2 mV at fast, -5.3 mV at tt, -15.3 mV at
+       cold and -76.6 mV at slow (MPXC). Not met (potq:spec:sat_margin).
      - own sat_margin row at every corner.
    * - F3
      - The regulated cascodes are too slow.
@@ -242,8 +248,10 @@ in signoff/pending (for example potq:spec:thd).
        amplifiers on 5 uA.
      - breaks rin_p and rin_n
      - Folded-cascode amplifiers on 60 uA tails, split 40/20 towards the input device, with the
-       inputs at 42 uA. rin_p reads 57 to 95 ohm and rin_n 53 to 87 ohm over the corners, pm_p at
-       least 46.9 deg and pm_n at least 50.4 deg. Met.
+       inputs at 42 uA. rin_p reads 57 to 93 ohm and rin_n 52 to 85 ohm over the corners, pm_p at
+       least 46.3 deg and pm_n at least 50.5 deg. Met. At the crossing corner ss, 125 C with low
+       rppd rin_p first read 101.9 ohm, and a longer RBK now gives MFP room there (POTQ design
+       notes, Input resistance at the crossing corners).
      - rin_p, rin_n, pm_p and pm_n rows at every corner.
    * - F4
      - z is not a pure capacitor, and io2 lags.
@@ -251,8 +259,10 @@ in signoff/pending (for example potq:spec:thd).
        tt and 2.2 deg at cold. z to io2 lags 5.1 deg at 26 MHz against 0.7 deg in the budget.
      - breaks phase
      - The z mirrors are longer (NMOS L 0.5 um, PMOS L 0.25 um) and cascoded, and the io2 lag is
-       cancelled by the tail neutralization on its own node (R4). Rz reads 317 to 525 kOhm, lag_io1
-       1.10 to 1.13 deg and lag_io2 0.25 to 1.86 deg over the corners. Phase is met at nominal.
+       cancelled by the tail neutralization on its own node (R4). Rz reads 322 to 528 kOhm and lag_io1
+       1.10 to 1.13 deg over the corners. lag_io2 reads 0.18 (cold) to 1.88 deg (fast), so the two
+       lags differ by up to 0.95 deg, not within 0.5 deg, but the phase row is met over every
+       sample.
      - cdu prints rz_kohm, lag_io1_deg and lag_io2_deg; phase row.
    * - F5
      - Matching.
@@ -262,9 +272,8 @@ in signoff/pending (for example potq:spec:thd).
      - breaks phase, ratio and amp
      - Every signal-path mirror, z copy, pair and replica is sized from the kit's mismatch
        parameters, with its area and sigma beside it in the cell (3 um^2 PMOS masters, 1.4 %; 2 um^2
-       NMOS flip, 2.7 %). Over the 32 sample runs the ratio reads 0.948 to 1.03 and the phase -1.99
-       to +1.1 deg, and every sample oscillates. The ratio misses at fast sample 5
-       (potq:spec:ratio), and one sample at slow is refused by the window check (R9).
+       NMOS flip, 2.7 %). Over the 32 sample runs the ratio reads 0.961 to 1.039 and the phase -1.87
+       to +1.06 deg, and every sample oscillates and settles in its window. Met.
      - phase and ratio rows with 8 samples at every corner. make mc (100 samples at tt), run
        outside CI and recorded in the long runs record.
    * - F6
@@ -282,23 +291,25 @@ in signoff/pending (for example potq:spec:thd).
      - io2 carries -31 uA of DC into its load at tt, io1 +1.6 uA.
      - margin loss on the load
      - MPXS's master sits at MPXS's Vds (MPDC) and at four nref units, and MPIT is 3% over four
-       MPXT, which centres io2 over the corners. io2_dc reads -1.9 uA at tt and -3.5 uA at fast.
-       Met at nominal. Over the samples io2_dc spreads from -25.5 to +16.1 uA, which no row judges.
+       MPXT, which centres io2 over the corners. io2_dc reads -3.9 uA at tt and -4.8 uA at fast.
+       Met at nominal. Over the samples io2_dc spreads from -29.6 to +20.2 uA, which no row judges.
      - own io1_dc and io2_dc rows at every corner (nominal). test_output_dc
    * - F8
      - Floating bias lines with en low.
      - The osc testbench's operating point converges only through ngspice's transient fallback.
      - note on every run
      - Every bias line of every block is pulled to a rail while en is low (MOV, MOX, MOG, MOO, MOT,
-       MOS in the OTA, MXP, MXN, MXK, MXA, MXB in the CDU, the MNX and MPX switches in the agc). The
-       operating point now converges by gmin stepping and signoff prints no fallback note.
+       MOS in the OTA, MXP, MXN, MXK, MXA, MXB in the CDU, the MNX and MPX switches in the agc, including
+       its pair-tail reference). The operating point converges by gmin stepping in every run, nominal
+       and sample, and signoff prints no fallback note.
      - osc prints idd_off_ua, the supply current before en rises.
    * - F9
      - Trim.
      - The OTA tail follows neither the trim code nor rppd, and codes 0 and 31 had never been run.
      - breaks function at a trim end
-     - See R7: the preset follows the code as 1/(24 + code), and vpre comes from a replica of the
-       tail drive (MNVP over RVP, a quarter of RV), so the preset follows rppd as well.
+     - See R7: the preset follows the code as 1/(12 + code), and vpre comes from a replica of the
+       tail drive (MNVP over RVP and the triode MNVT), so the preset follows rppd and temperature as
+       well. Code 0 is not met (trim_code0).
      - make trim, run outside CI and recorded in the long runs record.
    * - V1
      - A PMOS-pair amplifier with a plain load cannot hold the input cascode gate at cold.
@@ -315,14 +326,14 @@ in signoff/pending (for example potq:spec:thd).
      - breaks agc at cold
      - The peak side compares through a PMOS pair (MPQ1, MPQ2) and the valley side through an NMOS
        pair (MNQ1, MNQ2), summed crosswise into vctl.
-     - agc_stable row at cold (2.16% overshoot, met) and function at cold.
+     - agc_stable row at cold (2.0% overshoot, met) and function at cold.
    * - V3
      - The hold followers' Vgs offsets the crest by 45 to 60 mV.
      - A crest offset of that size, left uncorrected, moves the regulated io1 to 124 uA at slow.
      - breaks amp
      - The threshold levels pass through followers that match the peak and valley followers
        (MNPR as MNPK, MPVR as MPVL, with the same bleeds), so the Vgs cancels.
-     - amp row at every corner (92.1 to 113.0 uA) and amp_samples.
+     - amp row at every corner (89.4 to 107.0 uA) and amp_samples.
    * - V4
      - Hold capacitors that start from a rail recover too slowly.
      - A hold capacitor released from vss or vdd recovers at about 0.1 V/us through its 1 uA bleed,
@@ -338,4 +349,4 @@ in signoff/pending (for example potq:spec:thd).
      - breaks rin at slow
      - The inputs run at 42 uA (MSP, MSN) in weak inversion, and the amplifier tails are split 40/20
        towards the input side.
-     - rin_p and rin_n rows at slow, met (95 and 87 ohm).
+     - rin_p and rin_n rows at slow, met (93.0 and 85.2 ohm).

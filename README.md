@@ -105,55 +105,61 @@ known levels whether en is raised on a running supply or tied high through a sup
 
 ## Results
 
-The last full run, `signoff run signoff/potq.toml`, covers all four corners at schematic level, with
-8 fixed-seed mismatch samples per corner for the phase and ratio rows. It was made after the agc tail
-moved to iref. Every row that it failed stands in signoff/pending, except that it also flagged four
-pending rows that it found met (function, freq, amp and settle), and those have since been taken off
-the list. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 125 C), cold (ss, 1.08 V, -40 C) and
-fast (ff, 1.32 V, -40 C).
+The figures come from `signoff run signoff/potq.toml` in `.ci/run` on a clean clone with an empty HOME,
+at schematic level, at all four corners and with 8 fixed-seed mismatch samples per corner for the rows
+that ask for them. It ends SIGNOFF OPEN, with every missed row in signoff/pending. The corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, 125 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), the last
+three with the passives at their matching corner. The drawn core is signed off on its own in
+signoff/core.toml (DRC, LVS and rin_n on the extracted core), but the IP's rows still simulate the core's
+schematic.
 
-| row | limit | worst figure | corner | other corners | status | level | run |
-|---|---|---|---|---|---|---|---|
-| function_tt | at least 1, tt only | 1 | tt | | met | schematic | `signoff run signoff/potq.toml` |
-| function | at least 1 | 1 | every corner | 1 at tt, slow, cold and fast | met | schematic | `signoff run signoff/potq.toml` |
-| freq | 14 to 26 MHz | 15.70 MHz, 23.72 MHz | cold, fast | 16.29 slow, 19.47 tt | met | schematic | `signoff run signoff/potq.toml` |
-| amp | 80 to 120 uA | 98.6 uA, 110.0 uA | slow, fast | 102.7 tt, 107.2 cold | met | schematic | `signoff run signoff/potq.toml` |
-| phase | -2 to +2 deg, 8 mismatch samples | 6.04 deg | cold, sample 4 | +2.89 at tt nominal, 4 of 32 sample runs without a figure | pending | schematic | `signoff run signoff/potq.toml` |
-| ratio | 0.95 to 1.05, 8 mismatch samples | 1.293 | cold, sample 2 | 0.945 to 1.293 over every run with a figure, 1.010 at tt nominal, 1.173 at cold nominal | pending | schematic | `signoff run signoff/potq.toml` |
-| thd | at most 1 % | 14.3 % | cold | 9.40 tt, 4.94 slow, 11.36 fast | pending | schematic | `signoff run signoff/potq.toml` |
-| thd_stretch | at most 0.3 %, tt only | 9.40 % | tt | | stretch, missed and gates nothing | schematic | `signoff run signoff/potq.toml` |
-| settle | at most 2 us | 0.76 us | fast | 0.32 tt, 0.40 slow, 0.32 cold | met | schematic | `signoff run signoff/potq.toml` |
-| idd | at most 1.6 mA, tt only | 1.278 mA | tt | | met | schematic | `signoff run signoff/potq.toml` |
-| rin_p | at most 100 ohm | 439.5 ohm | slow | 278.7 tt, 317.0 cold, 191.9 fast | pending | schematic | `signoff run signoff/potq.toml` |
-| rin_n | at most 100 ohm | 503.6 ohm | slow | 310.1 tt, 343.5 cold, 208.7 fast | pending | schematic | `signoff run signoff/potq.toml` |
-| pm_p | at least 45 deg | 66.2 deg | fast | 68.7 tt, 70.5 slow, 78.2 cold | met | schematic | `signoff run signoff/potq.toml` |
-| pm_n | at least 45 deg | 45.4 deg | fast | 48.7 tt, 53.3 slow, 66.0 cold | met | schematic | `signoff run signoff/potq.toml` |
-| agc_stable | at most 25 % overshoot | 198.7 % | fast | 150.9 tt, 75.1 slow, none at cold (envelope still moving 1.1 % at 5 us) | pending | schematic | `signoff run signoff/potq.toml` |
-| bias_start | at most 1 us | 0.026 us | slow | 0.013 tt, 0.015 cold, 0.009 fast | met | schematic | `signoff run signoff/potq.toml` |
-| model_freq | -5 to +5 % | not built | | | pending | model | `signoff run signoff/potq.toml` |
+| row | limit | worst figure | corner | other corners | status | level |
+|---|---|---|---|---|---|---|
+| function_tt | at least 1, tt only | 1 | tt | | met | schematic |
+| function | at least 1 | 1 | every corner | | met | schematic |
+| freq | 14 to 26 MHz | 16.93 MHz, 24.74 MHz | slow, fast | 20.41 tt, 17.56 cold | met | schematic |
+| amp | 80 to 120 uA | 89.4 uA | cold | 101.6 tt, 100.2 slow, 107.0 fast | met | schematic |
+| phase | -2 to +2 deg, 8 samples | -1.87 deg | cold, sample 5 | -1.87 to +1.06 over 32 sample runs; -0.53 tt nominal | met | schematic |
+| ratio | 0.95 to 1.05, 8 samples | 0.961, 1.039 | fast sample 8, slow sample 6 | 0.995 tt, 1.021 slow, 1.013 cold, 0.978 fast nominal | met | schematic |
+| thd | at most 1 % | 2.65 % | fast | 2.23 tt, 1.48 slow, 2.28 cold | pending | schematic |
+| thd_stretch | at most 0.3 %, tt only | 2.23 % | tt | | stretch, missed, gates nothing | schematic |
+| settle | at most 2 us | 1.34 us | cold | 0.82 tt, 0.91 slow, 0.64 fast | met | schematic |
+| idd | at most 1.6 mA, tt only | 1.355 mA | tt | | met | schematic |
+| rin_p | at most 100 ohm | 93.0 ohm | slow | 68.8 tt, 58.5 cold, 57.0 fast | met | schematic |
+| rin_n | at most 100 ohm | 85.2 ohm | slow | 62.9 tt, 54.2 cold, 52.4 fast | met | schematic |
+| pm_p | at least 45 deg | 46.3 deg | cold | 49.6 tt, 51.2 slow, 48.5 fast | met | schematic |
+| pm_n | at least 45 deg | 50.5 deg | fast | 53.8 tt, 56.2 slow, 53.7 cold | met | schematic |
+| agc_stable | at most 25 % overshoot | no figure | slow | 23.1 tt, 2.0 cold, 0.5 fast | pending | schematic |
+| bias_start | at most 1 us | 0.026 us | slow | 0.013 tt, 0.015 cold, 0.009 fast | met | schematic |
+| model_freq | -5 to +5 % | not built | | | pending | model |
 
-Of the 32 mismatch runs behind the phase and ratio rows, 4 give no figure. Sample 8 at cold and sample 8
-at slow do not oscillate, and sample 3 at slow and sample 2 at fast are refused by the measurement's
-window check, because their envelope still moves by more than 1 % across the last microsecond. The amp
-row judges the nominal run only, and the regulated amplitude spreads far wider over the samples, from
-97 to 139 uA (POTQ design notes, Replica offset). At cold the xp PMOS cascode sits in triode, which
-lowers Rx and raises the ratio (POTQ design notes, Cold corner).
+The project's own rows, not in the locked limits:
+
+| row | limit | worst figure | corner | other corners | status |
+|---|---|---|---|---|---|
+| sat_margin | at least 0 mV | -76.6 mV (MPXC) | slow | -5.3 tt, -15.3 cold, +10.2 fast | pending |
+| amp_samples | 80 to 120 uA, 8 samples | 85.8 uA, 116.6 uA | cold sample 7, fast sample 1 | | met |
+| tail_ripple | at most 0.1 % | 0.62 % | cold | 0.18 tt, 0.20 slow, 0.24 fast | pending |
+| io1_dc | -10 to +10 uA | +1.14 uA | cold | -0.52 tt, 0.01 slow, -0.99 fast | met |
+| io2_dc | -10 to +10 uA | -4.81 uA | fast | -3.88 tt, -2.76 slow, +0.79 cold | met |
+
+The drawn core (signoff/core.toml) passes DRC and LVS, and its rin_n row reads 52.7 to 89.5 ohm over the
+four corners on the extracted netlist. The planted layout fault (one C2 unit with its top plate unwired)
+is caught by LVS.
 
 The testbenches also print figures that no row judges:
 
-| figure | tt | slow | cold | testbench |
-|---|---|---|---|---|
-| io2_amp_ua | 103.8 uA | 104.3 uA | 125.8 uA | osc |
-| xp_min_v | 0.528 V | 0.526 V | 0.607 V | osc |
-| xp_out_margin_v (MCX, Vds - Vdsat, worst over the last us) | +25 mV | -8 mV | +170 mV | osc |
-| xp_src_margin_v (MPXC) | -0.4 mV | -147 mV | -127 mV | osc |
-| io2_out_margin_v (MCI) | +7 mV | -76 mV | +24 mV | osc |
-| io2_src_margin_v (MPIC) | +82 mV | -14 mV | +93 mV | osc |
-| lag_io2_deg (z to io2 at 26 MHz, 0.7 deg in the phase budget) | 5.13 deg | 5.00 deg | 4.98 deg | cdu |
-| mcx_cjd_ff (drain junction capacitance of MCX at its operating point) | 5.18 fF | 5.80 fF | 5.35 fF | cdu |
+| figure | tt | slow | cold | fast | testbench |
+|---|---|---|---|---|---|
+| io2_amp_ua | 101.0 uA | 102.4 uA | 90.7 uA | 104.7 uA | osc |
+| xp_min_v | 0.507 V | 0.519 V | 0.489 V | 0.493 V | osc |
+| idd_off_ua (before en rises) | 0.04 uA | 0.41 uA | 0.001 uA | 0.02 uA | osc |
+| lag_io1_deg (z to io1 at 20 MHz) | 1.11 deg | 1.13 deg | 1.12 deg | 1.10 deg | cdu |
+| lag_io2_deg (z to io2 at 20 MHz) | 1.20 deg | 0.90 deg | 0.18 deg | 1.88 deg | cdu |
+| rz_kohm | 459 | 322 | 362 | 528 | cdu |
+| mcx_cjd_ff (drain junction capacitance of MCX) | 3.91 fF | 4.36 fF | 4.15 fF | 3.54 fF | cdu |
 
-A negative margin means that the device sits in triode at the worst point of the cycle. At fast the cdu
-testbench reads lag_io2_deg 5.23 deg and mcx_cjd_ff 4.70 fF.
+The runs outside CI (`make mc`, `make trim`, `make crossings`) are recorded in doc/long_runs.md.
 
 ## Setup
 
@@ -243,10 +249,9 @@ no useful order in time.
 
 ## Status
 
-This is the first cut, at schematic level. Since the agc's tail base and steering moved to iref, the
-IP oscillates at all four corners. function_tt, function, freq, amp, settle, idd, pm_p, pm_n and
-bias_start are met. Every other row stands in signoff/pending with its figures, together with the work
-that is not built yet: the drawn core and its sign-off configuration, the Verilog-A model, the planted
-faults, the datasheet and the trim sweep. Cold is still the worst corner for ratio and THD, because the
-xp PMOS cascode and the CDU input cascodes run out of headroom at 1.08 V and -40 C. The figures come from the `signoff run signoff/potq.toml` step of `.ci/run` on a clean clone with an
-empty HOME, which ended SIGNOFF OPEN. The POTQ design notes give the causes of what is open.
+The circuit has been through its corner pass at schematic level, and the core is drawn. Every locked row
+is met at all four corners except thd, agc_stable and model_freq, and the own rows sat_margin and
+tail_ripple are missed. Each stands in signoff/pending with its best figure, together with the work that
+is not built yet: the core's extracted netlist in the IP's sign-off, trim code 0, the Verilog-A model, the
+two planted circuit faults, the model's long runs and the datasheet. The POTQ design notes give the cause
+of each miss and the attempts made on it.
