@@ -523,7 +523,9 @@ critical gm of code 0, and the decaying kick is gone by 1 us. The second attempt
 the preset doubles from code 16 to code 0 (MNKP 27 units keeps code 16 at 9.6 uA). Code 31 still starts
 and settles at slow, cold and fast, but code 0 does not settle within the 4 us record at cold and fast
 and does not start at slow. The figures are in the long runs record. This needs more headroom in the OTA
-at high tail currents, which is the same shortfall as the slow saturation margin.
+at high tail currents, which is the same shortfall as the slow saturation margin. The crossing runs show
+it once more: at 125 C and 1.08 V with low rppd the IP does not start at ss or ff (long runs record,
+Crossing corners).
 
 ## Saturation margin at slow
 
