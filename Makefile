@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 TYPED := $(patsubst xschem/cells/%.cells,xschem/%.sch,$(wildcard xschem/cells/*.cells))
 
-.PHONY: all setup netlists schematics layout rules sim test signoff mc trim crossings clean layout
+.PHONY: all setup netlists schematics layout rules sim test signoff mc trim crossings clean
 all: netlists
 
 # apt packages, the venv and a check of the tools (.ci/setup)

@@ -14,7 +14,7 @@ block = layout.layer(111, 0)
 for cell in layout.each_cell():
     if not cell.name.startswith("rppd"):
         continue
-    # The resistor's own pSD enclosure of its poly, which keeps the guard ring's contacts outside
+    # Poly and marker grown by 0.18 um; over the guard ring too, its contacts would read as resistor contacts
     body = db.Region(cell.begin_shapes_rec(poly)) + db.Region(cell.begin_shapes_rec(marker))
     cell.shapes(block).insert(body.merged().sized(180))
 

@@ -348,6 +348,13 @@ proc cut {layer x y {half 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Via stack from a metal5 pad down to a metal3 strap
+proc down_to_m3 {x y} {
+    cut via4 $x $y
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut via3 $x $y
+}
+
 # Cell generation
 
 proc generate {kind params} {
@@ -731,9 +738,7 @@ foreach end $ends {
             set side [expr {$layer eq "m5" ? 1.0 : -1.0}]
             rect m5 [expr {$x - 0.5}] [expr {min($y - 0.5 * $side, $y + 1.0 * $side)}] \
                 [expr {$x + 0.5}] [expr {max($y - 0.5 * $side, $y + 1.0 * $side)}]
-            cut via4 $x $y
-            rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            cut via3 $x $y
+            down_to_m3 $x $y
         }
         m6 - m6f {
             # Top plate: a TopMetal1 tab out of the cap to a TopVia1 on its own metal5 pad
@@ -742,9 +747,7 @@ foreach end $ends {
                 [expr {$x + 0.9}] [expr {max($y - 2.6 * $side, $y + 0.9 * $side)}]
             cut via5 $x $y 0.31
             rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-            cut via4 $x $y
-            rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            cut via3 $x $y
+            down_to_m3 $x $y
         }
     }
     if {$direction eq "up"} {

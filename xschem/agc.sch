@@ -470,7 +470,7 @@ C {lab_pin.sym} 120 6230 0 1 {name=l295 lab=ncode}
 C {lab_pin.sym} 80 6260 0 0 {name=l296 lab=ncode}
 C {lab_pin.sym} 120 6290 0 1 {name=l297 lab=vss}
 C {lab_pin.sym} 120 6260 0 1 {name=l298 lab=vss}
-T {12 fixed units of 1u/2u, so the preset scales as 1/(12 + code), twice from code 16 to 0, because the regulated tail does} 160 6200 0 0 0.2 0.2 {}
+T {12 fixed units of 1u/2u, so the preset scales as 1/(12 + code) and doubles from code 16 to 0, as the regulated tail does} 160 6200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 6260 0 0 {name=MNK0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 6230 0 1 {name=l299 lab=k0}
 C {lab_pin.sym} 1340 6260 0 0 {name=l300 lab=ncode}
