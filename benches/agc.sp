@@ -1,6 +1,5 @@
 POTQ agc: supply ramp with en tied high, then a 10% step of iref
 
-.include spice/potq_core.spice
 .include spice/potq.spice
 
 * supply ramp, en follows the supply

@@ -4,7 +4,7 @@ import sys
 
 from potq import MeasureError, measure, waves
 
-COLUMNS = ("en", "io1", "io2", "idd", "xp", "itail")
+COLUMNS = ("en", "io1", "io2", "idd", "xp")
 RECORD = 4e-6
 
 
@@ -32,7 +32,6 @@ def figures(table):
         "xp_min_v": measure.xp_min_v(table["xp"][window]),
         "io1_dc_ua": measure.dc_ua(tw, io1, io1),
         "io2_dc_ua": measure.dc_ua(tw, io1, io2),
-        "tail_ripple_pct": measure.ripple_pct(tw, io1, table["itail"][window]),
         "idd_off_ua": measure.idd_off_ua(t, table["en"], table["idd"]),
     }
 
