@@ -57,7 +57,7 @@ layout: netlists
 rules: layout
 	$(PYTHON) -m potq.layout_rules build/layout/potq_core.gds potq_core
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/potq.toml $(BENCH) --corner $(CORNER)
 
 # pytest's status 5 (nothing collected) fails like any other
@@ -75,16 +75,16 @@ CROSSINGS := ss_hot_low_rc ss_cold_low_rc ff_hot_low_vdd ff_cold_high_rc
 CROSSING_BENCHES := bias cdu osc
 
 # signoff sim fails on a missed row, and the summary must still be printed
-mc: netlists
+mc: netlists layout
 	signoff sim signoff/potq.toml osc --corner tt --samples $(MC_SAMPLES); \
 	status=$$?; $(PYTHON) -m potq.montecarlo build/signoff/potq.sim.osc/spec/osc tt || status=1; exit $$status
 
-trim: netlists
+trim: netlists layout
 	status=0; for corner in $(TRIM_CORNERS); do for code in 0 31; do \
 	  signoff sim signoff/potq.toml osc --corner $$corner --samples 0 --at code=$$code || status=1; \
 	done; done; exit $$status
 
-crossings: netlists
+crossings: netlists layout
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim long/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	done; done; exit $$status

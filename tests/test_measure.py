@@ -309,8 +309,15 @@ def test_good_osc_post(good_osc):
     assert abs(figures["idd_ma"] - 1.2) < 1e-6
     assert abs(figures["xp_min_v"] - 0.39) < 1e-4
     assert abs(figures["io1_dc_ua"]) < 0.01
-    assert abs(figures["tail_ripple_pct"] - 0.2) < 0.005
     assert abs(figures["idd_off_ua"] - 1200) < 0.01
+
+
+def test_good_inner_post(tmp_path):
+    t = time_grid()
+    signals = osc_signals(t)
+    write_wrdata(tmp_path / "inner.txt", "time", t, {"io1": signals["io1"], "itail": signals["itail"]})
+    figures = figures_of(run_post("inner_post", tmp_path))
+    assert abs(figures["tail_ripple_pct"] - 0.2) < 0.005
 
 
 def test_still_osc_post_prints_zero(tmp_path):
