@@ -553,158 +553,158 @@ C {sg13g2_pr/rppd.sym} 100 7060 0 0 {name=RVP w=0.5u l=0.6u model=rppd body=sub!
 C {lab_pin.sym} 100 7030 0 1 {name=l359 lab=svr}
 C {lab_pin.sym} 100 7090 0 1 {name=l360 lab=svt}
 T {0.3 kOhm} 160 7000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7060 0 0 {name=MNVT l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 7060 0 0 {name=MNVT l=0.75u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 7030 0 1 {name=l361 lab=svt}
 C {lab_pin.sym} 500 7060 0 0 {name=l362 lab=vdd}
 C {lab_pin.sym} 540 7090 0 1 {name=l363 lab=vss}
 C {lab_pin.sym} 540 7060 0 1 {name=l364 lab=vss}
-T {triode, about 2 kOhm at tt} 580 7000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7060 0 0 {name=MNPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7030 0 1 {name=l365 lab=vint}
-C {lab_pin.sym} 920 7060 0 0 {name=l366 lab=hold}
-C {lab_pin.sym} 960 7090 0 1 {name=l367 lab=vpre}
-C {lab_pin.sym} 960 7060 0 1 {name=l368 lab=vss}
-T {wide, vint sits mid-rail where both halves conduct weakly at cold} 1000 7000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 7220 0 0 {name=MPPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 7250 0 1 {name=l369 lab=vint}
-C {lab_pin.sym} 80 7220 0 0 {name=l370 lab=holdb}
-C {lab_pin.sym} 120 7190 0 1 {name=l371 lab=vpre}
-C {lab_pin.sym} 120 7220 0 1 {name=l372 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7220 0 0 {name=MNPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7190 0 1 {name=l373 lab=vctl}
-C {lab_pin.sym} 500 7220 0 0 {name=l374 lab=hold}
-C {lab_pin.sym} 540 7250 0 1 {name=l375 lab=vpre}
-C {lab_pin.sym} 540 7220 0 1 {name=l376 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 7220 0 0 {name=MPPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 7250 0 1 {name=l377 lab=vctl}
-C {lab_pin.sym} 920 7220 0 0 {name=l378 lab=holdb}
-C {lab_pin.sym} 960 7190 0 1 {name=l379 lab=vpre}
-C {lab_pin.sym} 960 7220 0 1 {name=l380 lab=vdd}
-T {tail drive, set by vctl alone so that an iref step does not reach the tail} 0 7380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 7480 0 0 {name=MNV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 7450 0 1 {name=l381 lab=s}
-C {lab_pin.sym} 80 7480 0 0 {name=l382 lab=vctl}
-C {lab_pin.sym} 120 7510 0 1 {name=l383 lab=sv}
-C {lab_pin.sym} 120 7480 0 1 {name=l384 lab=vss}
-T {7 to 10 uA at the preset, 5 to 8.5 uA at regulation} 160 7420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 7480 0 0 {name=RV w=0.5u l=19.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 7450 0 1 {name=l385 lab=sv}
-C {lab_pin.sym} 940 7510 0 1 {name=l386 lab=vss}
-T {10 kOhm} 1000 7420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7480 0 0 {name=MPSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 7510 0 1 {name=l387 lab=s}
-C {lab_pin.sym} 1340 7480 0 0 {name=l388 lab=s}
-C {lab_pin.sym} 1380 7450 0 1 {name=l389 lab=vdd}
-C {lab_pin.sym} 1380 7480 0 1 {name=l390 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 100 7640 0 0 {name=CS model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 7610 0 1 {name=l391 lab=s}
-C {lab_pin.sym} 100 7670 0 1 {name=l392 lab=vdd}
-T {1 pF} 160 7580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 7640 0 0 {name=MPSC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 7670 0 1 {name=l393 lab=vtail}
-C {lab_pin.sym} 500 7640 0 0 {name=l394 lab=s}
-C {lab_pin.sym} 540 7610 0 1 {name=l395 lab=vdd}
-C {lab_pin.sym} 540 7640 0 1 {name=l396 lab=vdd}
-T {1:2 into the master} 580 7580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7640 0 0 {name=MNTM l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7610 0 1 {name=l397 lab=vtail}
-C {lab_pin.sym} 920 7640 0 0 {name=l398 lab=vtail}
-C {lab_pin.sym} 960 7670 0 1 {name=l399 lab=vss}
-C {lab_pin.sym} 960 7640 0 1 {name=l400 lab=vss}
-T {tail master, one tail unit} 1000 7580 0 0 0.2 0.2 {}
-T {rails while en is low} 0 7800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 7900 0 0 {name=MNX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 7870 0 1 {name=l401 lab=vr}
-C {lab_pin.sym} 80 7900 0 0 {name=l402 lab=enb}
-C {lab_pin.sym} 120 7930 0 1 {name=l403 lab=vss}
-C {lab_pin.sym} 120 7900 0 1 {name=l404 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 7900 0 0 {name=MNX16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 7870 0 1 {name=l405 lab=ism}
-C {lab_pin.sym} 500 7900 0 0 {name=l406 lab=enb}
-C {lab_pin.sym} 540 7930 0 1 {name=l407 lab=vss}
-C {lab_pin.sym} 540 7900 0 1 {name=l408 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 7900 0 0 {name=MNX2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 7870 0 1 {name=l409 lab=pt}
-C {lab_pin.sym} 920 7900 0 0 {name=l410 lab=enb}
-C {lab_pin.sym} 960 7930 0 1 {name=l411 lab=vss}
-C {lab_pin.sym} 960 7900 0 1 {name=l412 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7900 0 0 {name=MPX3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 7930 0 1 {name=l413 lab=vt}
-C {lab_pin.sym} 1340 7900 0 0 {name=l414 lab=en}
-C {lab_pin.sym} 1380 7870 0 1 {name=l415 lab=vdd}
-C {lab_pin.sym} 1380 7900 0 1 {name=l416 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 8060 0 0 {name=MNX4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 8030 0 1 {name=l417 lab=pcs}
-C {lab_pin.sym} 80 8060 0 0 {name=l418 lab=enb}
-C {lab_pin.sym} 120 8090 0 1 {name=l419 lab=vss}
-C {lab_pin.sym} 120 8060 0 1 {name=l420 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 8060 0 0 {name=MNX5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 8030 0 1 {name=l421 lab=dnm}
-C {lab_pin.sym} 500 8060 0 0 {name=l422 lab=enb}
-C {lab_pin.sym} 540 8090 0 1 {name=l423 lab=vss}
-C {lab_pin.sym} 540 8060 0 1 {name=l424 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 8060 0 0 {name=MPX6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 8090 0 1 {name=l425 lab=ncs}
-C {lab_pin.sym} 920 8060 0 0 {name=l426 lab=en}
-C {lab_pin.sym} 960 8030 0 1 {name=l427 lab=vdd}
-C {lab_pin.sym} 960 8060 0 1 {name=l428 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 8060 0 0 {name=MPX7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 8090 0 1 {name=l429 lab=dpm}
-C {lab_pin.sym} 1340 8060 0 0 {name=l430 lab=en}
-C {lab_pin.sym} 1380 8030 0 1 {name=l431 lab=vdd}
-C {lab_pin.sym} 1380 8060 0 1 {name=l432 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 8220 0 0 {name=MPX14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 8250 0 1 {name=l433 lab=dpd}
-C {lab_pin.sym} 80 8220 0 0 {name=l434 lab=en}
-C {lab_pin.sym} 120 8190 0 1 {name=l435 lab=vdd}
-C {lab_pin.sym} 120 8220 0 1 {name=l436 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 8220 0 0 {name=MNX15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 8190 0 1 {name=l437 lab=dnu}
-C {lab_pin.sym} 500 8220 0 0 {name=l438 lab=enb}
-C {lab_pin.sym} 540 8250 0 1 {name=l439 lab=vss}
-C {lab_pin.sym} 540 8220 0 1 {name=l440 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 8220 0 0 {name=MNX8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 8190 0 1 {name=l441 lab=vpre}
-C {lab_pin.sym} 920 8220 0 0 {name=l442 lab=enb}
-C {lab_pin.sym} 960 8250 0 1 {name=l443 lab=vss}
-C {lab_pin.sym} 960 8220 0 1 {name=l444 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 8220 0 0 {name=MNX9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 8190 0 1 {name=l445 lab=ncode}
-C {lab_pin.sym} 1340 8220 0 0 {name=l446 lab=enb}
-C {lab_pin.sym} 1380 8250 0 1 {name=l447 lab=vss}
-C {lab_pin.sym} 1380 8220 0 1 {name=l448 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 8380 0 0 {name=MPX10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 8410 0 1 {name=l449 lab=s}
-C {lab_pin.sym} 80 8380 0 0 {name=l450 lab=en}
-C {lab_pin.sym} 120 8350 0 1 {name=l451 lab=vdd}
-C {lab_pin.sym} 120 8380 0 1 {name=l452 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 8380 0 0 {name=MPX11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 8410 0 1 {name=l453 lab=pp}
-C {lab_pin.sym} 500 8380 0 0 {name=l454 lab=en}
-C {lab_pin.sym} 540 8350 0 1 {name=l455 lab=vdd}
-C {lab_pin.sym} 540 8380 0 1 {name=l456 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 8380 0 0 {name=MNX12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 8350 0 1 {name=l457 lab=vtail}
-C {lab_pin.sym} 920 8380 0 0 {name=l458 lab=enb}
-C {lab_pin.sym} 960 8410 0 1 {name=l459 lab=vss}
-C {lab_pin.sym} 960 8380 0 1 {name=l460 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 8380 0 0 {name=MNX13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 8350 0 1 {name=l461 lab=rep2}
-C {lab_pin.sym} 1340 8380 0 0 {name=l462 lab=enb}
-C {lab_pin.sym} 1380 8410 0 1 {name=l463 lab=vss}
-C {lab_pin.sym} 1380 8380 0 1 {name=l464 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 8540 0 0 {name=MNX17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 8510 0 1 {name=l465 lab=qb}
-C {lab_pin.sym} 80 8540 0 0 {name=l466 lab=enb}
-C {lab_pin.sym} 120 8570 0 1 {name=l467 lab=vss}
-C {lab_pin.sym} 120 8540 0 1 {name=l468 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 8540 0 0 {name=MPX18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 8570 0 1 {name=l469 lab=qp}
-C {lab_pin.sym} 500 8540 0 0 {name=l470 lab=en}
-C {lab_pin.sym} 540 8510 0 1 {name=l471 lab=vdd}
-C {lab_pin.sym} 540 8540 0 1 {name=l472 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 8540 0 0 {name=MNX19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 8510 0 1 {name=l473 lab=qn}
-C {lab_pin.sym} 920 8540 0 0 {name=l474 lab=enb}
-C {lab_pin.sym} 960 8570 0 1 {name=l475 lab=vss}
-C {lab_pin.sym} 960 8540 0 1 {name=l476 lab=vss}
+T {triode, about 3 kOhm at tt, so the preset sits over the drawn core's regulated tail at slow} 580 7000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 7220 0 0 {name=MNPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 7190 0 1 {name=l365 lab=vint}
+C {lab_pin.sym} 80 7220 0 0 {name=l366 lab=hold}
+C {lab_pin.sym} 120 7250 0 1 {name=l367 lab=vpre}
+C {lab_pin.sym} 120 7220 0 1 {name=l368 lab=vss}
+T {wide, vint sits mid-rail where both halves conduct weakly at cold} 160 7160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 7220 0 0 {name=MPPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 7250 0 1 {name=l369 lab=vint}
+C {lab_pin.sym} 920 7220 0 0 {name=l370 lab=holdb}
+C {lab_pin.sym} 960 7190 0 1 {name=l371 lab=vpre}
+C {lab_pin.sym} 960 7220 0 1 {name=l372 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 7220 0 0 {name=MNPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 7190 0 1 {name=l373 lab=vctl}
+C {lab_pin.sym} 1340 7220 0 0 {name=l374 lab=hold}
+C {lab_pin.sym} 1380 7250 0 1 {name=l375 lab=vpre}
+C {lab_pin.sym} 1380 7220 0 1 {name=l376 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 7380 0 0 {name=MPPC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 7410 0 1 {name=l377 lab=vctl}
+C {lab_pin.sym} 80 7380 0 0 {name=l378 lab=holdb}
+C {lab_pin.sym} 120 7350 0 1 {name=l379 lab=vpre}
+C {lab_pin.sym} 120 7380 0 1 {name=l380 lab=vdd}
+T {tail drive, set by vctl alone so that an iref step does not reach the tail} 0 7540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 7640 0 0 {name=MNV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 7610 0 1 {name=l381 lab=s}
+C {lab_pin.sym} 80 7640 0 0 {name=l382 lab=vctl}
+C {lab_pin.sym} 120 7670 0 1 {name=l383 lab=sv}
+C {lab_pin.sym} 120 7640 0 1 {name=l384 lab=vss}
+T {7 to 10 uA at the preset, 5 to 8.5 uA at regulation} 160 7580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 7640 0 0 {name=RV w=0.5u l=19.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 7610 0 1 {name=l385 lab=sv}
+C {lab_pin.sym} 940 7670 0 1 {name=l386 lab=vss}
+T {10 kOhm} 1000 7580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 7640 0 0 {name=MPSD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 7670 0 1 {name=l387 lab=s}
+C {lab_pin.sym} 1340 7640 0 0 {name=l388 lab=s}
+C {lab_pin.sym} 1380 7610 0 1 {name=l389 lab=vdd}
+C {lab_pin.sym} 1380 7640 0 1 {name=l390 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 100 7800 0 0 {name=CS model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 7770 0 1 {name=l391 lab=s}
+C {lab_pin.sym} 100 7830 0 1 {name=l392 lab=vdd}
+T {1 pF} 160 7740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 7800 0 0 {name=MPSC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 7830 0 1 {name=l393 lab=vtail}
+C {lab_pin.sym} 500 7800 0 0 {name=l394 lab=s}
+C {lab_pin.sym} 540 7770 0 1 {name=l395 lab=vdd}
+C {lab_pin.sym} 540 7800 0 1 {name=l396 lab=vdd}
+T {1:2 into the master} 580 7740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 7800 0 0 {name=MNTM l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 7770 0 1 {name=l397 lab=vtail}
+C {lab_pin.sym} 920 7800 0 0 {name=l398 lab=vtail}
+C {lab_pin.sym} 960 7830 0 1 {name=l399 lab=vss}
+C {lab_pin.sym} 960 7800 0 1 {name=l400 lab=vss}
+T {tail master, one tail unit} 1000 7740 0 0 0.2 0.2 {}
+T {rails while en is low} 0 7960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 8060 0 0 {name=MNX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 8030 0 1 {name=l401 lab=vr}
+C {lab_pin.sym} 80 8060 0 0 {name=l402 lab=enb}
+C {lab_pin.sym} 120 8090 0 1 {name=l403 lab=vss}
+C {lab_pin.sym} 120 8060 0 1 {name=l404 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 8060 0 0 {name=MNX16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 8030 0 1 {name=l405 lab=ism}
+C {lab_pin.sym} 500 8060 0 0 {name=l406 lab=enb}
+C {lab_pin.sym} 540 8090 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 540 8060 0 1 {name=l408 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 8060 0 0 {name=MNX2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 8030 0 1 {name=l409 lab=pt}
+C {lab_pin.sym} 920 8060 0 0 {name=l410 lab=enb}
+C {lab_pin.sym} 960 8090 0 1 {name=l411 lab=vss}
+C {lab_pin.sym} 960 8060 0 1 {name=l412 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 8060 0 0 {name=MPX3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 8090 0 1 {name=l413 lab=vt}
+C {lab_pin.sym} 1340 8060 0 0 {name=l414 lab=en}
+C {lab_pin.sym} 1380 8030 0 1 {name=l415 lab=vdd}
+C {lab_pin.sym} 1380 8060 0 1 {name=l416 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 8220 0 0 {name=MNX4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 8190 0 1 {name=l417 lab=pcs}
+C {lab_pin.sym} 80 8220 0 0 {name=l418 lab=enb}
+C {lab_pin.sym} 120 8250 0 1 {name=l419 lab=vss}
+C {lab_pin.sym} 120 8220 0 1 {name=l420 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 8220 0 0 {name=MNX5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 8190 0 1 {name=l421 lab=dnm}
+C {lab_pin.sym} 500 8220 0 0 {name=l422 lab=enb}
+C {lab_pin.sym} 540 8250 0 1 {name=l423 lab=vss}
+C {lab_pin.sym} 540 8220 0 1 {name=l424 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 8220 0 0 {name=MPX6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 8250 0 1 {name=l425 lab=ncs}
+C {lab_pin.sym} 920 8220 0 0 {name=l426 lab=en}
+C {lab_pin.sym} 960 8190 0 1 {name=l427 lab=vdd}
+C {lab_pin.sym} 960 8220 0 1 {name=l428 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 8220 0 0 {name=MPX7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 8250 0 1 {name=l429 lab=dpm}
+C {lab_pin.sym} 1340 8220 0 0 {name=l430 lab=en}
+C {lab_pin.sym} 1380 8190 0 1 {name=l431 lab=vdd}
+C {lab_pin.sym} 1380 8220 0 1 {name=l432 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 8380 0 0 {name=MPX14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 8410 0 1 {name=l433 lab=dpd}
+C {lab_pin.sym} 80 8380 0 0 {name=l434 lab=en}
+C {lab_pin.sym} 120 8350 0 1 {name=l435 lab=vdd}
+C {lab_pin.sym} 120 8380 0 1 {name=l436 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 8380 0 0 {name=MNX15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 8350 0 1 {name=l437 lab=dnu}
+C {lab_pin.sym} 500 8380 0 0 {name=l438 lab=enb}
+C {lab_pin.sym} 540 8410 0 1 {name=l439 lab=vss}
+C {lab_pin.sym} 540 8380 0 1 {name=l440 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 8380 0 0 {name=MNX8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 8350 0 1 {name=l441 lab=vpre}
+C {lab_pin.sym} 920 8380 0 0 {name=l442 lab=enb}
+C {lab_pin.sym} 960 8410 0 1 {name=l443 lab=vss}
+C {lab_pin.sym} 960 8380 0 1 {name=l444 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 8380 0 0 {name=MNX9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 8350 0 1 {name=l445 lab=ncode}
+C {lab_pin.sym} 1340 8380 0 0 {name=l446 lab=enb}
+C {lab_pin.sym} 1380 8410 0 1 {name=l447 lab=vss}
+C {lab_pin.sym} 1380 8380 0 1 {name=l448 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 8540 0 0 {name=MPX10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 8570 0 1 {name=l449 lab=s}
+C {lab_pin.sym} 80 8540 0 0 {name=l450 lab=en}
+C {lab_pin.sym} 120 8510 0 1 {name=l451 lab=vdd}
+C {lab_pin.sym} 120 8540 0 1 {name=l452 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 8540 0 0 {name=MPX11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 8570 0 1 {name=l453 lab=pp}
+C {lab_pin.sym} 500 8540 0 0 {name=l454 lab=en}
+C {lab_pin.sym} 540 8510 0 1 {name=l455 lab=vdd}
+C {lab_pin.sym} 540 8540 0 1 {name=l456 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 8540 0 0 {name=MNX12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 8510 0 1 {name=l457 lab=vtail}
+C {lab_pin.sym} 920 8540 0 0 {name=l458 lab=enb}
+C {lab_pin.sym} 960 8570 0 1 {name=l459 lab=vss}
+C {lab_pin.sym} 960 8540 0 1 {name=l460 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 8540 0 0 {name=MNX13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 8510 0 1 {name=l461 lab=rep2}
+C {lab_pin.sym} 1340 8540 0 0 {name=l462 lab=enb}
+C {lab_pin.sym} 1380 8570 0 1 {name=l463 lab=vss}
+C {lab_pin.sym} 1380 8540 0 1 {name=l464 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 8700 0 0 {name=MNX17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 8670 0 1 {name=l465 lab=qb}
+C {lab_pin.sym} 80 8700 0 0 {name=l466 lab=enb}
+C {lab_pin.sym} 120 8730 0 1 {name=l467 lab=vss}
+C {lab_pin.sym} 120 8700 0 1 {name=l468 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 8700 0 0 {name=MPX18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 8730 0 1 {name=l469 lab=qp}
+C {lab_pin.sym} 500 8700 0 0 {name=l470 lab=en}
+C {lab_pin.sym} 540 8670 0 1 {name=l471 lab=vdd}
+C {lab_pin.sym} 540 8700 0 1 {name=l472 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 8700 0 0 {name=MNX19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 8670 0 1 {name=l473 lab=qn}
+C {lab_pin.sym} 920 8700 0 0 {name=l474 lab=enb}
+C {lab_pin.sym} 960 8730 0 1 {name=l475 lab=vss}
+C {lab_pin.sym} 960 8700 0 1 {name=l476 lab=vss}
