@@ -170,27 +170,26 @@ lappend rows $ring
 lappend rows {dummy:core:c1a core:c2a core:c1a core:c2b core:c1b core:c2c dummy:core:c1a}
 lappend rows $ring
 
-# The cdu's bias caps and resistors, just below the devices they bias
-lappend rows {cdu:CBR cdu:CBK cdu:CBP cdu:CBN}
-lappend rows {cdu:RBR cdu:RBK cdu:RBP cdu:RBN}
+# The cdu's bias caps and resistors and the input damping, just below the devices they serve
+lappend rows {cdu:CBR cdu:CBK cdu:CBP cdu:CBN cdu:CDP/2 cdu:CDP/2 cdu:CDN}
+lappend rows {cdu:RBR cdu:RBK cdu:RBP cdu:RBN cdu:RDP cdu:RDN}
 
 # nref copies of the cdu's input sinks, with dummies
 lappend rows {dummy:cdu:MSP cdu:MSP cdu:MSX cdu:MBPN cdu:MSN dummy:cdu:MSN}
 
-# cdu input cascodes with their amplifiers' current sources, keys and loads, each gate
-# node (gp, gn) kept within a few devices, since wiring there slows the cascode loops.
-# Both gate nodes rise, so the row is raised.
+# cdu input cascodes with their amplifiers, each amplifier's input pair in its own well
+# beside its current source and key, so the fold node (fap, fan) is one short track in
+# the channel above. The gate nodes (gp, gn) stay within a few devices, since wiring
+# there slows the cascode loops. Both rise, so the row is raised.
 lappend rows {
-    raised cdu:MFP cdu:MKP cdu:MLP cdu:MXA cdu:MCP cdu:MCN cdu:MXB cdu:MLN cdu:MKN cdu:MFN
+    raised dummy:cdu:MAP1 cdu:MAP1/2 cdu:MAP2 cdu:MAP1/2 dummy:cdu:MAP1
+    cdu:MFP cdu:MKP cdu:MLP cdu:MXA cdu:MCP cdu:MCN cdu:MXB cdu:MLN cdu:MKN cdu:MFN
+    dummy:cdu:MAN1 cdu:MAN1/2 cdu:MAN2 cdu:MAN1/2 dummy:cdu:MAN1
     cdu:MBKD cdu:MBND cdu:MEN cdu:MXN cdu:MXK
 }
 
-# cdu input stages in their own wells, their pref sources, and the bias diodes
-lappend rows {
-    dummy:cdu:MAP1 cdu:MAP1/2 cdu:MAP2 cdu:MAP1/2 dummy:cdu:MAP1
-    dummy:cdu:MAN1 cdu:MAN1/2 cdu:MAN2 cdu:MAN1/2 dummy:cdu:MAN1
-    cdu:MTP cdu:MTN cdu:MBR cdu:MBK cdu:MBNP cdu:MBPD cdu:MEP cdu:MXP
-}
+# The amplifiers' pref sources and the bias diodes
+lappend rows {cdu:MTP cdu:MTN cdu:MBR cdu:MBK cdu:MBNP cdu:MBPD cdu:MEP cdu:MXP}
 
 # gnf mirror, the master MNF1 in the middle of its copies
 lappend rows {
@@ -222,6 +221,10 @@ lappend rows {flipped cdu:CSP/4 cdu:CSP/4 cdu:CSP/4 cdu:CSP/4}
 lappend rows {flipped cdu:CSN/4 cdu:CSN/4 cdu:CSN/4 cdu:CSN/4}
 
 set ports $core_ports
+
+# The fold keys take their sources up with their drains, beside the pair drains and the
+# current sources on the fold node
+set rising {cdu:MKP cdu:MKN}
 
 # Resolve the rows into device entries: {name n|p finger_w l nf d g s b},
 # {name r w l r1 r2} and {name c side top bottom flipped}
@@ -266,7 +269,8 @@ foreach row $rows {
                     lappend entries [list D$tag $type $width [value $params l] 1 $bulk $bulk $bulk $bulk]
                 } else {
                     lappend entries [list $tag $type $width [value $params l] \
-                        [expr {$fingers / $parts}] $drain $gate $source $bulk]
+                        [expr {$fingers / $parts}] $drain $gate $source $bulk \
+                        [expr {[lsearch -exact $rising $item] >= 0}]]
                 }
             }
             cap_cmim {
@@ -330,8 +334,8 @@ foreach item [lsort [array names netlist]] {
 # Every terminal rises or falls on a metal3 strap to a metal4 track of its net in the
 # channel above or below its row. Drains, sources, resistor tops and cap top plates rise,
 # and gates, rings, resistor bottoms and cap bottom plates fall, except that wide
-# multi-finger devices take their gates up and their sources down, and a flipped cap row
-# turns its plates round. Nets with more than one track, and the ports, join their
+# multi-finger devices (other than the rising ones) take their gates up and their sources
+# down, and a flipped cap row turns its plates round. Nets with more than one track, and the ports, join their
 # tracks on a metal5 spine.
 
 set pitch 0.6
@@ -380,7 +384,7 @@ proc device {entry} {
     set extras {}
     switch $type {
         n - p {
-            lassign $entry name type width length count drain gate source bulk
+            lassign $entry name type width length count drain gate source bulk rise
             set width [format %.2f $width]
             set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
             set params [list w $width l $length nf $count guard 1]
@@ -392,7 +396,7 @@ proc device {entry} {
             # lower part, and the two leave the row on opposite sides, so drain and source
             # metal do not run side by side. The gate then leaves from above.
             set narrow [expr {$count == 1 && $width < 0.78}]
-            set split [expr {$count >= 2 && $width >= 2.0}]
+            set split [expr {$count >= 2 && $width >= 2.0 && $rise ne "1"}]
             if {$split && $length >= 0.42} {
                 lappend params viasrc 40 viadrn 40
                 set drain_y [expr {round((0.2 * ($width - 0.06) - 0.15) * 100.0) / 100.0}]
