@@ -92,256 +92,257 @@ C {lab_pin.sym} 80 1080 0 0 {name=l38 lab=pref}
 C {lab_pin.sym} 120 1050 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 120 1080 0 1 {name=l40 lab=vdd}
 T {60 uA tail, six pref units} 160 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1080 0 0 {name=MAP1 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1080 0 0 {name=MAP1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1110 0 1 {name=l41 lab=fap}
 C {lab_pin.sym} 500 1080 0 0 {name=l42 lab=p}
 C {lab_pin.sym} 540 1050 0 1 {name=l43 lab=sap}
 C {lab_pin.sym} 540 1080 0 1 {name=l44 lab=sap}
-T {40 uA, in a well of its own, narrower than MAN1 for the p loop margin} 580 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1080 0 0 {name=MAP2 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1110 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 1340 1080 0 0 {name=l46 lab=vri}
-C {lab_pin.sym} 1380 1050 0 1 {name=l47 lab=sap}
-C {lab_pin.sym} 1380 1080 0 1 {name=l48 lab=sap}
-T {20 uA at MAP1's density} 1420 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1240 0 0 {name=CSP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 1210 0 1 {name=l49 lab=sap}
-C {lab_pin.sym} 100 1270 0 1 {name=l50 lab=vdd}
-T {5 pF, holds the tail node so MAP1 works with its full gm above about 20 MHz} 160 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 1240 0 0 {name=MFP l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 1210 0 1 {name=l51 lab=fap}
-C {lab_pin.sym} 920 1240 0 0 {name=l52 lab=nref}
-C {lab_pin.sym} 960 1270 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 960 1240 0 1 {name=l54 lab=vss}
-T {60 uA, six nref units, so the fold takes 40 uA from MAP1} 1000 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=MKP l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1370 0 1 {name=l55 lab=gpa}
-C {lab_pin.sym} 80 1400 0 0 {name=l56 lab=vkn}
-C {lab_pin.sym} 120 1430 0 1 {name=l57 lab=fap}
-C {lab_pin.sym} 120 1400 0 1 {name=l58 lab=vss}
-T {fold cascode, 20 uA} 160 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MLP l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1430 0 1 {name=l59 lab=gpa}
-C {lab_pin.sym} 500 1400 0 0 {name=l60 lab=pref}
-C {lab_pin.sym} 540 1370 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 540 1400 0 1 {name=l62 lab=vdd}
-T {20 uA load, shorter than the unit and with its drain between the fingers for a light output node} 580 1340 0 0 0.2 0.2 {}
-T {n regulating amplifier} 0 1560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1660 0 0 {name=MTN l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1690 0 1 {name=l63 lab=san}
-C {lab_pin.sym} 80 1660 0 0 {name=l64 lab=pref}
-C {lab_pin.sym} 120 1630 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 120 1660 0 1 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1660 0 0 {name=MAN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1690 0 1 {name=l67 lab=fan}
-C {lab_pin.sym} 500 1660 0 0 {name=l68 lab=n}
-C {lab_pin.sym} 540 1630 0 1 {name=l69 lab=san}
-C {lab_pin.sym} 540 1660 0 1 {name=l70 lab=san}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1660 0 0 {name=MAN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1690 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 920 1660 0 0 {name=l72 lab=vri}
-C {lab_pin.sym} 960 1630 0 1 {name=l73 lab=san}
-C {lab_pin.sym} 960 1660 0 1 {name=l74 lab=san}
-C {sg13g2_pr/cap_cmim.sym} 1360 1660 0 0 {name=CSN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 1630 0 1 {name=l75 lab=san}
-C {lab_pin.sym} 1360 1690 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1820 0 0 {name=MFN l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1790 0 1 {name=l77 lab=fan}
-C {lab_pin.sym} 80 1820 0 0 {name=l78 lab=nref}
-C {lab_pin.sym} 120 1850 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 120 1820 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1820 0 0 {name=MKN l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1790 0 1 {name=l81 lab=gna}
-C {lab_pin.sym} 500 1820 0 0 {name=l82 lab=vkn}
-C {lab_pin.sym} 540 1850 0 1 {name=l83 lab=fan}
-C {lab_pin.sym} 540 1820 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1820 0 0 {name=MLN l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1850 0 1 {name=l85 lab=gna}
-C {lab_pin.sym} 920 1820 0 0 {name=l86 lab=pref}
-C {lab_pin.sym} 960 1790 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 960 1820 0 1 {name=l88 lab=vdd}
-T {input damping, a lossy shunt that halves the cascode loops' gain above about 100 MHz} 0 1980 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 100 2080 0 0 {name=RDP w=1u l=7.7u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 2050 0 1 {name=l89 lab=p}
-C {lab_pin.sym} 100 2110 0 1 {name=l90 lab=dmp}
-T {2 kOhm, near 1/gm of MCP at cold, so the p loop crosses near 450 MHz at every corner} 160 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2240 0 0 {name=CDP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2210 0 1 {name=l91 lab=dmp}
-C {lab_pin.sym} 100 2270 0 1 {name=l92 lab=vss}
-T {2 pF, puts the shunt's zero near 40 MHz, well under the loop's crossover} 160 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 2240 0 0 {name=RDN w=1u l=5.8u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 2210 0 1 {name=l93 lab=n}
-C {lab_pin.sym} 940 2270 0 1 {name=l94 lab=dmn}
-T {1.5 kOhm, the n loop already has the rtrim array's own loss} 1000 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2400 0 0 {name=CDN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2370 0 1 {name=l95 lab=dmn}
-C {lab_pin.sym} 100 2430 0 1 {name=l96 lab=vss}
-T {1 pF} 160 2340 0 0 0.2 0.2 {}
-T {p flip} 0 2560 0 0 0.3 0.3 {}
-T {cold stack: PMOS copy 0.21 + cascode 0.34 + flip 0.53 = 1.08 V} 1720 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2660 0 0 {name=MPF1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 2690 0 1 {name=l97 lab=af}
-C {lab_pin.sym} 80 2660 0 0 {name=l98 lab=dp}
-C {lab_pin.sym} 120 2630 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 120 2660 0 1 {name=l100 lab=vdd}
-T {copy of the p master, 3 um2, 1.4 %} 160 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 2660 0 0 {name=MPF2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 2690 0 1 {name=l101 lab=gnf}
-C {lab_pin.sym} 920 2660 0 0 {name=l102 lab=vcp}
-C {lab_pin.sym} 960 2630 0 1 {name=l103 lab=af}
-C {lab_pin.sym} 960 2660 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2660 0 0 {name=MNF1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2630 0 1 {name=l105 lab=bf}
-C {lab_pin.sym} 1340 2660 0 0 {name=l106 lab=gnf}
-C {lab_pin.sym} 1380 2690 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1380 2660 0 1 {name=l108 lab=vss}
-T {flip master, 2 um2, 2.7 %} 1420 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2820 0 0 {name=MNF2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2790 0 1 {name=l109 lab=gnf}
-C {lab_pin.sym} 80 2820 0 0 {name=l110 lab=vcn}
-C {lab_pin.sym} 120 2850 0 1 {name=l111 lab=bf}
-C {lab_pin.sym} 120 2820 0 1 {name=l112 lab=vss}
-T {low-voltage cascode} 160 2760 0 0 0.2 0.2 {}
-T {z output} 0 2980 0 0 0.3 0.3 {}
-T {cold stack: PMOS 0.20 + 0.20, z 0.68, NMOS 0.41 + 0.27 = 1.08 V} 1720 3000 0 0 0.2 0.2 {}
-T {z swings 0.12 V at cold, so MPZ2 runs into triode at the top of the swing} 1720 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3080 0 0 {name=MPZ1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3110 0 1 {name=l113 lab=az}
-C {lab_pin.sym} 80 3080 0 0 {name=l114 lab=dn}
-C {lab_pin.sym} 120 3050 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 120 3080 0 1 {name=l116 lab=vdd}
-T {n copy, 3 um2, 1.4 %} 160 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3080 0 0 {name=MPZ2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 3110 0 1 {name=l117 lab=z}
-C {lab_pin.sym} 500 3080 0 0 {name=l118 lab=vcp}
-C {lab_pin.sym} 540 3050 0 1 {name=l119 lab=az}
-C {lab_pin.sym} 540 3080 0 1 {name=l120 lab=vdd}
-T {cascode at the master's Vds} 580 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3080 0 0 {name=MNZ1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3050 0 1 {name=l121 lab=bz}
-C {lab_pin.sym} 920 3080 0 0 {name=l122 lab=gnf}
-C {lab_pin.sym} 960 3110 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 960 3080 0 1 {name=l124 lab=vss}
-T {p copy, 2 um2, 2.7 %} 1000 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3080 0 0 {name=MNZ2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 3050 0 1 {name=l125 lab=z}
-C {lab_pin.sym} 1340 3080 0 0 {name=l126 lab=vcn}
-C {lab_pin.sym} 1380 3110 0 1 {name=l127 lab=bz}
-C {lab_pin.sym} 1380 3080 0 1 {name=l128 lab=vss}
-T {cascode at the master's Vds} 1420 3020 0 0 0.2 0.2 {}
-T {input reference} 0 3240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3340 0 0 {name=MBR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3370 0 1 {name=l129 lab=vri}
-C {lab_pin.sym} 80 3340 0 0 {name=l130 lab=pref}
-C {lab_pin.sym} 120 3310 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 120 3340 0 1 {name=l132 lab=vdd}
-T {5 uA} 160 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3340 0 0 {name=RBR w=0.5u l=100u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3310 0 1 {name=l133 lab=vri}
-C {lab_pin.sym} 520 3370 0 1 {name=l134 lab=vss}
-T {52 kOhm, p and n near 0.27 V} 580 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 3340 0 0 {name=CBR model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 3310 0 1 {name=l135 lab=vri}
-C {lab_pin.sym} 1360 3370 0 1 {name=l136 lab=vss}
-T {1 pF} 1420 3280 0 0 0.2 0.2 {}
-T {fold cascode bias} 0 3500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3600 0 0 {name=MBK l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3630 0 1 {name=l137 lab=vkn}
-C {lab_pin.sym} 80 3600 0 0 {name=l138 lab=pref}
-C {lab_pin.sym} 120 3570 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 120 3600 0 1 {name=l140 lab=vdd}
+T {40 uA, in a well of its own, as wide as MAN1 for rin_p now that RDP and CDP hold the loop margin} 580 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1240 0 0 {name=MAP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1270 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 80 1240 0 0 {name=l46 lab=vri}
+C {lab_pin.sym} 120 1210 0 1 {name=l47 lab=sap}
+C {lab_pin.sym} 120 1240 0 1 {name=l48 lab=sap}
+T {20 uA at MAP1's density} 160 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1240 0 0 {name=CSP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1210 0 1 {name=l49 lab=sap}
+C {lab_pin.sym} 520 1270 0 1 {name=l50 lab=vdd}
+T {5 pF, holds the tail node so MAP1 works with its full gm above about 20 MHz} 580 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=MFP l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1370 0 1 {name=l51 lab=fap}
+C {lab_pin.sym} 80 1400 0 0 {name=l52 lab=nref}
+C {lab_pin.sym} 120 1430 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 120 1400 0 1 {name=l54 lab=vss}
+T {60 uA, six nref units, so the fold takes 40 uA from MAP1} 160 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1400 0 0 {name=MKP l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1370 0 1 {name=l55 lab=gpa}
+C {lab_pin.sym} 920 1400 0 0 {name=l56 lab=vkn}
+C {lab_pin.sym} 960 1430 0 1 {name=l57 lab=fap}
+C {lab_pin.sym} 960 1400 0 1 {name=l58 lab=vss}
+T {fold cascode, 20 uA} 1000 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1560 0 0 {name=MLP l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1590 0 1 {name=l59 lab=gpa}
+C {lab_pin.sym} 80 1560 0 0 {name=l60 lab=pref}
+C {lab_pin.sym} 120 1530 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 120 1560 0 1 {name=l62 lab=vdd}
+T {20 uA load, shorter than the unit and with its drain between the fingers for a light output node} 160 1500 0 0 0.2 0.2 {}
+T {n regulating amplifier} 0 1720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1820 0 0 {name=MTN l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1850 0 1 {name=l63 lab=san}
+C {lab_pin.sym} 80 1820 0 0 {name=l64 lab=pref}
+C {lab_pin.sym} 120 1790 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 120 1820 0 1 {name=l66 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1820 0 0 {name=MAN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1850 0 1 {name=l67 lab=fan}
+C {lab_pin.sym} 500 1820 0 0 {name=l68 lab=n}
+C {lab_pin.sym} 540 1790 0 1 {name=l69 lab=san}
+C {lab_pin.sym} 540 1820 0 1 {name=l70 lab=san}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1820 0 0 {name=MAN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1850 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 920 1820 0 0 {name=l72 lab=vri}
+C {lab_pin.sym} 960 1790 0 1 {name=l73 lab=san}
+C {lab_pin.sym} 960 1820 0 1 {name=l74 lab=san}
+C {sg13g2_pr/cap_cmim.sym} 1360 1820 0 0 {name=CSN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 1790 0 1 {name=l75 lab=san}
+C {lab_pin.sym} 1360 1850 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1980 0 0 {name=MFN l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1950 0 1 {name=l77 lab=fan}
+C {lab_pin.sym} 80 1980 0 0 {name=l78 lab=nref}
+C {lab_pin.sym} 120 2010 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 120 1980 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1980 0 0 {name=MKN l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1950 0 1 {name=l81 lab=gna}
+C {lab_pin.sym} 500 1980 0 0 {name=l82 lab=vkn}
+C {lab_pin.sym} 540 2010 0 1 {name=l83 lab=fan}
+C {lab_pin.sym} 540 1980 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1980 0 0 {name=MLN l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2010 0 1 {name=l85 lab=gna}
+C {lab_pin.sym} 920 1980 0 0 {name=l86 lab=pref}
+C {lab_pin.sym} 960 1950 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 960 1980 0 1 {name=l88 lab=vdd}
+T {input damping: above its corner the series RC is a resistive shunt on the input, which} 0 2140 0 0 0.3 0.3 {}
+T {lowers the cascode loop's gain there with little phase lag at the crossover} 0 2240 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 100 2340 0 0 {name=RDP w=1u l=4.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2310 0 1 {name=l89 lab=p}
+C {lab_pin.sym} 100 2370 0 1 {name=l90 lab=dmp}
+T {1.2 kOhm, under 1/gm of MCP, so the p loop crosses below 700 MHz, where the drawn core's fold and p wiring cost less phase} 160 2280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2500 0 0 {name=CDP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2470 0 1 {name=l91 lab=dmp}
+C {lab_pin.sym} 100 2530 0 1 {name=l92 lab=vss}
+T {2 pF, puts the shunt's corner near 65 MHz, just above the band where rin counts} 160 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 2500 0 0 {name=RDN w=1u l=5.8u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 2470 0 1 {name=l93 lab=n}
+C {lab_pin.sym} 940 2530 0 1 {name=l94 lab=dmn}
+T {1.5 kOhm, a lighter shunt than RDP since the rtrim array already loads n} 1000 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2660 0 0 {name=CDN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2630 0 1 {name=l95 lab=dmn}
+C {lab_pin.sym} 100 2690 0 1 {name=l96 lab=vss}
+T {1 pF, corner near 105 MHz} 160 2600 0 0 0.2 0.2 {}
+T {p flip} 0 2820 0 0 0.3 0.3 {}
+T {cold stack: PMOS copy 0.21 + cascode 0.34 + flip 0.53 = 1.08 V} 1720 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2920 0 0 {name=MPF1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2950 0 1 {name=l97 lab=af}
+C {lab_pin.sym} 80 2920 0 0 {name=l98 lab=dp}
+C {lab_pin.sym} 120 2890 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 120 2920 0 1 {name=l100 lab=vdd}
+T {copy of the p master, 3 um2, 1.4 %} 160 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2920 0 0 {name=MPF2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2950 0 1 {name=l101 lab=gnf}
+C {lab_pin.sym} 920 2920 0 0 {name=l102 lab=vcp}
+C {lab_pin.sym} 960 2890 0 1 {name=l103 lab=af}
+C {lab_pin.sym} 960 2920 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2920 0 0 {name=MNF1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2890 0 1 {name=l105 lab=bf}
+C {lab_pin.sym} 1340 2920 0 0 {name=l106 lab=gnf}
+C {lab_pin.sym} 1380 2950 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1380 2920 0 1 {name=l108 lab=vss}
+T {flip master, 2 um2, 2.7 %} 1420 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3080 0 0 {name=MNF2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3050 0 1 {name=l109 lab=gnf}
+C {lab_pin.sym} 80 3080 0 0 {name=l110 lab=vcn}
+C {lab_pin.sym} 120 3110 0 1 {name=l111 lab=bf}
+C {lab_pin.sym} 120 3080 0 1 {name=l112 lab=vss}
+T {low-voltage cascode} 160 3020 0 0 0.2 0.2 {}
+T {z output} 0 3240 0 0 0.3 0.3 {}
+T {cold stack: PMOS 0.20 + 0.20, z 0.68, NMOS 0.41 + 0.27 = 1.08 V} 1720 3260 0 0 0.2 0.2 {}
+T {z swings 0.12 V at cold, so MPZ2 runs into triode at the top of the swing} 1720 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3340 0 0 {name=MPZ1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3370 0 1 {name=l113 lab=az}
+C {lab_pin.sym} 80 3340 0 0 {name=l114 lab=dn}
+C {lab_pin.sym} 120 3310 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 120 3340 0 1 {name=l116 lab=vdd}
+T {n copy, 3 um2, 1.4 %} 160 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3340 0 0 {name=MPZ2 l=0.25u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3370 0 1 {name=l117 lab=z}
+C {lab_pin.sym} 500 3340 0 0 {name=l118 lab=vcp}
+C {lab_pin.sym} 540 3310 0 1 {name=l119 lab=az}
+C {lab_pin.sym} 540 3340 0 1 {name=l120 lab=vdd}
+T {cascode at the master's Vds} 580 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3340 0 0 {name=MNZ1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3310 0 1 {name=l121 lab=bz}
+C {lab_pin.sym} 920 3340 0 0 {name=l122 lab=gnf}
+C {lab_pin.sym} 960 3370 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 960 3340 0 1 {name=l124 lab=vss}
+T {p copy, 2 um2, 2.7 %} 1000 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3340 0 0 {name=MNZ2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 3310 0 1 {name=l125 lab=z}
+C {lab_pin.sym} 1340 3340 0 0 {name=l126 lab=vcn}
+C {lab_pin.sym} 1380 3370 0 1 {name=l127 lab=bz}
+C {lab_pin.sym} 1380 3340 0 1 {name=l128 lab=vss}
+T {cascode at the master's Vds} 1420 3280 0 0 0.2 0.2 {}
+T {input reference} 0 3500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3600 0 0 {name=MBR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3630 0 1 {name=l129 lab=vri}
+C {lab_pin.sym} 80 3600 0 0 {name=l130 lab=pref}
+C {lab_pin.sym} 120 3570 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 120 3600 0 1 {name=l132 lab=vdd}
 T {5 uA} 160 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3600 0 0 {name=RBK w=0.5u l=140u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3570 0 1 {name=l141 lab=vkn}
-C {lab_pin.sym} 520 3630 0 1 {name=l142 lab=vknd}
-T {73 kOhm, so MFP keeps 75 mV over Vdsat at ss, 125 C with low rppd, where rin_p peaks} 580 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 3760 0 0 {name=MBKD l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3730 0 1 {name=l143 lab=vknd}
-C {lab_pin.sym} 80 3760 0 0 {name=l144 lab=vknd}
-C {lab_pin.sym} 120 3790 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} 120 3760 0 1 {name=l146 lab=vss}
-T {a quarter of MKP} 160 3700 0 0 0.2 0.2 {}
-T {PMOS cascode bias} 0 3920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 4020 0 0 {name=MBPN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3990 0 1 {name=l147 lab=vcp}
-C {lab_pin.sym} 80 4020 0 0 {name=l148 lab=nref}
-C {lab_pin.sym} 120 4050 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 120 4020 0 1 {name=l150 lab=vss}
-T {5 uA} 160 3960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 4020 0 0 {name=RBP w=0.5u l=123.1u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3990 0 1 {name=l151 lab=vcpd}
-C {lab_pin.sym} 520 4050 0 1 {name=l152 lab=vcp}
-T {64 kOhm, 0.22 to 0.24 V of master Vsd, because the narrow diode sits about 70 mV under the cascodes' Vsg} 580 3960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 4180 0 0 {name=MBPD l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4210 0 1 {name=l153 lab=vcpd}
-C {lab_pin.sym} 80 4180 0 0 {name=l154 lab=vcpd}
-C {lab_pin.sym} 120 4150 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 120 4180 0 1 {name=l156 lab=vdd}
-T {an eighth of the cascodes} 160 4120 0 0 0.2 0.2 {}
-T {NMOS cascode bias} 0 4340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 4440 0 0 {name=MBNP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4470 0 1 {name=l157 lab=vcn}
-C {lab_pin.sym} 80 4440 0 0 {name=l158 lab=pref}
-C {lab_pin.sym} 120 4410 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 120 4440 0 1 {name=l160 lab=vdd}
-T {5 uA} 160 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 4440 0 0 {name=RBN w=0.5u l=94u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 4410 0 1 {name=l161 lab=vcn}
-C {lab_pin.sym} 520 4470 0 1 {name=l162 lab=vcnd}
-T {49 kOhm, flip master Vds} 580 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 4440 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 4410 0 1 {name=l163 lab=vcnd}
-C {lab_pin.sym} 920 4440 0 0 {name=l164 lab=vcnd}
-C {lab_pin.sym} 960 4470 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 960 4440 0 1 {name=l166 lab=vss}
-T {an eighth of the cascodes} 1000 4380 0 0 0.2 0.2 {}
-T {decoupling} 0 4600 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 4700 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4670 0 1 {name=l167 lab=vcp}
-C {lab_pin.sym} 100 4730 0 1 {name=l168 lab=vdd}
-T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 4700 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 4670 0 1 {name=l169 lab=vcn}
-C {lab_pin.sym} 940 4730 0 1 {name=l170 lab=vss}
-T {1 pF} 1000 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 4700 0 0 {name=CBK model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 4670 0 1 {name=l171 lab=vkn}
-C {lab_pin.sym} 1360 4730 0 1 {name=l172 lab=vss}
-T {0.25 pF} 1420 4640 0 0 0.2 0.2 {}
-T {bias off while en is low} 0 4860 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 4960 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4990 0 1 {name=l173 lab=enb}
-C {lab_pin.sym} 80 4960 0 0 {name=l174 lab=en}
-C {lab_pin.sym} 120 4930 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 120 4960 0 1 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 4960 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 4930 0 1 {name=l177 lab=enb}
-C {lab_pin.sym} 500 4960 0 0 {name=l178 lab=en}
-C {lab_pin.sym} 540 4990 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 540 4960 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 4960 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 4990 0 1 {name=l181 lab=vcp}
-C {lab_pin.sym} 920 4960 0 0 {name=l182 lab=en}
-C {lab_pin.sym} 960 4930 0 1 {name=l183 lab=vdd}
-C {lab_pin.sym} 960 4960 0 1 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4960 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 4930 0 1 {name=l185 lab=vcn}
-C {lab_pin.sym} 1340 4960 0 0 {name=l186 lab=enb}
-C {lab_pin.sym} 1380 4990 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 1380 4960 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 5120 0 0 {name=MXK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 5090 0 1 {name=l189 lab=vkn}
-C {lab_pin.sym} 80 5120 0 0 {name=l190 lab=enb}
-C {lab_pin.sym} 120 5150 0 1 {name=l191 lab=vss}
-C {lab_pin.sym} 120 5120 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5120 0 0 {name=MXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5090 0 1 {name=l193 lab=gpa}
-C {lab_pin.sym} 500 5120 0 0 {name=l194 lab=enb}
-C {lab_pin.sym} 540 5150 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 540 5120 0 1 {name=l196 lab=vss}
-T {input cascodes off} 580 5060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 5120 0 0 {name=MXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 5090 0 1 {name=l197 lab=gna}
-C {lab_pin.sym} 920 5120 0 0 {name=l198 lab=enb}
-C {lab_pin.sym} 960 5150 0 1 {name=l199 lab=vss}
-C {lab_pin.sym} 960 5120 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/rppd.sym} 520 3600 0 0 {name=RBR w=0.5u l=100u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3570 0 1 {name=l133 lab=vri}
+C {lab_pin.sym} 520 3630 0 1 {name=l134 lab=vss}
+T {52 kOhm, p and n near 0.27 V} 580 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 3600 0 0 {name=CBR model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 3570 0 1 {name=l135 lab=vri}
+C {lab_pin.sym} 1360 3630 0 1 {name=l136 lab=vss}
+T {1 pF} 1420 3540 0 0 0.2 0.2 {}
+T {fold cascode bias} 0 3760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3860 0 0 {name=MBK l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3890 0 1 {name=l137 lab=vkn}
+C {lab_pin.sym} 80 3860 0 0 {name=l138 lab=pref}
+C {lab_pin.sym} 120 3830 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 120 3860 0 1 {name=l140 lab=vdd}
+T {5 uA} 160 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3860 0 0 {name=RBK w=0.5u l=140u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3830 0 1 {name=l141 lab=vkn}
+C {lab_pin.sym} 520 3890 0 1 {name=l142 lab=vknd}
+T {73 kOhm, so MFP keeps 75 mV over Vdsat at ss, 125 C with low rppd, where rin_p peaks} 580 3800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 4020 0 0 {name=MBKD l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3990 0 1 {name=l143 lab=vknd}
+C {lab_pin.sym} 80 4020 0 0 {name=l144 lab=vknd}
+C {lab_pin.sym} 120 4050 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 120 4020 0 1 {name=l146 lab=vss}
+T {a quarter of MKP} 160 3960 0 0 0.2 0.2 {}
+T {PMOS cascode bias} 0 4180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 4280 0 0 {name=MBPN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 4250 0 1 {name=l147 lab=vcp}
+C {lab_pin.sym} 80 4280 0 0 {name=l148 lab=nref}
+C {lab_pin.sym} 120 4310 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 120 4280 0 1 {name=l150 lab=vss}
+T {5 uA} 160 4220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4280 0 0 {name=RBP w=0.5u l=123.1u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 4250 0 1 {name=l151 lab=vcpd}
+C {lab_pin.sym} 520 4310 0 1 {name=l152 lab=vcp}
+T {64 kOhm, 0.22 to 0.24 V of master Vsd, because the narrow diode sits about 70 mV under the cascodes' Vsg} 580 4220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4440 0 0 {name=MBPD l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4470 0 1 {name=l153 lab=vcpd}
+C {lab_pin.sym} 80 4440 0 0 {name=l154 lab=vcpd}
+C {lab_pin.sym} 120 4410 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 120 4440 0 1 {name=l156 lab=vdd}
+T {an eighth of the cascodes} 160 4380 0 0 0.2 0.2 {}
+T {NMOS cascode bias} 0 4600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4700 0 0 {name=MBNP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4730 0 1 {name=l157 lab=vcn}
+C {lab_pin.sym} 80 4700 0 0 {name=l158 lab=pref}
+C {lab_pin.sym} 120 4670 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 120 4700 0 1 {name=l160 lab=vdd}
+T {5 uA} 160 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4700 0 0 {name=RBN w=0.5u l=94u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 4670 0 1 {name=l161 lab=vcn}
+C {lab_pin.sym} 520 4730 0 1 {name=l162 lab=vcnd}
+T {49 kOhm, flip master Vds} 580 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 4700 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 4670 0 1 {name=l163 lab=vcnd}
+C {lab_pin.sym} 920 4700 0 0 {name=l164 lab=vcnd}
+C {lab_pin.sym} 960 4730 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 960 4700 0 1 {name=l166 lab=vss}
+T {an eighth of the cascodes} 1000 4640 0 0 0.2 0.2 {}
+T {decoupling} 0 4860 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 4960 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 4930 0 1 {name=l167 lab=vcp}
+C {lab_pin.sym} 100 4990 0 1 {name=l168 lab=vdd}
+T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 4960 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 4930 0 1 {name=l169 lab=vcn}
+C {lab_pin.sym} 940 4990 0 1 {name=l170 lab=vss}
+T {1 pF} 1000 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 4960 0 0 {name=CBK model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 4930 0 1 {name=l171 lab=vkn}
+C {lab_pin.sym} 1360 4990 0 1 {name=l172 lab=vss}
+T {0.25 pF} 1420 4900 0 0 0.2 0.2 {}
+T {bias off while en is low} 0 5120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 5220 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 5250 0 1 {name=l173 lab=enb}
+C {lab_pin.sym} 80 5220 0 0 {name=l174 lab=en}
+C {lab_pin.sym} 120 5190 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 120 5220 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5220 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5190 0 1 {name=l177 lab=enb}
+C {lab_pin.sym} 500 5220 0 0 {name=l178 lab=en}
+C {lab_pin.sym} 540 5250 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 540 5220 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 5220 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 5250 0 1 {name=l181 lab=vcp}
+C {lab_pin.sym} 920 5220 0 0 {name=l182 lab=en}
+C {lab_pin.sym} 960 5190 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 960 5220 0 1 {name=l184 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5220 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 5190 0 1 {name=l185 lab=vcn}
+C {lab_pin.sym} 1340 5220 0 0 {name=l186 lab=enb}
+C {lab_pin.sym} 1380 5250 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 1380 5220 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 5380 0 0 {name=MXK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 5350 0 1 {name=l189 lab=vkn}
+C {lab_pin.sym} 80 5380 0 0 {name=l190 lab=enb}
+C {lab_pin.sym} 120 5410 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 120 5380 0 1 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5380 0 0 {name=MXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5350 0 1 {name=l193 lab=gpa}
+C {lab_pin.sym} 500 5380 0 0 {name=l194 lab=enb}
+C {lab_pin.sym} 540 5410 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 540 5380 0 1 {name=l196 lab=vss}
+T {input cascodes off} 580 5320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 5380 0 0 {name=MXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 5350 0 1 {name=l197 lab=gna}
+C {lab_pin.sym} 920 5380 0 0 {name=l198 lab=enb}
+C {lab_pin.sym} 960 5410 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 960 5380 0 1 {name=l200 lab=vss}
