@@ -575,7 +575,7 @@ prints idd_off_ua, the supply current before en rises.
 The core (cdu, zcopy, ota, C1 and C2) is drawn by a Magic script that reads every device's size and nets
 from the leaf netlists, so a resized device needs no edit in the layout. The script holds only the rows,
 the matching groups and the wiring, and it stops with the device's name when a netlist gains a device
-that no row places. `make layout` writes the GDS, and the core measures 247.2 by 590.8 um.
+that no row places. `make layout` writes the GDS, and the core measures 247.2 by 591.4 um.
 
 The rows run from the OTA at the bottom to the cdu and the z copies at the top, with the C1 and C2 array
 between them. The OTA's tail sources and input pairs are ABBA groups with a dummy at each end, and the
@@ -610,9 +610,10 @@ The wiring adds about 6 ohm to rin_n and 8 ohm to rin_p at slow, and rin_p on th
 100 ohm there. The cascode gate nodes gp and gn are the nets that matter. In the same scratch deck,
 20 fF more on gp raises rin_p at slow by 39 ohm and 20 fF on the fold node fap by 2.8 ohm, while 20 fF
 more or less on p moves it by under 0.1 ohm.
-So the p node's 73 fF of wiring, which runs from the C1 units along the array's channel to the left
+So for rin the p node's 73 fF of wiring, which runs from the C1 units along the array's channel to the left
 column and up to the cdu rows, can stay as it is, and gp (6.6 fF) and gn (6.3 fF) are the nets to keep
-short.
+short. The cascode loops' margins depend on p and on the fold nodes as well, as described under
+"Cascode loops on the drawn core" below.
 
 The problems we met while drawing the core are below, in the order we met them. The figures given for
 the older layouts come from scratch variants of the script as it stood before the last step below
@@ -692,3 +693,65 @@ The agc's pair-tail reference (qb, qp, qn) later came in without switches of its
 eight cold samples fell back to the transient operating point again. One of them read a ratio of 1.063,
 which the same seed no longer gives once the reference is held at the rails while en is low (MNX17, MPX18,
 MNX19).
+
+### Cascode loops on the drawn core
+
+The cdu testbench reaches the core's nets by name, so its input impedances and its two regulated-cascode
+loops can be run on the extracted core as well as on the schematic. The figures below come from
+`make layout` followed by `signoff sim signoff/potq.toml cdu --corner tt,slow,cold,fast --samples 0`
+(with `--schematic` for the last column), before and after the steps in this subsection.
+
+| corner | pm_p before | pm_p after | pm_n before | pm_n after | pm_p schematic | pm_n schematic |
+|---|---|---|---|---|---|---|
+| tt | 31.5 deg | 55.3 deg | 47.8 deg | 56.1 deg | 68.0 deg | 60.5 deg |
+| slow | 33.5 deg | 57.9 deg | 50.7 deg | 60.1 deg | 69.8 deg | 64.5 deg |
+| cold | 28.7 deg | 50.1 deg | 48.6 deg | 57.4 deg | 64.0 deg | 61.5 deg |
+| fast | 30.6 deg | 54.4 deg | 44.6 deg | 52.5 deg | 67.2 deg | 56.5 deg |
+
+| corner | rin_p before | rin_p after | rin_n before | rin_n after | rin_p schematic | rin_n schematic |
+|---|---|---|---|---|---|---|
+| tt | 72.5 ohm | 65.3 ohm | 66.5 ohm | 65.6 ohm | 62.0 ohm | 62.8 ohm |
+| slow | 99.5 ohm | 89.3 ohm | 91.5 ohm | 89.9 ohm | 83.9 ohm | 84.9 ohm |
+| cold | 59.9 ohm | 55.9 ohm | 54.9 ohm | 55.7 ohm | 55.4 ohm | 55.1 ohm |
+| fast | 59.1 ohm | 53.8 ohm | 54.5 ohm | 54.0 ohm | 51.9 ohm | 52.5 ohm |
+
+Before these steps the p loop crossed unity near 840 MHz at cold and the n loop near 470 MHz. Above a
+few hundred MHz both loops show the same phase, so the p loop lost its margin simply by crossing higher.
+The n loop crosses lower because the rtrim array's distributed capacitance loads n and halves that loop's
+gain above about 100 MHz with little phase lag at the crossover. At 840 MHz every femtofarad counts. In
+scratch copies of the extracted netlist, dropping all wiring capacitance of the fold node fap gave
+7 degrees at cold, of p 6 degrees, and of xp 4 degrees, since C1 ties xp to p at those frequencies.
+Even with every wiring capacitor removed, pm_p only reached 46 degrees, so the layout alone could not
+reach the target.
+
+Three steps fixed it:
+
+- Each input pair now sits in the cascode row beside its current source and fold key (MFP and MKP, MFN
+  and MKN), and the keys take their sources up with their drains. The fold node is one 21 um track in
+  one channel instead of three tracks and a spine, and pm_p at cold gained 2 degrees. fap still carries
+  13.3 fF, most of it inside the devices, to MAP1's well (sap) and between MKP's source and drain straps.
+- A series RC on each input (RDP and CDP on p, RDN and CDN on n) acts as a resistive shunt above its
+  corner. It lowers the loop gain there, so the p loop now crosses between 450 and 670 MHz, where the
+  wiring costs less phase. Since the corner sits above 60 MHz, rin barely moves.
+- With that margin, MAP1 and MAP2 take MAN1's and MAN2's widths, which brings rin_p at slow from
+  97.9 to 89.3 ohm, and RDP drops from 1.5 to 1.2 kOhm to give the p loop back its 4 degrees. MLP and
+  MLN have two fingers with the drain between them, which takes about 1 ohm off rin_p at slow.
+
+We tried a few other things that did not work out:
+
+- With C1's bottom plate on xp, p's capacitance to vss fell from 47.8 to 24.1 fF. However, p then took
+  C1's top-plate track beside z in the array's channel (p to z rose from 6.0 to 14.4 fF), and xp, which
+  C1 couples back to p, took the bottom plate. pm_p at cold rose by only 0.9 degrees, so the bottom
+  plate stays on p.
+- Letting MKP and MKN keep the split style (sources down) in the new row cut gp from 7.1 to 5.7 fF but
+  split fap again (14.5 fF). rin_p at slow rose from 97.9 to 98.7 ohm and pm_p at cold fell by 0.9
+  degrees, so the keys take their sources up.
+- An extra 10 fF on gp gave 5.7 degrees at cold but added 17 ohm to rin_p at slow. Twice the fold
+  current, tried with ideal sources, gave 6.8 degrees, but to keep gp's resistance, MLP would need four
+  times its area, and the extra gp capacitance would cost rin.
+- MAP1 at MAN1's width with RDP at 1.5 kOhm gave 88.9 ohm but only 46.3 degrees at cold, so RDP was
+  lowered.
+
+With these changes the osc testbench on the extracted core at cold
+(`signoff sim signoff/potq.toml osc --corner cold --samples 0`) reads 17.25 MHz, 89.3 uA on io1 with an
+amplitude ratio of 1.013, thd_pct 1.96, a settling time of 1.67 us and 1.19 mA of supply current.
