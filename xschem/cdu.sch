@@ -165,7 +165,7 @@ T {lowers the cascode loop's gain there with little phase lag at the crossover} 
 C {sg13g2_pr/rppd.sym} 100 2340 0 0 {name=RDP w=1u l=4.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2310 0 1 {name=l89 lab=p}
 C {lab_pin.sym} 100 2370 0 1 {name=l90 lab=dmp}
-T {1.2 kOhm, under 1/gm of MCP, so the p loop crosses below 700 MHz, where the drawn core's fold and p wiring cost less phase} 160 2280 0 0 0.2 0.2 {}
+T {1.2 kOhm, about 1/gm of MCP, so the p loop's gain halves above the corner and it crosses below 700 MHz, where the fold and p wiring cost less phase} 160 2280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 2500 0 0 {name=CDP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 2470 0 1 {name=l91 lab=dmp}
 C {lab_pin.sym} 100 2530 0 1 {name=l92 lab=vss}

@@ -717,8 +717,9 @@ loops can be run on the extracted core as well as on the schematic. The figures 
 
 Before these steps the p loop crossed unity near 840 MHz at cold and the n loop near 470 MHz. Above a
 few hundred MHz both loops show the same phase, so the p loop lost its margin simply by crossing higher.
-The n loop crosses lower because the rtrim array's distributed capacitance loads n and halves that loop's
-gain above about 100 MHz with little phase lag at the crossover. At 840 MHz every femtofarad counts. In
+The n loop crosses lower because n carries more load (the rtrim array's capacitance to the substrate and
+the larger sinks MSN and MSX), which lowers that loop's gain above about 100 MHz with little phase lag at
+the crossover. At 840 MHz every femtofarad counts. In
 scratch copies of the extracted netlist, dropping all wiring capacitance of the fold node fap gave
 7 degrees at cold, of p 6 degrees, and of xp 4 degrees, since C1 ties xp to p at those frequencies.
 Even with every wiring capacitor removed, pm_p only reached 46 degrees, so the layout alone could not
