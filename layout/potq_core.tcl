@@ -171,7 +171,7 @@ lappend rows {dummy:core:c1a core:c2a core:c1a core:c2b core:c1b core:c2c dummy:
 lappend rows $ring
 
 # The cdu's bias caps and resistors and the input damping, just below the devices they serve
-lappend rows {cdu:CBR cdu:CBK cdu:CBP cdu:CBN cdu:CDP/2 cdu:CDP/2 cdu:CDN}
+lappend rows {cdu:CBR cdu:CBK cdu:CBP cdu:CBN cdu:CDP cdu:CDN}
 lappend rows {cdu:RBR cdu:RBK cdu:RBP cdu:RBN cdu:RDP cdu:RDN}
 
 # nref copies of the cdu's input sinks, with dummies

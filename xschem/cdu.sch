@@ -162,22 +162,22 @@ C {lab_pin.sym} 960 1950 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 960 1980 0 1 {name=l88 lab=vdd}
 T {input damping: above its corner the series RC is a resistive shunt on the input, which} 0 2140 0 0 0.3 0.3 {}
 T {lowers the cascode loop's gain there with little phase lag at the crossover} 0 2240 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 100 2340 0 0 {name=RDP w=1u l=4.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 2340 0 0 {name=RDP w=1u l=3u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2310 0 1 {name=l89 lab=p}
 C {lab_pin.sym} 100 2370 0 1 {name=l90 lab=dmp}
-T {1.2 kOhm, about 1/gm of MCP, so the p loop's gain halves above the corner and it crosses below 700 MHz, where the fold and p wiring cost less phase} 160 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2500 0 0 {name=CDP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+T {0.8 kOhm, under 1/gm of MCP, so the p loop's gain drops by half or more above the corner and it crosses below 600 MHz, where the fold and p wiring cost less phase} 160 2280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2500 0 0 {name=CDP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 2470 0 1 {name=l91 lab=dmp}
 C {lab_pin.sym} 100 2530 0 1 {name=l92 lab=vss}
-T {2 pF, puts the shunt's corner near 65 MHz, just above the band where rin counts} 160 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 2500 0 0 {name=RDN w=1u l=5.8u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 2470 0 1 {name=l93 lab=n}
-C {lab_pin.sym} 940 2530 0 1 {name=l94 lab=dmn}
-T {1.5 kOhm, a lighter shunt than RDP since the rtrim array already loads n} 1000 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2660 0 0 {name=CDN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2630 0 1 {name=l95 lab=dmn}
-C {lab_pin.sym} 100 2690 0 1 {name=l96 lab=vss}
-T {1 pF, corner near 105 MHz} 160 2600 0 0 0.2 0.2 {}
+T {1 pF, corner near 200 MHz, and only 12 uS of loss on p at 20 MHz, since the loss costs thd} 160 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2660 0 0 {name=RDN w=1u l=5.8u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2630 0 1 {name=l93 lab=n}
+C {lab_pin.sym} 100 2690 0 1 {name=l94 lab=dmn}
+T {1.5 kOhm, a lighter shunt than RDP since the rtrim array already loads n} 160 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 2660 0 0 {name=CDN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 2630 0 1 {name=l95 lab=dmn}
+C {lab_pin.sym} 940 2690 0 1 {name=l96 lab=vss}
+T {1 pF, corner near 105 MHz} 1000 2600 0 0 0.2 0.2 {}
 T {p flip} 0 2820 0 0 0.3 0.3 {}
 T {cold stack: PMOS copy 0.21 + cascode 0.34 + flip 0.53 = 1.08 V} 1720 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 2920 0 0 {name=MPF1 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
