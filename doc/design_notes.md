@@ -699,44 +699,59 @@ MNX19).
 The cdu testbench reaches the core's nets by name, so its input impedances and its two regulated-cascode
 loops can be run on the extracted core as well as on the schematic. The figures below come from
 `make layout` followed by `signoff sim signoff/potq.toml cdu --corner tt,slow,cold,fast --samples 0`
-(with `--schematic` for the last column), before and after the steps in this subsection.
+(with `--schematic` for the last two columns), before and after the steps in this subsection.
 
 | corner | pm_p before | pm_p after | pm_n before | pm_n after | pm_p schematic | pm_n schematic |
 |---|---|---|---|---|---|---|
-| tt | 31.5 deg | 55.3 deg | 47.8 deg | 56.1 deg | 68.0 deg | 60.5 deg |
-| slow | 33.5 deg | 57.9 deg | 50.7 deg | 60.1 deg | 69.8 deg | 64.5 deg |
-| cold | 28.7 deg | 50.1 deg | 48.6 deg | 57.4 deg | 64.0 deg | 61.5 deg |
-| fast | 30.6 deg | 54.4 deg | 44.6 deg | 52.5 deg | 67.2 deg | 56.5 deg |
+| tt | 31.5 deg | 55.4 deg | 47.8 deg | 56.1 deg | 66.3 deg | 60.5 deg |
+| slow | 33.5 deg | 57.9 deg | 50.7 deg | 60.1 deg | 68.3 deg | 64.5 deg |
+| cold | 28.7 deg | 53.8 deg | 48.6 deg | 57.4 deg | 66.0 deg | 61.5 deg |
+| fast | 30.6 deg | 53.9 deg | 44.6 deg | 52.5 deg | 64.7 deg | 56.5 deg |
 
 | corner | rin_p before | rin_p after | rin_n before | rin_n after | rin_p schematic | rin_n schematic |
 |---|---|---|---|---|---|---|
-| tt | 72.5 ohm | 65.3 ohm | 66.5 ohm | 65.6 ohm | 62.0 ohm | 62.8 ohm |
-| slow | 99.5 ohm | 89.3 ohm | 91.5 ohm | 89.9 ohm | 83.9 ohm | 84.9 ohm |
+| tt | 72.5 ohm | 65.8 ohm | 66.5 ohm | 65.6 ohm | 62.5 ohm | 62.8 ohm |
+| slow | 99.5 ohm | 90.8 ohm | 91.5 ohm | 89.9 ohm | 85.3 ohm | 84.9 ohm |
 | cold | 59.9 ohm | 55.9 ohm | 54.9 ohm | 55.7 ohm | 55.4 ohm | 55.1 ohm |
-| fast | 59.1 ohm | 53.8 ohm | 54.5 ohm | 54.0 ohm | 51.9 ohm | 52.5 ohm |
+| fast | 59.1 ohm | 54.0 ohm | 54.5 ohm | 54.0 ohm | 52.1 ohm | 52.5 ohm |
 
 Before these steps the p loop crossed unity near 840 MHz at cold and the n loop near 470 MHz. Above a
 few hundred MHz both loops show the same phase, so the p loop lost its margin simply by crossing higher.
 The n loop crosses lower because n carries more load (the rtrim array's capacitance to the substrate and
 the larger sinks MSN and MSX), which lowers that loop's gain above about 100 MHz with little phase lag at
-the crossover. At 840 MHz every femtofarad counts. In
-scratch copies of the extracted netlist, dropping all wiring capacitance of the fold node fap gave
-7 degrees at cold, of p 6 degrees, and of xp 4 degrees, since C1 ties xp to p at those frequencies.
-Even with every wiring capacitor removed, pm_p only reached 46 degrees, so the layout alone could not
-reach the target.
+the crossover. At 840 MHz every femtofarad counts. In scratch copies of the extracted netlist, dropping
+all wiring capacitance of the fold node fap gave 7 degrees at cold, of p 6 degrees, and of xp 4 degrees,
+since C1 ties xp to p at those frequencies. Even with every wiring capacitor removed, pm_p only reached
+46 degrees, so the layout alone could not reach the target.
 
-Three steps fixed it:
+The fix came in three steps:
 
 - Each input pair now sits in the cascode row beside its current source and fold key (MFP and MKP, MFN
   and MKN), and the keys take their sources up with their drains. The fold node is one 21 um track in
   one channel instead of three tracks and a spine, and pm_p at cold gained 2 degrees. fap still carries
   13.3 fF, most of it inside the devices, to MAP1's well (sap) and between MKP's source and drain straps.
 - A series RC on each input (RDP and CDP on p, RDN and CDN on n) acts as a resistive shunt above its
-  corner. It lowers the loop gain there, so the p loop now crosses between 450 and 670 MHz, where the
-  wiring costs less phase. Since the corner sits above 60 MHz, rin barely moves.
-- With that margin, MAP1 and MAP2 take MAN1's and MAN2's widths, which brings rin_p at slow from
-  97.9 to 89.3 ohm, and RDP drops from 1.5 to 1.2 kOhm to give the p loop back its 4 degrees. MLP and
-  MLN have two fingers with the drain between them, which takes about 1 ohm off rin_p at slow.
+  corner. It lowers the loop gain there, so the p loop now crosses below 600 MHz, where the wiring costs
+  less phase. Since the corner sits well above 60 MHz, rin barely moves.
+- With that margin, MAP1 and MAP2 take MAN1's and MAN2's widths, which brings rin_p at slow under
+  91 ohm. MLP and MLN have two fingers with the drain between them, which takes about 1 ohm off rin_p
+  at slow.
+
+The shunt's loss at 20 MHz has to be made up by the oscillator's loop, and it raises thd. In the osc
+testbench at tt on the extracted core (scratch copies with single resistors taken out), thd_pct read
+2.03 without either RC, 2.01 with RDN and CDN alone, and 2.26 with a first RDP and CDP of 1.2 kOhm and
+2 pF (about 70 uS of loss at 20 MHz). With 1 pF it read 2.12. RDP at 0.8 kOhm and CDP at 1 pF bring the
+loss down to 12 uS and still give the p loop more margin than the first pair, since a smaller resistor
+damps more above the corner. thd_pct then reads 2.11 at tt in the committed testbench.
+
+Over the eight mismatch samples at slow and at cold (`--samples 8`), pm_p stays at 52.1 degrees or more,
+pm_n at 55.9 degrees or more, rin_p at 94.3 ohm or less and rin_n at 95.2 ohm or less. The osc testbench
+on the extracted core (`signoff sim signoff/potq.toml osc --corner tt,cold --samples 0`) reads:
+
+| corner | freq_mhz | io1_amp_ua | amp_ratio | phase_err_deg | thd_pct | settle_us | idd_ma |
+|---|---|---|---|---|---|---|---|
+| tt | 20.04 | 101.3 | 0.995 | 0.25 | 2.11 | 1.37 | 1.417 |
+| cold | 17.25 | 89.3 | 1.014 | -0.03 | 1.91 | 1.72 | 1.193 |
 
 We tried a few other things that did not work out:
 
@@ -750,9 +765,5 @@ We tried a few other things that did not work out:
 - An extra 10 fF on gp gave 5.7 degrees at cold but added 17 ohm to rin_p at slow. Twice the fold
   current, tried with ideal sources, gave 6.8 degrees, but to keep gp's resistance, MLP would need four
   times its area, and the extra gp capacitance would cost rin.
-- MAP1 at MAN1's width with RDP at 1.5 kOhm gave 88.9 ohm but only 46.3 degrees at cold, so RDP was
-  lowered.
-
-With these changes the osc testbench on the extracted core at cold
-(`signoff sim signoff/potq.toml osc --corner cold --samples 0`) reads 17.25 MHz, 89.3 uA on io1 with an
-amplitude ratio of 1.013, thd_pct 1.96, a settling time of 1.67 us and 1.19 mA of supply current.
+- MAP1 at MAN1's width with the first RC at 1.5 kOhm gave 88.9 ohm at slow but only 46.3 degrees at
+  cold, which the smaller resistor then recovered.
