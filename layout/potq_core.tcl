@@ -335,8 +335,8 @@ foreach item [lsort [array names netlist]] {
 # channel above or below its row. Drains, sources, resistor tops and cap top plates rise,
 # and gates, rings, resistor bottoms and cap bottom plates fall, except that wide
 # multi-finger devices (other than the rising ones) take their gates up and their sources
-# down, and a flipped cap row turns its plates round. Nets with more than one track, and the ports, join their
-# tracks on a metal5 spine.
+# down, and a flipped cap row turns its plates round. Nets with more than one track, and
+# the ports, join their tracks on a metal5 spine.
 
 set pitch 0.6
 set spine_pitch 1.0

@@ -97,35 +97,35 @@ C {lab_pin.sym} 540 1110 0 1 {name=l41 lab=fap}
 C {lab_pin.sym} 500 1080 0 0 {name=l42 lab=p}
 C {lab_pin.sym} 540 1050 0 1 {name=l43 lab=sap}
 C {lab_pin.sym} 540 1080 0 1 {name=l44 lab=sap}
-T {40 uA, in a well of its own, as wide as MAN1 for rin_p now that RDP and CDP hold the loop margin} 580 1020 0 0 0.2 0.2 {}
+T {40 uA, in a well of its own, as wide as MAN1 for rin_p now that RDP and CDP hold the loop margin, 1.04 um2, 2.2 mV} 580 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1240 0 0 {name=MAP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1270 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 80 1240 0 0 {name=l46 lab=vri}
 C {lab_pin.sym} 120 1210 0 1 {name=l47 lab=sap}
 C {lab_pin.sym} 120 1240 0 1 {name=l48 lab=sap}
-T {20 uA at MAP1's density} 160 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1240 0 0 {name=CSP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1210 0 1 {name=l49 lab=sap}
-C {lab_pin.sym} 520 1270 0 1 {name=l50 lab=vdd}
-T {5 pF, holds the tail node so MAP1 works with its full gm above about 20 MHz} 580 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=MFP l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1370 0 1 {name=l51 lab=fap}
-C {lab_pin.sym} 80 1400 0 0 {name=l52 lab=nref}
-C {lab_pin.sym} 120 1430 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 120 1400 0 1 {name=l54 lab=vss}
-T {60 uA, six nref units, so the fold takes 40 uA from MAP1} 160 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 1400 0 0 {name=MKP l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 1370 0 1 {name=l55 lab=gpa}
-C {lab_pin.sym} 920 1400 0 0 {name=l56 lab=vkn}
-C {lab_pin.sym} 960 1430 0 1 {name=l57 lab=fap}
-C {lab_pin.sym} 960 1400 0 1 {name=l58 lab=vss}
-T {fold cascode, 20 uA} 1000 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1560 0 0 {name=MLP l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1590 0 1 {name=l59 lab=gpa}
-C {lab_pin.sym} 80 1560 0 0 {name=l60 lab=pref}
-C {lab_pin.sym} 120 1530 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 120 1560 0 1 {name=l62 lab=vdd}
-T {20 uA load, shorter than the unit and with its drain between the fingers for a light output node} 160 1500 0 0 0.2 0.2 {}
+T {20 uA at MAP1's density, 0.52 um2, 3.1 mV, so p sits within 4 mV (one sigma) of vri} 160 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1400 0 0 {name=CSP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1370 0 1 {name=l49 lab=sap}
+C {lab_pin.sym} 100 1430 0 1 {name=l50 lab=vdd}
+T {5 pF, holds the tail node so MAP1 works with its full gm above about 20 MHz} 160 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1400 0 0 {name=MFP l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1370 0 1 {name=l51 lab=fap}
+C {lab_pin.sym} 920 1400 0 0 {name=l52 lab=nref}
+C {lab_pin.sym} 960 1430 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 960 1400 0 1 {name=l54 lab=vss}
+T {60 uA, six nref units, so the fold takes 40 uA from MAP1} 1000 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1560 0 0 {name=MKP l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1530 0 1 {name=l55 lab=gpa}
+C {lab_pin.sym} 80 1560 0 0 {name=l56 lab=vkn}
+C {lab_pin.sym} 120 1590 0 1 {name=l57 lab=fap}
+C {lab_pin.sym} 120 1560 0 1 {name=l58 lab=vss}
+T {fold cascode, 20 uA} 160 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1560 0 0 {name=MLP l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1590 0 1 {name=l59 lab=gpa}
+C {lab_pin.sym} 500 1560 0 0 {name=l60 lab=pref}
+C {lab_pin.sym} 540 1530 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 540 1560 0 1 {name=l62 lab=vdd}
+T {20 uA load, shorter than the unit and with its drain between the fingers for a light output node} 580 1500 0 0 0.2 0.2 {}
 T {n regulating amplifier} 0 1720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1820 0 0 {name=MTN l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1850 0 1 {name=l63 lab=san}
