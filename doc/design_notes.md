@@ -746,12 +746,22 @@ damps more above the corner. thd_pct then reads 2.11 at tt in the committed test
 
 Over the eight mismatch samples at slow and at cold (`--samples 8`), pm_p stays at 52.1 degrees or more,
 pm_n at 55.9 degrees or more, rin_p at 94.3 ohm or less and rin_n at 95.2 ohm or less. The osc testbench
-on the extracted core (`signoff sim signoff/potq.toml osc --corner tt,cold --samples 0`) reads:
+on the extracted core (`signoff sim signoff/potq.toml osc --corner tt,slow,cold,fast --samples 0`, run
+as two pairs of corners) reads:
 
 | corner | freq_mhz | io1_amp_ua | amp_ratio | phase_err_deg | thd_pct | settle_us | idd_ma |
 |---|---|---|---|---|---|---|---|
 | tt | 20.04 | 101.3 | 0.995 | 0.25 | 2.11 | 1.37 | 1.417 |
+| slow | 16.61 | 99.2 | 1.024 | -0.52 | 1.51 | 2.06 | 1.542 |
 | cold | 17.25 | 89.3 | 1.014 | -0.03 | 1.91 | 1.72 | 1.193 |
+| fast | 24.32 | 107.0 | 0.977 | 1.05 | 2.44 | 0.89 | 1.412 |
+
+settle_us at slow is over its 2 us limit on the extracted core. This is not caused by the damping. A scratch
+copy of the slow run without RDP and RDN reads 2.28 us (thd_pct 1.41), and one with RDN alone has not
+settled to 1% by the end of the run. The operating point of the osc testbench at cold is also marginal on
+the extracted core. Our first cold run (RDP and CDP at 2 kOhm and 2 pF) and a scratch copy of the final
+one without the RCs both failed to find it, and ngspice's gmin and source stepping fail on every cold run
+before the transient operating point takes over.
 
 We tried a few other things that did not work out:
 
