@@ -737,31 +737,12 @@ The fix came in three steps:
   91 ohm. MLP and MLN have two fingers with the drain between them, which takes about 1 ohm off rin_p
   at slow.
 
-The shunt's loss at 20 MHz has to be made up by the oscillator's loop, and it raises thd. In the osc
+The shunt also loads p at 20 MHz, and that loss shows up in thd. In the osc
 testbench at tt on the extracted core (scratch copies with single resistors taken out), thd_pct read
 2.03 without either RC, 2.01 with RDN and CDN alone, and 2.26 with a first RDP and CDP of 1.2 kOhm and
 2 pF (about 70 uS of loss at 20 MHz). With 1 pF it read 2.12. RDP at 0.8 kOhm and CDP at 1 pF bring the
 loss down to 12 uS and still give the p loop more margin than the first pair, since a smaller resistor
 damps more above the corner. thd_pct then reads 2.11 at tt in the committed testbench.
-
-Over the eight mismatch samples at slow and at cold (`--samples 8`), pm_p stays at 52.1 degrees or more,
-pm_n at 55.9 degrees or more, rin_p at 94.3 ohm or less and rin_n at 95.2 ohm or less. The osc testbench
-on the extracted core (`signoff sim signoff/potq.toml osc --corner tt,slow,cold,fast --samples 0`, run
-as two pairs of corners) reads:
-
-| corner | freq_mhz | io1_amp_ua | amp_ratio | phase_err_deg | thd_pct | settle_us | idd_ma |
-|---|---|---|---|---|---|---|---|
-| tt | 20.04 | 101.3 | 0.995 | 0.25 | 2.11 | 1.37 | 1.417 |
-| slow | 16.61 | 99.2 | 1.024 | -0.52 | 1.51 | 2.06 | 1.542 |
-| cold | 17.25 | 89.3 | 1.014 | -0.03 | 1.91 | 1.72 | 1.193 |
-| fast | 24.32 | 107.0 | 0.977 | 1.05 | 2.44 | 0.89 | 1.412 |
-
-settle_us at slow is over its 2 us limit on the extracted core. This is not caused by the damping. A scratch
-copy of the slow run without RDP and RDN reads 2.28 us (thd_pct 1.41), and one with RDN alone has not
-settled to 1% by the end of the run. The operating point of the osc testbench at cold is also marginal on
-the extracted core. Our first cold run (RDP and CDP at 2 kOhm and 2 pF) and a scratch copy of the final
-one without the RCs both failed to find it, and ngspice's gmin and source stepping fail on every cold run
-before the transient operating point takes over.
 
 We tried a few other things that did not work out:
 
@@ -775,5 +756,24 @@ We tried a few other things that did not work out:
 - An extra 10 fF on gp gave 5.7 degrees at cold but added 17 ohm to rin_p at slow. Twice the fold
   current, tried with ideal sources, gave 6.8 degrees, but to keep gp's resistance, MLP would need four
   times its area, and the extra gp capacitance would cost rin.
-- MAP1 at MAN1's width with the first RC at 1.5 kOhm gave 88.9 ohm at slow but only 46.3 degrees at
-  cold, which the smaller resistor then recovered.
+- MAP1 at MAN1's width with RDP at 1.5 kOhm and CDP at 2 pF gave 88.9 ohm at slow but only
+  46.3 degrees at cold, which a smaller RDP then recovered.
+
+Over the eight mismatch samples at slow and at cold (`--samples 8`), pm_p stays at 52.1 degrees or more,
+pm_n at 55.9 degrees or more, rin_p at 94.3 ohm or less and rin_n at 95.2 ohm or less. The osc testbench
+on the extracted core (`signoff sim signoff/potq.toml osc --corner tt,slow,cold,fast --samples 0`, run
+as two pairs of corners) reads:
+
+| corner | freq_mhz | io1_amp_ua | amp_ratio | phase_err_deg | thd_pct | settle_us | idd_ma |
+|---|---|---|---|---|---|---|---|
+| tt | 20.04 | 101.3 | 0.995 | 0.25 | 2.11 | 1.37 | 1.417 |
+| slow | 16.61 | 99.2 | 1.024 | -0.52 | 1.51 | 2.06 | 1.542 |
+| cold | 17.25 | 89.3 | 1.014 | -0.03 | 1.91 | 1.72 | 1.193 |
+| fast | 24.32 | 107.0 | 0.977 | 1.05 | 2.44 | 0.89 | 1.412 |
+
+At slow, settle_us is over its 2 us limit on the extracted core, and the damping is not the cause. A
+scratch copy of the slow run without RDP and RDN reads 2.28 us (thd_pct 1.41), and one with RDN alone has not
+settled to 1% by the end of the run. The operating point of the osc testbench at cold is also marginal on
+the extracted core. Our first cold run (RDP and CDP at 2 kOhm and 2 pF) and a scratch copy of the final
+one without the RCs both failed to find it, and ngspice's gmin and source stepping failed on every cold
+run we made before the transient operating point took over.
