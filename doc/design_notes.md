@@ -594,26 +594,26 @@ rows, and every other spine runs over its own devices. The nets of the cascode l
 (gn, gp, p, n, z, xp and the OTA's inner nodes) take the tracks nearest their rows.
 
 The input impedance of the drawn core is checked in the core's own sign-off configuration, with the
-oscillator loop opened at xp (the rin_n row, at most 100 ohm). rin_p comes from a scratch copy of the
-same testbench with the test current moved to p, which is not committed. Both were run on the drawn core
-and on the schematic core with `signoff sim signoff/core.toml rin --corner tt,slow,cold,fast --samples 0`
-(with `--schematic` for the second).
+oscillator loop opened at xp (the rin_n row, at most 100 ohm). The figures below come from
+`signoff sim signoff/core.toml rin --corner tt,slow,cold,fast --samples 0` (with `--schematic` for the
+second column). rin_p and the cascode loops come from the cdu testbench, as described under "Cascode loops
+on the drawn core" below.
 
-| corner | rin_n drawn | rin_n schematic | rin_p drawn | rin_p schematic |
-|---|---|---|---|---|
-| tt | 64.7 ohm | 61.7 ohm | 75.3 ohm | 70.4 ohm |
-| slow | 89.5 ohm | 83.8 ohm | 104.4 ohm | 96.4 ohm |
-| cold | 56.1 ohm | 54.8 ohm | 62.0 ohm | 59.4 ohm |
-| fast | 52.7 ohm | 51.3 ohm | 61.3 ohm | 58.1 ohm |
+| corner | rin_n drawn | rin_n schematic |
+|---|---|---|
+| tt | 63.9 ohm | 61.6 ohm |
+| slow | 88.0 ohm | 83.5 ohm |
+| cold | 56.6 ohm | 55.6 ohm |
+| fast | 52.3 ohm | 51.4 ohm |
 
-The wiring adds about 6 ohm to rin_n and 8 ohm to rin_p at slow, and rin_p on the drawn core stays over
-100 ohm there. The cascode gate nodes gp and gn are the nets that matter. In the same scratch deck,
-20 fF more on gp raises rin_p at slow by 39 ohm and 20 fF on the fold node fap by 2.8 ohm, while 20 fF
-more or less on p moves it by under 0.1 ohm.
-So for rin the p node's 73 fF of wiring, which runs from the C1 units along the array's channel to the left
-column and up to the cdu rows, can stay as it is, and gp (6.6 fF) and gn (6.3 fF) are the nets to keep
-short. The cascode loops' margins depend on p and on the fold nodes as well, as described under
-"Cascode loops on the drawn core" below.
+The wiring adds about 5 ohm to rin_n at slow, and about as much to rin_p in the cdu testbench. Before the
+steps in that subsection, a scratch copy of this testbench with the test current moved to p read 104.4
+ohm for rin_p at slow on the drawn core. The cascode gate nodes gp and gn are the nets that matter. In
+the same scratch deck, 20 fF more on gp raises rin_p at slow by 39 ohm and 20 fF on the fold node fap by
+2.8 ohm, while 20 fF more or less on p moves it by under 0.1 ohm. So for rin the p node's 73 fF of
+wiring, which runs from the C1 units along the array's channel to the left column and up to the cdu rows,
+can stay as it is, and gp (6.6 fF) and gn (6.3 fF) are the nets to keep short. The cascode loops' margins
+depend on p and on the fold nodes as well, as described under "Cascode loops on the drawn core" below.
 
 The problems we met while drawing the core are below, in the order we met them. The figures given for
 the older layouts come from scratch variants of the script as it stood before the last step below
