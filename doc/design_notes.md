@@ -582,8 +582,8 @@ between them. The OTA's tail sources and input pairs are ABBA groups with a dumm
 tail replica sits between the two tail groups. The ptail diode MPTD and its cascode MPTC sit beside the
 copies MPXT and MPIT. C1 and C2 are five equal MIM units of 21.36 um, interleaved in one row
 (C2, C1, C2, C1, C2) and closed in by a ring of dummy units. In the cdu each input stage's amplifier
-device is split around its dummy half (MAP1, MAP2 and the n side), and the gnf, dn and dp mirrors
-keep their masters in the middle of their copies, with the vcn and vcp cascodes in rows of the same
+device is split around its dummy half (MAP1, MAP2 and the n side) in the cascode row, beside its fold
+devices, and the gnf, dn and dp mirrors keep their masters in the middle of their copies, with the vcn and vcp cascodes in rows of the same
 order beside them. Every MOS has its own guard ring, and every rppd is folded into segments of at most
 25 um.
 
