@@ -580,12 +580,12 @@ that no row places. `make layout` writes the GDS, and the core measures 247.2 by
 The rows run from the OTA at the bottom to the cdu and the z copies at the top, with the C1 and C2 array
 between them. The OTA's tail sources and input pairs are ABBA groups with a dummy at each end, and the
 tail replica sits between the two tail groups. The ptail diode MPTD and its cascode MPTC sit beside the
-copies MPXT and MPIT. C1 and C2 are five equal MIM units of 21.36 um, interleaved in one row
-(C2, C1, C2, C1, C2) and closed in by a ring of dummy units. In the cdu each input stage's amplifier
-device is split around its dummy half (MAP1, MAP2 and the n side) in the cascode row, beside its fold
-devices, and the gnf, dn and dp mirrors keep their masters in the middle of their copies, with the vcn and vcp cascodes in rows of the same
-order beside them. Every MOS has its own guard ring, and every rppd is folded into segments of at most
-25 um.
+copies MPXT and MPIT. C1 and C2 are five equal MIM units of 21.36 um, interleaved in one row (C2, C1, C2,
+C1, C2) and closed in by a ring of dummy units. In the cdu each input stage's amplifier device is split
+around its dummy half (MAP1, MAP2 and the n side) in the cascode row, beside its fold devices, and the
+gnf, dn and dp mirrors keep their masters in the middle of their copies, with the vcn and vcp cascodes in
+rows of the same order beside them. Every MOS has its own guard ring, and every rppd is folded into
+segments of at most 25 um.
 
 Each terminal rises or falls on a metal3 strap to a metal4 track in the channel above or below its row.
 A net with more than one track joins them on a metal5 spine. Since the MIM units use metal5 for their
