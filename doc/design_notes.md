@@ -575,17 +575,17 @@ prints idd_off_ua, the supply current before en rises.
 The core (cdu, zcopy, ota, C1 and C2) is drawn by a Magic script that reads every device's size and nets
 from the leaf netlists, so a resized device needs no edit in the layout. The script holds only the rows,
 the matching groups and the wiring, and it stops with the device's name when a netlist gains a device
-that no row places. `make layout` writes the GDS, and the core measures 247.2 by 590.8 um.
+that no row places. `make layout` writes the GDS, and the core measures 247.2 by 591.4 um.
 
 The rows run from the OTA at the bottom to the cdu and the z copies at the top, with the C1 and C2 array
 between them. The OTA's tail sources and input pairs are ABBA groups with a dummy at each end, and the
 tail replica sits between the two tail groups. The ptail diode MPTD and its cascode MPTC sit beside the
-copies MPXT and MPIT. C1 and C2 are five equal MIM units of 21.36 um, interleaved in one row
-(C2, C1, C2, C1, C2) and closed in by a ring of dummy units. In the cdu each input stage's amplifier
-device is split around its dummy half (MAP1, MAP2 and the n side), and the gnf, dn and dp mirrors
-keep their masters in the middle of their copies, with the vcn and vcp cascodes in rows of the same
-order beside them. Every MOS has its own guard ring, and every rppd is folded into segments of at most
-25 um.
+copies MPXT and MPIT. C1 and C2 are five equal MIM units of 21.36 um, interleaved in one row (C2, C1, C2,
+C1, C2) and closed in by a ring of dummy units. In the cdu each input stage's amplifier device is split
+around its dummy half (MAP1, MAP2 and the n side) in the cascode row, beside its fold devices, and the
+gnf, dn and dp mirrors keep their masters in the middle of their copies, with the vcn and vcp cascodes in
+rows of the same order beside them. Every MOS has its own guard ring, and every rppd is folded into
+segments of at most 25 um.
 
 Each terminal rises or falls on a metal3 strap to a metal4 track in the channel above or below its row.
 A net with more than one track joins them on a metal5 spine. Since the MIM units use metal5 for their
@@ -594,25 +594,26 @@ rows, and every other spine runs over its own devices. The nets of the cascode l
 (gn, gp, p, n, z, xp and the OTA's inner nodes) take the tracks nearest their rows.
 
 The input impedance of the drawn core is checked in the core's own sign-off configuration, with the
-oscillator loop opened at xp (the rin_n row, at most 100 ohm). rin_p comes from a scratch copy of the
-same testbench with the test current moved to p, which is not committed. Both were run on the drawn core
-and on the schematic core with `signoff sim signoff/core.toml rin --corner tt,slow,cold,fast --samples 0`
-(with `--schematic` for the second).
+oscillator loop opened at xp (the rin_n row, at most 100 ohm). The figures below come from
+`signoff sim signoff/core.toml rin --corner tt,slow,cold,fast --samples 0` (with `--schematic` for the
+second column). rin_p and the cascode loops come from the cdu testbench, as described under "Cascode loops
+on the drawn core" below.
 
-| corner | rin_n drawn | rin_n schematic | rin_p drawn | rin_p schematic |
-|---|---|---|---|---|
-| tt | 64.7 ohm | 61.7 ohm | 75.3 ohm | 70.4 ohm |
-| slow | 89.5 ohm | 83.8 ohm | 104.4 ohm | 96.4 ohm |
-| cold | 56.1 ohm | 54.8 ohm | 62.0 ohm | 59.4 ohm |
-| fast | 52.7 ohm | 51.3 ohm | 61.3 ohm | 58.1 ohm |
+| corner | rin_n drawn | rin_n schematic |
+|---|---|---|
+| tt | 63.9 ohm | 61.6 ohm |
+| slow | 88.0 ohm | 83.5 ohm |
+| cold | 56.6 ohm | 55.6 ohm |
+| fast | 52.3 ohm | 51.4 ohm |
 
-The wiring adds about 6 ohm to rin_n and 8 ohm to rin_p at slow, and rin_p on the drawn core stays over
-100 ohm there. The cascode gate nodes gp and gn are the nets that matter. In the same scratch deck,
-20 fF more on gp raises rin_p at slow by 39 ohm and 20 fF on the fold node fap by 2.8 ohm, while 20 fF
-more or less on p moves it by under 0.1 ohm.
-So the p node's 73 fF of wiring, which runs from the C1 units along the array's channel to the left
-column and up to the cdu rows, can stay as it is, and gp (6.6 fF) and gn (6.3 fF) are the nets to keep
-short.
+The wiring adds about 5 ohm to rin_n at slow, and about as much to rin_p in the cdu testbench. Before the
+steps in that subsection, a scratch copy of this testbench with the test current moved to p read 104.4
+ohm for rin_p at slow on the drawn core. The cascode gate nodes gp and gn are the nets that matter. In
+the same scratch deck, 20 fF more on gp raises rin_p at slow by 39 ohm and 20 fF on the fold node fap by
+2.8 ohm, while 20 fF more or less on p moves it by under 0.1 ohm. So for rin the p node's 73 fF of
+wiring, which runs from the C1 units along the array's channel to the left column and up to the cdu rows,
+can stay as it is, and gp (6.6 fF) and gn (6.3 fF) are the nets to keep short. The cascode loops' margins
+depend on p and on the fold nodes as well, as described under "Cascode loops on the drawn core" below.
 
 The problems we met while drawing the core are below, in the order we met them. The figures given for
 the older layouts come from scratch variants of the script as it stood before the last step below
@@ -692,3 +693,87 @@ The agc's pair-tail reference (qb, qp, qn) later came in without switches of its
 eight cold samples fell back to the transient operating point again. One of them read a ratio of 1.063,
 which the same seed no longer gives once the reference is held at the rails while en is low (MNX17, MPX18,
 MNX19).
+
+### Cascode loops on the drawn core
+
+The cdu testbench reaches the core's nets by name, so its input impedances and its two regulated-cascode
+loops can be run on the extracted core as well as on the schematic. The figures below come from
+`make layout` followed by `signoff sim signoff/potq.toml cdu --corner tt,slow,cold,fast --samples 0`
+(with `--schematic` for the last two columns), before and after the steps in this subsection.
+
+| corner | pm_p before | pm_p after | pm_n before | pm_n after | pm_p schematic | pm_n schematic |
+|---|---|---|---|---|---|---|
+| tt | 31.5 deg | 55.4 deg | 47.8 deg | 56.1 deg | 66.3 deg | 60.5 deg |
+| slow | 33.5 deg | 57.9 deg | 50.7 deg | 60.1 deg | 68.3 deg | 64.5 deg |
+| cold | 28.7 deg | 53.8 deg | 48.6 deg | 57.4 deg | 66.0 deg | 61.5 deg |
+| fast | 30.6 deg | 53.9 deg | 44.6 deg | 52.5 deg | 64.7 deg | 56.5 deg |
+
+| corner | rin_p before | rin_p after | rin_n before | rin_n after | rin_p schematic | rin_n schematic |
+|---|---|---|---|---|---|---|
+| tt | 72.5 ohm | 65.8 ohm | 66.5 ohm | 65.6 ohm | 62.5 ohm | 62.8 ohm |
+| slow | 99.5 ohm | 90.8 ohm | 91.5 ohm | 89.9 ohm | 85.3 ohm | 84.9 ohm |
+| cold | 59.9 ohm | 55.9 ohm | 54.9 ohm | 55.7 ohm | 55.4 ohm | 55.1 ohm |
+| fast | 59.1 ohm | 54.0 ohm | 54.5 ohm | 54.0 ohm | 52.1 ohm | 52.5 ohm |
+
+Before these steps the p loop crossed unity near 840 MHz at cold and the n loop near 470 MHz. Above a
+few hundred MHz both loops show the same phase, so the p loop lost its margin simply by crossing higher.
+The n loop crosses lower because n carries more load (the rtrim array's capacitance to the substrate and
+the larger sinks MSN and MSX), which lowers that loop's gain above about 100 MHz with little phase lag at
+the crossover. At 840 MHz every femtofarad counts. In scratch copies of the extracted netlist, dropping
+all wiring capacitance of the fold node fap gave 7 degrees at cold, of p 6 degrees, and of xp 4 degrees,
+since C1 ties xp to p at those frequencies. Even with every wiring capacitor removed, pm_p only reached
+46 degrees, so the layout alone could not reach the target.
+
+The fix came in three steps:
+
+- Each input pair now sits in the cascode row beside its current source and fold key (MFP and MKP, MFN
+  and MKN), and the keys take their sources up with their drains. The fold node is one 21 um track in
+  one channel instead of three tracks and a spine, and pm_p at cold gained 2 degrees. fap still carries
+  13.3 fF, most of it inside the devices, to MAP1's well (sap) and between MKP's source and drain straps.
+- A series RC on each input (RDP and CDP on p, RDN and CDN on n) acts as a resistive shunt above its
+  corner. It lowers the loop gain there, so the p loop now crosses below 600 MHz, where the wiring costs
+  less phase. Since the corner sits well above 60 MHz, rin barely moves.
+- With that margin, MAP1 and MAP2 take MAN1's and MAN2's widths, which brings rin_p at slow under
+  91 ohm. MLP and MLN have two fingers with the drain between them, which takes about 1 ohm off rin_p
+  at slow.
+
+The shunt also loads p at 20 MHz, and that loss shows up in thd. In the osc
+testbench at tt on the extracted core (scratch copies with single resistors taken out), thd_pct read
+2.03 without either RC, 2.01 with RDN and CDN alone, and 2.26 with a first RDP and CDP of 1.2 kOhm and
+2 pF (about 70 uS of loss at 20 MHz). With 1 pF it read 2.12. RDP at 0.8 kOhm and CDP at 1 pF bring the
+loss down to 12 uS and still give the p loop more margin than the first pair, since a smaller resistor
+damps more above the corner. thd_pct then reads 2.11 at tt in the committed testbench.
+
+We tried a few other things that did not work out:
+
+- With C1's bottom plate on xp, p's capacitance to vss fell from 47.8 to 24.1 fF. However, p then took
+  C1's top-plate track beside z in the array's channel (p to z rose from 6.0 to 14.4 fF), and xp, which
+  C1 couples back to p, took the bottom plate. pm_p at cold rose by only 0.9 degrees, so the bottom
+  plate stays on p.
+- Letting MKP and MKN keep the split style (sources down) in the new row cut gp from 7.1 to 5.7 fF but
+  split fap again (14.5 fF). rin_p at slow rose from 97.9 to 98.7 ohm and pm_p at cold fell by 0.9
+  degrees, so the keys take their sources up.
+- An extra 10 fF on gp gave 5.7 degrees at cold but added 17 ohm to rin_p at slow. Twice the fold
+  current, tried with ideal sources, gave 6.8 degrees, but to keep gp's resistance, MLP would need four
+  times its area, and the extra gp capacitance would cost rin.
+- MAP1 at MAN1's width with RDP at 1.5 kOhm and CDP at 2 pF gave 88.9 ohm at slow but only
+  46.3 degrees at cold, which a smaller RDP then recovered.
+
+Over the eight mismatch samples at slow and at cold (`--samples 8`), pm_p stays at 52.1 degrees or more,
+pm_n at 55.9 degrees or more, rin_p at 94.3 ohm or less and rin_n at 95.2 ohm or less. The osc testbench
+on the extracted core (`signoff sim signoff/potq.toml osc --corner tt,slow,cold,fast --samples 0`, run
+as two pairs of corners) reads:
+
+| corner | freq_mhz | io1_amp_ua | amp_ratio | phase_err_deg | thd_pct | settle_us | idd_ma |
+|---|---|---|---|---|---|---|---|
+| tt | 20.04 | 101.3 | 0.995 | 0.25 | 2.11 | 1.37 | 1.417 |
+| slow | 16.61 | 99.2 | 1.024 | -0.52 | 1.51 | 2.06 | 1.542 |
+| cold | 17.25 | 89.3 | 1.014 | -0.03 | 1.91 | 1.72 | 1.193 |
+| fast | 24.32 | 107.0 | 0.977 | 1.05 | 2.44 | 0.89 | 1.412 |
+
+At slow, settle_us is over its 2 us limit on the extracted core, and the damping is not the cause. A
+scratch copy of the slow run without RDP and RDN reads 2.28 us (thd_pct 1.41), and one with RDN alone has not
+settled to 1% by the end of the run. The operating point of the osc testbench at cold is also marginal on
+the extracted core. Our first cold run (RDP and CDP at 2 kOhm and 2 pF) and a scratch copy of the final
+one without the RCs both failed to find it, and ngspice's gmin and source stepping failed on every cold
+run we made before the transient operating point took over.
