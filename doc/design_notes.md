@@ -777,3 +777,85 @@ settled to 1% by the end of the run. The operating point of the osc testbench at
 the extracted core. Our first cold run (RDP and CDP at 2 kOhm and 2 pF) and a scratch copy of the final
 one without the RCs both failed to find it, and ngspice's gmin and source stepping failed on every cold
 run we made before the transient operating point took over.
+
+## The drawn core in the IP's sign-off
+
+signoff/potq.toml lists the core (cdu, zcopy, ota, C1 and C2) as one cell with its layout, so every
+testbench that instantiates potq or potq_core simulates the extracted netlist. That netlist is flat and
+renumbers the devices, but it keeps the net names of potq_core (p, n, z, gp, gn, xp), so the testbenches
+now reach the core only through those nets.
+
+### Loops without a cut
+
+The cdu testbench used to cut gp and gn between the amplifier and the cascode gate and inject a voltage and a
+current there. The extracted netlist has no such cut, so the testbench now injects a test current at each
+of the loop's two nets in turn, the input (p) and the gate net (gp), with the oscillator loop opened at
+AC by 1 F from z to ground. With y the 2 by 2 admittance matrix between the two nets, once every other
+net is eliminated, the injection at p gives a = v(gp)/v(p) = -y21/y22 and the one at gp gives
+b = v(p)/v(gp) = -y12/y11. The loop's determinant is y11 y22 (1 + T) with T = -a b. This T counts the
+coupling between the two nets (the cascode's Cgs and the wiring between them) as part of the loop, where
+the cut left it outside. We ran both methods on the schematic at the four corners and, with a scratch
+netlist whose cascode gates were cut by hand, on the extracted core at tt and cold:
+
+| corner | pm_p cut | pm_p two currents | pm_n cut | pm_n two currents |
+|---|---|---|---|---|
+| tt, schematic | 49.6 deg | 47.7 deg | 53.8 deg | 53.5 deg |
+| slow, schematic | 51.2 deg | 48.8 deg | 56.2 deg | 56.3 deg |
+| cold, schematic | 46.3 deg | 44.7 deg | 53.7 deg | 54.0 deg |
+| fast, schematic | 48.5 deg | 46.9 deg | 50.5 deg | 50.1 deg |
+| tt, extracted | 32.3 deg | 31.5 deg | 48.3 deg | 47.8 deg |
+| cold, extracted | 29.3 deg | 28.7 deg | 48.8 deg | 48.6 deg |
+
+The two-current figure reads up to 2.4 degrees lower on the p loop, where MCP's gate and source nets are
+coupled most, and within 0.5 degrees on the n loop. The rin figures did not move. The z to io1 lag
+clamps z through a 0 V source and 1 F, and the z node and the z to io2 path are measured with xp held at
+AC ground instead of z. These ran on the design as it stood before the steps of "Cascode loops on the
+drawn core".
+
+### Device figures
+
+sat_margin_mv and tail_ripple_pct need device quantities (Vdsat, and the current of the tail replica
+MTR), which the renumbered extracted devices do not give by name. The inner testbench builds the IP from
+the leaf schematics of the core's cells, with bias, agc and rtrim as in potq, and prints these two. Their
+rows are therefore judged on the schematic, and say so.
+
+### Floating rppd bodies
+
+In the extracted core, Magic leaves the body of every rppd segment as a net of its own, joined to the
+rest only through wiring capacitors (the nets named after the body's corner, such as net_43_4_52_19). At
+cold the osc testbench's operating point then failed in gmin stepping, source stepping and the transient
+fallback. With `rshunt=1e12` (1 TOhm from every net to ground, set for every simulation in
+signoff/potq.toml) the same deck converges at once. The shunts carry well under a nanoampere in all.
+
+### Start-up at slow on the drawn core
+
+On the extracted core the osc testbench at slow did not settle within its record: io1 rose to 122 uA
+after hold was released, fell to 38 uA by 1 us, and was still moving by 1.06 % over the last
+microsecond. The loop also needed 1.548 mA against 1.446 mA on the schematic. We took wiring capacitors
+out of scratch copies of the extracted slow deck (`signoff sim signoff/potq.toml osc --corner slow
+--samples 0`, before the steps of "Cascode loops on the drawn core"):
+
+| wiring capacitors removed | idd | io1 after hold, then its dip |
+|---|---|---|
+| none | 1.548 mA | 122, 38 uA |
+| all | 1.508 mA | 116, 69 uA |
+| those of z and xp | 1.477 mA | 125, 59 uA |
+| only z and xp to the supplies | 1.491 mA | 125, 54 uA |
+| only xp to z | 1.547 mA | 122, 39 uA |
+| z and xp to the OTA's inner nets | 1.528 mA | 123, 43 uA |
+| p to z and p to xp | 1.554 mA | 121, 37 uA |
+
+z carries 92 fF of wiring (58 fF to vss) and xp 49 fF (25 fF to vss). On z this adds to C2, and on xp it
+takes OTA current that should reach C1 and R, so the loop needs a few percent more gm. At slow the xp
+pair is already near its gm ceiling (see Saturation margin at slow), and those few percent cost about
+100 uA of supply current and most of the excess gain that regrows the oscillation after the first
+overshoot. The rest of the difference from the schematic (about 60 uA) stays with every wiring capacitor
+removed, so it comes from the extracted devices themselves, which we did not take further apart.
+
+Two changes took this back. RXS is 10 % lower (0.96 kOhm, RIS 0.27 kOhm with it), which raises the
+ceiling. On the extracted core at slow io1 then settles in 1.09 us and idd falls to 1.453 mA, at a cost
+in thd of 0.15 points at tt (2.04 to 2.19 %) and 0.19 at fast (2.37 to 2.56 %). Two of the eight slow
+samples (4 and 5) still fell to 27 and 21 uA after hold and crept by 1.08 % over the last microsecond.
+In both, the preset held vctl 0.04 and 0.02 V under the level that regulation settled at. MNVT is now
+0.75 um long, which raises the preset most where the triode is hot and vdd low. Scratch runs of those
+two samples then dipped only to 54 and 59 uA and settled flat, and the nominal slow run did not dip.
