@@ -859,3 +859,24 @@ samples (4 and 5) still fell to 27 and 21 uA after hold and crept by 1.08 % over
 In both, the preset held vctl 0.04 and 0.02 V under the level that regulation settled at. MNVT is now
 0.75 um long, which raises the preset most where the triode is hot and vdd low. Scratch runs of those
 two samples then dipped only to 54 and 59 uA and settled flat, and the nominal slow run did not dip.
+
+### The iref step on the drawn core
+
+The agc testbench's overshoot after the 10 % iref step read 1.0 % at tt on the schematic of the same
+design, but 99.7 % at tt, 30.8 % at cold and 125 % at fast on the extracted core (full run of
+signoff/potq.toml on the design with the damped inputs), and the slow run was still refused before the
+step (-2.13 % across the microsecond). A scratch copy of the tt deck that also saves the core's nets
+shows why. The step moves every bias current by 10 % within about 50 ns, and the DC levels follow within
+about 150 ns: xp rises by 50 mV (R carries MPXS's pref-derived DC), z by 28 mV, vcp falls by 33 mV and
+vcn rises by 30 mV. On both netlists these moves are the same to within a few millivolts. They act on
+the oscillator as a kick, and its sign depends on where in the cycle the step lands. On the extracted
+core, whose frequency is 0.1 MHz lower, the step at 3 us took io1's envelope from 102 to 90 uA in two
+cycles, the loop pulled vctl up, and the envelope then overshot to 116 uA before settling at 109 uA. In
+two more scratch runs with the step a quarter and a half period later, the envelope first fell to 91 uA
+and first rose to 115 uA, and the figure read 85.4 % and 90.2 %. On the schematic the step happened to
+land where the kick adds, and the envelope rose to 110 uA at once.
+
+So the figure mostly measures the kick, not ringing in the loop, which settles without a second
+overshoot in every run. A cure needs the xp and z levels to move more slowly than the loop, or not to
+follow iref at all. A bias-line filter slow enough for that (about 1 us) would also slow the start-up
+after en, which the settle row bounds at 2 us, so the row stays open.
