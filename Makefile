@@ -1,5 +1,5 @@
 # POTQ build and checks
-CELLS := cdu zcopy ota bias agc rtrim
+CELLS := cdu zcopy ota bias agc rtrim bfilt
 CORNER ?= tt
 BENCH ?= osc
 VENV := build/venv

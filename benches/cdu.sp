@@ -1,10 +1,10 @@
 POTQ cdu: input impedance and regulated-cascode loops of the differencing unit, z to io1 and io2
 
-* The core with bias and trimmed R as in potq, and a 15 uA tail in place of the agc. Nets inside the core are
-* reached by their names in potq_core (xcore.p, xcore.gp), which its schematic and its extracted netlist share,
-* so no net is cut. 1 F from z to ground opens the oscillator loop at AC for the input impedances and the
-* cascode loops; 1 F from xp to ground opens it for the z node and the z to io2 path. The DC loop through R
-* sets every level in both.
+* The core with bias, bias-line filter and trimmed R as in potq, and a 15 uA tail in place of the agc.
+* Nets inside the core are reached by their names in potq_core (xcore.p, xcore.gp), which its schematic
+* and its extracted netlist share, so no net is cut. 1 F from z to ground opens the oscillator loop at AC
+* for the input impedances and the cascode loops; 1 F from xp to ground opens it for the z node and the
+* z to io2 path. The DC loop through R sets every level in both.
 
 Vdd vdd 0 {vdd}
 Vsub sub! 0 0
@@ -17,7 +17,8 @@ Vtrim4 trim4 0 {vdd}
 
 xbias vdd 0 en iref ready nref pref ngm pgm bias
 xrtrim xp n 0 0 0 0 trim4 vdd 0 rtrim
-xcore vdd 0 en xp n io1 io2 rep1 rep2 vtail hold nref pref potq_core
+xbfilt vdd 0 hold nref pref nrefc prefc bfilt
+xcore vdd 0 en xp n io1 io2 rep1 rep2 vtail hold nrefc prefc potq_core
 
 * tail at its regulated value at tt, through a one-unit master as in the agc
 Itail vdd vtail 15u

@@ -12,9 +12,10 @@ POTQ inner: whole IP with the core built from its leaf schematics, for the devic
 xbias vdd 0 en iref ready nref pref ngm pgm bias
 xagc vdd 0 en ready rep1 rep2 vtail hold nref pref trim0 trim1 trim2 trim3 trim4 agc
 xrtrim xp n trim0 trim1 trim2 trim3 trim4 vdd 0 rtrim
-xcdu vdd 0 en p n z dn gnf vcp vcn nref pref gp gp gn gn cdu
+xbfilt vdd 0 hold nref pref nrefc prefc bfilt
+xcdu vdd 0 en p n z dn gnf vcp vcn nrefc prefc gp gp gn gn cdu
 xzcopy vdd 0 dn gnf vcp vcn io1 rep1 rep2 zcopy
-xota vdd 0 en z xp io2 vtail hold pref nref ota
+xota vdd 0 en z xp io2 vtail hold prefc nrefc ota
 xc1 xp p cap_cmim w={c_unit} l={c_unit} m=2
 xc2 z 0 cap_cmim w={c_unit} l={c_unit} m=3
 

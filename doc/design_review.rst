@@ -7,11 +7,16 @@ review, and rows S1 to S3 come from a second reading once the first cut had been
 come from reading the first cut's netlists and its clean-clone sign-off runs at tt and cold. The changed
 architecture that answers them (the peak and valley detector of the agc and the folded-cascode input
 stage of the CDU) was read once more before it was built, by a reader who saw only the specification
-and the plan of the change, and rows V1 to V5 are what that reading found.
+and the plan of the change, and rows V1 to V5 are what that reading found. The bias-line filter (bfilt),
+added when the IP moved to the extracted core, was read the same way after its first scratch runs and
+before it was committed, and rows B1 to B5 are that reading. The reader ran two small decks of its own
+(the filter's devices over the corners, and a 10 mV supply step on a filtered pref line).
 
 Each row names the testbench row or test that covers it, or says that none does yet. Figures come from
-the last full run, ``signoff run signoff/potq.toml -j 8`` on the schematic at all four corners with 8
-fixed-seed mismatch samples per corner (the README's results table). A row that is not met names its key
+the last full run, ``signoff run signoff/potq.toml`` in the clean-clone CI run, at all four corners with
+8 fixed-seed mismatch samples per corner (the README's results table). The core is extracted from its
+layout there, except in the inner testbench, which gives sat_margin and tail_ripple on the core's
+schematic. A row that is not met names its key
 in signoff/pending (for example potq:spec:thd).
 
 .. list-table::
@@ -55,8 +60,8 @@ in signoff/pending (for example potq:spec:thd).
      - breaks thd and ratio
      - About 67 uA of DC through R (MPXS) lifts xp, and a 70 uA sink at the n input (MSX) takes it
        back. MPXS is a PMOS mirror of four nref units (MNXD, MPXD) whose master sits at MPXS's own Vds
-       (MPDC). The xp cascode MPXC keeps 10.2 mV over Vdsat at fast, but the signal path's worst
-       device sits 5.3 mV into triode at tt and MPXC 76.6 mV at slow. Not met
+       (MPDC). The xp cascode MPXC keeps 10.7 mV over Vdsat at fast, but the signal path's worst
+       device sits 2.2 mV into triode at tt and MPXC 81.8 mV at slow. Not met
        (potq:spec:sat_margin).
      - sat_margin row at every corner (osc prints the worst device by name), thd and ratio rows.
        test_idd_and_xp
@@ -70,7 +75,7 @@ in signoff/pending (for example potq:spec:thd).
        the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The
        z-side drains feed a small charge back into the tail gates (CNX, CNI), and the io2 tails sit
        on their own gate node behind 10 kOhm (RTI), so CNI takes about 1.2 deg of lag off io2
-       without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met: phase reads -0.53 deg at tt and -1.24 deg at slow nominal, and -1.87 to +1.06 deg over
+       without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met: phase reads -0.02 deg at tt and -0.79 deg at slow nominal, and -1.33 to +1.63 deg over
        the 32 sample runs.
      - phase row with mismatch at every corner. cdu prints lag_io1_deg and lag_io2_deg, the z to
        io1 and z to io2 lags at 20 MHz. test_io2_lag, test_cdu_post
@@ -81,9 +86,9 @@ in signoff/pending (for example potq:spec:thd).
      - breaks ratio
      - Cx is kept under 30 fF and Rx above 500 kOhm (cascoded PMOS sources and an NMOS cascode at
        xp). The CDU inputs are regulated cascodes under 100 ohm at every corner, and the mirrors are
-       low-voltage cascodes with master and copy at equal Vds. RIS is 11% over RXS/4, which takes
-       about 4% off io2 and centres the sum over the corners. Nominal ratio 0.978 (fast) to 1.021
-       (slow), and 0.961 to 1.039 over the 32 sample runs. Met.
+       low-voltage cascodes with master and copy at equal Vds. RIS is about 16% over RXS/4, which takes
+       enough off io2 to centre the sum over the corners. Nominal ratio 0.969 (fast) to 1.016
+       (slow), and 0.957 to 1.044 over the 32 sample runs. Met.
      - ratio row with mismatch at every corner, rin_p and rin_n rows. test_xp_capacitance bounds
        rtrim's share of Cx at 15 fF.
    * - R6
@@ -93,7 +98,7 @@ in signoff/pending (for example potq:spec:thd).
      - breaks ratio and amp
      - Every z copy (the four io1 copies and the two half-size agc replicas) has an output cascode
        on vcp and vcn, biased like z's. The mirror itself stays simple.
-     - ratio and amp rows. amp reads 89.4 uA (cold) to 107.0 uA (fast). Met.
+     - ratio and amp rows. amp reads 89.4 uA (cold) to 107.1 uA (fast). Met.
    * - R7
      - Trim code 0 lies outside the agc range.
      - At code 0, R is 0.744 of nominal and gm_crit rises by 34%. A preset 30% above the code-16
@@ -117,11 +122,10 @@ in signoff/pending (for example potq:spec:thd).
        inside the agc. While hold is high the integrator and vctl are preset to vpre through
        transmission gates, the hold capacitors are clamped to the threshold followers, and MHZ holds
        z 0.2 V under vref. The release kicks z by that step, so the oscillation starts near its final
-       amplitude. settle reads 0.82 us at tt and 1.34 us at cold.
+       amplitude. settle reads 0.80 us at tt and 1.27 us at cold.
      - agc testbench (supply ramp with en tied high, then an iref step), agc_stable row at every
-       corner, settle row. bias_start is met. agc_stable reads 23.1% at tt, 2.0% at cold and 0.5% at fast,
-       and its window check refuses slow, where the envelope still moves 3.6% before the step
-       (potq:spec:agc_stable).
+       corner, settle row. bias_start is met. agc_stable reads 0.01% at tt, 1.92% at slow, 0.16% at cold and
+       0.03% at fast, met.
    * - R9
      - The agc cannot settle within 2 us from a preset 30% high.
      - The envelope gain is w0/2, about 6e7 per second, so a 1 MHz crossover means Kp of about 0.1.
@@ -134,8 +138,9 @@ in signoff/pending (for example potq:spec:thd).
        The summing mirrors are small, so their poles sit near 10 MHz, and the preset follows
        temperature. The fast attack trips at 1.4 times the regulated replica peak and sinks 2.5 uA.
        The measurement refuses a window in which the envelope moves more than 1%. settle is met,
-       and every sample run settles in its window. The agc testbench at slow is still refused
-       (potq:spec:agc_stable).
+       and every sample run settles in its window (cold sample 4 after 2.37 us, while the row judges
+       the nominal run). The agc testbench at slow gives its figure since the bias-line filter and
+       the 6 us record (POTQ design notes, Bias-line filter).
      - settle row at every corner. test_moving_envelope_refused,
        test_growing_record_refused_by_post, test_settle_takes_the_last_excursion
    * - R10
@@ -144,7 +149,7 @@ in signoff/pending (for example potq:spec:thd).
        tail of 120 to 160 uA the gm falls as the tail rises, which reverses the agc's sign.
      - breaks function at tt
      - Rx is kept high by the cascodes at xp. k = 1.5 (C1 1.37 pF, C2 2.05 pF, R 5 kOhm) puts
-       gm_crit near 0.3 mS. The xp pair is degenerated by 1.07 kOhm and each side has four tail
+       gm_crit near 0.3 mS. The xp pair is degenerated by 0.96 kOhm and each side has four tail
        units, so the pair regulates at a modulation near 0.5, inside the range where gm still rises
        with the tail (POTQ design notes, Gm ceiling at Rs = 2 kOhm). Met at the four corners.
        Not met beyond them: at 125 C and 1.08 V with low rppd, and at trim code 0 at slow, the
@@ -160,7 +165,7 @@ in signoff/pending (for example potq:spec:thd).
      - Cx under 30 fF. The p amplifier's input pair is narrower than the n one (MAP1 5.5 um against
        MAN1 8 um), and 5 pF on each amplifier's tail node lets the pair work with its full gm above
        20 MHz. The cdu testbench breaks each loop at the cascode gate with the real xp network
-       attached. pm_p reads 46.3 deg and pm_n 50.5 deg at the worst corner. Met, with little margin.
+       attached. pm_p reads 53.9 deg and pm_n 52.4 deg at the worst corner on the extracted core. Met.
      - pm_p and pm_n rows, met at every corner. test_phase_margin_two_poles,
        test_phase_margin_first_crossing
    * - R12
@@ -179,8 +184,8 @@ in signoff/pending (for example potq:spec:thd).
      - The agc senses a half-size replica of z (rep1), cascoded like z, into 16 kOhm around a
        reference that follows rep1's own DC through 200 kOhm and 0.5 pF, so the replica's DC offset
        drops out of the peak and valley difference. The replicas are sized from the kit's mismatch
-       figures (1.5 um^2 PMOS, 2.0 %; 1 um^2 NMOS, 3.8 %). Over the samples io1 spreads from 85.8 uA
-       (cold, sample 7) to 116.6 uA (fast, sample 1), inside 80 to 120 uA. Met.
+       figures (1.5 um^2 PMOS, 2.0 %; 1 um^2 NMOS, 3.8 %). Over the samples io1 spreads from 81.1 uA
+       (cold, sample 5) to 114.8 uA (fast, sample 1), inside 80 to 120 uA. Met.
      - amp row at every corner (nominal), and the own amp_samples row on every sample.
    * - R14
      - The testbench definitions could not fail, or had no known floor.
@@ -201,7 +206,7 @@ in signoff/pending (for example potq:spec:thd).
      - margin loss on ratio and freq
      - The n master drives seven copies and lags more than the p path, the opposite of this case's
        assumption (POTQ design notes, Mirror lag). C1 and C2 were scaled to bring the frequency
-       back, and the ratio is centred by RIS (R5). Frequency reads 16.93 MHz (slow) to 24.74 MHz
+       back, and the ratio is centred by RIS (R5). Frequency reads 16.58 MHz (slow) to 24.32 MHz
        (fast), met. Ratio over the samples: see R5.
      - ratio and freq rows. The path lags are scratch figures only.
    * - S2
@@ -209,8 +214,8 @@ in signoff/pending (for example potq:spec:thd).
      - At k = 4 and N = 2 each pair device needs 1.6 mS at 83 uA, and the pair reaches 2 to 3% third
        harmonic.
      - breaks thd
-     - k = 1.5 and N = 4 bring gm to about 0.3 mS. THD reads 2.23% at tt, 1.48% at slow, 2.28%
-       at cold and 2.65% at fast. h2 comes mostly from the gate charge of the CDU mirror copies on
+     - k = 1.5 and N = 4 bring gm to about 0.3 mS. THD reads 2.37% at tt, 1.58% at slow, 2.34%
+       at cold and 2.77% at fast. h2 comes mostly from the gate charge of the CDU mirror copies on
        the diode nodes, h3 from the pair at a modulation near 0.5 (POTQ design notes, Where the THD
        comes from). Not met (potq:spec:thd).
      - thd row at every corner, thd_stretch at tt (a stretch row, printed and gating nothing)
@@ -232,9 +237,9 @@ in signoff/pending (for example potq:spec:thd).
      - A linear peak follower (MNPK) and valley follower (MPVL) on rep1, each with 1 pF and a 1 uA
        bleed, against threshold followers of the same devices (MNPR, MPVR). The peak and the valley
        are recharged in opposite half-cycles, so the summed ripple sits at 2 f0. The tail drive
-       follows vctl alone. tail_ripple_pct reads 0.18% (tt) to 0.62% (cold) against 0.1% (POTQ design
-       notes, Amplitude loop dynamics). Not met (potq:spec:tail_ripple, potq:spec:thd,
-       potq:spec:agc_stable).
+       follows vctl alone. tail_ripple_pct reads 0.26% (fast) to 0.80% (cold) against 0.1% (POTQ design
+       notes, Amplitude loop dynamics and Bias-line filter). agc_stable reads at most 1.92% (slow)
+       since the bias-line filter, met. Not met (potq:spec:tail_ripple, potq:spec:thd).
      - osc prints tail_ripple_pct (own row), thd row, agc_stable row.
    * - F2
      - The input stack does not fit 1.08 V at -40 C.
@@ -243,8 +248,8 @@ in signoff/pending (for example potq:spec:thd).
      - breaks thd and ratio at cold
      - p and n sit near 0.25 V under PMOS-input folded-cascode amplifiers, the input devices run in
        weak inversion (MCP, MCN 16 um at L 0.13 um), and the masters are L 0.25 um. Each stack's cold
-       sum is written beside it in the cell. sat_margin reads +10.2 mV at fast, -5.3 mV at tt, -15.3 mV at
-       cold and -76.6 mV at slow (MPXC). Not met (potq:spec:sat_margin).
+       sum is written beside it in the cell. sat_margin reads +10.7 mV at fast, -2.2 mV at tt, -14.9 mV at
+       cold and -81.8 mV at slow (MPXC). Not met (potq:spec:sat_margin).
      - own sat_margin row at every corner.
    * - F3
      - The regulated cascodes are too slow.
@@ -252,8 +257,9 @@ in signoff/pending (for example potq:spec:thd).
        amplifiers on 5 uA.
      - breaks rin_p and rin_n
      - Folded-cascode amplifiers on 60 uA tails, split 40/20 towards the input device, with the
-       inputs at 42 uA. rin_p reads 57 to 93 ohm and rin_n 52 to 85 ohm over the corners, pm_p at
-       least 46.3 deg and pm_n at least 50.5 deg. Met. At the crossing corner ss, 125 C with low
+       inputs at 42 uA. rin_p reads 53 to 90 ohm and rin_n 53 to 89 ohm over the corners on the extracted
+       core, pm_p at least 53.9 deg and pm_n at least 52.4 deg, with a series RC on each input that
+       damps the cascode loop on the drawn core. Met. At the crossing corner ss, 125 C with low
        rppd rin_p first read 101.9 ohm, and a longer RBK now gives MFP room there (POTQ design
        notes, Input resistance at the crossing corners).
      - rin_p, rin_n, pm_p and pm_n rows at every corner.
@@ -263,9 +269,9 @@ in signoff/pending (for example potq:spec:thd).
        tt and 2.2 deg at cold. z to io2 lags 5.1 deg at 26 MHz against 0.7 deg in the budget.
      - breaks phase
      - The z mirrors are longer (NMOS L 0.5 um, PMOS L 0.25 um) and cascoded, and the io2 lag is
-       cancelled by the tail neutralization on its own node (R4). Rz reads 322 to 528 kOhm and lag_io1
-       1.10 to 1.13 deg over the corners. lag_io2 reads 0.18 (cold) to 1.88 deg (fast), so the two
-       lags differ by up to 0.95 deg, not within 0.5 deg, but the phase row is met over every
+       cancelled by the tail neutralization on its own node (R4). Rz reads 295 to 488 kOhm and lag_io1
+       1.20 to 1.24 deg over the corners. lag_io2 reads 0.70 (cold) to 2.21 deg (fast), so the two
+       lags differ by up to 1.01 deg, not within 0.5 deg, but the phase row is met over every
        sample.
      - cdu prints rz_kohm, lag_io1_deg and lag_io2_deg; phase row.
    * - F5
@@ -276,8 +282,8 @@ in signoff/pending (for example potq:spec:thd).
      - breaks phase, ratio and amp
      - Every signal-path mirror, z copy, pair and replica is sized from the kit's mismatch
        parameters, with its area and sigma beside it in the cell (3 um^2 PMOS masters, 1.4 %; 2 um^2
-       NMOS flip, 2.7 %). Over the 32 sample runs the ratio reads 0.961 to 1.039 and the phase -1.87
-       to +1.06 deg, and every sample oscillates and settles in its window. Met.
+       NMOS flip, 2.7 %). Over the 32 sample runs the ratio reads 0.957 to 1.044 and the phase -1.33
+       to +1.63 deg, and every sample oscillates and settles in its window. Met.
      - phase and ratio rows with 8 samples at every corner. make mc (100 samples at tt), run
        outside CI and recorded in the long runs record.
    * - F6
@@ -288,15 +294,15 @@ in signoff/pending (for example potq:spec:thd).
      - The OTA's share came down to 713 uA and the CDU's regulating amplifiers took the current
        that F3 needs. A scratch run at tt with a supply source per block, averaged over the last us,
        reads 351 uA for the CDU, 200 uA for zcopy, 713 uA for the OTA, 50 uA for the agc and 41 uA
-       for the bias. idd reads 1.355 mA at tt nominal. Met.
+       for the bias. idd reads 1.360 mA at tt nominal. Met.
      - idd row at tt; osc prints idd_ma for every sample.
    * - F7
      - DC at the outputs.
      - io2 carries -31 uA of DC into its load at tt, io1 +1.6 uA.
      - margin loss on the load
      - MPXS's master sits at MPXS's Vds (MPDC) and at four nref units, and MPIT is 3% over four
-       MPXT, which centres io2 over the corners. io2_dc reads -3.9 uA at tt and -4.8 uA at fast.
-       Met at nominal. Over the samples io2_dc spreads from -29.6 to +20.2 uA, which no row judges.
+       MPXT, which centres io2 over the corners. io2_dc reads -3.4 uA at tt and -4.1 uA at fast.
+       Met at nominal. Over the samples io2_dc spreads from -21.8 to +18.1 uA, which no row judges.
      - own io1_dc and io2_dc rows at every corner (nominal). test_output_dc
    * - F8
      - Floating bias lines with en low.
@@ -330,14 +336,14 @@ in signoff/pending (for example potq:spec:thd).
      - breaks agc at cold
      - The peak side compares through a PMOS pair (MPQ1, MPQ2) and the valley side through an NMOS
        pair (MNQ1, MNQ2), summed crosswise into vctl.
-     - agc_stable row at cold (2.0% overshoot, met) and function at cold.
+     - agc_stable row at cold (0.16% overshoot, met) and function at cold.
    * - V3
      - The hold followers' Vgs offsets the crest by 45 to 60 mV.
      - A crest offset of that size, left uncorrected, moves the regulated io1 to 124 uA at slow.
      - breaks amp
      - The threshold levels pass through followers that match the peak and valley followers
        (MNPR as MNPK, MPVR as MPVL, with the same bleeds), so the Vgs cancels.
-     - amp row at every corner (89.4 to 107.0 uA) and amp_samples.
+     - amp row at every corner (89.4 to 107.1 uA) and amp_samples.
    * - V4
      - Hold capacitors that start from a rail recover too slowly.
      - A hold capacitor released from vss or vdd recovers at about 0.1 V/us through its 1 uA bleed,
@@ -353,4 +359,53 @@ in signoff/pending (for example potq:spec:thd).
      - breaks rin at slow
      - The inputs run at 42 uA (MSP, MSN) in weak inversion, and the amplifier tails are split 40/20
        towards the input side.
-     - rin_p and rin_n rows at slow, met (93.0 and 85.2 ohm).
+     - rin_p and rin_n rows at slow, met (90.0 and 88.9 ohm).
+   * - B1
+     - The agc overshoot figure reads a slow approach as overshoot.
+     - The final amplitude is the mean of the last microsecond and the peak is the largest crest
+       after the step, so an envelope still rising at the end reads as overshoot. A first-order
+       approach with a 0.7 us time constant and no overshoot reads 1.7% on the 6 us record and 7.0%
+       on the 5 us one. A downward step would hide real overshoot the same way.
+     - wrong measurement
+     - Not changed. The testbench steps iref up, so the figure can only read high, and the post
+       refuses a record whose last microsecond moves by more than 1% of the amplitude. The 1.93% at
+       slow is mostly this settling tail. No test runs the estimator on a known exponential yet.
+     - agc_stable row at every corner.
+   * - B2
+     - The bypass timer is shorter than planned.
+     - MNS (W 0.5 um, L 4 um) copies 0.83 to 1.13 uA of the 10 uA unit, not 1/16, and the
+       inverter trips between 0.46 and 0.65 V, so the bypass ends 0.56 to 0.81 us after hold
+       rather than 1.1 us. At slow the filter then joins while the start-up is still settling.
+     - margin loss on settle
+     - The cell's comments and the design notes give the measured delay (0.72 us after hold in a
+       scratch run at tt). The settle row is measured across the join at every corner and sample.
+     - settle row at every corner, with 8 samples.
+   * - B3
+     - The filtered pref line no longer follows vdd at once.
+     - The part of the line capacitance that is not tied to vdd (the resistor's own capacitance,
+       wiring, overlap to drains) holds pref for a few hundred ns after a supply step. In the
+       reader's deck a 10 mV step of vdd moves the load current by 0.92% at 50 ns and 0.59% at
+       240 ns, against 0.11% and 0.085% on the unfiltered line.
+     - margin loss
+     - Not changed. The specification gives a static supply range, and no row steps the supply. A
+       capacitor from pref to vdd would load the line while it comes up (POTQ design notes, Bias-line
+       filter). Deriving pref inside the core from the filtered nref is the cure if supply steps
+       become a requirement.
+     - none yet.
+   * - B4
+     - The core is unfiltered for about a microsecond after en.
+     - An iref step within about 1 us of en reaches the core unfiltered and kicks the oscillation as
+       before the filter (about 100% at tt and 125% at fast).
+     - missing operating condition
+     - The datasheet must state that iref is held steady through the start-up. The datasheet is not
+       written yet (datasheet in signoff/pending).
+     - none yet. The agc testbench steps iref at 3 us only.
+   * - B5
+     - The plan's test and bias source were not traceable to the specification.
+     - The specification's text gives neither the iref step nor its 25% limit, and it asks for a
+       constant-gm bias generator, while the filtered lines carry iref.
+     - traceability
+     - The step and its limit are the agc_stable row of the locked limits. The signal path takes its
+       bias from iref by the decision of S3, and the constant-gm core serves only start-up and ready.
+       bfilt sits on the iref lines, after the bias cell, so it does not load the constant-gm loop.
+     - agc_stable and bias_start rows at every corner.

@@ -159,10 +159,10 @@ C {lab_pin.sym} 500 2160 0 0 {name=l90 lab=vref}
 C {lab_pin.sym} 540 2190 0 1 {name=l91 lab=sib}
 C {lab_pin.sym} 540 2160 0 1 {name=l92 lab=vss}
 T {4 x MXB} 580 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 2320 0 0 {name=RIS w=8u l=8.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 2320 0 0 {name=RIS w=8u l=8.35u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2290 0 1 {name=l93 lab=sia}
 C {lab_pin.sym} 100 2350 0 1 {name=l94 lab=sib}
-T {0.28 kOhm, about 15 % over RXS/4, which takes enough off io2 to centre the ratio over the corners} 160 2260 0 0 0.2 0.2 {}
+T {0.28 kOhm, about 16 % over RXS/4, which takes enough off io2 to centre the ratio over the corners} 160 2260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2320 0 0 {name=MTIA l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2290 0 1 {name=l95 lab=sia}
 C {lab_pin.sym} 1340 2320 0 0 {name=l96 lab=vti}

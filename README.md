@@ -36,9 +36,10 @@ holds them there.
 
    en, iref --> bias (constant-gm core on rppd, iref receiver, start-up, ready)
            --> nref, pref (from iref), ready
+   nref, pref --> bfilt (400 kOhm on each line, bypassed through start-up) --> core
 
    potq_core: cdu, zcopy, ota, C1 (xp to p) and C2 (z to vss, 2.05 pF)
-   potq:      potq_core, bias, agc, rtrim and the estimated wire loads
+   potq:      potq_core, bias, bfilt, agc, rtrim and estimated loads on the top-level wires
 ```
 
 The OTA current leaving xp reaches the p input through C1 and the n input through R, so the differencing
@@ -48,14 +49,20 @@ pair four times the xp pair, so it carries four times the OTA current and lags i
 
 Every bias of the signal path comes from iref through the nref and pref lines of the bias cell (10 uA
 units, NMOS 2 um and PMOS 4 um at L 1 um). The constant-gm core serves only the start-up and ready. While
-en is low every bias line sits at a rail.
+en is low every bias line sits at a rail. The core takes both lines through bfilt, 400 kOhm of rppd each
+with the core's own gates as the capacitor (about 240 ns), so a step of iref moves the core's DC levels
+slowly against the loop and does not kick the oscillation. A transmission gate shorts each resistor
+while hold is high and for about 0.7 us after, so the start-up sees the lines directly. The agc takes
+the unfiltered lines.
 
 ### CDU and z copies
 
 p and n are regulated cascodes. Each input device (MCP, MCN, 16 um at L 0.13 um in weak inversion) carries
 42 uA from an nref sink and is driven by a folded-cascode amplifier with a PMOS input pair, which holds
 the input near 0.25 V (vri). The amplifiers run on 60 uA tails, split 40/20 towards the input, with
-5 pF on each tail node. The n input also sinks the 70 uA of xp DC that R carries (MSX).
+5 pF on each tail node. A series RC on each input (0.8 kOhm and 1 pF on p, 1.5 kOhm and 1 pF on n) damps
+the cascode loop above its corner, which keeps the loop's margin on the drawn core. The n input also sinks
+the 70 uA of xp DC that R carries (MSX).
 
 The input currents go to low-voltage cascode PMOS masters (12 um at L 0.25 um, 3 um^2, 1.4 % sigma),
 whose copies make z. The p current is flipped once more in an NMOS mirror (4 um at L 0.5 um, 2.7 %),
@@ -67,10 +74,10 @@ beside it in its cell.
 ### OTA
 
 The OTA has two degenerated NMOS pairs between z and vref. The xp pair (MXA, MXB) is W 64 um, L 0.13 um
-in 4 fingers with 1.07 kOhm between the sources, and each side has four tail units of W 5 um, L 0.5 um.
+in 4 fingers with 0.96 kOhm between the sources, and each side has four tail units of W 5 um, L 0.5 um.
 xp is taken from the vref-side drain through the NMOS cascode MCX, so no mirror sits in the signal path.
-The io2 pair is the xp pair times four (sixteen tail units, cascode MCI). Its degeneration is 11% over a
-quarter of the xp pair's, which takes about 4% off io2 and centres the ratio over the corners.
+The io2 pair is the xp pair times four (sixteen tail units, cascode MCI). Its degeneration is about 16% over a
+quarter of the xp pair's, which takes enough off io2 to centre the ratio over the corners.
 
 Cascoded PMOS sources supply the DC at xp and io2. MPXT and MPIT cancel the tail current and follow the
 agc through ptail, which comes from a replica branch (two pair fingers over two tail units into MPTD),
@@ -80,7 +87,7 @@ so io2, which carries four times the error between the two, stays within a few u
 
 The z-side sources of the pairs follow z and pull the tail gates through the tails' Cgd. A cmim from
 each z-side drain feeds the opposite charge back (CNX, CNI). The io2 tails sit on their own gate node
-behind 10 kOhm (RTI), where CNI drives it past neutral and takes about 1.2 deg of lag off io2.
+behind 10 kOhm (RTI), where CNI drives it past neutral and takes the lag of io2's own path off io2.
 
 vref is one pair finger over 20 kOhm on 10 uA, which leaves the tails 0.2 V, and it carries 2 pF against
 the pairs' gate coupling. While hold is high, MHZ ties z to a level 0.2 V under vref. Releasing hold
@@ -100,50 +107,58 @@ The fast attack compares rep2 with 1.4 times the regulated replica peak and then
 down by 2.5 uA. hold is the NAND of en and ready, where ready is delayed by 200 kOhm and 1.5 pF (about
 300 ns). While hold is high, the integrator and vctl are preset to vpre, the hold capacitors are clamped
 to the threshold followers, and the OTA holds z. vpre comes from a replica of the tail drive fed with
-10 uA times 38/(24 + code), so the preset follows the trim code like 1/R, and both loops start from
-known levels whether en is raised on a running supply or tied high through a supply ramp.
+a current that scales as 1/(12 + code), so the preset doubles from code 16 to code 0 as the regulated
+tail does. Both loops start from known levels whether en is raised on a running supply or tied high
+through a supply ramp.
 
 ## Results
 
 The figures come from `signoff run signoff/potq.toml` in `.ci/run` on a clean clone with an empty HOME,
-at schematic level, at all four corners and with 8 fixed-seed mismatch samples per corner for the rows
-that ask for them. It ends SIGNOFF OPEN, with every missed row in signoff/pending. The corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, 125 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), the last
-three with the passives at their matching corner. The drawn core is signed off on its own in
-signoff/core.toml (DRC, LVS and rin_n on the extracted core), but the IP's rows still simulate the core's
-schematic.
+at all four corners and with 8 fixed-seed mismatch samples per corner for the rows that ask for them. It
+ends SIGNOFF OPEN, with every missed row in signoff/pending. The corners are tt (1.2 V, 27 C), slow (ss,
+1.08 V, 125 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), the last three with the passives
+at their matching corner. The osc, cdu and agc testbenches run the core (cdu, zcopy, ota, C1 and C2) as
+extracted from its layout, with bias, bfilt, agc and rtrim as schematics, and those figures are marked
+extracted. The inner testbench builds the core from its leaf schematics to reach the devices for
+sat_margin and tail_ripple, and the bias testbench runs the bias cell alone, so those are marked
+schematic. signoff itself labels every row "on the schematic", because the levels above the core are
+not drawn.
 
 | row | limit | worst figure | corner | other corners | status | level |
 |---|---|---|---|---|---|---|
-| function_tt | at least 1, tt only | 1 | tt | | met | schematic |
-| function | at least 1 | 1 | every corner | | met | schematic |
-| freq | 14 to 26 MHz | 16.93 MHz, 24.74 MHz | slow, fast | 20.41 tt, 17.56 cold | met | schematic |
-| amp | 80 to 120 uA | 89.4 uA | cold | 101.6 tt, 100.2 slow, 107.0 fast | met | schematic |
-| phase | -2 to +2 deg, 8 samples | -1.87 deg | cold, sample 5 | -1.87 to +1.06 over 32 sample runs; -0.53 tt nominal | met | schematic |
-| ratio | 0.95 to 1.05, 8 samples | 0.961, 1.039 | fast sample 8, slow sample 6 | 0.995 tt, 1.021 slow, 1.013 cold, 0.978 fast nominal | met | schematic |
-| thd | at most 1 % | 2.65 % | fast | 2.23 tt, 1.48 slow, 2.28 cold | pending | schematic |
-| thd_stretch | at most 0.3 %, tt only | 2.23 % | tt | | stretch, missed, gates nothing | schematic |
-| settle | at most 2 us | 1.34 us | cold | 0.82 tt, 0.91 slow, 0.64 fast | met | schematic |
-| idd | at most 1.6 mA, tt only | 1.355 mA | tt | | met | schematic |
-| rin_p | at most 100 ohm | 93.0 ohm | slow | 68.8 tt, 58.5 cold, 57.0 fast | met | schematic |
-| rin_n | at most 100 ohm | 85.2 ohm | slow | 62.9 tt, 54.2 cold, 52.4 fast | met | schematic |
-| pm_p | at least 45 deg | 46.3 deg | cold | 49.6 tt, 51.2 slow, 48.5 fast | met | schematic |
-| pm_n | at least 45 deg | 50.5 deg | fast | 53.8 tt, 56.2 slow, 53.7 cold | met | schematic |
-| agc_stable | at most 25 % overshoot | no figure | slow | 23.1 tt, 2.0 cold, 0.5 fast | pending | schematic |
+| function_tt | at least 1, tt only | 1 | tt | | met | extracted |
+| function | at least 1 | 1 | every corner | | met | extracted |
+| freq | 14 to 26 MHz | 16.58 MHz, 24.32 MHz | slow, fast | 20.03 tt, 17.22 cold | met | extracted |
+| amp | 80 to 120 uA | 89.4 uA | cold | 101.6 tt, 100.3 slow, 107.1 fast | met | extracted |
+| phase | -2 to +2 deg, 8 samples | +1.63 deg | fast, sample 6 | -1.33 to +1.63 over 32 sample runs; -0.02 tt nominal | met | extracted |
+| ratio | 0.95 to 1.05, 8 samples | 0.957, 1.044 | fast sample 4, cold sample 7 | 0.987 tt, 1.016 slow, 1.007 cold, 0.969 fast nominal | met | extracted |
+| thd | at most 1 % | 2.77 % | fast | 2.37 tt, 1.58 slow, 2.34 cold | pending | extracted |
+| thd_stretch | at most 0.3 %, tt only | 2.37 % | tt | | stretch, missed, gates nothing | extracted |
+| settle | at most 2 us | 1.27 us | cold | 0.80 tt, 1.26 slow, 0.68 fast | met | extracted |
+| idd | at most 1.6 mA, tt only | 1.360 mA | tt | | met | extracted |
+| rin_p | at most 100 ohm | 90.0 ohm | slow | 65.0 tt, 61.7 cold, 53.2 fast | met | extracted |
+| rin_n | at most 100 ohm | 88.9 ohm | slow | 64.5 tt, 58.8 cold, 52.8 fast | met | extracted |
+| pm_p | at least 45 deg | 53.9 deg | cold | 55.4 tt, 57.9 slow, 53.9 fast | met | extracted |
+| pm_n | at least 45 deg | 52.4 deg | fast | 56.0 tt, 60.0 slow, 57.3 cold | met | extracted |
+| agc_stable | at most 25 % overshoot | 1.92 % | slow | 0.01 tt, 0.16 cold, 0.03 fast | met | extracted |
 | bias_start | at most 1 us | 0.026 us | slow | 0.013 tt, 0.015 cold, 0.009 fast | met | schematic |
 | model_freq | -5 to +5 % | not built | | | pending | model |
 
 The project's own rows, not in the locked limits:
 
-| row | limit | worst figure | corner | other corners | status |
-|---|---|---|---|---|---|
-| sat_margin | at least 0 mV | -76.6 mV (MPXC) | slow | -5.3 tt, -15.3 cold, +10.2 fast | pending |
-| amp_samples | 80 to 120 uA, 8 samples | 85.8 uA, 116.6 uA | cold sample 7, fast sample 1 | | met |
-| tail_ripple | at most 0.1 % | 0.62 % | cold | 0.18 tt, 0.20 slow, 0.24 fast | pending |
-| io1_dc | -10 to +10 uA | +1.14 uA | cold | -0.52 tt, 0.01 slow, -0.99 fast | met |
-| io2_dc | -10 to +10 uA | -4.81 uA | fast | -3.88 tt, -2.76 slow, +0.79 cold | met |
+| row | limit | worst figure | corner | other corners | status | level |
+|---|---|---|---|---|---|---|
+| sat_margin | at least 0 mV | -81.8 mV (MPXC) | slow | -2.2 tt, -14.9 cold, +10.7 fast | pending | schematic |
+| amp_samples | 80 to 120 uA, 8 samples | 81.1 uA, 114.8 uA | cold sample 5, fast sample 1 | | met | extracted |
+| tail_ripple | at most 0.1 % | 0.80 % | cold | 0.30 tt, 0.35 slow, 0.26 fast | pending | schematic |
+| io1_dc | -10 to +10 uA | +1.17 uA | cold | -0.49 tt, 0.05 slow, -0.95 fast | met | extracted |
+| io2_dc | -10 to +10 uA | -4.14 uA | fast | -3.40 tt, -2.35 slow, +0.62 cold | met | extracted |
 
-The drawn core (signoff/core.toml) passes DRC and LVS, and its rin_n row reads 52.7 to 89.5 ohm over the
+The settle row judges the nominal run. Over the samples, cold sample 4 takes 2.37 us, because its
+oscillation falls to 4 uA after hold and grows again (POTQ design notes, Bias-line filter), and the
+other 31 samples settle within 1.89 us.
+
+The drawn core (signoff/core.toml) passes DRC and LVS, and its rin_n row reads 52.3 to 88.0 ohm over the
 four corners on the extracted netlist. The planted layout fault (one C2 unit with its top plate unwired)
 is caught by LVS.
 
@@ -151,13 +166,13 @@ The testbenches also print figures that no row judges:
 
 | figure | tt | slow | cold | fast | testbench |
 |---|---|---|---|---|---|
-| io2_amp_ua | 101.0 uA | 102.4 uA | 90.7 uA | 104.7 uA | osc |
-| xp_min_v | 0.507 V | 0.519 V | 0.489 V | 0.493 V | osc |
-| idd_off_ua (before en rises) | 0.04 uA | 0.41 uA | 0.001 uA | 0.02 uA | osc |
-| lag_io1_deg (z to io1 at 20 MHz) | 1.11 deg | 1.13 deg | 1.12 deg | 1.10 deg | cdu |
-| lag_io2_deg (z to io2 at 20 MHz) | 1.20 deg | 0.90 deg | 0.18 deg | 1.88 deg | cdu |
-| rz_kohm | 459 | 322 | 362 | 528 | cdu |
-| mcx_cjd_ff (drain junction capacitance of MCX) | 3.91 fF | 4.36 fF | 4.15 fF | 3.54 fF | cdu |
+| io2_amp_ua | 100.2 uA | 102.0 uA | 90.1 uA | 103.8 uA | osc |
+| xp_min_v | 0.513 V | 0.524 V | 0.493 V | 0.500 V | osc |
+| idd_off_ua (before en rises) | 0.04 uA | 0.42 uA | 0.001 uA | 0.02 uA | osc |
+| lag_io1_deg (z to io1 at 20 MHz) | 1.22 deg | 1.24 deg | 1.23 deg | 1.20 deg | cdu |
+| lag_io2_deg (z to io2 at 20 MHz) | 1.69 deg | 1.50 deg | 0.70 deg | 2.21 deg | cdu |
+| rz_kohm | 418 | 295 | 306 | 488 | cdu |
+| agc_step_pct (io1 step for the 10 % iref step) | 7.25 % | 6.79 % | 7.38 % | 7.23 % | agc |
 
 The runs outside CI (`make mc`, `make trim`, `make crossings`) are recorded in doc/long_runs.md.
 
@@ -179,12 +194,12 @@ PATH and that the PDK is under PDK_ROOT
 install them. Every make target puts build/venv/bin first on PATH, since signoff runs each testbench's
 post command as `python3` from PATH. On a machine without make, run `bash .ci/setup` once first.
 
-`make sim` exports the netlists and runs `signoff sim signoff/potq.toml osc --corner tt`, which runs the
-osc testbench at tt with its mismatch samples and prints the osc figures. BENCH (osc, cdu, agc or bias)
+`make sim` exports the netlists, draws the core and runs `signoff sim signoff/potq.toml osc --corner tt`, which runs the
+osc testbench at tt with its mismatch samples and prints the osc figures. BENCH (osc, inner, cdu, agc or bias)
 and CORNER (tt, slow, cold or fast) choose another testbench or corner, for example `make sim BENCH=cdu
 CORNER=slow`. The figures are also left in build/signoff/potq.sim.BENCH/spec/table.md and values.csv.
-Like signoff itself, `make sim` exits with an error while any row that it prints is missed, which at tt
-today means thd and the own sat_margin and tail_ripple rows.
+Like signoff itself, `make sim` exits with an error while any row that it prints is missed, which for osc at tt
+today means thd.
 `make test` exports the netlists as well and runs pytest on tests/, where the rtrim tests simulate the
 exported rtrim netlist.
 
@@ -214,12 +229,12 @@ any more, so the list must be trimmed as rows are met.
 
 | path | contents |
 |---|---|
-| xschem/cells/ | device lists of the leaf cells (cdu, zcopy, ota, bias, agc, rtrim), hand-written |
+| xschem/cells/ | device lists of the leaf cells (cdu, zcopy, ota, bias, agc, rtrim, bfilt), hand-written |
 | xschem/*.sch, xschem/*.sym | leaf schematics and symbols, typed out from the device lists by xschem/typeset.py |
 | spice/ | the potq_core and potq levels, hand-written SPICE, and the core with its leaf netlists for LVS (potq_core_top) |
 | layout/ | the core's layout script for Magic, the EXTBlock pass for its rppd resistors, its picture script and the drawn core's input testbench |
 | long/ | the crossing corners of `make crossings` |
-| benches/ | ngspice testbenches osc, cdu, agc and bias |
+| benches/ | ngspice testbenches osc, inner, cdu, agc and bias, and the IP drive that osc and inner share |
 | potq/ | measurement code that the testbenches' post commands run |
 | tests/ | pytest tests, with the project's own test inputs in tests/cases/ |
 | signoff/ | the sign-off configurations (potq.toml for the IP, core.toml for the drawn core), the locked limits, and the list of open rows (pending) |
@@ -234,14 +249,14 @@ any more, so the list must be trimmed as rows are met.
 | setup | runs .ci/setup (apt packages, build/venv, check of the tools and the PDK). Every target below that runs Python or xschem needs it and runs it first |
 | all, netlists | exports build/netlist/CELL.spice for every leaf cell with xschem, typing out schematics first where needed |
 | schematics | types out xschem/CELL.sch and CELL.sym from xschem/cells/CELL.cells |
-| sim | netlists, then `signoff sim signoff/potq.toml $(BENCH) --corner $(CORNER)` (BENCH osc, cdu, agc or bias, default osc; CORNER tt, slow, cold or fast, default tt) |
+| sim | netlists and layout, then `signoff sim signoff/potq.toml $(BENCH) --corner $(CORNER)` (BENCH osc, inner, cdu, agc or bias, default osc; CORNER tt, slow, cold or fast, default tt) |
 | test | netlists, then pytest on tests/ with the venv's Python |
 | layout | netlists, then draws the core into build/layout/potq_core.gds with Magic and adds EXTBlock over its rppd resistors |
 | rules | layout, then the own LU.b and wide-metal checks (potq/layout_rules.py) on the core's GDS |
 | signoff | netlists and layout, then `signoff run` on signoff/potq.toml and signoff/core.toml |
-| mc | 100 fixed-seed mismatch samples of osc at tt and their mean, sigma and worst (MC_SAMPLES sets the count), outside CI |
-| trim | osc at trim codes 0 and 31 at slow, cold and fast, outside CI |
-| crossings | the bias, cdu and osc testbenches at the crossing corners of long/crossings.toml, outside CI |
+| mc | layout, then 100 fixed-seed mismatch samples of osc at tt and their mean, sigma and worst (MC_SAMPLES sets the count), outside CI |
+| trim | layout, then osc at trim codes 0 and 31 at slow, cold and fast, outside CI |
+| crossings | layout, then the bias, cdu and osc testbenches at the crossing corners of long/crossings.toml, outside CI |
 | clean | removes build/netlist, build/signoff, build/typeset.stamp and spec/, and keeps the venv |
 
 A fresh build folder types out every leaf cell again, because a checkout gives the .cells and .sch files

@@ -346,6 +346,7 @@ The agc testbench still refuses its first window at slow. After hold is released
 the kick die within 100 ns and the oscillation grows again from about 28 uA. The pairs saturate while it
 grows, the integrator winds up by about 28 mV in 0.3 us, and the envelope overshoots to 125 uA at 1.6 us and
 still moves by -4.1 % across 2 to 3 us. The window after the iref step moves by +1.1 %, just over the limit.
+On the extracted core with the bias-line filter the slow run gives its figure (see Bias-line filter).
 
 The new pairs and mirrors moved the regulated amplitude by corner, and the fast samples reached 124 uA. The
 threshold current (MPIT and MPIS) is now 8 % lower, which takes about 4 % off io1 at every corner.
@@ -878,5 +879,75 @@ land where the kick adds, and the envelope rose to 110 uA at once.
 
 So the figure mostly measures the kick, not ringing in the loop, which settles without a second
 overshoot in every run. A cure needs the xp and z levels to move more slowly than the loop, or not to
-follow iref at all. A bias-line filter slow enough for that (about 1 us) would also slow the start-up
-after en, which the settle row bounds at 2 us, so the row stays open.
+follow iref at all. A bias-line filter slow enough for that would also slow the start-up after en,
+which the settle row bounds at 2 us, unless it is bypassed while the lines come up.
+
+### Bias-line filter
+
+The core now takes nref and pref through bfilt, 400 kOhm of rppd on each line with the core's own gates
+(about 0.6 pF a line) as the capacitor, which gives about 240 ns. The agc keeps the unfiltered lines. A
+transmission gate across each resistor is on while hold is high and for about 0.7 us after it falls, so
+the start-up sees the bias block's lines directly and the filter joins once they have settled. The
+delay is a 1 pF node that hold resets to vdd and a copy of nref discharges. That copy was meant as
+1/16 of a unit (0.6 uA, 1.1 us), but W 0.5 um at L 4 um carries about 0.9 uA, and a scratch run at tt
+shows the bypass ending 0.72 us after hold.
+
+The table lists what we tried on the way. The third and the sixth row are
+`signoff sim signoff/potq.toml agc osc --corner tt,slow,cold,fast --samples 0` on the extracted core,
+the last row is scratch copies of the sixth row's decks with the filter changed, and the others are
+scratch runs at tt.
+
+| filter | bypass | agc overshoot_pct | osc start-up |
+|---|---|---|---|
+| ideal 50 kOhm and 2 pF | ideal 1 kOhm while hold is high | 0.96 at tt | not recorded |
+| ideal 100 kOhm and 2 pF | none | 1.07 at tt | dies after hold and grows again, settled near 2.2 us |
+| 50 kOhm and 2 pF of cmim on each line | while hold is high | 1.02 tt, 0.60 fast, slow and cold die | does not oscillate at any corner |
+| 200 kOhm and 0.5 pF | while hold is high | 0.58 at tt | falls to 38 uA, settled near 1.4 us at tt |
+| 100 kOhm and 1 pF | while hold is high | 1.79 at tt | does not start at tt |
+| 200 kOhm and 0.5 pF | about 0.7 us past hold | 0.63 tt, 2.51 cold, 0.38 fast, slow refused | settle_us 1.48 tt, 1.76 slow, 1.73 cold, 1.08 fast |
+| 400 kOhm, no capacitor | about 0.7 us past hold | 0.37 tt, 2.32 cold, 0.03 fast, slow refused | settle_us 0.80 tt, 1.26 slow, 1.28 cold, 0.69 fast |
+
+Every added capacitor loads the lines while hold is high, because the bypass ties both ends together.
+With 2.6 pF on pref, pref still sat near 0.9 V when hold fell at about 0.33 us. The core came up with
+too little bias, the first io1 crest reached 481 uA, and the agc drove vtail down to about 0.04 V, where
+it stayed for the rest of the 4 us record. We did not take that lock-out further, because it needs a
+start with the core's lines far off their levels, which no run of the present design shows. With 0.5 pF
+the effect is smaller but still there. At 0.2 us pref read 0.76 V against 0.66 V without the filter,
+the preset current came up late, and vtail read 0.11 V at 0.3 us against 0.28 V. The first overshoot
+then pulled the loop under critical and io1 fell to 23 uA at tt before it grew again. Without an added
+capacitor the lines come up as they did before the filter, and only the resistor's value sets the
+filter's time constant.
+
+At slow the agc testbench was still refused in the fifth step, this time after the step. The envelope
+first falls by about 2 % and then closes on the new level with a time constant of about 0.7 us, so it
+still moved by 3.9 % over the last microsecond of the 5 us record. Without the filter the step's kick
+drove the loop hard enough to hide this. The loop's small-signal gain at slow is the one described under
+Amplitude loop dynamics, and raising it rang the loop at cold and fast, so the testbench's record now
+runs to 6 us. In a scratch copy of the slow deck with the longer record the envelope moved by 0.3 % over
+the last microsecond and the overshoot read 1.9 %.
+
+The filter costs tail ripple. The core's gates now see 400 kOhm instead of the bias cell's diodes, so
+the drains' f0 swing coupled through the gate-drain capacitance moves the lines more. In the inner
+testbench (`signoff sim signoff/potq.toml agc cdu inner bias --corner tt,slow,cold,fast --samples 0`)
+tail_ripple_pct reads 0.30 at tt, 0.36 at slow, 0.81 at cold and 0.26 at fast, against 0.18, 0.23, 0.63
+and 0.27 before the filter. The same run gives agc overshoot_pct 0.008 at tt, 1.93 at slow, 0.16 at
+cold and 0.03 at fast. Against the last full run before the filter (which also predates the last CNI
+and RIS change), rin_p and rin_n at cold rose from 55.9 and 55.7 ohm to 61.7 and 58.8 ohm, and the
+other rin, pm and bias_start figures moved by less than 3 %.
+
+The mismatch samples changed with the filter, because its devices enter the netlist ahead of the core
+and take their own draws (on the same core, cold sample 5 read a ratio of 1.019 with the filter and
+0.997 without it). With the filter the ratio over the eight samples read 0.986 to 1.023 at tt, 1.017 to
+1.043 at slow, 1.004 to 1.052 at cold and 0.964 to 1.012 at fast (`signoff sim signoff/potq.toml osc`
+at each corner), so cold sample 7 missed the row by 0.002. The spread across the corners is centred on
+1.008. Scratch copies of the four nominal decks with RIS 8.4 um long instead of 8.2 um moved every
+corner's ratio by -1.0 %, and RIS is now 8.35 um. In the full run of signoff/potq.toml that followed,
+the nominal ratios moved by -0.74 to -0.81 % and the samples read 0.957 (fast sample 4) to 1.044 (cold
+sample 7).
+
+In that run cold sample 4 took 2.37 us to settle. After hold its io1 reaches about 100 uA, the loop
+pulls the tail under critical, and the oscillation falls to 4 uA within 0.6 us before it grows again,
+which is the release transient described under Amplitude loop dynamics. A scratch copy of the same deck
+with the filter taken out (whose draws then differ, as above) took 2.06 us, so slow samples at cold
+are older than the filter. The settle row judges the nominal run, which reads 1.27 us at cold, and the
+other 31 samples settle within 1.89 us.
