@@ -264,9 +264,10 @@ no useful order in time.
 
 ## Status
 
-The circuit has been through its corner pass at schematic level, and the core is drawn. Every locked row
-is met at all four corners except thd, agc_stable and model_freq, and the own rows sat_margin and
-tail_ripple are missed. Each stands in signoff/pending with its best figure, together with the work that
-is not built yet: the core's extracted netlist in the IP's sign-off, trim code 0, the Verilog-A model, the
-two planted circuit faults, the model's long runs and the datasheet. The POTQ design notes give the cause
-of each miss and the attempts made on it.
+The core is drawn in Magic, and the IP is signed off with the extracted core. Every locked row is met at
+all four corners except thd and model_freq, and the own rows sat_margin and tail_ripple are missed. Each
+stands in signoff/pending with its best figure, together with the work that is not built yet: the
+Verilog-A model, the two planted circuit faults, the model's long runs and the datasheet. Trim code 0 and
+the hot crossing corners at 1.08 V do not start, and the crossing at ss and -40 C with low passives
+settles in 2.01 us (doc/long_runs.md). The POTQ design notes give the cause of each miss and the attempts
+made on it.
