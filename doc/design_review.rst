@@ -74,7 +74,7 @@ in signoff/pending (for example potq:spec:thd).
      - xp is taken from the vref-side drain of the pair through the NMOS cascode MCX, and io2 from
        the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The
        z-side drains feed a small charge back into the tail gates (CNX, CNI), and the io2 tails sit
-       on their own gate node behind 10 kOhm (RTI), so CNI takes about 1.2 deg of lag off io2
+       on their own gate node behind 10 kOhm (RTI), so CNI (61 fF) takes the lag of io2's own path off io2
        without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met: phase reads -0.02 deg at tt and -0.79 deg at slow nominal, and -1.33 to +1.63 deg over
        the 32 sample runs.
      - phase row with mismatch at every corner. cdu prints lag_io1_deg and lag_io2_deg, the z to

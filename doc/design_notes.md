@@ -492,6 +492,7 @@ gates (CNX, CNI). MOS capacitors tracked the Cgd better, but their voltage depen
 into the tail currents. The io2 tails then moved to their own gate node behind 10 kOhm (RTI), and CNI
 drives that node past neutral, so it takes about 1.2 deg of lag off io2 while the loop's own tails stay
 quiet. lag_io2_deg reads 0.25 to 1.86 deg over the corners, against 5.13 deg in the first cut.
+CNI was raised once more for the drawn core (see Phase and ratio on the drawn core).
 
 ## Output DC
 
@@ -860,6 +861,15 @@ samples (4 and 5) still fell to 27 and 21 uA after hold and crept by 1.08 % over
 In both, the preset held vctl 0.04 and 0.02 V under the level that regulation settled at. MNVT is now
 0.75 um long, which raises the preset most where the triode is hot and vdd low. Scratch runs of those
 two samples then dipped only to 54 and 59 uA and settled flat, and the nominal slow run did not dip.
+
+### Phase and ratio on the drawn core
+
+The drawn core's wiring on the io2 path (the pair's cascode node and the pin) added lag to io2, and
+its share of the ratio moved with it. CNI went from 55 to 61 fF, so it drives vti further past neutral
+and takes that lag off too, and RIS went from 8.05 to 8.2 um. In `signoff sim` runs of osc with eight
+samples on the extracted core after this change, the fast samples read a phase of -0.35 to +0.98 deg and
+a ratio of 0.965 to 1.009, and the slow samples -1.39 to -0.63 deg and 1.019 to 1.043. The figures
+before the change were not kept. RIS moved once more with the bias-line filter (see Bias-line filter).
 
 ### The iref step on the drawn core
 
