@@ -7,6 +7,11 @@ POTQ inner: whole IP with the core built from its leaf schematics, for the devic
 .include build/netlist/zcopy.spice
 .include build/netlist/ota.spice
 .include benches/ip_drive.inc
+
+* en edge at 0.1 us through 1 kOhm
+Vensrc ensrc 0 pwl(0 0 0.1u 0 0.101u {vdd})
+Ren ensrc en 1k
+
 .param c_unit=21.36u
 
 xbias vdd 0 en iref ready nref pref ngm pgm bias

@@ -1,11 +1,7 @@
-* IP drive of the osc and inner testbenches: supply, en edge, host reference, trim code, loads
+* IP drive of the osc, inner and reenable testbenches: supply, host reference, trim code, loads
 
 Vdd vdd 0 {vdd}
 Vsub sub! 0 0
-
-* en edge at 0.1 us through 1 kOhm
-Vensrc ensrc 0 pwl(0 0 0.1u 0 0.101u {vdd})
-Ren ensrc en 1k
 
 * host reference
 Iref 0 irefsrc 10u

@@ -3,6 +3,10 @@ POTQ osc: whole IP, trim code 16 unless a run sets another, en raised at 0.1 us
 .include spice/potq.spice
 .include benches/ip_drive.inc
 
+* en edge at 0.1 us through 1 kOhm
+Vensrc ensrc 0 pwl(0 0 0.1u 0 0.101u {vdd})
+Ren ensrc en 1k
+
 xdut vdd 0 en iref trim0 trim1 trim2 trim3 trim4 io1 io2 potq
 
 .options method=gear reltol=1e-4 interp

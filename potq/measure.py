@@ -257,17 +257,31 @@ def ripple_pct(t, io1, current):
 
 # oscillator, on the whole record
 
-def settle_us(t, en, io1):
-    """Time from en's rising 50% point until io1's envelope stays within 10% of final."""
-    window = last_window(t)
-    final, period = steady_amplitude(t[window], io1[window])
+def rising_edges(t, x, level):
+    """Interpolated times at which x rises through level."""
+    below = x < level
+    starts = np.nonzero(below[:-1] & ~below[1:])[0]
+    return np.array([t[i] + (level - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i]) for i in starts])
 
+
+def en_edges(t, en):
+    """Rising 50% points of en, where the level is half of en over the last 1 us."""
+    window = last_window(t)
     level = 0.5 * float(np.mean(en[window]))
     if level <= 0:
         raise MeasureError("en is low in the window")
     if en[0] >= level:
         raise MeasureError("en starts high, so it has no rising edge")
-    edge = first_reach(t, en, level)
+    return rising_edges(t, en, level)
+
+
+def settle_us(t, en, io1, edge=0):
+    """Time from a rising 50% point of en (the first unless `edge` picks another) until
+    io1's envelope stays within 10% of final."""
+    window = last_window(t)
+    final, period = steady_amplitude(t[window], io1[window])
+
+    edge = en_edges(t, en)[edge]
     if edge >= t[window][0]:
         raise MeasureError("en rises inside the measurement window")
 

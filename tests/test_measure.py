@@ -250,6 +250,33 @@ def test_settle_needs_en_edge():
         measure.settle_us(t, np.full_like(t, 1.2), signals["io1"])
 
 
+def reenable_signals(t, off_at=3e-6, on_at=3.5e-6, delay=0.2e-6):
+    """Two enables: io1 grows from the first, is off while en is low, and grows again
+    `delay` after en returns."""
+    signals = osc_signals(t)
+    first = rising_envelope(t, 0.1e-6) * (t < off_at)
+    second = rising_envelope(t, on_at + delay)
+    signals["en"] = edge(t, 0.1e-6) - edge(t, off_at) + edge(t, on_at)
+    signals["io1"] = (first + second) * np.cos(2 * math.pi * FREQ * t)
+    signals["io2"] = (first + second) * np.sin(2 * math.pi * FREQ * t)
+    return signals
+
+
+def test_en_edges_in_order():
+    t = time_grid(7.4e-6)
+    signals = reenable_signals(t, on_at=3.02e-6)
+    edges = measure.en_edges(t, signals["en"])
+    assert np.allclose(edges, [0.1e-6, 3.02e-6], atol=1e-11)
+
+
+@pytest.mark.parametrize("delay", [0.2e-6, 0.6e-6])
+def test_settle_from_last_en_edge(delay):
+    t = time_grid(7.4e-6)
+    signals = reenable_signals(t, delay=delay)
+    last = measure.settle_us(t, signals["en"], signals["io1"], edge=-1)
+    assert abs(last - (SETTLE_90 + delay) * 1e6) < 0.01
+
+
 def test_idd_and_xp():
     t = time_grid(1e-6)
     idd = 1.2e-3 + 0.1e-3 * np.sin(2 * math.pi * FREQ * t)
@@ -328,6 +355,25 @@ def test_still_osc_post_prints_zero(tmp_path):
     result = run_post("osc_post", tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout == "oscillates = 0\n"
+
+
+def test_good_reenable_post(tmp_path):
+    t = time_grid(7.4e-6)
+    write_wrdata(tmp_path / "reenable.txt", "time", t, reenable_signals(t, delay=0.5e-6))
+    figures = figures_of(run_post("reenable_post", tmp_path))
+    assert figures["oscillates"] == 1
+    assert abs(figures["settle_us"] - (SETTLE_90 + 0.5e-6) * 1e6) < 0.01
+    assert abs(figures["io1_amp_ua"] - 100.0) < 0.05
+
+
+def test_reenable_post_needs_two_en_edges(tmp_path):
+    t = time_grid(7.4e-6)
+    signals = reenable_signals(t)
+    signals["en"] = edge(t, 0.1e-6)
+    write_wrdata(tmp_path / "reenable.txt", "time", t, signals)
+    result = run_post("reenable_post", tmp_path)
+    assert_refused(result)
+    assert "rises 1 times" in result.stderr
 
 
 # amplitude loop
@@ -471,7 +517,7 @@ def test_cdu_post(tmp_path):
 
 # post refusals
 
-@pytest.mark.parametrize("module", ["osc_post", "agc_post", "bias_post", "cdu_post"])
+@pytest.mark.parametrize("module", ["osc_post", "agc_post", "bias_post", "cdu_post", "reenable_post"])
 def test_missing_file(tmp_path, module):
     assert_refused(run_post(module, tmp_path))
 

@@ -195,7 +195,7 @@ install them. Every make target puts build/venv/bin first on PATH, since signoff
 post command as `python3` from PATH. On a machine without make, run `bash .ci/setup` once first.
 
 `make sim` exports the netlists, draws the core and runs `signoff sim signoff/potq.toml osc --corner tt`, which runs the
-osc testbench at tt with its mismatch samples and prints the osc figures. BENCH (osc, inner, cdu, agc or bias)
+osc testbench at tt with its mismatch samples and prints the osc figures. BENCH (osc, inner, cdu, agc, reenable or bias)
 and CORNER (tt, slow, cold or fast) choose another testbench or corner, for example `make sim BENCH=cdu
 CORNER=slow`. The figures are also left in build/signoff/potq.sim.BENCH/spec/table.md and values.csv.
 Like signoff itself, `make sim` exits with an error while any row that it prints is missed, which for osc at tt
@@ -234,7 +234,7 @@ any more, so the list must be trimmed as rows are met.
 | spice/ | the potq_core and potq levels, hand-written SPICE, and the core with its leaf netlists for LVS (potq_core_top) |
 | layout/ | the core's layout script for Magic, the EXTBlock pass for its rppd resistors, its picture script and the drawn core's input testbench |
 | long/ | the crossing corners of `make crossings` |
-| benches/ | ngspice testbenches osc, inner, cdu, agc and bias, and the IP drive that osc and inner share |
+| benches/ | ngspice testbenches osc, inner, cdu, agc, reenable and bias, and the IP drive that osc, inner and reenable share |
 | potq/ | measurement code that the testbenches' post commands run |
 | tests/ | pytest tests, with the project's own test inputs in tests/cases/ |
 | signoff/ | the sign-off configurations (potq.toml for the IP, core.toml for the drawn core), the locked limits, and the list of open rows (pending) |
@@ -249,7 +249,7 @@ any more, so the list must be trimmed as rows are met.
 | setup | runs .ci/setup (apt packages, build/venv, check of the tools and the PDK). Every target below that runs Python or xschem needs it and runs it first |
 | all, netlists | exports build/netlist/CELL.spice for every leaf cell with xschem, typing out schematics first where needed |
 | schematics | types out xschem/CELL.sch and CELL.sym from xschem/cells/CELL.cells |
-| sim | netlists and layout, then `signoff sim signoff/potq.toml $(BENCH) --corner $(CORNER)` (BENCH osc, inner, cdu, agc or bias, default osc; CORNER tt, slow, cold or fast, default tt) |
+| sim | netlists and layout, then `signoff sim signoff/potq.toml $(BENCH) --corner $(CORNER)` (BENCH osc, inner, cdu, agc, reenable or bias, default osc; CORNER tt, slow, cold or fast, default tt) |
 | test | netlists, then pytest on tests/ with the venv's Python |
 | layout | netlists, then draws the core into build/layout/potq_core.gds with Magic and adds EXTBlock over its rppd resistors |
 | rules | layout, then the own LU.b and wide-metal checks (potq/layout_rules.py) on the core's GDS |
