@@ -75,7 +75,7 @@ in signoff/pending (for example potq:spec:thd).
        the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The
        z-side drains feed a small charge back into the tail gates (CNX, CNI), and the io2 tails sit
        on their own gate node behind 10 kOhm (RTI), so CNI (61 fF) takes the lag of io2's own path off io2
-       without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met: phase reads -0.02 deg at tt and -0.79 deg at slow nominal, and -1.33 to +1.63 deg over
+       without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met: phase reads -0.02 deg at tt and -0.79 deg at slow nominal, and -0.94 to +1.48 deg over
        the 32 sample runs.
      - phase row with mismatch at every corner. cdu prints lag_io1_deg and lag_io2_deg, the z to
        io1 and z to io2 lags at 20 MHz. test_io2_lag, test_cdu_post
@@ -88,7 +88,8 @@ in signoff/pending (for example potq:spec:thd).
        xp). The CDU inputs are regulated cascodes under 100 ohm at every corner, and the mirrors are
        low-voltage cascodes with master and copy at equal Vds. RIS is about 16% over RXS/4, which takes
        enough off io2 to centre the sum over the corners. Nominal ratio 0.969 (fast) to 1.016
-       (slow), and 0.957 to 1.044 over the 32 sample runs. Met.
+       (slow), and 0.941 to 1.030 over the 32 sample runs. Not met: fast samples 4 and 5 read
+       0.941 and 0.94998 (potq:spec:ratio).
      - ratio row with mismatch at every corner, rin_p and rin_n rows. test_xp_capacitance bounds
        rtrim's share of Cx at 15 fF.
    * - R6
@@ -138,8 +139,8 @@ in signoff/pending (for example potq:spec:thd).
        The summing mirrors are small, so their poles sit near 10 MHz, and the preset follows
        temperature. The fast attack trips at 1.4 times the regulated replica peak and sinks 2.5 uA.
        The measurement refuses a window in which the envelope moves more than 1%. settle is met,
-       and every sample run settles in its window (cold sample 4 after 2.37 us, while the row judges
-       the nominal run). The agc testbench at slow gives its figure since the bias-line filter and
+       and every sample run settles in its window (within 1.88 us, cold sample 5, while the row
+       judges the nominal run). The agc testbench at slow gives its figure since the bias-line filter and
        the 6 us record (POTQ design notes, Bias-line filter).
      - settle row at every corner. test_moving_envelope_refused,
        test_growing_record_refused_by_post, test_settle_takes_the_last_excursion
@@ -184,8 +185,8 @@ in signoff/pending (for example potq:spec:thd).
      - The agc senses a half-size replica of z (rep1), cascoded like z, into 16 kOhm around a
        reference that follows rep1's own DC through 200 kOhm and 0.5 pF, so the replica's DC offset
        drops out of the peak and valley difference. The replicas are sized from the kit's mismatch
-       figures (1.5 um^2 PMOS, 2.0 %; 1 um^2 NMOS, 3.8 %). Over the samples io1 spreads from 81.1 uA
-       (cold, sample 5) to 114.8 uA (fast, sample 1), inside 80 to 120 uA. Met.
+       figures (1.5 um^2 PMOS, 2.0 %; 1 um^2 NMOS, 3.8 %). Over the samples io1 spreads from 67.1 uA
+       (cold, sample 8) to 112.4 uA (fast, sample 7). Not met at cold (potq:spec:amp_samples).
      - amp row at every corner (nominal), and the own amp_samples row on every sample.
    * - R14
      - The testbench definitions could not fail, or had no known floor.
@@ -282,8 +283,9 @@ in signoff/pending (for example potq:spec:thd).
      - breaks phase, ratio and amp
      - Every signal-path mirror, z copy, pair and replica is sized from the kit's mismatch
        parameters, with its area and sigma beside it in the cell (3 um^2 PMOS masters, 1.4 %; 2 um^2
-       NMOS flip, 2.7 %). Over the 32 sample runs the ratio reads 0.957 to 1.044 and the phase -1.33
-       to +1.63 deg, and every sample oscillates and settles in its window. Met.
+       NMOS flip, 2.7 %). Over the 32 sample runs the ratio reads 0.941 to 1.030 and the phase -0.94
+       to +1.48 deg, and every sample oscillates and settles in its window. Phase is met, ratio
+       is not at fast (potq:spec:ratio).
      - phase and ratio rows with 8 samples at every corner. make mc (100 samples at tt), run
        outside CI and recorded in the long runs record.
    * - F6
@@ -409,3 +411,9 @@ in signoff/pending (for example potq:spec:thd).
        bias from iref by the decision of S3, and the constant-gm core serves only start-up and ready.
        bfilt sits on the iref lines, after the bias cell, so it does not load the constant-gm loop.
      - agc_stable and bias_start rows at every corner.
+   * - E1
+     - The ready delay keeps its charge while en is low.
+     - en low for 500 ns or 20 ns, then high, gives no oscillation at cold.
+     - breaks function
+     - MNRD empties CRD whenever ready is low.
+     - settle_reenable row at every corner.

@@ -105,11 +105,17 @@ mirrored 1:2 into the tail master MNTM). vtail sets every tail of the OTA.
 
 The fast attack compares rep2 with 1.4 times the regulated replica peak and then pulls the integrator
 down by 2.5 uA. hold is the NAND of en and ready, where ready is delayed by 200 kOhm and 1.5 pF (about
-300 ns). While hold is high, the integrator and vctl are preset to vpre, the hold capacitors are clamped
-to the threshold followers, and the OTA holds z. vpre comes from a replica of the tail drive fed with
-a current that scales as 1/(12 + code), so the preset doubles from code 16 to code 0 as the regulated
-tail does. Both loops start from known levels whether en is raised on a running supply or tied high
-through a supply ramp.
+300 ns). The bias cell pulls ready low while en is low, and MNRD empties the delay's capacitor within
+about 7 ns whenever ready is low, so every rise of en is followed by the whole hold (0.18 us at fast to
+0.29 us at slow). While hold is high, the integrator and vctl are preset to vpre, the hold capacitors
+are clamped to the threshold followers, and the OTA holds z. vpre comes from a replica of the tail drive
+fed with a current that scales as 1/(12 + code), so the preset doubles from code 16 to code 0 as the
+regulated tail does. The loops therefore start from the same preset whether en is raised on a running
+supply, tied high through a supply ramp, or raised again after a power-down. An en pulse low of 5 ns
+or more restarts the IP this way. A shorter one (3 ns at cold) is not seen by the bias cell and leaves
+the oscillation running. Note that xp and n are not driven while en is low, so their level at the en
+edge still depends on how long en was low, and the start after a power-down differs in detail from the
+first one (see the reenable figures below).
 
 ## Results
 
@@ -117,7 +123,7 @@ The figures come from `signoff run signoff/potq.toml` in `.ci/run` on a clean cl
 at all four corners and with 8 fixed-seed mismatch samples per corner for the rows that ask for them. It
 ends SIGNOFF OPEN, with every missed row in signoff/pending. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, 125 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), the last three with the passives
-at their matching corner. The osc, cdu and agc testbenches run the core (cdu, zcopy, ota, C1 and C2) as
+at their matching corner. The osc, cdu, agc and reenable testbenches run the core (cdu, zcopy, ota, C1 and C2) as
 extracted from its layout, with bias, bfilt, agc and rtrim as schematics, and those figures are marked
 extracted. The inner testbench builds the core from its leaf schematics to reach the devices for
 sat_margin and tail_ripple, and the bias testbench runs the bias cell alone, so those are marked
@@ -130,8 +136,8 @@ not drawn.
 | function | at least 1 | 1 | every corner | | met | extracted |
 | freq | 14 to 26 MHz | 16.58 MHz, 24.32 MHz | slow, fast | 20.03 tt, 17.22 cold | met | extracted |
 | amp | 80 to 120 uA | 89.4 uA | cold | 101.6 tt, 100.3 slow, 107.1 fast | met | extracted |
-| phase | -2 to +2 deg, 8 samples | +1.63 deg | fast, sample 6 | -1.33 to +1.63 over 32 sample runs; -0.02 tt nominal | met | extracted |
-| ratio | 0.95 to 1.05, 8 samples | 0.957, 1.044 | fast sample 4, cold sample 7 | 0.987 tt, 1.016 slow, 1.007 cold, 0.969 fast nominal | met | extracted |
+| phase | -2 to +2 deg, 8 samples | +1.48 deg | fast, sample 4 | -0.94 to +1.48 over 32 sample runs; -0.02 tt nominal | met | extracted |
+| ratio | 0.95 to 1.05, 8 samples | 0.941, 1.030 | fast sample 4, slow sample 8 | 0.987 tt, 1.016 slow, 1.007 cold, 0.969 fast nominal; fast sample 5 0.94998 | pending | extracted |
 | thd | at most 1 % | 2.77 % | fast | 2.37 tt, 1.58 slow, 2.34 cold | pending | extracted |
 | thd_stretch | at most 0.3 %, tt only | 2.37 % | tt | | stretch, missed, gates nothing | extracted |
 | settle | at most 2 us | 1.27 us | cold | 0.80 tt, 1.26 slow, 0.68 fast | met | extracted |
@@ -149,14 +155,17 @@ The project's own rows, not in the locked limits:
 | row | limit | worst figure | corner | other corners | status | level |
 |---|---|---|---|---|---|---|
 | sat_margin | at least 0 mV | -81.8 mV (MPXC) | slow | -2.2 tt, -14.9 cold, +10.7 fast | pending | schematic |
-| amp_samples | 80 to 120 uA, 8 samples | 81.1 uA, 114.8 uA | cold sample 5, fast sample 1 | | met | extracted |
+| amp_samples | 80 to 120 uA, 8 samples | 67.1 uA, 112.4 uA | cold sample 8, fast sample 7 | | pending | extracted |
+| settle_reenable | at most 2 us, en low 500 ns and 20 ns | 1.30 us | cold, 500 ns | 0.62 tt, 0.42 slow, 0.49 fast after 500 ns; 0.64 tt, 1.05 slow, 0.93 cold, 0.48 fast after 20 ns | met | extracted |
 | tail_ripple | at most 0.1 % | 0.80 % | cold | 0.30 tt, 0.35 slow, 0.26 fast | pending | schematic |
 | io1_dc | -10 to +10 uA | +1.17 uA | cold | -0.49 tt, 0.05 slow, -0.95 fast | met | extracted |
 | io2_dc | -10 to +10 uA | -4.14 uA | fast | -3.40 tt, -2.35 slow, +0.62 cold | met | extracted |
 
-The settle row judges the nominal run. Over the samples, cold sample 4 takes 2.37 us, because its
-oscillation falls to 4 uA after hold and grows again (POTQ design notes, Bias-line filter), and the
-other 31 samples settle within 1.89 us.
+The settle row judges the nominal run, and the 32 samples settle within 0.54 to 1.88 us (cold sample
+5). The reenable testbench settles the IP, takes en low at 3 us for 500 ns or 20 ns and times
+settle_reenable from the second en edge. The ratio and amp_samples rows judge 8 draws per corner.
+Fast samples 4 and 5 miss the ratio row, and at cold some mismatch draws regulate io1 well under 80 uA
+(cold sample 8 reads 67.1 uA), so the amplitude is not held to 80 to 120 uA over mismatch.
 
 The drawn core (signoff/core.toml) passes DRC and LVS, and its rin_n row reads 52.3 to 88.0 ohm over the
 four corners on the extracted netlist. The planted layout fault (one C2 unit with its top plate unwired)
@@ -265,7 +274,8 @@ no useful order in time.
 ## Status
 
 The core is drawn in Magic, and the IP is signed off with the extracted core. Every locked row is met at
-all four corners except thd and model_freq, and the own rows sat_margin and tail_ripple are missed. Each
+all four corners except thd, model_freq and ratio (two fast mismatch samples), and the own rows
+sat_margin, tail_ripple and amp_samples (one cold mismatch sample) are missed. Each
 stands in signoff/pending with its best figure, together with the work that is not built yet: the
 Verilog-A model, the two planted circuit faults, the model's long runs and the datasheet. Trim code 0 and
 the hot crossing corners at 1.08 V do not start, and the crossing at ss and -40 C with low passives

@@ -961,3 +961,45 @@ which is the release transient described under Amplitude loop dynamics. A scratc
 with the filter taken out (whose draws then differ, as above) took 2.06 us, so slow samples at cold
 are older than the filter. The settle row judges the nominal run, which reads 1.27 us at cold, and the
 other 31 samples settle within 1.89 us.
+
+## en returning after a power-down
+
+The osc testbench raises en once, from the operating point, where the agc's ready delay (RRD, CRD) is
+empty, so the hold always had its full length. The reenable testbench settles the IP, takes en low at
+3 us and raises it again. Before the repair (`signoff sim signoff/potq.toml reenable --corner
+tt,slow,cold,fast` on the extracted core) only fast after 500 ns low settled in time (1.04 us). tt after
+500 ns took 2.17 us, slow after 500 ns and fast after 20 ns were still moving at the end of the record,
+and tt, slow and cold after 20 ns and cold after 500 ns did not oscillate at all.
+
+CRD was never emptied while en was low. It only leaked back through RRD into ready, so when en returned
+rdd still held a good part of its charge and hold was released early. While en is low the hold switches
+tie vint to vpre, which sits at vss, so vint falls from its regulated level to 0 V whatever the off
+time. A short hold then leaves vpre, and with it vint and the tails, near zero at release. The
+oscillation dies after the kick of the release, and the integrator has to wind vint up from 0 V.
+
+MNRD (W 2 um, L 0.13 um) now empties CRD whenever ready is low, through its own inverter on ready (MPRI,
+MNRI). We gated it from ready rather than from en, because the bias cell holds ready low for another 5 to 12 ns
+after en returns, which stretches a short en pulse, and because a drop of ready while en stays high
+then restarts the delay as well. In scratch copies of the reenable decks with inner nets saved, rdd falls
+under 50 mV within 3 ns at fast and 7 ns at slow, and the hold after the second en edge lasts exactly as
+long as after the first one at every corner (183 ns at fast, 228 ns tt, 271 ns cold, 286 ns slow), for
+every off time we ran from 5 ns to 2 us. vint and vpre at the release match the first start within
+30 mV. A 3 ns pulse at cold is not seen by the bias cell. ready stays high, hold follows en for 1 ns,
+and the oscillation runs on.
+
+The start is still not identical to the first one, because xp and n float while en is low. At the
+operating point xp sits at 0.49 V at cold, but after en has been low for 100 ns to 2 us it reads 0.13 to
+0.14 V at the edge, and after 5 ns 0.26 V. The core then comes up differently during the hold, and the
+hold switch MHZ does not keep z at its level against the CDU's current in either case. In the scratch
+runs the second start settled in 0.60 to 1.30 us at cold (first start 1.27 us), 0.42 to 1.40 us at slow
+(1.26 us), 0.62 to 0.64 us at tt (0.80 us) and 0.48 to 0.49 us at fast (0.68 us). Tying n to vss while en is
+low would define this too, but it needs an en pin on rtrim and changes the first start, so we left it.
+
+MNRD, MPRI and MNRI enter the agc ahead of the core, so every later device takes another mismatch
+draw, as with the bias-line filter. The nominal figures of the full run of signoff/potq.toml that
+followed are those of the run before to the last digit printed, but the samples changed. Fast samples 4
+and 5 now read a ratio of 0.941 and 0.94998, and cold sample 8 regulates io1 at 67.1 uA, so the ratio and
+amp_samples rows are missed and listed (potq:spec:ratio, potq:spec:amp_samples). Neither comes from
+the repair, which is idle while ready is high. The fast nominal ratio sits at 0.969, about 1.5 sigma of
+the ratio's mismatch above 0.95, and the cold nominal amplitude at 89.4 uA, so a set of eight draws
+meets such a sample often. The earlier draws had read 0.957 and 81.1 uA at worst.
