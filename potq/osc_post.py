@@ -8,15 +8,18 @@ COLUMNS = ("en", "io1", "io2", "idd", "xp")
 RECORD = 4e-6
 
 
+def last_microsecond(table, record):
+    """(window mask, time, io1, io2) over the last 1 us of a record at least `record` long."""
+    t = table["time"]
+    if t[-1] < record - 1e-9:
+        raise MeasureError(f"record ends at {1e6 * t[-1]:.4g} us, before {1e6 * record:g} us")
+    window = measure.last_window(t)
+    return window, t[window], table["io1"][window], table["io2"][window]
+
+
 def figures(table):
     t = table["time"]
-    if t[-1] < RECORD - 1e-9:
-        raise MeasureError(f"record ends at {1e6 * t[-1]:.4g} us, before {1e6 * RECORD:g} us")
-    window = measure.last_window(t)
-    tw = t[window]
-    io1 = table["io1"][window]
-    io2 = table["io2"][window]
-
+    window, tw, io1, io2 = last_microsecond(table, RECORD)
     if not measure.oscillates(tw, io1, io2):
         return {"oscillates": 0}
     return {

@@ -3,6 +3,7 @@
 import sys
 
 from potq import MeasureError, measure, waves
+from potq.osc_post import last_microsecond
 
 COLUMNS = ("en", "io1", "io2")
 RECORD = 7.4e-6
@@ -11,16 +12,11 @@ EDGES = 2
 
 def figures(table):
     t, en = table["time"], table["en"]
-    if t[-1] < RECORD - 1e-9:
-        raise MeasureError(f"record ends at {1e6 * t[-1]:.4g} us, before {1e6 * RECORD:g} us")
+    _, tw, io1, io2 = last_microsecond(table, RECORD)
     edges = measure.en_edges(t, en)
     if len(edges) != EDGES:
         raise MeasureError(f"en rises {len(edges)} times, the testbench raises it {EDGES} times")
 
-    window = measure.last_window(t)
-    tw = t[window]
-    io1 = table["io1"][window]
-    io2 = table["io2"][window]
     if not measure.oscillates(tw, io1, io2):
         return {"oscillates": 0}
     return {
