@@ -71,7 +71,7 @@ signoff: netlists layout
 # Long runs outside CI; their results are recorded in doc/long_runs.md
 MC_SAMPLES ?= 100
 TRIM_CORNERS := slow cold fast
-CROSSINGS := ss_hot_low_rc ss_cold_low_rc ff_hot_low_vdd ff_cold_high_rc
+CROSSINGS := ss_hot_low_rc ss_cold_low_rc ff_hot_low_vdd ff_cold_high_rc ff_hot_high_vdd
 CROSSING_BENCHES := bias cdu osc
 
 # signoff sim fails on a missed row, and the summary must still be printed

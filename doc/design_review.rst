@@ -75,7 +75,7 @@ in signoff/pending (for example potq:spec:thd).
        the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The
        z-side drains feed a small charge back into the tail gates (CNX, CNI), and the io2 tails sit
        on their own gate node behind 10 kOhm (RTI), so CNI (61 fF) takes the lag of io2's own path off io2
-       without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met: phase reads -0.02 deg at tt and -0.79 deg at slow nominal, and -0.94 to +1.48 deg over
+       without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met: phase reads -0.01 deg at tt and -0.76 deg at slow nominal, and -1.49 to +1.62 deg over
        the 32 sample runs.
      - phase row with mismatch at every corner. cdu prints lag_io1_deg and lag_io2_deg, the z to
        io1 and z to io2 lags at 20 MHz. test_io2_lag, test_cdu_post
@@ -87,9 +87,8 @@ in signoff/pending (for example potq:spec:thd).
      - Cx is kept under 30 fF and Rx above 500 kOhm (cascoded PMOS sources and an NMOS cascode at
        xp). The CDU inputs are regulated cascodes under 100 ohm at every corner, and the mirrors are
        low-voltage cascodes with master and copy at equal Vds. RIS is about 16% over RXS/4, which takes
-       enough off io2 to centre the sum over the corners. Nominal ratio 0.969 (fast) to 1.016
-       (slow), and 0.941 to 1.030 over the 32 sample runs. Not met: fast samples 4 and 5 read
-       0.941 and 0.94998 (potq:spec:ratio).
+       enough off io2 to centre the sum over the corners. Nominal ratio 0.970 (fast) to 1.015
+       (slow), and 0.952 to 1.041 over the 32 sample runs. Met.
      - ratio row with mismatch at every corner, rin_p and rin_n rows. test_xp_capacitance bounds
        rtrim's share of Cx at 15 fF.
    * - R6
@@ -99,7 +98,7 @@ in signoff/pending (for example potq:spec:thd).
      - breaks ratio and amp
      - Every z copy (the four io1 copies and the two half-size agc replicas) has an output cascode
        on vcp and vcn, biased like z's. The mirror itself stays simple.
-     - ratio and amp rows. amp reads 89.4 uA (cold) to 107.1 uA (fast). Met.
+     - ratio and amp rows. amp reads 94.9 uA (slow) to 103.2 uA (fast). Met.
    * - R7
      - Trim code 0 lies outside the agc range.
      - At code 0, R is 0.744 of nominal and gm_crit rises by 34%. A preset 30% above the code-16
@@ -123,10 +122,10 @@ in signoff/pending (for example potq:spec:thd).
        inside the agc. While hold is high the integrator and vctl are preset to vpre through
        transmission gates, the hold capacitors are clamped to the threshold followers, and MHZ holds
        z 0.2 V under vref. The release kicks z by that step, so the oscillation starts near its final
-       amplitude. settle reads 0.80 us at tt and 1.27 us at cold.
+       amplitude. settle reads 0.64 us at tt and 1.24 us at slow.
      - agc testbench (supply ramp with en tied high, then an iref step), agc_stable row at every
-       corner, settle row. bias_start is met. agc_stable reads 0.01% at tt, 1.92% at slow, 0.16% at cold and
-       0.03% at fast, met.
+       corner, settle row. bias_start is met. agc_stable reads 0.02% at tt, 1.42% at slow, 0.20% at cold and
+       0.005% at fast, met.
    * - R9
      - The agc cannot settle within 2 us from a preset 30% high.
      - The envelope gain is w0/2, about 6e7 per second, so a 1 MHz crossover means Kp of about 0.1.
@@ -185,8 +184,8 @@ in signoff/pending (for example potq:spec:thd).
      - The agc senses a half-size replica of z (rep1), cascoded like z, into 16 kOhm around a
        reference that follows rep1's own DC through 200 kOhm and 0.5 pF, so the replica's DC offset
        drops out of the peak and valley difference. The replicas are sized from the kit's mismatch
-       figures (1.5 um^2 PMOS, 2.0 %; 1 um^2 NMOS, 3.8 %). Over the samples io1 spreads from 67.1 uA
-       (cold, sample 8) to 112.4 uA (fast, sample 7). Not met at cold (potq:spec:amp_samples).
+       figures (1.5 um^2 PMOS, 2.0 %; 1 um^2 NMOS, 3.8 %). Over the samples io1 spreads from 87.9 uA
+       (cold, sample 2) to 120.4 uA (fast, sample 8). Not met at fast (potq:spec:amp_samples).
      - amp row at every corner (nominal), and the own amp_samples row on every sample.
    * - R14
      - The testbench definitions could not fail, or had no known floor.
@@ -215,8 +214,8 @@ in signoff/pending (for example potq:spec:thd).
      - At k = 4 and N = 2 each pair device needs 1.6 mS at 83 uA, and the pair reaches 2 to 3% third
        harmonic.
      - breaks thd
-     - k = 1.5 and N = 4 bring gm to about 0.3 mS. THD reads 2.37% at tt, 1.58% at slow, 2.34%
-       at cold and 2.77% at fast. h2 comes mostly from the gate charge of the CDU mirror copies on
+     - k = 1.5 and N = 4 bring gm to about 0.3 mS. THD reads 2.28% at tt, 1.45% at slow, 2.63%
+       at cold and 2.63% at fast. h2 comes mostly from the gate charge of the CDU mirror copies on
        the diode nodes, h3 from the pair at a modulation near 0.5 (POTQ design notes, Where the THD
        comes from). Not met (potq:spec:thd).
      - thd row at every corner, thd_stretch at tt (a stretch row, printed and gating nothing)
@@ -283,9 +282,9 @@ in signoff/pending (for example potq:spec:thd).
      - breaks phase, ratio and amp
      - Every signal-path mirror, z copy, pair and replica is sized from the kit's mismatch
        parameters, with its area and sigma beside it in the cell (3 um^2 PMOS masters, 1.4 %; 2 um^2
-       NMOS flip, 2.7 %). Over the 32 sample runs the ratio reads 0.941 to 1.030 and the phase -0.94
-       to +1.48 deg, and every sample oscillates and settles in its window. Phase is met, ratio
-       is not at fast (potq:spec:ratio).
+       NMOS flip, 2.7 %). Over the 32 sample runs the ratio reads 0.952 to 1.041 and the phase -1.49
+       to +1.62 deg, and every sample oscillates and settles in its window. Phase and ratio are
+       met.
      - phase and ratio rows with 8 samples at every corner. make mc (100 samples at tt), run
        outside CI and recorded in the long runs record.
    * - F6
@@ -344,8 +343,9 @@ in signoff/pending (for example potq:spec:thd).
      - A crest offset of that size, left uncorrected, moves the regulated io1 to 124 uA at slow.
      - breaks amp
      - The threshold levels pass through followers that match the peak and valley followers
-       (MNPR as MNPK, MPVR as MPVL, with the same bleeds), so the Vgs cancels.
-     - amp row at every corner (89.4 to 107.1 uA) and amp_samples.
+       (MNPR as MNPK, MPVR as MPVL), so the Vgs cancels. Their bleeds are four and three times the
+       holds', so they drop about as much as a hold's follower does while it recharges (row E2).
+     - amp row at every corner (94.9 to 103.2 uA) and amp_samples.
    * - V4
      - Hold capacitors that start from a rail recover too slowly.
      - A hold capacitor released from vss or vdd recovers at about 0.1 V/us through its 1 uA bleed,
@@ -417,3 +417,9 @@ in signoff/pending (for example potq:spec:thd).
      - breaks function
      - MNRD empties CRD whenever ready is low.
      - settle_reenable row at every corner.
+   * - E2
+     - Threshold followers at the mean bleed; threshold current from pref.
+     - ff, 1.32 V, 125 C, low passives: io1 126.7 uA.
+     - breaks amp
+     - Followers at four and three bleeds; current from stacked nref units.
+     - amp row at ff_hot_high_vdd (make crossings, outside CI).

@@ -97,8 +97,11 @@ kicks z by that step, so the oscillation starts near its final amplitude.
 
 The agc follows the crests of rep1, a half-size z replica working into 16 kOhm around a level that
 tracks rep1's own DC. A peak follower and a valley follower hold the crests on 1 pF each, and threshold
-followers of the same size turn the iref-derived threshold ladder into matching levels, so the
-followers' Vgs cancels. The peak and the valley are recharged in opposite half-cycles, so their ripple
+followers of the same size turn a threshold ladder (0.16 V on each side of that level) into matching
+levels. The threshold followers run at four and three times the holds' 1 uA bleed, near the current at
+which a hold's follower peaks while it recharges, so the two drops grow alike with temperature. The
+ladder's current comes from four stacked nref units, which vdd barely moves, so io1 follows iref. The
+peak and the valley are recharged in opposite half-cycles, so their ripple
 sits at 2 f0. Two difference pairs on 35 nA (PMOS on the peak side, NMOS on the valley side) compare
 them and sum into vctl, which drives a PI filter (100 kOhm, 1.6 pF) and the tail drive (MNV over RV,
 mirrored 1:2 into the tail master MNTM). vtail sets every tail of the OTA.
@@ -134,19 +137,19 @@ not drawn.
 |---|---|---|---|---|---|---|
 | function_tt | at least 1, tt only | 1 | tt | | met | extracted |
 | function | at least 1 | 1 | every corner | | met | extracted |
-| freq | 14 to 26 MHz | 16.58 MHz, 24.32 MHz | slow, fast | 20.03 tt, 17.22 cold | met | extracted |
-| amp | 80 to 120 uA | 89.4 uA | cold | 101.6 tt, 100.3 slow, 107.1 fast | met | extracted |
-| phase | -2 to +2 deg, 8 samples | +1.48 deg | fast, sample 4 | -0.94 to +1.48 over 32 sample runs; -0.02 tt nominal | met | extracted |
-| ratio | 0.95 to 1.05, 8 samples | 0.941, 1.030 | fast sample 4, slow sample 8 | 0.987 tt, 1.016 slow, 1.007 cold, 0.969 fast nominal; fast sample 5 0.94998 | pending | extracted |
-| thd | at most 1 % | 2.77 % | fast | 2.37 tt, 1.58 slow, 2.34 cold | pending | extracted |
-| thd_stretch | at most 0.3 %, tt only | 2.37 % | tt | | stretch, missed, gates nothing | extracted |
-| settle | at most 2 us | 1.27 us | cold | 0.80 tt, 1.26 slow, 0.68 fast | met | extracted |
-| idd | at most 1.6 mA, tt only | 1.360 mA | tt | | met | extracted |
+| freq | 14 to 26 MHz | 16.57 MHz, 24.32 MHz | slow, fast | 20.03 tt, 17.21 cold | met | extracted |
+| amp | 80 to 120 uA | 94.9 uA | slow | 98.7 tt, 97.3 cold, 103.2 fast | met | extracted |
+| phase | -2 to +2 deg, 8 samples | +1.62 deg | fast, sample 5 | -1.49 to +1.62 over 32 sample runs; -0.01 tt nominal | met | extracted |
+| ratio | 0.95 to 1.05, 8 samples | 0.952, 1.041 | fast sample 1, cold sample 4 | 0.987 tt, 1.015 slow, 1.011 cold, 0.970 fast nominal | met | extracted |
+| thd | at most 1 % | 2.63 % | cold | 2.28 tt, 1.45 slow, 2.63 fast | pending | extracted |
+| thd_stretch | at most 0.3 %, tt only | 2.28 % | tt | | stretch, missed, gates nothing | extracted |
+| settle | at most 2 us | 1.24 us | slow | 0.64 tt, 0.83 cold, 0.68 fast | met | extracted |
+| idd | at most 1.6 mA, tt only | 1.374 mA | tt | | met | extracted |
 | rin_p | at most 100 ohm | 90.0 ohm | slow | 65.0 tt, 61.7 cold, 53.2 fast | met | extracted |
 | rin_n | at most 100 ohm | 88.9 ohm | slow | 64.5 tt, 58.8 cold, 52.8 fast | met | extracted |
 | pm_p | at least 45 deg | 53.9 deg | cold | 55.4 tt, 57.9 slow, 53.9 fast | met | extracted |
 | pm_n | at least 45 deg | 52.4 deg | fast | 56.0 tt, 60.0 slow, 57.3 cold | met | extracted |
-| agc_stable | at most 25 % overshoot | 1.92 % | slow | 0.01 tt, 0.16 cold, 0.03 fast | met | extracted |
+| agc_stable | at most 25 % overshoot | 1.42 % | slow | 0.02 tt, 0.20 cold, 0.005 fast | met | extracted |
 | bias_start | at most 1 us | 0.026 us | slow | 0.013 tt, 0.015 cold, 0.009 fast | met | schematic |
 | model_freq | -5 to +5 % | not built | | | pending | model |
 
@@ -154,18 +157,18 @@ The project's own rows, not in the locked limits:
 
 | row | limit | worst figure | corner | other corners | status | level |
 |---|---|---|---|---|---|---|
-| sat_margin | at least 0 mV | -81.8 mV (MPXC) | slow | -2.2 tt, -14.9 cold, +10.7 fast | pending | schematic |
-| amp_samples | 80 to 120 uA, 8 samples | 67.1 uA, 112.4 uA | cold sample 8, fast sample 7 | | pending | extracted |
-| settle_reenable | at most 2 us, en low 500 ns and 20 ns | 1.30 us | cold, 500 ns | 0.62 tt, 0.42 slow, 0.49 fast after 500 ns; 0.64 tt, 1.05 slow, 0.93 cold, 0.48 fast after 20 ns | met | extracted |
-| tail_ripple | at most 0.1 % | 0.80 % | cold | 0.30 tt, 0.35 slow, 0.26 fast | pending | schematic |
-| io1_dc | -10 to +10 uA | +1.17 uA | cold | -0.49 tt, 0.05 slow, -0.95 fast | met | extracted |
-| io2_dc | -10 to +10 uA | -4.14 uA | fast | -3.40 tt, -2.35 slow, +0.62 cold | met | extracted |
+| sat_margin | at least 0 mV | -77.0 mV (MPXC) | slow | -0.2 tt, -22.2 cold, +13.2 fast | pending | schematic |
+| amp_samples | 80 to 120 uA, 8 samples | 87.9 uA, 120.4 uA | cold sample 2, fast sample 8 | | pending | extracted |
+| settle_reenable | at most 2 us, en low 500 ns and 20 ns | 1.24 us | slow, 500 ns | 0.66 tt, 0.83 cold, 0.69 fast after 500 ns; 0.64 tt, 1.23 slow, 0.79 cold, 0.88 fast after 20 ns | met | extracted |
+| tail_ripple | at most 0.1 % | 0.76 % | cold | 0.25 tt, 0.32 slow, 0.18 fast | pending | schematic |
+| io1_dc | -10 to +10 uA | +1.16 uA | cold | -0.48 tt, 0.07 slow, -0.94 fast | met | extracted |
+| io2_dc | -10 to +10 uA | -4.12 uA | fast | -3.37 tt, -2.25 slow, +0.43 cold | met | extracted |
 
-The settle row judges the nominal run, and the 32 samples settle within 0.54 to 1.88 us (cold sample
-5). The reenable testbench settles the IP, takes en low at 3 us for 500 ns or 20 ns and times
-settle_reenable from the second en edge. The ratio and amp_samples rows judge 8 draws per corner.
-Fast samples 4 and 5 miss the ratio row, and at cold some mismatch draws regulate io1 well under 80 uA
-(cold sample 8 reads 67.1 uA), so the amplitude is not held to 80 to 120 uA over mismatch.
+The settle row judges the nominal run, and the 32 samples settle within 0.43 to 1.49 us (slow sample
+4). The reenable testbench settles the IP, takes en low at 3 us for 500 ns or 20 ns and times
+settle_reenable from the second en edge. The ratio and amp_samples rows judge 8 draws per corner. The
+amplitude's mismatch sigma is about 7 % (6.9 uA over the 8 tt draws), and fast sample 8 regulates io1
+at 120.4 uA, so the amplitude is not held to 80 to 120 uA over mismatch.
 
 The drawn core (signoff/core.toml) passes DRC and LVS, and its rin_n row reads 52.3 to 88.0 ohm over the
 four corners on the extracted netlist. The planted layout fault (one C2 unit with its top plate unwired)
@@ -175,13 +178,13 @@ The testbenches also print figures that no row judges:
 
 | figure | tt | slow | cold | fast | testbench |
 |---|---|---|---|---|---|
-| io2_amp_ua | 100.2 uA | 102.0 uA | 90.1 uA | 103.8 uA | osc |
-| xp_min_v | 0.513 V | 0.524 V | 0.493 V | 0.500 V | osc |
-| idd_off_ua (before en rises) | 0.04 uA | 0.42 uA | 0.001 uA | 0.02 uA | osc |
+| io2_amp_ua | 97.4 uA | 96.3 uA | 98.3 uA | 100.0 uA | osc |
+| xp_min_v | 0.515 V | 0.530 V | 0.485 V | 0.504 V | osc |
+| idd_off_ua (before en rises) | 0.04 uA | 0.43 uA | 0.001 uA | 0.02 uA | osc |
 | lag_io1_deg (z to io1 at 20 MHz) | 1.22 deg | 1.24 deg | 1.23 deg | 1.20 deg | cdu |
 | lag_io2_deg (z to io2 at 20 MHz) | 1.69 deg | 1.50 deg | 0.70 deg | 2.21 deg | cdu |
 | rz_kohm | 418 | 295 | 306 | 488 | cdu |
-| agc_step_pct (io1 step for the 10 % iref step) | 7.25 % | 6.79 % | 7.38 % | 7.23 % | agc |
+| agc_step_pct (io1 step for the 10 % iref step) | 10.40 % | 10.69 % | 9.74 % | 10.19 % | agc |
 
 The runs outside CI (`make mc`, `make trim`, `make crossings`) are recorded in doc/long_runs.md.
 
@@ -273,11 +276,11 @@ no useful order in time.
 
 ## Status
 
-The core is drawn in Magic, and the IP is signed off with the extracted core. Every locked row is met at
-all four corners except thd, model_freq and ratio (two fast mismatch samples), and the own rows
-sat_margin, tail_ripple and amp_samples (one cold mismatch sample) are missed. Each
-stands in signoff/pending with its best figure, together with the work that is not built yet: the
-Verilog-A model, the two planted circuit faults, the model's long runs and the datasheet. Trim code 0 and
-the hot crossing corners at 1.08 V do not start, and the crossing at ss and -40 C with low passives
-settles in 2.01 us (doc/long_runs.md). The POTQ design notes give the cause of each miss and the attempts
+The core is drawn in Magic, and the IP's sign-off runs with the extracted core. Every locked row is met at
+all four corners except thd and model_freq, and the own rows sat_margin, tail_ripple and amp_samples
+(one fast mismatch sample) are missed. Each stands in signoff/pending with its best figure, together
+with the work that is not built yet: the Verilog-A model, the two planted circuit faults, the model's
+long runs and the datasheet. Trim code 0 and the hot crossing corners at 1.08 V do not start, and at ff,
+125 C, 1.32 V with low passives the IP draws 1.688 mA and io2 carries -10.03 uA of DC
+(doc/long_runs.md). The POTQ design notes give the cause of each miss and the attempts
 made on it.

@@ -473,7 +473,9 @@ too slow for the 2 us settle, so during hold they are clamped to the threshold f
 MPCV).
 
 The loop gain is set by the tails of the two pairs, and the PI filter is 100 kOhm and 1.6 pF. How the
-loop was damped, and why the tail ripple is still over 0.1%, is in Amplitude loop dynamics, above.
+loop was damped, and why the tail ripple is still over 0.1%, is in Amplitude loop dynamics, above. The
+threshold followers' bleeds and the threshold current changed later (Amplitude over temperature and
+supply, below).
 
 ## Tail drive and iref steps
 
@@ -1002,4 +1004,74 @@ and 5 now read a ratio of 0.941 and 0.94998, and cold sample 8 regulates io1 at 
 amp_samples rows are missed and listed (potq:spec:ratio, potq:spec:amp_samples). Neither comes from
 the repair, which is idle while ready is high. The fast nominal ratio sits at 0.969, about 1.5 sigma of
 the ratio's mismatch above 0.95, and the cold nominal amplitude at 89.4 uA, so a set of eight draws
-meets such a sample often. The earlier draws had read 0.957 and 81.1 uA at worst.
+meets such a sample often. The earlier draws had read 0.957 and 81.1 uA at worst. The draws moved
+again with the agc's threshold current (Amplitude over temperature and supply, below).
+
+## Amplitude over temperature and supply
+
+The amp row held at the four corners (89.4 uA at cold to 107.1 uA at fast), but at ff, 1.32 V, 125 C
+with low passives io1 regulated at 126.7 uA, over the 120 uA of the row. That case lies inside the
+temperature and supply range of the specification, while the project's corners put fast transistors
+only at -40 C and make crossings ran ff at 125 C only at 1.08 V. It is now the crossing corner
+ff_hot_high_vdd of make crossings, where the amp row is judged with the others. Scratch copies of the osc
+decks with the agc's nets saved, and DC runs of single devices, gave two causes.
+
+- The peak follower MNPK conducts only near the crest, in pulses several times its 1 uA mean, so while
+  it recharges CPK its Vgs exceeds that of the threshold follower MNPR, which ran at a steady 1 uA. The
+  excess grows with temperature as a subthreshold log term does. With the ladder at 0.10 V, rep1's crest
+  sat 98 mV (peak) and 86 mV (valley) beyond it at ff_hot_high_vdd, and 88 and 68 mV at cold, so nearly
+  half of the regulated swing came from the followers. Being a voltage, that part did not scale with RD
+  either, so io1 also rose where rppd is low.
+- The threshold current came from pref. The bias cell's pref copy (MR2) has vdd less MR3's Vsg on its
+  drain, and an operating point of the whole IP reads pref at 9.73 uA at cold, 10.52 uA at tt and
+  11.36 uA at fast for the 10 uA of iref.
+
+The threshold followers now run at four (MNPT) and three (MPVT) times their hold's bleed, near the
+current at which the hold's follower peaks, so the two drops grow alike with temperature. The threshold
+current comes from four stacked nref units (MNIS1 to MNIS4) through a diode (MPID), and the ladder sits
+0.16 V either side of vrf instead of 0.10 V. In DC runs at ff, -40 C the stack moves 5 % as its drain goes
+from 0.4 to 0.8 V, where one unit moves 15 %. The attempts, as io1 in uA from scratch copies of the osc
+decks:
+
+| threshold followers (peak, valley bleeds) | threshold current | cold | tt | fast | ff_hot_high_vdd |
+|---|---|---|---|---|---|
+| 1, 1 (before) | pref, 2.9 uA | 89.4 | 101.6 | 107.1 | 126.7 |
+| 5, 5 | pref, 2.9 uA | still moving | still moving | 50.9 | no oscillation |
+| 4, 4 | pref, 4.6 uA | 84.9 | 89.1 | 100.6 | 95.9 |
+| 4, 2 | nref stack, 3.8 um units | 103.1 | 106.1 | 109.6 | 116.3 |
+| 4, 3 | nref stack, 3.8 um units | 94.7 | not run | 100.2 | 101.9 |
+| 4, 3, as built (full run and make crossings) | nref stack, 3.9 um units | 97.3 | 98.7 | 103.2 | 105.6 |
+
+With five times the bleed on both sides and the old ladder, the threshold followers' Vgs at 5 uA exceeded
+that at 1 uA by 74 mV (NMOS) and 112 mV (PMOS) at ff, 125 C in the DC runs. On the valley side that is
+more than the 0.10 V of the ladder, so zero amplitude read as too large and the loop switched the
+oscillation off. With the current from pref, io1 still followed pref's error. Two bleeds on the valley
+side let io1 rise with temperature and four let it fall.
+
+The first cut of the nref stack kept the filter of the old threshold line (RPT and CPT, 0.3 us) on the
+PMOS side, between MPID and the gates of MPIT and MPIS, with CPT to vdd. In the agc testbench, where en
+follows the supply ramp, CPT dragged the filtered gate up with vdd while the stack was still off. After
+the hold the gate sat 24 mV off the diode's level, and io1 was still moving by 2.6 % at slow and 1.7 % at
+cold in the microsecond before the iref step, so agc_stable gave no value there. Wider hold switches (4
+um) left 1.0 %, and RPT at 100 kOhm left 0.8 % but raised the step's overshoot at tt from 0.06 % to 9.4 %.
+The filter now sits on the NMOS side, between nref and the stack's gates, with CPT to vss, where the ramp
+does not couple into it, and RPT is 200 kOhm again.
+
+In the full run of signoff/potq.toml that followed, io1 reads 98.7 uA at tt, 94.9 uA at slow, 97.3 uA at
+cold and 103.2 uA at fast, and make crossings gives 105.6 uA at ff_hot_high_vdd. Scratch runs of the osc
+testbench at tt, ss and ff, each at -40 and 125 C and at 1.08 and 1.32 V with typical passives, read 92.3
+uA (ss, 125 C, 1.08 V) to 109.4 uA (ff, 125 C, 1.32 V). A 10 % step of iref now moves io1 by 9.7 to
+10.7 % (agc_step_pct), where it moved 6.8 to 7.4 %, because the whole threshold follows iref. settle
+reads 0.64 to 1.24 us over the corners, where it read 0.68 to 1.27 us.
+
+The thd row's worst figure fell from 2.77 % (fast) to 2.63 % (cold), but cold's own figure rose from
+2.34 % to 2.63 %, because io1 there rose from 89.4 to 97.3 uA. sat_margin at cold went from -14.9 to
+-22.2 mV (MPZ2 of the CDU) with the larger swing, while the row's worst, at slow, moved from -81.8 to
+-77.0 mV. At ff_hot_high_vdd the IP draws 1.688 mA and io2 carries -10.03 uA of DC, over the idd and
+io2_dc rows. Both were over before the change as well (1.699 mA and -10.35 uA), and we did not follow
+them further (crossings_hot_high_vdd in signoff/pending).
+
+The new agc devices come ahead of the core, so the mismatch draws moved again. Over the 32 draws of the
+full run the ratio now reads 0.952 to 1.041 and meets its row, and io1 reads 87.9 to 120.4 uA. Sample 8
+sits 13 to 21 % over its corner's nominal, and at fast it regulates io1 at 120.4 uA, so amp_samples stays
+listed.

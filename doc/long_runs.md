@@ -3,14 +3,17 @@
 These runs are too long for CI and are made by hand from the make targets, on the netlists of the commit
 that records them. Each section gives the command and its figures, misses included. They ran with the
 core extracted from its layout and the levels above it (bias, bfilt, agc, rtrim) as schematics, as in
-the IP's sign-off. The same targets had run once before on the core's schematic, before the bias-line
-filter, and the last paragraph of each section says where that run differed.
+the IP's sign-off. The same targets had run before on the core's schematic, before the bias-line
+filter, and on the extracted core before the agc's threshold change (POTQ design notes, Amplitude over
+temperature and supply), and the last paragraph of each section says where those runs differed.
 
 ## Monte Carlo at tt
 
 `make mc` runs `signoff sim signoff/potq.toml osc --corner tt --samples 100` (100 fixed-seed mismatch
-samples) and summarises them with `python -m potq.montecarlo`. Every one of the 100 samples oscillates and
-gives its figures.
+samples) and summarises them with `python -m potq.montecarlo`. The figures below are from the netlists
+before the agc's threshold change (POTQ design notes, Amplitude over temperature and supply) and before
+the agc devices that empty the ready delay. make mc has not been rerun since, and the draws of the present
+netlists differ. Every one of the 100 samples oscillates and gives its figures.
 
 | figure | samples | mean | sigma | least | greatest |
 |---|---|---|---|---|---|
@@ -34,16 +37,17 @@ the amp_samples row, and the phase mean was -0.58 deg.
 | corner | code | result | freq_mhz | io1_amp_ua | settle_us | amp_ratio | phase_err_deg | thd_pct |
 |---|---|---|---|---|---|---|---|---|
 | slow | 0 | does not oscillate | | | | | | |
-| slow | 31 | settles | 13.64 | 99.5 | 0.52 | 1.043 | -0.14 | 2.84 |
-| cold | 0 | refused: io1 envelope moves -40.9 % across the last us | | | | | | |
-| cold | 31 | settles | 13.86 | 87.3 | 0.98 | 1.006 | +0.64 | 4.92 |
-| fast | 0 | refused: io1 envelope moves -7.8 % across the last us | | | | | | |
-| fast | 31 | settles | 19.42 | 104.2 | 0.46 | 0.969 | +1.75 | 4.31 |
+| slow | 31 | settles | 13.61 | 94.2 | 0.95 | 1.041 | -0.11 | 2.63 |
+| cold | 0 | refused: io1 envelope moves +6.5 % across the last us | | | | | | |
+| cold | 31 | settles | 13.85 | 94.6 | 0.76 | 1.010 | +0.60 | 5.48 |
+| fast | 0 | refused: io1 envelope moves +6.0 % across the last us | | | | | | |
+| fast | 31 | settles | 19.40 | 100.4 | 0.52 | 0.969 | +1.76 | 4.08 |
 
 Code 31 starts and settles at every corner. Code 0 does not: the OTA's gm runs into its ceiling before
 the critical gm of code 0 (POTQ design notes, Trim code and the preset). This is listed in signoff/pending
-(trim_code0). On the core's schematic the picture was the same, with code 0 refused at cold and fast by
-+95.5 % and +18.4 %.
+(trim_code0). At cold and fast the envelope of code 0 is still growing at the end of the record. On the
+core's schematic the picture was the same, with code 0 refused at cold and fast by +95.5 % and +18.4 %,
+and before the agc's threshold change by -40.9 % and -7.8 %.
 
 ## Crossing corners
 
@@ -53,14 +57,18 @@ passives are set against the MOS corner or the supply against the temperature.
 | corner | bias start_us | rin_p, rin_n (ohm) | pm_p, pm_n (deg) | osc |
 |---|---|---|---|---|
 | ss, 125 C, 1.08 V, low rppd and cmim | 0.031 | 93.9, 92.6 | 55.5, 60.9 | does not oscillate |
-| ss, -40 C, 1.08 V, low rppd and cmim | 0.015 | 55.7, 55.4 | 54.2, 58.4 | 24.07 MHz, 94.2 uA, settle 2.01 us, ratio 0.987, phase +1.03 deg, THD 2.01 % |
+| ss, -40 C, 1.08 V, low rppd and cmim | 0.015 | 55.7, 55.4 | 54.2, 58.4 | 24.07 MHz, 97.2 uA, settle 1.88 us, ratio 0.988, phase +1.03 deg, THD 2.11 % |
 | ff, 125 C, 1.08 V, low rppd and cmim | 0.024 | 92.5, 91.7 | 55.7, 57.9 | does not oscillate |
-| ff, -40 C, 1.32 V, high rppd and cmim | 0.008 | 50.0, 49.4 | 53.5, 51.2 | 17.33 MHz, 103.0 uA, settle 0.72 us, ratio 0.993, phase -0.45 deg, THD 2.79 % |
+| ff, -40 C, 1.32 V, high rppd and cmim | 0.008 | 50.0, 49.4 | 53.5, 51.2 | 17.30 MHz, 104.9 uA, settle 0.76 us, ratio 0.995, phase -0.45 deg, THD 2.90 % |
+| ff, 125 C, 1.32 V, low rppd and cmim | 0.016 | 84.9, 84.4 | 54.8, 54.1 | 23.40 MHz, 105.6 uA, settle 0.91 us, ratio 0.970, phase -0.46 deg, THD 3.98 %, idd 1.688 mA, io2 DC -10.03 uA |
 
 The bias and cdu rows hold at every crossing corner. The IP does not oscillate at 125 C and 1.08 V with
 low rppd, at ss or ff. Low rppd gives R about 18 % under the slow corner's high rppd, which raises the
 critical gm by about a fifth, and at 125 C and 1.08 V the OTA is already near its gm ceiling, which is
-the same shortfall as trim code 0 at slow. This is listed in signoff/pending (crossings_hot). At ss,
--40 C with low passives the oscillation settles in 2.01 us, just over the 2 us of the settle row, where
-the core's schematic gave 1.84 us. This is listed too (crossings_cold_settle). The corners that
-oscillate miss thd as the signed-off corners do.
+the same shortfall as trim code 0 at slow. This is listed in signoff/pending (crossings_hot). At ff,
+125 C, 1.32 V with low passives the amp row holds, but the IP draws 1.688 mA, over the 1.6 mA of the idd
+row (which the specification sets at tt), and io2 carries -10.03 uA of DC, over the 10 uA of the own
+io2_dc row. This is listed too (crossings_hot_high_vdd). The corners that oscillate miss thd as the
+signed-off corners do. Before the threshold followers and the threshold current of the agc changed
+(POTQ design notes, Amplitude over temperature and supply), io1 read 126.7 uA at ff, 125 C, 1.32 V, and
+the oscillation at ss, -40 C with low passives settled in 2.01 us, over the 2 us of the settle row.
