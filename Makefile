@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 TYPED := $(patsubst xschem/cells/%.cells,xschem/%.sch,$(wildcard xschem/cells/*.cells))
 
-.PHONY: all setup netlists schematics layout rules sim test signoff mc trim crossings clean
+.PHONY: all setup netlists schematics layout rules sim test signoff mc phase trim crossings clean
 all: netlists
 
 # apt packages, the venv and a check of the tools (.ci/setup)
@@ -78,6 +78,11 @@ CROSSING_BENCHES := bias cdu osc
 mc: netlists layout
 	signoff sim signoff/potq.toml osc --corner tt --samples $(MC_SAMPLES); \
 	status=$$?; $(PYTHON) -m potq.montecarlo build/signoff/potq.sim.osc/spec/osc tt || status=1; exit $$status
+
+# 48 fixed-seed samples at fast, judged by the phase_fast_samples row of long/phase.toml
+phase: netlists layout
+	signoff sim long/phase.toml osc --corner fast; \
+	status=$$?; $(PYTHON) -m potq.montecarlo build/signoff/phase.sim.osc/spec/osc fast || status=1; exit $$status
 
 trim: netlists layout
 	status=0; for corner in $(TRIM_CORNERS); do for code in 0 31; do \

@@ -60,8 +60,8 @@ in signoff/pending (for example potq:spec:thd).
      - breaks thd and ratio
      - About 67 uA of DC through R (MPXS) lifts xp, and a 70 uA sink at the n input (MSX) takes it
        back. MPXS is a PMOS mirror of four nref units (MNXD, MPXD) whose master sits at MPXS's own Vds
-       (MPDC). The xp cascode MPXC keeps 10.7 mV over Vdsat at fast, but the signal path's worst
-       device sits 2.2 mV into triode at tt and MPXC 81.8 mV at slow. Not met
+       (MPDC). The signal path's worst device keeps 11.1 mV over Vdsat at fast, but MNZ1 sits 6.0 mV
+       into triode at tt and MPXC 79.3 mV at slow. Not met
        (potq:spec:sat_margin).
      - sat_margin row at every corner (osc prints the worst device by name), thd and ratio rows.
        test_idd_and_xp
@@ -73,10 +73,11 @@ in signoff/pending (for example potq:spec:thd).
      - breaks phase and freq
      - xp is taken from the vref-side drain of the pair through the NMOS cascode MCX, and io2 from
        the vref-side drain of the x4 pair through MCI. No mirror sits in either signal path. The
-       z-side drains feed a small charge back into the tail gates (CNX, CNI), and the io2 tails sit
-       on their own gate node behind 10 kOhm (RTI), so CNI (61 fF) takes the lag of io2's own path off io2
-       without touching the loop's tails (POTQ design notes, Tail coupling into vtail). Met: phase reads -0.01 deg at tt and -0.76 deg at slow nominal, and -1.49 to +1.62 deg over
-       the 32 sample runs.
+       z-side drains feed a small charge back into the tail gates (CNX, and MNI, an NMOS overlap
+       capacitance of 52 fF), and the io2 tails sit on their own gate node behind 10 kOhm (RTI), so
+       MNI takes the lag of io2's own path off io2 without touching the loop's tails (POTQ design
+       notes, Tail coupling into vtail, and Phase error over the corners). Met: phase reads -0.04 deg
+       at tt, -0.48 at slow and +0.40 at fast nominal, and -0.86 to +1.89 deg over the 32 sample runs.
      - phase row with mismatch at every corner. cdu prints lag_io1_deg and lag_io2_deg, the z to
        io1 and z to io2 lags at 20 MHz. test_io2_lag, test_cdu_post
    * - R5
@@ -86,9 +87,9 @@ in signoff/pending (for example potq:spec:thd).
      - breaks ratio
      - Cx is kept under 30 fF and Rx above 500 kOhm (cascoded PMOS sources and an NMOS cascode at
        xp). The CDU inputs are regulated cascodes under 100 ohm at every corner, and the mirrors are
-       low-voltage cascodes with master and copy at equal Vds. RIS is about 16% over RXS/4, which takes
-       enough off io2 to centre the sum over the corners. Nominal ratio 0.970 (fast) to 1.015
-       (slow), and 0.952 to 1.041 over the 32 sample runs. Met.
+       low-voltage cascodes with master and copy at equal Vds. RIS is about 18% over RXS/4, which takes
+       enough off io2 to centre the sum over the corners. Nominal ratio 0.983 (fast) to 1.022
+       (slow), and 0.9505 to 1.036 over the 32 sample runs. Met.
      - ratio row with mismatch at every corner, rin_p and rin_n rows. test_xp_capacitance bounds
        rtrim's share of Cx at 15 fF.
    * - R6
@@ -98,7 +99,7 @@ in signoff/pending (for example potq:spec:thd).
      - breaks ratio and amp
      - Every z copy (the four io1 copies and the two half-size agc replicas) has an output cascode
        on vcp and vcn, biased like z's. The mirror itself stays simple.
-     - ratio and amp rows. amp reads 94.9 uA (slow) to 103.2 uA (fast). Met.
+     - ratio and amp rows. amp reads 94.6 uA (slow) to 102.5 uA (fast). Met.
    * - R7
      - Trim code 0 lies outside the agc range.
      - At code 0, R is 0.744 of nominal and gm_crit rises by 34%. A preset 30% above the code-16
@@ -122,9 +123,9 @@ in signoff/pending (for example potq:spec:thd).
        inside the agc. While hold is high the integrator and vctl are preset to vpre through
        transmission gates, the hold capacitors are clamped to the threshold followers, and MHZ holds
        z 0.2 V under vref. The release kicks z by that step, so the oscillation starts near its final
-       amplitude. settle reads 0.64 us at tt and 1.24 us at slow.
+       amplitude. settle reads 0.63 us at tt and 1.28 us at slow.
      - agc testbench (supply ramp with en tied high, then an iref step), agc_stable row at every
-       corner, settle row. bias_start is met. agc_stable reads 0.02% at tt, 1.42% at slow, 0.20% at cold and
+       corner, settle row. bias_start is met. agc_stable reads 0.01% at tt, 1.71% at slow, 0.19% at cold and
        0.005% at fast, met.
    * - R9
      - The agc cannot settle within 2 us from a preset 30% high.
@@ -184,8 +185,9 @@ in signoff/pending (for example potq:spec:thd).
      - The agc senses a half-size replica of z (rep1), cascoded like z, into 16 kOhm around a
        reference that follows rep1's own DC through 200 kOhm and 0.5 pF, so the replica's DC offset
        drops out of the peak and valley difference. The replicas are sized from the kit's mismatch
-       figures (1.5 um^2 PMOS, 2.0 %; 1 um^2 NMOS, 3.8 %). Over the samples io1 spreads from 87.9 uA
-       (cold, sample 2) to 120.4 uA (fast, sample 8). Not met at fast (potq:spec:amp_samples).
+       figures (1.5 um^2 PMOS, 2.0 %; 1.5 um^2 NMOS, 3.0 %). Over the samples io1 spreads from 89.9 uA
+       (cold, sample 1) to 121.7 uA (fast, sample 8). Not met at fast and cold
+       (potq:spec:amp_samples).
      - amp row at every corner (nominal), and the own amp_samples row on every sample.
    * - R14
      - The testbench definitions could not fail, or had no known floor.
@@ -206,7 +208,7 @@ in signoff/pending (for example potq:spec:thd).
      - margin loss on ratio and freq
      - The n master drives seven copies and lags more than the p path, the opposite of this case's
        assumption (POTQ design notes, Mirror lag). C1 and C2 were scaled to bring the frequency
-       back, and the ratio is centred by RIS (R5). Frequency reads 16.58 MHz (slow) to 24.32 MHz
+       back, and the ratio is centred by RIS (R5). Frequency reads 16.39 MHz (slow) to 24.13 MHz
        (fast), met. Ratio over the samples: see R5.
      - ratio and freq rows. The path lags are scratch figures only.
    * - S2
@@ -214,8 +216,8 @@ in signoff/pending (for example potq:spec:thd).
      - At k = 4 and N = 2 each pair device needs 1.6 mS at 83 uA, and the pair reaches 2 to 3% third
        harmonic.
      - breaks thd
-     - k = 1.5 and N = 4 bring gm to about 0.3 mS. THD reads 2.28% at tt, 1.45% at slow, 2.63%
-       at cold and 2.63% at fast. h2 comes mostly from the gate charge of the CDU mirror copies on
+     - k = 1.5 and N = 4 bring gm to about 0.3 mS. THD reads 2.31% at tt, 1.32% at slow, 2.57%
+       at cold and 2.70% at fast. h2 comes mostly from the gate charge of the CDU mirror copies on
        the diode nodes, h3 from the pair at a modulation near 0.5 (POTQ design notes, Where the THD
        comes from). Not met (potq:spec:thd).
      - thd row at every corner, thd_stretch at tt (a stretch row, printed and gating nothing)
@@ -248,8 +250,8 @@ in signoff/pending (for example potq:spec:thd).
      - breaks thd and ratio at cold
      - p and n sit near 0.25 V under PMOS-input folded-cascode amplifiers, the input devices run in
        weak inversion (MCP, MCN 16 um at L 0.13 um), and the masters are L 0.25 um. Each stack's cold
-       sum is written beside it in the cell. sat_margin reads +10.7 mV at fast, -2.2 mV at tt, -14.9 mV at
-       cold and -81.8 mV at slow (MPXC). Not met (potq:spec:sat_margin).
+       sum is written beside it in the cell. sat_margin reads +11.1 mV at fast, -6.0 mV at tt, -22.2 mV at
+       cold and -79.3 mV at slow (MPXC). Not met (potq:spec:sat_margin).
      - own sat_margin row at every corner.
    * - F3
      - The regulated cascodes are too slow.
@@ -281,9 +283,9 @@ in signoff/pending (for example potq:spec:thd).
        L 0.13 um with 0.26 to 1 um^2 of gate.
      - breaks phase, ratio and amp
      - Every signal-path mirror, z copy, pair and replica is sized from the kit's mismatch
-       parameters, with its area and sigma beside it in the cell (3 um^2 PMOS masters, 1.4 %; 2 um^2
-       NMOS flip, 2.7 %). Over the 32 sample runs the ratio reads 0.952 to 1.041 and the phase -1.49
-       to +1.62 deg, and every sample oscillates and settles in its window. Phase and ratio are
+       parameters, with its area and sigma beside it in the cell (3 um^2 PMOS masters, 1.4 %; 3 um^2
+       NMOS flip, 2.1 %). Over the 32 sample runs the ratio reads 0.9505 to 1.036 and the phase -0.86
+       to +1.89 deg, and every sample oscillates and settles in its window. Phase and ratio are
        met.
      - phase and ratio rows with 8 samples at every corner. make mc (100 samples at tt), run
        outside CI and recorded in the long runs record.
@@ -345,7 +347,7 @@ in signoff/pending (for example potq:spec:thd).
      - The threshold levels pass through followers that match the peak and valley followers
        (MNPR as MNPK, MPVR as MPVL), so the Vgs cancels. Their bleeds are four and three times the
        holds', so they drop about as much as a hold's follower does while it recharges (row E2).
-     - amp row at every corner (94.9 to 103.2 uA) and amp_samples.
+     - amp row at every corner (94.6 to 102.5 uA) and amp_samples.
    * - V4
      - Hold capacitors that start from a rail recover too slowly.
      - A hold capacitor released from vss or vdd recovers at about 0.1 V/us through its 1 uA bleed,
@@ -401,7 +403,7 @@ in signoff/pending (for example potq:spec:thd).
      - missing operating condition
      - The datasheet must state that iref is held steady through the start-up. The datasheet is not
        written yet (datasheet in signoff/pending).
-     - none yet. The agc testbench steps iref at 3 us only.
+     - none yet. The agc testbench steps iref at 4 us only.
    * - B5
      - The plan's test and bias source were not traceable to the specification.
      - The specification's text gives neither the iref step nor its 25% limit, and it asks for a
@@ -423,3 +425,9 @@ in signoff/pending (for example potq:spec:thd).
      - breaks amp
      - Followers at four and three bleeds; current from stacked nref units.
      - amp row at ff_hot_high_vdd (make crossings, outside CI).
+   * - E3
+     - The io2 tails' neutralization was a cmim, which follows the passives, not the tails' Cgd.
+     - Nominal phase error +0.81 deg at fast, -0.76 at slow.
+     - breaks phase
+     - MNI, an NMOS overlap capacitor.
+     - phase row; make phase (48 fast samples).

@@ -130,18 +130,20 @@ foreach leaf $leaves {
 set rows {}
 
 # The OTA's neutralization, reference and bias caps, below its resistors so that no bias
-# net has to cross a MIM row, the small neutralization caps nearest the input pairs. No
+# net has to cross a MIM row, the small neutralization cap nearest the input pairs. No
 # MIM unit is over 30 um a side.
-lappend rows {ota:CNX ota:CNI ota:CV/4 ota:CV/4 ota:CV/4 ota:CV/4 ota:CBX ota:CBO ota:CBT ota:CBV}
+lappend rows {ota:CNX ota:CV/4 ota:CV/4 ota:CV/4 ota:CV/4 ota:CBX ota:CBO ota:CBT ota:CBV}
 
 # OTA resistors
 lappend rows {ota:RTI ota:RXS ota:RIS ota:RXL ota:RIL ota:RVH ota:RVS ota:RBX ota:RBO}
 
-# OTA tails, ABBA with dummies, and the tail replica between the two pairs
+# OTA tails, ABBA with dummies, the tail replica between the two pairs, and the io2 tails'
+# neutralization device beside their gate net
 lappend rows {
     dummy:ota:MTXA ota:MTXA/2 ota:MTXB/2 ota:MTXB/2 ota:MTXA/2 dummy:ota:MTXA
     ota:MTR
     dummy:ota:MTIA ota:MTIA/2 ota:MTIB/2 ota:MTIB/2 ota:MTIA/2 dummy:ota:MTIA
+    ota:MNI
 }
 
 # OTA input pairs, ABBA with dummies

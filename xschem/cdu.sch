@@ -25,7 +25,7 @@ C {iopin.sym} -160 280 0 0 {name=p15 lab=gna}
 C {iopin.sym} -160 300 0 0 {name=p16 lab=gnc}
 C {sg13g2_pr/sub.sym} -160 360 0 0 {name=l0 lab=sub!}
 T {mismatch per device, sigma(dI/I) = sqrt((gm/I * dVt)^2 + dbeta^2) with the kit's 3.9 and 2.2 mV um (Vt) and 0.5 and 0.33 % um (beta)} 0 0 0 0 0.2 0.2 {}
-T {gm/I at tt is 10.7 for the PMOS mirrors and 9.6 for the NMOS flip, so 3 um2 of PMOS gives 1.4 % and 2 um2 of NMOS 2.7 %} 0 30 0 0 0.2 0.2 {}
+T {gm/I at tt is 10.7 for the PMOS mirrors and 9.3 for the NMOS flip, so 3 um2 of PMOS gives 1.4 % and 3 um2 of NMOS 2.1 %} 0 30 0 0 0.2 0.2 {}
 T {p input, regulated cascode} 0 140 0 0 0.3 0.3 {}
 T {cold stack: p 0.25 + MCP 0.22 + master 0.61 = 1.08 V} 1720 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=MSP l=1u w=8.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -191,18 +191,18 @@ C {lab_pin.sym} 960 2950 0 1 {name=l101 lab=gnf}
 C {lab_pin.sym} 920 2920 0 0 {name=l102 lab=vcp}
 C {lab_pin.sym} 960 2890 0 1 {name=l103 lab=af}
 C {lab_pin.sym} 960 2920 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2920 0 0 {name=MNF1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2890 0 1 {name=l105 lab=bf}
-C {lab_pin.sym} 1340 2920 0 0 {name=l106 lab=gnf}
-C {lab_pin.sym} 1380 2950 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1380 2920 0 1 {name=l108 lab=vss}
-T {flip master, 2 um2, 2.7 %} 1420 2860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 3080 0 0 {name=MNF2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3050 0 1 {name=l109 lab=gnf}
-C {lab_pin.sym} 80 3080 0 0 {name=l110 lab=vcn}
-C {lab_pin.sym} 120 3110 0 1 {name=l111 lab=bf}
-C {lab_pin.sym} 120 3080 0 1 {name=l112 lab=vss}
-T {low-voltage cascode} 160 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3080 0 0 {name=MNF1 l=0.7u w=4.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3050 0 1 {name=l105 lab=bf}
+C {lab_pin.sym} 80 3080 0 0 {name=l106 lab=gnf}
+C {lab_pin.sym} 120 3110 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 120 3080 0 1 {name=l108 lab=vss}
+T {flip master, 3 um2, 2.1 %, W/L to keep gnf where 4 um by 0.5 um had it} 160 3020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3080 0 0 {name=MNF2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3050 0 1 {name=l109 lab=gnf}
+C {lab_pin.sym} 920 3080 0 0 {name=l110 lab=vcn}
+C {lab_pin.sym} 960 3110 0 1 {name=l111 lab=bf}
+C {lab_pin.sym} 960 3080 0 1 {name=l112 lab=vss}
+T {low-voltage cascode} 1000 3020 0 0 0.2 0.2 {}
 T {z output} 0 3240 0 0 0.3 0.3 {}
 T {cold stack: PMOS 0.20 + 0.20, z 0.68, NMOS 0.41 + 0.27 = 1.08 V} 1720 3260 0 0 0.2 0.2 {}
 T {z swings 0.12 V at cold, so MPZ2 runs into triode at the top of the swing} 1720 3290 0 0 0.2 0.2 {}
@@ -218,131 +218,131 @@ C {lab_pin.sym} 500 3340 0 0 {name=l118 lab=vcp}
 C {lab_pin.sym} 540 3310 0 1 {name=l119 lab=az}
 C {lab_pin.sym} 540 3340 0 1 {name=l120 lab=vdd}
 T {cascode at the master's Vds} 580 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 3340 0 0 {name=MNZ1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3310 0 1 {name=l121 lab=bz}
-C {lab_pin.sym} 920 3340 0 0 {name=l122 lab=gnf}
-C {lab_pin.sym} 960 3370 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 960 3340 0 1 {name=l124 lab=vss}
-T {p copy, 2 um2, 2.7 %} 1000 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3340 0 0 {name=MNZ2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 3310 0 1 {name=l125 lab=z}
-C {lab_pin.sym} 1340 3340 0 0 {name=l126 lab=vcn}
-C {lab_pin.sym} 1380 3370 0 1 {name=l127 lab=bz}
-C {lab_pin.sym} 1380 3340 0 1 {name=l128 lab=vss}
-T {cascode at the master's Vds} 1420 3280 0 0 0.2 0.2 {}
-T {input reference} 0 3500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3600 0 0 {name=MBR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3630 0 1 {name=l129 lab=vri}
-C {lab_pin.sym} 80 3600 0 0 {name=l130 lab=pref}
-C {lab_pin.sym} 120 3570 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 120 3600 0 1 {name=l132 lab=vdd}
-T {5 uA} 160 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3600 0 0 {name=RBR w=0.5u l=100u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3570 0 1 {name=l133 lab=vri}
-C {lab_pin.sym} 520 3630 0 1 {name=l134 lab=vss}
-T {52 kOhm, p and n near 0.27 V} 580 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 3600 0 0 {name=CBR model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 3570 0 1 {name=l135 lab=vri}
-C {lab_pin.sym} 1360 3630 0 1 {name=l136 lab=vss}
-T {1 pF} 1420 3540 0 0 0.2 0.2 {}
-T {fold cascode bias} 0 3760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 3860 0 0 {name=MBK l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3890 0 1 {name=l137 lab=vkn}
-C {lab_pin.sym} 80 3860 0 0 {name=l138 lab=pref}
-C {lab_pin.sym} 120 3830 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 120 3860 0 1 {name=l140 lab=vdd}
-T {5 uA} 160 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 3860 0 0 {name=RBK w=0.5u l=140u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 3830 0 1 {name=l141 lab=vkn}
-C {lab_pin.sym} 520 3890 0 1 {name=l142 lab=vknd}
-T {73 kOhm, so MFP keeps 75 mV over Vdsat at ss, 125 C with low rppd, where rin_p peaks} 580 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 4020 0 0 {name=MBKD l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3990 0 1 {name=l143 lab=vknd}
-C {lab_pin.sym} 80 4020 0 0 {name=l144 lab=vknd}
-C {lab_pin.sym} 120 4050 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} 120 4020 0 1 {name=l146 lab=vss}
-T {a quarter of MKP} 160 3960 0 0 0.2 0.2 {}
-T {PMOS cascode bias} 0 4180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 4280 0 0 {name=MBPN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 4250 0 1 {name=l147 lab=vcp}
-C {lab_pin.sym} 80 4280 0 0 {name=l148 lab=nref}
-C {lab_pin.sym} 120 4310 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 120 4280 0 1 {name=l150 lab=vss}
-T {5 uA} 160 4220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 4280 0 0 {name=RBP w=0.5u l=123.1u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 4250 0 1 {name=l151 lab=vcpd}
-C {lab_pin.sym} 520 4310 0 1 {name=l152 lab=vcp}
-T {64 kOhm, 0.22 to 0.24 V of master Vsd, because the narrow diode sits about 70 mV under the cascodes' Vsg} 580 4220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 4440 0 0 {name=MBPD l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4470 0 1 {name=l153 lab=vcpd}
-C {lab_pin.sym} 80 4440 0 0 {name=l154 lab=vcpd}
-C {lab_pin.sym} 120 4410 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 120 4440 0 1 {name=l156 lab=vdd}
-T {an eighth of the cascodes} 160 4380 0 0 0.2 0.2 {}
-T {NMOS cascode bias} 0 4600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 4700 0 0 {name=MBNP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4730 0 1 {name=l157 lab=vcn}
-C {lab_pin.sym} 80 4700 0 0 {name=l158 lab=pref}
-C {lab_pin.sym} 120 4670 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 120 4700 0 1 {name=l160 lab=vdd}
-T {5 uA} 160 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 4700 0 0 {name=RBN w=0.5u l=94u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 4670 0 1 {name=l161 lab=vcn}
-C {lab_pin.sym} 520 4730 0 1 {name=l162 lab=vcnd}
-T {49 kOhm, flip master Vds} 580 4640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 4700 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 4670 0 1 {name=l163 lab=vcnd}
-C {lab_pin.sym} 920 4700 0 0 {name=l164 lab=vcnd}
-C {lab_pin.sym} 960 4730 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 960 4700 0 1 {name=l166 lab=vss}
-T {an eighth of the cascodes} 1000 4640 0 0 0.2 0.2 {}
-T {decoupling} 0 4860 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 4960 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4930 0 1 {name=l167 lab=vcp}
-C {lab_pin.sym} 100 4990 0 1 {name=l168 lab=vdd}
-T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 4900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 4960 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 4930 0 1 {name=l169 lab=vcn}
-C {lab_pin.sym} 940 4990 0 1 {name=l170 lab=vss}
-T {1 pF} 1000 4900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 4960 0 0 {name=CBK model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 4930 0 1 {name=l171 lab=vkn}
-C {lab_pin.sym} 1360 4990 0 1 {name=l172 lab=vss}
-T {0.25 pF} 1420 4900 0 0 0.2 0.2 {}
-T {bias off while en is low} 0 5120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 5220 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 5250 0 1 {name=l173 lab=enb}
-C {lab_pin.sym} 80 5220 0 0 {name=l174 lab=en}
-C {lab_pin.sym} 120 5190 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 120 5220 0 1 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5220 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5190 0 1 {name=l177 lab=enb}
-C {lab_pin.sym} 500 5220 0 0 {name=l178 lab=en}
-C {lab_pin.sym} 540 5250 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 540 5220 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 5220 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 5250 0 1 {name=l181 lab=vcp}
-C {lab_pin.sym} 920 5220 0 0 {name=l182 lab=en}
-C {lab_pin.sym} 960 5190 0 1 {name=l183 lab=vdd}
-C {lab_pin.sym} 960 5220 0 1 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5220 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 5190 0 1 {name=l185 lab=vcn}
-C {lab_pin.sym} 1340 5220 0 0 {name=l186 lab=enb}
-C {lab_pin.sym} 1380 5250 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 1380 5220 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 5380 0 0 {name=MXK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 5350 0 1 {name=l189 lab=vkn}
-C {lab_pin.sym} 80 5380 0 0 {name=l190 lab=enb}
-C {lab_pin.sym} 120 5410 0 1 {name=l191 lab=vss}
-C {lab_pin.sym} 120 5380 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 5380 0 0 {name=MXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 5350 0 1 {name=l193 lab=gpa}
-C {lab_pin.sym} 500 5380 0 0 {name=l194 lab=enb}
-C {lab_pin.sym} 540 5410 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 540 5380 0 1 {name=l196 lab=vss}
-T {input cascodes off} 580 5320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 5380 0 0 {name=MXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 5350 0 1 {name=l197 lab=gna}
-C {lab_pin.sym} 920 5380 0 0 {name=l198 lab=enb}
-C {lab_pin.sym} 960 5410 0 1 {name=l199 lab=vss}
-C {lab_pin.sym} 960 5380 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3500 0 0 {name=MNZ1 l=0.7u w=4.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3470 0 1 {name=l121 lab=bz}
+C {lab_pin.sym} 80 3500 0 0 {name=l122 lab=gnf}
+C {lab_pin.sym} 120 3530 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 120 3500 0 1 {name=l124 lab=vss}
+T {p copy, 3 um2, 2.1 %, against io1's copy it sets most of the phase error's mismatch} 160 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 3500 0 0 {name=MNZ2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 3470 0 1 {name=l125 lab=z}
+C {lab_pin.sym} 1340 3500 0 0 {name=l126 lab=vcn}
+C {lab_pin.sym} 1380 3530 0 1 {name=l127 lab=bz}
+C {lab_pin.sym} 1380 3500 0 1 {name=l128 lab=vss}
+T {cascode at the master's Vds} 1420 3440 0 0 0.2 0.2 {}
+T {input reference} 0 3660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3760 0 0 {name=MBR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3790 0 1 {name=l129 lab=vri}
+C {lab_pin.sym} 80 3760 0 0 {name=l130 lab=pref}
+C {lab_pin.sym} 120 3730 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 120 3760 0 1 {name=l132 lab=vdd}
+T {5 uA} 160 3700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 3760 0 0 {name=RBR w=0.5u l=100u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3730 0 1 {name=l133 lab=vri}
+C {lab_pin.sym} 520 3790 0 1 {name=l134 lab=vss}
+T {52 kOhm, p and n near 0.27 V} 580 3700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 3760 0 0 {name=CBR model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 3730 0 1 {name=l135 lab=vri}
+C {lab_pin.sym} 1360 3790 0 1 {name=l136 lab=vss}
+T {1 pF} 1420 3700 0 0 0.2 0.2 {}
+T {fold cascode bias} 0 3920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4020 0 0 {name=MBK l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4050 0 1 {name=l137 lab=vkn}
+C {lab_pin.sym} 80 4020 0 0 {name=l138 lab=pref}
+C {lab_pin.sym} 120 3990 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 120 4020 0 1 {name=l140 lab=vdd}
+T {5 uA} 160 3960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4020 0 0 {name=RBK w=0.5u l=140u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 3990 0 1 {name=l141 lab=vkn}
+C {lab_pin.sym} 520 4050 0 1 {name=l142 lab=vknd}
+T {73 kOhm, so MFP keeps 75 mV over Vdsat at ss, 125 C with low rppd, where rin_p peaks} 580 3960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 4180 0 0 {name=MBKD l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 4150 0 1 {name=l143 lab=vknd}
+C {lab_pin.sym} 80 4180 0 0 {name=l144 lab=vknd}
+C {lab_pin.sym} 120 4210 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 120 4180 0 1 {name=l146 lab=vss}
+T {a quarter of MKP} 160 4120 0 0 0.2 0.2 {}
+T {PMOS cascode bias} 0 4340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 4440 0 0 {name=MBPN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 4410 0 1 {name=l147 lab=vcp}
+C {lab_pin.sym} 80 4440 0 0 {name=l148 lab=nref}
+C {lab_pin.sym} 120 4470 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 120 4440 0 1 {name=l150 lab=vss}
+T {5 uA} 160 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4440 0 0 {name=RBP w=0.5u l=123.1u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 4410 0 1 {name=l151 lab=vcpd}
+C {lab_pin.sym} 520 4470 0 1 {name=l152 lab=vcp}
+T {64 kOhm, 0.22 to 0.24 V of master Vsd, because the narrow diode sits about 70 mV under the cascodes' Vsg} 580 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4600 0 0 {name=MBPD l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4630 0 1 {name=l153 lab=vcpd}
+C {lab_pin.sym} 80 4600 0 0 {name=l154 lab=vcpd}
+C {lab_pin.sym} 120 4570 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 120 4600 0 1 {name=l156 lab=vdd}
+T {an eighth of the cascodes} 160 4540 0 0 0.2 0.2 {}
+T {NMOS cascode bias} 0 4760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 4860 0 0 {name=MBNP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 4890 0 1 {name=l157 lab=vcn}
+C {lab_pin.sym} 80 4860 0 0 {name=l158 lab=pref}
+C {lab_pin.sym} 120 4830 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 120 4860 0 1 {name=l160 lab=vdd}
+T {5 uA} 160 4800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4860 0 0 {name=RBN w=0.5u l=94u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 4830 0 1 {name=l161 lab=vcn}
+C {lab_pin.sym} 520 4890 0 1 {name=l162 lab=vcnd}
+T {49 kOhm, flip master Vds} 580 4800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 4860 0 0 {name=MBND l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 4830 0 1 {name=l163 lab=vcnd}
+C {lab_pin.sym} 920 4860 0 0 {name=l164 lab=vcnd}
+C {lab_pin.sym} 960 4890 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 960 4860 0 1 {name=l166 lab=vss}
+T {an eighth of the cascodes} 1000 4800 0 0 0.2 0.2 {}
+T {decoupling} 0 5020 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 5120 0 0 {name=CBP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 5090 0 1 {name=l167 lab=vcp}
+C {lab_pin.sym} 100 5150 0 1 {name=l168 lab=vdd}
+T {1 pF, shared by every PMOS cascode of z, io1 and the replicas} 160 5060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 5120 0 0 {name=CBN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 5090 0 1 {name=l169 lab=vcn}
+C {lab_pin.sym} 940 5150 0 1 {name=l170 lab=vss}
+T {1 pF} 1000 5060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 5120 0 0 {name=CBK model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 5090 0 1 {name=l171 lab=vkn}
+C {lab_pin.sym} 1360 5150 0 1 {name=l172 lab=vss}
+T {0.25 pF} 1420 5060 0 0 0.2 0.2 {}
+T {bias off while en is low} 0 5280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 5380 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 5410 0 1 {name=l173 lab=enb}
+C {lab_pin.sym} 80 5380 0 0 {name=l174 lab=en}
+C {lab_pin.sym} 120 5350 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 120 5380 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5380 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5350 0 1 {name=l177 lab=enb}
+C {lab_pin.sym} 500 5380 0 0 {name=l178 lab=en}
+C {lab_pin.sym} 540 5410 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 540 5380 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 5380 0 0 {name=MXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 5410 0 1 {name=l181 lab=vcp}
+C {lab_pin.sym} 920 5380 0 0 {name=l182 lab=en}
+C {lab_pin.sym} 960 5350 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 960 5380 0 1 {name=l184 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 5380 0 0 {name=MXN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 5350 0 1 {name=l185 lab=vcn}
+C {lab_pin.sym} 1340 5380 0 0 {name=l186 lab=enb}
+C {lab_pin.sym} 1380 5410 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 1380 5380 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 5540 0 0 {name=MXK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 5510 0 1 {name=l189 lab=vkn}
+C {lab_pin.sym} 80 5540 0 0 {name=l190 lab=enb}
+C {lab_pin.sym} 120 5570 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 120 5540 0 1 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5540 0 0 {name=MXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5510 0 1 {name=l193 lab=gpa}
+C {lab_pin.sym} 500 5540 0 0 {name=l194 lab=enb}
+C {lab_pin.sym} 540 5570 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 540 5540 0 1 {name=l196 lab=vss}
+T {input cascodes off} 580 5480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 5540 0 0 {name=MXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 5510 0 1 {name=l197 lab=gna}
+C {lab_pin.sym} 920 5540 0 0 {name=l198 lab=enb}
+C {lab_pin.sym} 960 5570 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 960 5540 0 1 {name=l200 lab=vss}

@@ -159,10 +159,10 @@ C {lab_pin.sym} 500 2160 0 0 {name=l90 lab=vref}
 C {lab_pin.sym} 540 2190 0 1 {name=l91 lab=sib}
 C {lab_pin.sym} 540 2160 0 1 {name=l92 lab=vss}
 T {4 x MXB} 580 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 2320 0 0 {name=RIS w=8u l=8.35u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 2320 0 0 {name=RIS w=8u l=8.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2290 0 1 {name=l93 lab=sia}
 C {lab_pin.sym} 100 2350 0 1 {name=l94 lab=sib}
-T {0.28 kOhm, about 16 % over RXS/4, which takes enough off io2 to centre the ratio over the corners} 160 2260 0 0 0.2 0.2 {}
+T {0.28 kOhm, about 18 % over RXS/4, which takes enough off io2 to centre the ratio over the corners} 160 2260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2320 0 0 {name=MTIA l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2290 0 1 {name=l95 lab=sia}
 C {lab_pin.sym} 1340 2320 0 0 {name=l96 lab=vti}
@@ -194,11 +194,13 @@ C {lab_pin.sym} 120 2640 0 1 {name=l114 lab=vdd}
 T {small, so io2 carries about the drain capacitance of io1} 160 2580 0 0 0.2 0.2 {}
 T {tail coupling neutralization} 0 2800 0 0 0.3 0.3 {}
 T {The z-side sources follow z and pull the tail gates through the tails' Cgd, which the one-unit agc master} 1720 2820 0 0 0.2 0.2 {}
-T {cannot hold at 20 MHz. The z-side drains swing against z, so a cmim from each of them feeds the opposite} 1720 2850 0 0 0.2 0.2 {}
-T {charge back. CNX just cancels the xp tails' share, so the loop's own tails stay quiet. The io2 tails sit} 1720 2880 0 0 0.2 0.2 {}
-T {on vti behind RTI, and CNI drives vti past neutral, so it leads z and takes the lag of io2's path (the} 1720 2910 0 0 0.2 0.2 {}
-T {pair's cascode node, the pin and, on the drawn core, their wiring) off io2 without adding h2 to io1. MOS} 1720 2940 0 0 0.2 0.2 {}
-T {capacitors here tracked the Cgd better, but their voltage dependence put about 1 % of h2 into the tails.} 1720 2970 0 0 0.2 0.2 {}
+T {cannot hold at 20 MHz. The z-side drains swing against z, so a capacitor from each of them feeds the} 1720 2850 0 0 0.2 0.2 {}
+T {opposite charge back. CNX just cancels the xp tails' share, so the loop's own tails stay quiet. The io2} 1720 2880 0 0 0.2 0.2 {}
+T {tails sit on vti behind RTI, and MNI drives vti past neutral, so it leads z and takes the lag of io2's} 1720 2910 0 0 0.2 0.2 {}
+T {path (the pair's cascode node, the pin and, on the drawn core, their wiring) off io2 without adding h2} 1720 2940 0 0 0.2 0.2 {}
+T {to io1. MNI is the overlap capacitance of an NMOS with its drain and source on dia, so it follows the} 1720 2970 0 0 0.2 0.2 {}
+T {tails' Cgd over the MOS corners, where a cmim moves by 10 % with the passives. Its channel stays off} 1720 3000 0 0 0.2 0.2 {}
+T {(gate 0.9 V under its drain and source), so its capacitance hardly moves with dia's swing.} 1720 3030 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 2900 0 0 {name=RTI w=0.5u l=19u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 2870 0 1 {name=l115 lab=vtail}
 C {lab_pin.sym} 100 2930 0 1 {name=l116 lab=vti}
@@ -215,106 +217,108 @@ C {sg13g2_pr/cap_cmim.sym} 940 3060 0 0 {name=CNX model=cap_cmim w=2u l=2u m=1 s
 C {lab_pin.sym} 940 3030 0 1 {name=l121 lab=dxa}
 C {lab_pin.sym} 940 3090 0 1 {name=l122 lab=vtail}
 T {6 fF} 1000 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 3220 0 0 {name=CNI model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 3190 0 1 {name=l123 lab=dia}
-C {lab_pin.sym} 100 3250 0 1 {name=l124 lab=vti}
-T {61 fF, centres the phase error over the corners on the drawn core} 160 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3220 0 0 {name=MNI l=0.13u w=70u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3190 0 1 {name=l123 lab=dia}
+C {lab_pin.sym} 80 3220 0 0 {name=l124 lab=vti}
+C {lab_pin.sym} 120 3250 0 1 {name=l125 lab=dia}
+C {lab_pin.sym} 120 3220 0 1 {name=l126 lab=vss}
+T {52 fF of overlap at tt, which centres the phase error between fast and slow on the drawn core} 160 3160 0 0 0.2 0.2 {}
 T {tail replica for the PMOS sources} 0 3380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3480 0 0 {name=MRP l=0.13u w=32u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3450 0 1 {name=l125 lab=ptail}
-C {lab_pin.sym} 80 3480 0 0 {name=l126 lab=vref}
-C {lab_pin.sym} 120 3510 0 1 {name=l127 lab=srep}
-C {lab_pin.sym} 120 3480 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 120 3450 0 1 {name=l127 lab=ptail}
+C {lab_pin.sym} 80 3480 0 0 {name=l128 lab=vref}
+C {lab_pin.sym} 120 3510 0 1 {name=l129 lab=srep}
+C {lab_pin.sym} 120 3480 0 1 {name=l130 lab=vss}
 T {two pair fingers, so the replica tail sits at the tails' Vds} 160 3420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3480 0 0 {name=MTR l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3450 0 1 {name=l129 lab=srep}
-C {lab_pin.sym} 920 3480 0 0 {name=l130 lab=vtail}
-C {lab_pin.sym} 960 3510 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 960 3480 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 960 3450 0 1 {name=l131 lab=srep}
+C {lab_pin.sym} 920 3480 0 0 {name=l132 lab=vtail}
+C {lab_pin.sym} 960 3510 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 960 3480 0 1 {name=l134 lab=vss}
 T {two tail units, 5 um2, about 2 % against the 32 io2 tail units} 1000 3420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3640 0 0 {name=MPTD l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 3670 0 1 {name=l133 lab=ptd}
-C {lab_pin.sym} 80 3640 0 0 {name=l134 lab=ptail}
-C {lab_pin.sym} 120 3610 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 120 3640 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 120 3670 0 1 {name=l135 lab=ptd}
+C {lab_pin.sym} 80 3640 0 0 {name=l136 lab=ptail}
+C {lab_pin.sym} 120 3610 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 120 3640 0 1 {name=l138 lab=vdd}
 T {wide for a low Vdsat in every copy, 16 um2} 160 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 3640 0 0 {name=MPTC l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 3670 0 1 {name=l137 lab=ptail}
-C {lab_pin.sym} 920 3640 0 0 {name=l138 lab=vco}
-C {lab_pin.sym} 960 3610 0 1 {name=l139 lab=ptd}
-C {lab_pin.sym} 960 3640 0 1 {name=l140 lab=vdd}
+C {lab_pin.sym} 960 3670 0 1 {name=l139 lab=ptail}
+C {lab_pin.sym} 920 3640 0 0 {name=l140 lab=vco}
+C {lab_pin.sym} 960 3610 0 1 {name=l141 lab=ptd}
+C {lab_pin.sym} 960 3640 0 1 {name=l142 lab=vdd}
 T {at MPXC's current density, so MPTD sits at the Vds of MPXT and MPIT} 1000 3580 0 0 0.2 0.2 {}
 T {xp DC source line} 0 3800 0 0 0.3 0.3 {}
 T {io2 DC is four times the error between MPXS and the n input's sink, so both sit at matched Vds} 1720 3820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3900 0 0 {name=MNXD l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 3870 0 1 {name=l141 lab=nxd}
-C {lab_pin.sym} 80 3900 0 0 {name=l142 lab=nref}
-C {lab_pin.sym} 120 3930 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 120 3900 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 120 3870 0 1 {name=l143 lab=nxd}
+C {lab_pin.sym} 80 3900 0 0 {name=l144 lab=nref}
+C {lab_pin.sym} 120 3930 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 120 3900 0 1 {name=l146 lab=vss}
 T {four nref units, 8 um2, 1.7 %, because io2 DC carries four times MPXS's error} 160 3840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 3900 0 0 {name=MNXC l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 3870 0 1 {name=l145 lab=pxs}
-C {lab_pin.sym} 920 3900 0 0 {name=l146 lab=vcx}
-C {lab_pin.sym} 960 3930 0 1 {name=l147 lab=nxd}
-C {lab_pin.sym} 960 3900 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 960 3870 0 1 {name=l147 lab=pxs}
+C {lab_pin.sym} 920 3900 0 0 {name=l148 lab=vcx}
+C {lab_pin.sym} 960 3930 0 1 {name=l149 lab=nxd}
+C {lab_pin.sym} 960 3900 0 1 {name=l150 lab=vss}
 T {holds MNXD near the n input's Vds} 1000 3840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 4060 0 0 {name=MPXD l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4090 0 1 {name=l149 lab=pxd}
-C {lab_pin.sym} 80 4060 0 0 {name=l150 lab=pxs}
-C {lab_pin.sym} 120 4030 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 120 4060 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 120 4090 0 1 {name=l151 lab=pxd}
+C {lab_pin.sym} 80 4060 0 0 {name=l152 lab=pxs}
+C {lab_pin.sym} 120 4030 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 120 4060 0 1 {name=l154 lab=vdd}
 T {four MPXS fingers at 40 uA} 160 4000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 4060 0 0 {name=MPDC l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 4090 0 1 {name=l153 lab=pxs}
-C {lab_pin.sym} 500 4060 0 0 {name=l154 lab=vco}
-C {lab_pin.sym} 540 4030 0 1 {name=l155 lab=pxd}
-C {lab_pin.sym} 540 4060 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 540 4090 0 1 {name=l155 lab=pxs}
+C {lab_pin.sym} 500 4060 0 0 {name=l156 lab=vco}
+C {lab_pin.sym} 540 4030 0 1 {name=l157 lab=pxd}
+C {lab_pin.sym} 540 4060 0 1 {name=l158 lab=vdd}
 T {at MPXC's current density, so MPXD sits at MPXS's Vds} 580 4000 0 0 0.2 0.2 {}
 T {cascode bias} 0 4220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 4320 0 0 {name=MBX l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 4350 0 1 {name=l157 lab=vcx}
-C {lab_pin.sym} 80 4320 0 0 {name=l158 lab=pref}
-C {lab_pin.sym} 120 4290 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 120 4320 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 120 4350 0 1 {name=l159 lab=vcx}
+C {lab_pin.sym} 80 4320 0 0 {name=l160 lab=pref}
+C {lab_pin.sym} 120 4290 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 120 4320 0 1 {name=l162 lab=vdd}
 T {5 uA, half a pref unit} 160 4260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 4320 0 0 {name=RBX w=0.5u l=154.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 4290 0 1 {name=l161 lab=vcx}
-C {lab_pin.sym} 520 4350 0 1 {name=l162 lab=vcxd}
+C {lab_pin.sym} 520 4290 0 1 {name=l163 lab=vcx}
+C {lab_pin.sym} 520 4350 0 1 {name=l164 lab=vcxd}
 T {80 kOhm above the diode} 580 4260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 4320 0 0 {name=MBXD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 4290 0 1 {name=l163 lab=vcxd}
-C {lab_pin.sym} 920 4320 0 0 {name=l164 lab=vcxd}
-C {lab_pin.sym} 960 4350 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 960 4320 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 960 4290 0 1 {name=l165 lab=vcxd}
+C {lab_pin.sym} 920 4320 0 0 {name=l166 lab=vcxd}
+C {lab_pin.sym} 960 4350 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 960 4320 0 1 {name=l168 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 4320 0 0 {name=MBO l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 4290 0 1 {name=l167 lab=vco}
-C {lab_pin.sym} 1340 4320 0 0 {name=l168 lab=nref}
-C {lab_pin.sym} 1380 4350 0 1 {name=l169 lab=vss}
-C {lab_pin.sym} 1380 4320 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 1380 4290 0 1 {name=l169 lab=vco}
+C {lab_pin.sym} 1340 4320 0 0 {name=l170 lab=nref}
+C {lab_pin.sym} 1380 4350 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 1380 4320 0 1 {name=l172 lab=vss}
 T {5 uA, half an nref unit} 1420 4260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 4480 0 0 {name=RBO w=0.5u l=82.6u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 4450 0 1 {name=l171 lab=vcod}
-C {lab_pin.sym} 100 4510 0 1 {name=l172 lab=vco}
+C {lab_pin.sym} 100 4450 0 1 {name=l173 lab=vcod}
+C {lab_pin.sym} 100 4510 0 1 {name=l174 lab=vco}
 T {43 kOhm under the diode} 160 4420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 4480 0 0 {name=MBOD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 4510 0 1 {name=l173 lab=vcod}
-C {lab_pin.sym} 500 4480 0 0 {name=l174 lab=vcod}
-C {lab_pin.sym} 540 4450 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 540 4480 0 1 {name=l176 lab=vdd}
+C {lab_pin.sym} 540 4510 0 1 {name=l175 lab=vcod}
+C {lab_pin.sym} 500 4480 0 0 {name=l176 lab=vcod}
+C {lab_pin.sym} 540 4450 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 540 4480 0 1 {name=l178 lab=vdd}
 T {bias decoupling} 0 4640 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 4740 0 0 {name=CBX model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4710 0 1 {name=l177 lab=vcx}
-C {lab_pin.sym} 100 4770 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 100 4710 0 1 {name=l179 lab=vcx}
+C {lab_pin.sym} 100 4770 0 1 {name=l180 lab=vss}
 T {1 pF, the cascode gates would follow the drains through Cgd} 160 4680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 4740 0 0 {name=CBO model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 4710 0 1 {name=l179 lab=vco}
-C {lab_pin.sym} 940 4770 0 1 {name=l180 lab=vdd}
+C {lab_pin.sym} 940 4710 0 1 {name=l181 lab=vco}
+C {lab_pin.sym} 940 4770 0 1 {name=l182 lab=vdd}
 T {1 pF} 1000 4680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 4740 0 0 {name=CBT model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 4710 0 1 {name=l181 lab=ptail}
-C {lab_pin.sym} 1360 4770 0 1 {name=l182 lab=vdd}
+C {lab_pin.sym} 1360 4710 0 1 {name=l183 lab=ptail}
+C {lab_pin.sym} 1360 4770 0 1 {name=l184 lab=vdd}
 T {1 pF} 1420 4680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 4900 0 0 {name=CBV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 4870 0 1 {name=l183 lab=vtail}
-C {lab_pin.sym} 100 4930 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 100 4870 0 1 {name=l185 lab=vtail}
+C {lab_pin.sym} 100 4930 0 1 {name=l186 lab=vss}
 T {1 pF} 160 4840 0 0 0.2 0.2 {}

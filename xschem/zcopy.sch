@@ -60,23 +60,23 @@ C {lab_pin.sym} 100 450 0 1 {name=l29 lab=io1}
 C {lab_pin.sym} 60 420 0 0 {name=l30 lab=vcp}
 C {lab_pin.sym} 100 390 0 1 {name=l31 lab=ao1}
 C {lab_pin.sym} 100 420 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 420 0 0 {name=MNO1A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 420 0 0 {name=MNO1A l=0.7u w=4.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 390 0 1 {name=l33 lab=bo1}
 C {lab_pin.sym} 480 420 0 0 {name=l34 lab=gnf}
 C {lab_pin.sym} 520 450 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 520 420 0 1 {name=l36 lab=vss}
-T {as MNZ1 in cdu, 8 um2 over the four, 1.3 %} 560 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 420 0 0 {name=MNO1B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MNZ1 in cdu, 12 um2 over the four, 1.05 %} 560 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 420 0 0 {name=MNO1B l=0.7u w=4.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 390 0 1 {name=l37 lab=bo1}
 C {lab_pin.sym} 1320 420 0 0 {name=l38 lab=gnf}
 C {lab_pin.sym} 1360 450 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1360 420 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 580 0 0 {name=MNO1C l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 580 0 0 {name=MNO1C l=0.7u w=4.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 550 0 1 {name=l41 lab=bo1}
 C {lab_pin.sym} 60 580 0 0 {name=l42 lab=gnf}
 C {lab_pin.sym} 100 610 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 100 580 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 580 0 0 {name=MNO1D l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 580 0 0 {name=MNO1D l=0.7u w=4.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 550 0 1 {name=l45 lab=bo1}
 C {lab_pin.sym} 480 580 0 0 {name=l46 lab=gnf}
 C {lab_pin.sym} 520 610 0 1 {name=l47 lab=vss}
@@ -114,12 +114,12 @@ C {lab_pin.sym} 520 1030 0 1 {name=l69 lab=rep1}
 C {lab_pin.sym} 480 1000 0 0 {name=l70 lab=vcp}
 C {lab_pin.sym} 520 970 0 1 {name=l71 lab=ar1}
 C {lab_pin.sym} 520 1000 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 1000 0 0 {name=MNR1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 1000 0 0 {name=MNR1 l=0.7u w=2.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 970 0 1 {name=l73 lab=br1}
 C {lab_pin.sym} 900 1000 0 0 {name=l74 lab=gnf}
 C {lab_pin.sym} 940 1030 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 940 1000 0 1 {name=l76 lab=vss}
-T {1 um2, 3.8 %} 980 940 0 0 0.2 0.2 {}
+T {1.5 um2, 3.0 %} 980 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1000 0 0 {name=MNR2 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 970 0 1 {name=l77 lab=rep1}
 C {lab_pin.sym} 1320 1000 0 0 {name=l78 lab=vcn}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 520 1290 0 1 {name=l85 lab=rep2}
 C {lab_pin.sym} 480 1260 0 0 {name=l86 lab=vcp}
 C {lab_pin.sym} 520 1230 0 1 {name=l87 lab=as1}
 C {lab_pin.sym} 520 1260 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 1260 0 0 {name=MNS1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 1260 0 0 {name=MNS1 l=0.7u w=2.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 1230 0 1 {name=l89 lab=bs1}
 C {lab_pin.sym} 900 1260 0 0 {name=l90 lab=gnf}
 C {lab_pin.sym} 940 1290 0 1 {name=l91 lab=vss}

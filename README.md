@@ -65,8 +65,9 @@ the cascode loop above its corner, which keeps the loop's margin on the drawn co
 the 70 uA of xp DC that R carries (MSX).
 
 The input currents go to low-voltage cascode PMOS masters (12 um at L 0.25 um, 3 um^2, 1.4 % sigma),
-whose copies make z. The p current is flipped once more in an NMOS mirror (4 um at L 0.5 um, 2.7 %),
-so z carries Ip - In. zcopy holds four copies of the z devices for io1 and two half-size copies (rep1 and
+whose copies make z. The p current is flipped once more in an NMOS mirror (4.3 um at L 0.7 um, 3 um^2,
+2.1 %), so z carries Ip - In. The match between z's NMOS copy and io1's sets most of the phase error's
+spread over mismatch. zcopy holds four copies of the z devices for io1 and two half-size copies (rep1 and
 rep2) for the agc, each with an output cascode on vcp and vcn like z's, so every copy sits at its
 master's Vds. The sizes come from the kit's mismatch figures, and each device's area and sigma stand
 beside it in its cell.
@@ -76,7 +77,7 @@ beside it in its cell.
 The OTA has two degenerated NMOS pairs between z and vref. The xp pair (MXA, MXB) is W 64 um, L 0.13 um
 in 4 fingers with 0.96 kOhm between the sources, and each side has four tail units of W 5 um, L 0.5 um.
 xp is taken from the vref-side drain through the NMOS cascode MCX, so no mirror sits in the signal path.
-The io2 pair is the xp pair times four (sixteen tail units, cascode MCI). Its degeneration is about 16% over a
+The io2 pair is the xp pair times four (sixteen tail units, cascode MCI). Its degeneration is about 18% over a
 quarter of the xp pair's, which takes enough off io2 to centre the ratio over the corners.
 
 Cascoded PMOS sources supply the DC at xp and io2. MPXT and MPIT cancel the tail current and follow the
@@ -85,9 +86,11 @@ so the replica sits at the tails' own Vds. MPXS adds 67 uA at xp, which flows th
 through the 70 uA sink at the n input. It mirrors four nref units through a master held at its own Vds,
 so io2, which carries four times the error between the two, stays within a few uA of zero.
 
-The z-side sources of the pairs follow z and pull the tail gates through the tails' Cgd. A cmim from
-each z-side drain feeds the opposite charge back (CNX, CNI). The io2 tails sit on their own gate node
-behind 10 kOhm (RTI), where CNI drives it past neutral and takes the lag of io2's own path off io2.
+The z-side sources of the pairs follow z and pull the tail gates through the tails' Cgd. Each z-side
+drain feeds the opposite charge back, through a cmim for the xp tails (CNX) and through the overlap
+capacitance of an NMOS for the io2 tails (MNI, drain and source on dia). The io2 tails sit on their own
+gate node behind 10 kOhm (RTI), where MNI drives it past neutral and takes the lag of io2's own path off
+io2. Being a MOS overlap, MNI follows the tails' Cgd over the corners, which centres the phase error.
 
 vref is one pair finger over 20 kOhm on 10 uA, which leaves the tails 0.2 V, and it carries 2 pF against
 the pairs' gate coupling. While hold is high, MHZ ties z to a level 0.2 V under vref. Releasing hold
@@ -137,19 +140,19 @@ not drawn.
 |---|---|---|---|---|---|---|
 | function_tt | at least 1, tt only | 1 | tt | | met | extracted |
 | function | at least 1 | 1 | every corner | | met | extracted |
-| freq | 14 to 26 MHz | 16.57 MHz, 24.32 MHz | slow, fast | 20.03 tt, 17.21 cold | met | extracted |
-| amp | 80 to 120 uA | 94.9 uA | slow | 98.7 tt, 97.3 cold, 103.2 fast | met | extracted |
-| phase | -2 to +2 deg, 8 samples | +1.62 deg | fast, sample 5 | -1.49 to +1.62 over 32 sample runs; -0.01 tt nominal | met | extracted |
-| ratio | 0.95 to 1.05, 8 samples | 0.952, 1.041 | fast sample 1, cold sample 4 | 0.987 tt, 1.015 slow, 1.011 cold, 0.970 fast nominal | met | extracted |
-| thd | at most 1 % | 2.63 % | cold | 2.28 tt, 1.45 slow, 2.63 fast | pending | extracted |
-| thd_stretch | at most 0.3 %, tt only | 2.28 % | tt | | stretch, missed, gates nothing | extracted |
-| settle | at most 2 us | 1.24 us | slow | 0.64 tt, 0.83 cold, 0.68 fast | met | extracted |
-| idd | at most 1.6 mA, tt only | 1.374 mA | tt | | met | extracted |
+| freq | 14 to 26 MHz | 16.39 MHz, 24.13 MHz | slow, fast | 19.84 tt, 17.06 cold | met | extracted |
+| amp | 80 to 120 uA | 94.6 uA | slow | 98.1 tt, 96.3 cold, 102.5 fast | met | extracted |
+| phase | -2 to +2 deg, 8 samples | +1.89 deg | fast, sample 3 | -0.86 to +1.89 over 32 sample runs; -0.04 tt, -0.48 slow, +0.03 cold, +0.40 fast nominal | met | extracted |
+| ratio | 0.95 to 1.05, 8 samples | 0.9505, 1.036 | fast sample 5, slow sample 8 | 0.994 tt, 1.022 slow, 1.007 cold, 0.983 fast nominal | met | extracted |
+| thd | at most 1 % | 2.70 % | fast | 2.31 tt, 1.32 slow, 2.57 cold | pending | extracted |
+| thd_stretch | at most 0.3 %, tt only | 2.31 % | tt | | stretch, missed, gates nothing | extracted |
+| settle | at most 2 us | 1.28 us | slow | 0.63 tt, 0.83 cold, 0.68 fast | met | extracted |
+| idd | at most 1.6 mA, tt only | 1.380 mA | tt | | met | extracted |
 | rin_p | at most 100 ohm | 90.0 ohm | slow | 65.0 tt, 61.7 cold, 53.2 fast | met | extracted |
 | rin_n | at most 100 ohm | 88.9 ohm | slow | 64.5 tt, 58.8 cold, 52.8 fast | met | extracted |
-| pm_p | at least 45 deg | 53.9 deg | cold | 55.4 tt, 57.9 slow, 53.9 fast | met | extracted |
+| pm_p | at least 45 deg | 53.8 deg | cold | 55.4 tt, 57.8 slow, 53.8 fast | met | extracted |
 | pm_n | at least 45 deg | 52.4 deg | fast | 56.0 tt, 60.0 slow, 57.3 cold | met | extracted |
-| agc_stable | at most 25 % overshoot | 1.42 % | slow | 0.02 tt, 0.20 cold, 0.005 fast | met | extracted |
+| agc_stable | at most 25 % overshoot | 1.71 % | slow | 0.01 tt, 0.19 cold, 0.005 fast | met | extracted |
 | bias_start | at most 1 us | 0.026 us | slow | 0.013 tt, 0.015 cold, 0.009 fast | met | schematic |
 | model_freq | -5 to +5 % | not built | | | pending | model |
 
@@ -157,18 +160,22 @@ The project's own rows, not in the locked limits:
 
 | row | limit | worst figure | corner | other corners | status | level |
 |---|---|---|---|---|---|---|
-| sat_margin | at least 0 mV | -77.0 mV (MPXC) | slow | -0.2 tt, -22.2 cold, +13.2 fast | pending | schematic |
-| amp_samples | 80 to 120 uA, 8 samples | 87.9 uA, 120.4 uA | cold sample 2, fast sample 8 | | pending | extracted |
-| settle_reenable | at most 2 us, en low 500 ns and 20 ns | 1.24 us | slow, 500 ns | 0.66 tt, 0.83 cold, 0.69 fast after 500 ns; 0.64 tt, 1.23 slow, 0.79 cold, 0.88 fast after 20 ns | met | extracted |
-| tail_ripple | at most 0.1 % | 0.76 % | cold | 0.25 tt, 0.32 slow, 0.18 fast | pending | schematic |
-| io1_dc | -10 to +10 uA | +1.16 uA | cold | -0.48 tt, 0.07 slow, -0.94 fast | met | extracted |
-| io2_dc | -10 to +10 uA | -4.12 uA | fast | -3.37 tt, -2.25 slow, +0.43 cold | met | extracted |
+| sat_margin | at least 0 mV | -79.3 mV (MPXC) | slow | -6.0 tt, -22.2 cold, +11.1 fast | pending | schematic |
+| amp_samples | 80 to 120 uA, 8 samples | 89.9 uA, 121.7 uA | cold sample 1, fast sample 8 | 120.6 cold sample 8 | pending | extracted |
+| settle_reenable | at most 2 us, en low 500 ns and 20 ns | 1.28 us | slow, 500 ns | 0.65 tt, 0.83 cold, 0.69 fast after 500 ns; 0.61 tt, 1.28 slow, 0.80 cold, 0.69 fast after 20 ns | met | extracted |
+| tail_ripple | at most 0.1 % | 0.32 % | cold | 0.12 tt, 0.07 slow, 0.20 fast | pending | schematic |
+| io1_dc | -10 to +10 uA | +1.09 uA | cold | -0.46 tt, 0.05 slow, -0.87 fast | met | extracted |
+| io2_dc | -10 to +10 uA | -4.20 uA | fast | -3.35 tt, -2.39 slow, +0.51 cold | met | extracted |
 
-The settle row judges the nominal run, and the 32 samples settle within 0.43 to 1.49 us (slow sample
-4). The reenable testbench settles the IP, takes en low at 3 us for 500 ns or 20 ns and times
-settle_reenable from the second en edge. The ratio and amp_samples rows judge 8 draws per corner. The
-amplitude's mismatch sigma is about 7 % (6.9 uA over the 8 tt draws), and fast sample 8 regulates io1
-at 120.4 uA, so the amplitude is not held to 80 to 120 uA over mismatch.
+The settle row judges the nominal run, and the 32 samples settle within 0.49 to 1.41 us (slow sample
+8). The reenable testbench settles the IP, takes en low at 3 us for 500 ns or 20 ns and times
+settle_reenable from the second en edge. The agc testbench steps iref at 4 us, once io1 has settled
+after the supply ramp. The phase, ratio and amp_samples rows judge 8 draws per corner, and the worst
+phase and ratio draws sit close to their limits (+1.89 deg at fast sample 3, 0.9505 at fast sample 5).
+Over the 48 draws of `make phase` at fast the phase error stays within -0.59 to +1.89 deg, but the
+ratio reads 0.9499 at one draw and io1 46.0 uA at another (doc/long_runs.md). The amplitude's mismatch
+sigma is about 6 % (6.4 uA over the 8 tt draws), and sample 8 regulates io1 at 121.7 uA at fast and
+120.6 uA at cold, so the amplitude is not held to 80 to 120 uA over mismatch.
 
 The drawn core (signoff/core.toml) passes DRC and LVS, and its rin_n row reads 52.3 to 88.0 ohm over the
 four corners on the extracted netlist. The planted layout fault (one C2 unit with its top plate unwired)
@@ -178,15 +185,16 @@ The testbenches also print figures that no row judges:
 
 | figure | tt | slow | cold | fast | testbench |
 |---|---|---|---|---|---|
-| io2_amp_ua | 97.4 uA | 96.3 uA | 98.3 uA | 100.0 uA | osc |
-| xp_min_v | 0.515 V | 0.530 V | 0.485 V | 0.504 V | osc |
+| io2_amp_ua | 97.5 uA | 96.7 uA | 96.9 uA | 100.8 uA | osc |
+| xp_min_v | 0.515 V | 0.528 V | 0.485 V | 0.503 V | osc |
 | idd_off_ua (before en rises) | 0.04 uA | 0.43 uA | 0.001 uA | 0.02 uA | osc |
 | lag_io1_deg (z to io1 at 20 MHz) | 1.22 deg | 1.24 deg | 1.23 deg | 1.20 deg | cdu |
-| lag_io2_deg (z to io2 at 20 MHz) | 1.69 deg | 1.50 deg | 0.70 deg | 2.21 deg | cdu |
-| rz_kohm | 418 | 295 | 306 | 488 | cdu |
-| agc_step_pct (io1 step for the 10 % iref step) | 10.40 % | 10.69 % | 9.74 % | 10.19 % | agc |
+| lag_io2_deg (z to io2 at 20 MHz) | 1.69 deg | 1.86 deg | 1.05 deg | 1.83 deg | cdu |
+| rz_kohm | 443 | 293 | 324 | 497 | cdu |
+| agc_step_pct (io1 step for the 10 % iref step) | 10.35 % | 10.31 % | 9.74 % | 10.13 % | agc |
 
-The runs outside CI (`make mc`, `make trim`, `make crossings`) are recorded in doc/long_runs.md.
+The runs outside CI (`make mc`, `make phase`, `make trim`, `make crossings`) are recorded in
+doc/long_runs.md.
 
 ## Setup
 
@@ -245,7 +253,7 @@ any more, so the list must be trimmed as rows are met.
 | xschem/*.sch, xschem/*.sym | leaf schematics and symbols, typed out from the device lists by xschem/typeset.py |
 | spice/ | the potq_core and potq levels, hand-written SPICE, and the core with its leaf netlists for LVS (potq_core_top) |
 | layout/ | the core's layout script for Magic, the EXTBlock pass for its rppd resistors, its picture script and the drawn core's input testbench |
-| long/ | the crossing corners of `make crossings` |
+| long/ | the crossing corners of `make crossings` and the 48-sample phase row of `make phase` |
 | benches/ | ngspice testbenches osc, inner, cdu, agc, reenable and bias, and the IP drive that osc, inner and reenable share |
 | potq/ | measurement code that the testbenches' post commands run |
 | tests/ | pytest tests, with the project's own test inputs in tests/cases/ |
@@ -267,6 +275,7 @@ any more, so the list must be trimmed as rows are met.
 | rules | layout, then the own LU.b and wide-metal checks (potq/layout_rules.py) on the core's GDS |
 | signoff | netlists and layout, then `signoff run` on signoff/potq.toml and signoff/core.toml |
 | mc | layout, then 100 fixed-seed mismatch samples of osc at tt and their mean, sigma and worst (MC_SAMPLES sets the count), outside CI |
+| phase | layout, then 48 fixed-seed mismatch samples of osc at fast, judged by the phase_fast_samples row of long/phase.toml, and their mean, sigma and worst, outside CI |
 | trim | layout, then osc at trim codes 0 and 31 at slow, cold and fast, outside CI |
 | crossings | layout, then the bias, cdu and osc testbenches at the crossing corners of long/crossings.toml, outside CI |
 | clean | removes build/netlist, build/signoff, build/typeset.stamp and spec/, and keeps the venv |
@@ -278,9 +287,10 @@ no useful order in time.
 
 The core is drawn in Magic, and the IP's sign-off runs with the extracted core. Every locked row is met at
 all four corners except thd and model_freq, and the own rows sat_margin, tail_ripple and amp_samples
-(one fast mismatch sample) are missed. Each stands in signoff/pending with its best figure, together
+(sample 8 at fast and cold) are missed. Each stands in signoff/pending with its best figure, together
 with the work that is not built yet: the Verilog-A model, the two planted circuit faults, the model's
-long runs and the datasheet. Trim code 0 and the hot crossing corners at 1.08 V do not start, and at ff,
-125 C, 1.32 V with low passives the IP draws 1.688 mA and io2 carries -10.03 uA of DC
-(doc/long_runs.md). The POTQ design notes give the cause of each miss and the attempts
+long runs and the datasheet. Over the 48 draws of make phase at fast the ratio falls to 0.9499 at one
+draw. Trim code 0 and the hot crossing corners at 1.08 V do not start, and at ff, 125 C, 1.32 V with
+low passives the IP draws 1.688 mA and io2 carries -10.03 uA of DC, on the netlists before the last
+change of the core (doc/long_runs.md). The POTQ design notes give the cause of each miss and the attempts
 made on it.

@@ -494,7 +494,8 @@ gates (CNX, CNI). MOS capacitors tracked the Cgd better, but their voltage depen
 into the tail currents. The io2 tails then moved to their own gate node behind 10 kOhm (RTI), and CNI
 drives that node past neutral, so it takes about 1.2 deg of lag off io2 while the loop's own tails stay
 quiet. lag_io2_deg reads 0.25 to 1.86 deg over the corners, against 5.13 deg in the first cut.
-CNI was raised once more for the drawn core (see Phase and ratio on the drawn core).
+CNI was raised once more for the drawn core (see Phase and ratio on the drawn core), and it is now the
+overlap capacitance of an NMOS, MNI (see Phase error over the corners).
 
 ## Output DC
 
@@ -1075,3 +1076,84 @@ The new agc devices come ahead of the core, so the mismatch draws moved again. O
 full run the ratio now reads 0.952 to 1.041 and meets its row, and io1 reads 87.9 to 120.4 uA. Sample 8
 sits 13 to 21 % over its corner's nominal, and at fast it regulates io1 at 120.4 uA, so amp_samples stays
 listed.
+
+## Phase error over the corners
+
+The nominal phase error was not centred over the corners. On the extracted core it read -0.01 deg at tt,
+-0.76 at slow, -0.34 at cold and +0.81 at fast, so at fast 0.8 deg of the 2 deg limit was gone before
+mismatch. We took it apart in scratch copies of the osc decks on the core's schematic, with sense
+sources in series with the cdu's z output and the OTA's xp output, and fitted each wave at f0 over the
+last microsecond. At fast and at slow the z to io1 copy lagged by 1.86 and 1.64 deg (about 1.0 and 0.7
+deg of that is the load's own pole, which io2 shares), and the z node's loss cost under 0.1 deg. The
+spread came from z to io2, which lagged by 2.05 deg at fast and 0.20 deg at slow.
+
+Most of that spread is the io2 tails' neutralization. Without CNI the phase error read +5.52 deg at fast
+and +4.06 at slow, and with vti tied to vtail through an ideal buffer (no coupling and no CNI) +0.91 and
++0.31. So the tails' Cgd coupling and CNI together gave 0.80 deg of lead at fast and 1.84 deg at slow.
+CNI was a cmim, which follows the passives and sits 10 % low at fast (bcs) and 10 % high at slow and
+cold (wcs), while the Cgd that it cancels is a MOS overlap, which the kit's ff corner raises by about
+2 %. Holding CNI at its typical value at every corner moved the phase by -0.41 deg at fast, +0.38 at
+slow and +0.40 at cold, and left tt where it was.
+
+CNI is now MNI, an NMOS of W 70 um, L 0.13 um in 8 fingers with its drain and source on dia and its gate
+on vti. Its gate sits about 0.9 V under dia, so the channel stays off and its 52 fF at tt is overlap
+capacitance, which tracks the tails' Cgd over the MOS corners and hardly moves with dia's swing. The
+earlier MOS capacitors (Tail coupling into vtail) had their channel on and put h2 into the tails. A
+feedforward cmim from z to io2's cascode node (dib) was also tried, but its lead came out the same at
+every corner.
+
+| variant | tt | slow | cold | fast | core |
+|---|---|---|---|---|---|
+| CNI, 61 fF cmim (before) | -0.79 | -1.53 | -1.19 | +0.11 | schematic |
+| no CNI | | +4.06 | | +5.52 | schematic |
+| vti tied to vtail by an ideal buffer, no CNI | | +0.31 | | +0.91 | schematic |
+| CNI, and 100 fF from z to dib | -1.25 | -1.99 | -1.66 | -0.32 | schematic |
+| CNI held at 61 fF at every corner | -0.79 | -1.15 | -0.79 | -0.30 | schematic |
+| MNI, W 56 um (41 fF) | +0.65 | +0.25 | +0.67 | +1.15 | schematic |
+| MNI, W 84 um (62 fF) | -0.87 | -1.20 | -0.92 | -0.37 | schematic |
+| CNI, 61 fF cmim (before, full run) | -0.01 | -0.76 | -0.34 | +0.81 | extracted |
+| MNI, W 82 um (60 fF) | -0.69 | -1.05 | -0.67 | -0.26 | extracted |
+| MNI, W 70 um (52 fF), as built | -0.05 | -0.42 | -0.01 | +0.37 | extracted |
+
+The figures are phase_err_deg in degrees from the osc testbench without mismatch. The extracted runs are
+`signoff sim signoff/potq.toml osc --samples 0`, the schematic ones scratch copies of those decks. On the
+drawn core the cmim had read about 0.77 deg above the schematic at every corner, while MNI of 82 um read
+within 0.1 deg of a schematic of the same size (interpolated from the two schematic rows), which is why
+the built device is smaller than the cmim it replaces. We did not isolate where the drawn CNI's extra
+lag came from.
+
+Centring alone did not hold the fast samples. MNI comes ahead of other devices in the extracted core, so
+the mismatch draws moved, and on that netlist `make phase` (48 samples at fast) read a mean of +0.23 deg
+with a sigma of 0.79 deg, and +2.08 deg (sample 6) and +2.21 deg (sample 46) at worst. Sample 6 is one of
+the eight draws of the phase row. In scratch runs at fast on the schematic, MNZ1 made 3 % wider moved the
+phase error by +0.91 deg and MPZ1 made 3 % wider by -0.63 deg, while the ratio moved by 0.2 % at most. z
+carries the two input currents, which sit 45 deg either side of z's own current, and io1 copies each of
+them on its own device, so a gain error between z's copy and io1's copy of one input shows up as phase.
+By the kit's figures the NMOS flip's pair (MNZ1 at 2.7 % against io1's four units at 1.3 %) gave most of
+it.
+
+Every device on gnf (MNF1, MNZ1, MNO1A to MNO1D, MNR1 and MNS1) is now 1.5 times the area, 4.3 um at L 0.7
+um for the full units. Scaling W and L alike (5.6 um at 0.7 um) lowered gnf by 28 mV, and on the inner
+testbench the flip's cascode MNF2 then sat 14.5 mV into triode at tt and 12.2 mV at fast, where the row
+had held with +13.2 mV. 4.3 um keeps the diode's Vgs at 42 uA within 14 mV of the old device at every
+corner (DC runs of one diode), and its gm/I at tt falls from 10.2 to 9.3. By the kit's figures the
+z-to-io1 match of the flip goes from 3.0 % to 2.3 %. The larger gate on gnf lags the p path a little
+more, which raised the ratio by about 1.3 % and lowered the frequency by about 1 % on the schematic.
+RIS went from 8.35 to 8.65 um to take that off io2, and then to 8.5 um to centre the ratio between fast
+and slow.
+
+In the full run of signoff/potq.toml on the built netlists the nominal phase error reads -0.04 deg at tt,
+-0.48 at slow, +0.03 at cold and +0.40 at fast, and the 32 sample runs -0.86 to +1.89 deg (fast sample
+3). make phase reads a sigma of 0.57 deg over its 48 fast draws, against 0.79 deg on the netlists with
+MNI alone. The draws differ between the two, so that figure mixes the device change with the draws. The
+ratio reads 0.983 at fast and 1.022 at slow nominal, and 0.9505 at worst over the 32 sample runs (fast
+sample 5). That draw read 0.9438 in a partial run with RIS at 8.65 um, and RIS at 8.5 um brings it to
+0.9505. thd at fast rose from 2.63 to 2.70 %, and the inner testbench's sat_margin at slow went from
+-77.0 to -79.3 mV and at tt from -0.2 to -6.0 mV (MNZ1), while tail_ripple fell at every
+corner but fast (0.76 to 0.32 % at cold, 0.18 to 0.20 % at fast).
+
+After the supply ramp of the agc testbench at slow, io1 came down from its start-up peak about 0.25 us
+later than before the change (97 uA at 2 us against 95 uA), so it still moved by -1.6 % in the
+microsecond before the iref step at 3 us and agc_stable gave no value there. We did not find which of
+the changes slowed that descent. The settle row, timed from en, moved from 1.24 to 1.28 us at slow. The
+testbench now steps iref at 4 us, in steady state as the row asks, and agc_stable reads 1.71 % at slow.

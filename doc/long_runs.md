@@ -1,11 +1,42 @@
 # POTQ long runs
 
-These runs are too long for CI and are made by hand from the make targets, on the netlists of the commit
-that records them. Each section gives the command and its figures, misses included. They ran with the
-core extracted from its layout and the levels above it (bias, bfilt, agc, rtrim) as schematics, as in
-the IP's sign-off. The same targets had run before on the core's schematic, before the bias-line
-filter, and on the extracted core before the agc's threshold change (POTQ design notes, Amplitude over
-temperature and supply), and the last paragraph of each section says where those runs differed.
+These runs are too long for CI and are made by hand from the make targets. Each section gives the
+command, the netlists it ran on and its figures, misses included. They ran with the core extracted from
+its layout and the levels above it (bias, bfilt, agc, rtrim) as schematics, as in the IP's sign-off.
+make phase ran on the netlists of the commit that records it. make trim and make crossings ran on the
+netlists before the io2 tails' neutralization became an NMOS and the NMOS flip mirror grew (POTQ design
+notes, Phase error over the corners), and make mc on earlier netlists still. None of the three was
+rerun after those changes. The same targets had run before on the core's schematic, before the
+bias-line filter, and on the extracted core before the agc's threshold change (POTQ design notes,
+Amplitude over temperature and supply), and the last paragraph of each section says where those runs
+differed.
+
+## Phase at fast
+
+`make phase` runs `signoff sim long/phase.toml osc --corner fast`, whose phase_fast_samples row judges
+the phase error of 48 fixed-seed mismatch samples at fast, and summarises them with
+`python -m potq.montecarlo`. Fast is the corner whose nominal phase error sat furthest from zero. The
+first eight samples are the draws of the signed-off rows at fast. The draws follow the device order of
+the extracted core, so they differ between the three netlists below.
+
+| netlists | nominal | mean | sigma | least | greatest | over 2 deg | ratio, least | io1, least and greatest |
+|---|---|---|---|---|---|---|---|---|
+| CNI as a cmim (before) | +0.81 | +0.74 | 0.58 | -0.52 | +1.70 | none of 47 | 0.936 (sample 28) | 80.8, 123.5 uA |
+| MNI, flip mirror as before | +0.37 | +0.23 | 0.79 | -0.94 | +2.21 | samples 6 and 46 | 0.953 | 61.0, 122.5 uA |
+| MNI and the larger flip mirror (as built) | +0.40 | +0.45 | 0.57 | -0.59 | +1.89 | none of 48 | 0.9499 (sample 42) | 46.0 (sample 26), 121.8 uA |
+
+The phase figures are in degrees. On the netlists before the change, sample 26 was refused (io1's
+envelope moved by -1.46 % across the last microsecond), so that row has 47 values. That run did not
+reach 2 deg, but the change of the io2 tails' neutralization alone moved the draws, and two of them
+then read +2.08 and +2.21 deg. As built, every one of the 48 samples holds the phase row, with +1.89 deg
+at worst (sample 3, one of the signed-off draws).
+
+The same runs print the other figures of each sample. Over the 48 draws as built, the ratio reads
+0.9499 at sample 42, just under the 0.95 of the ratio row (the eight signed-off draws reach 0.9505), and
+sample 26 regulates io1 at 46.0 uA. The draws of the blocks ahead of the core (bias, agc, rtrim, bfilt)
+do not move with the core, and sample 26 also read 61.0 uA on the second netlists and was refused on
+the first, which points at the draws of those blocks. Both are listed in signoff/pending
+(phase_run_ratio, and amp_samples).
 
 ## Monte Carlo at tt
 
