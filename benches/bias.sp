@@ -5,10 +5,11 @@ Vdd vdd 0 PWL(0 0 0.1u 0 0.6u {vdd})
 Ven ensrc 0 PWL(0 0 1u 0 1.001u {vdd})
 Ren ensrc en 1k
 
-* host reference current, metered into the pin
+* host reference current, metered into the pin, with 0.2 pF at the pin
 Iref 0 irefsrc 10u
 Rref irefsrc 0 10meg
 Viref irefsrc iref 0
+Cref iref 0 0.2p
 
 xbias vdd 0 en iref ready nref pref ngm pgm bias
 

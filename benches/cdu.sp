@@ -13,6 +13,7 @@ Vhold hold 0 0
 Iref 0 irefsrc 10u
 Rref irefsrc 0 10meg
 Viref irefsrc iref 0
+Cref iref 0 0.2p
 Vtrim4 trim4 0 {vdd}
 
 xbias vdd 0 en iref ready nref pref ngm pgm bias

@@ -3,10 +3,11 @@
 Vdd vdd 0 {vdd}
 Vsub sub! 0 0
 
-* host reference
+* host reference: 10 uA from 10 MOhm, with 0.2 pF at the pin, the most the figures hold for
 Iref 0 irefsrc 10u
 Rref irefsrc 0 10meg
 Viref irefsrc iref 0
+Cref iref 0 0.2p
 
 * trim code, 16 unless a run sets another
 .param code=16

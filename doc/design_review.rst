@@ -99,7 +99,7 @@ in signoff/pending (for example potq:spec:thd).
      - breaks ratio and amp
      - Every z copy (the four io1 copies and the two half-size agc replicas) has an output cascode
        on vcp and vcn, biased like z's. The mirror itself stays simple.
-     - ratio and amp rows. amp reads 94.6 uA (slow) to 102.5 uA (fast). Met.
+     - ratio and amp rows. amp reads 94.7 uA (slow) to 102.5 uA (fast). Met.
    * - R7
      - Trim code 0 lies outside the agc range.
      - At code 0, R is 0.744 of nominal and gm_crit rises by 34%. A preset 30% above the code-16
@@ -123,10 +123,10 @@ in signoff/pending (for example potq:spec:thd).
        inside the agc. While hold is high the integrator and vctl are preset to vpre through
        transmission gates, the hold capacitors are clamped to the threshold followers, and MHZ holds
        z 0.2 V under vref. The release kicks z by that step, so the oscillation starts near its final
-       amplitude. settle reads 0.63 us at tt and 1.28 us at slow.
+       amplitude. settle reads 0.59 us at tt and 1.27 us at slow.
      - agc testbench (supply ramp with en tied high, then an iref step), agc_stable row at every
-       corner, settle row. bias_start is met. agc_stable reads 0.01% at tt, 1.71% at slow, 0.19% at cold and
-       0.005% at fast, met.
+       corner, settle row. bias_start is met. agc_stable reads 0.01% at tt, 1.72% at slow, 0.19% at cold and
+       0.001% at fast, met.
    * - R9
      - The agc cannot settle within 2 us from a preset 30% high.
      - The envelope gain is w0/2, about 6e7 per second, so a 1 MHz crossover means Kp of about 0.1.
@@ -347,7 +347,7 @@ in signoff/pending (for example potq:spec:thd).
      - The threshold levels pass through followers that match the peak and valley followers
        (MNPR as MNPK, MPVR as MPVL), so the Vgs cancels. Their bleeds are four and three times the
        holds', so they drop about as much as a hold's follower does while it recharges (row E2).
-     - amp row at every corner (94.6 to 102.5 uA) and amp_samples.
+     - amp row at every corner (94.7 to 102.5 uA) and amp_samples.
    * - V4
      - Hold capacitors that start from a rail recover too slowly.
      - A hold capacitor released from vss or vdd recovers at about 0.1 V/us through its 1 uA bleed,
@@ -431,3 +431,9 @@ in signoff/pending (for example potq:spec:thd).
      - breaks phase
      - MNI, an NMOS overlap capacitor.
      - phase row; make phase (48 fast samples).
+   * - E4
+     - Start time hangs on iref pin capacitance, absent from testbenches.
+     - 1 pF at iref, scratch tt osc run: settle 1.18 us, against 0.59 us.
+     - missing operating condition
+     - README: at most 0.2 pF; testbenches carry 0.2 pF.
+     - settle rows.

@@ -7,6 +7,16 @@ all-pass section drives a lossless integrator. Its two output currents io1 and i
 with equal amplitudes of 100 uA peak into 500 ohm, and an amplitude loop referenced to the host's iref
 holds them there.
 
+## Pins
+
+| pin | use |
+|---|---|
+| vdd, vss | supply, 1.08 to 1.32 V |
+| en | high runs the oscillator, low turns every current off |
+| iref | 10 uA into the pin, from at least 10 MOhm, with at most 0.2 pF at the pin. It sets the amplitude. More capacitance at the pin delays the start |
+| trim[4:0] | frequency trim on R. Code 16 (trim4 high, trim0 to trim3 low) is untrimmed, and every figure under Results is at code 16. The code is static: change it only while en is low. Code 0 is out of range: the oscillation dies out at tt and slow and does not settle at cold and fast |
+| io1, io2 | output currents, 100 uA peak into 500 ohm to mid-rail, io2 lagging io1 by 90 degrees |
+
 ## Block diagram
 
 ```
@@ -129,30 +139,30 @@ The figures come from `signoff run signoff/potq.toml` in `.ci/run` on a clean cl
 at all four corners and with 8 fixed-seed mismatch samples per corner for the rows that ask for them. It
 ends SIGNOFF OPEN, with every missed row in signoff/pending. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, 125 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C), the last three with the passives
-at their matching corner. The osc, cdu, agc and reenable testbenches run the core (cdu, zcopy, ota, C1 and C2) as
-extracted from its layout, with bias, bfilt, agc and rtrim as schematics, and those figures are marked
-extracted. The inner testbench builds the core from its leaf schematics to reach the devices for
-sat_margin and tail_ripple, and the bias testbench runs the bias cell alone, so those are marked
-schematic. signoff itself labels every row "on the schematic", because the levels above the core are
-not drawn.
+at their matching corner. Every testbench feeds iref with 10 uA from 10 MOhm, with 0.2 pF at the pin. The
+osc, cdu, agc and reenable testbenches run the core (cdu, zcopy, ota, C1 and C2) as extracted from its
+layout, with bias, bfilt, agc and rtrim as schematics, and those figures are marked extracted. The inner
+testbench builds the core from its leaf schematics to reach the devices for sat_margin and tail_ripple,
+and the bias testbench runs the bias cell alone, so those are marked schematic. signoff itself labels
+every row "on the schematic", because the levels above the core are not drawn.
 
 | row | limit | worst figure | corner | other corners | status | level |
 |---|---|---|---|---|---|---|
 | function_tt | at least 1, tt only | 1 | tt | | met | extracted |
 | function | at least 1 | 1 | every corner | | met | extracted |
 | freq | 14 to 26 MHz | 16.39 MHz, 24.13 MHz | slow, fast | 19.84 tt, 17.06 cold | met | extracted |
-| amp | 80 to 120 uA | 94.6 uA | slow | 98.1 tt, 96.3 cold, 102.5 fast | met | extracted |
+| amp | 80 to 120 uA | 94.7 uA | slow | 98.1 tt, 96.3 cold, 102.5 fast | met | extracted |
 | phase | -2 to +2 deg, 8 samples | +1.89 deg | fast, sample 3 | -0.86 to +1.89 over 32 sample runs; -0.04 tt, -0.48 slow, +0.03 cold, +0.40 fast nominal | met | extracted |
 | ratio | 0.95 to 1.05, 8 samples | 0.9505, 1.036 | fast sample 5, slow sample 8 | 0.994 tt, 1.022 slow, 1.007 cold, 0.983 fast nominal | met | extracted |
 | thd | at most 1 % | 2.70 % | fast | 2.31 tt, 1.32 slow, 2.57 cold | pending | extracted |
 | thd_stretch | at most 0.3 %, tt only | 2.31 % | tt | | stretch, missed, gates nothing | extracted |
-| settle | at most 2 us | 1.28 us | slow | 0.63 tt, 0.83 cold, 0.68 fast | met | extracted |
+| settle | at most 2 us | 1.27 us | slow | 0.59 tt, 0.86 cold, 0.56 fast | met | extracted |
 | idd | at most 1.6 mA, tt only | 1.380 mA | tt | | met | extracted |
 | rin_p | at most 100 ohm | 90.0 ohm | slow | 65.0 tt, 61.7 cold, 53.2 fast | met | extracted |
 | rin_n | at most 100 ohm | 88.9 ohm | slow | 64.5 tt, 58.8 cold, 52.8 fast | met | extracted |
 | pm_p | at least 45 deg | 53.8 deg | cold | 55.4 tt, 57.8 slow, 53.8 fast | met | extracted |
 | pm_n | at least 45 deg | 52.4 deg | fast | 56.0 tt, 60.0 slow, 57.3 cold | met | extracted |
-| agc_stable | at most 25 % overshoot | 1.71 % | slow | 0.01 tt, 0.19 cold, 0.005 fast | met | extracted |
+| agc_stable | at most 25 % overshoot | 1.72 % | slow | 0.01 tt, 0.19 cold, 0.001 fast | met | extracted |
 | bias_start | at most 1 us | 0.026 us | slow | 0.013 tt, 0.015 cold, 0.009 fast | met | schematic |
 | model_freq | -5 to +5 % | not built | | | pending | model |
 
@@ -161,21 +171,23 @@ The project's own rows, not in the locked limits:
 | row | limit | worst figure | corner | other corners | status | level |
 |---|---|---|---|---|---|---|
 | sat_margin | at least 0 mV | -79.3 mV (MPXC) | slow | -6.0 tt, -22.2 cold, +11.1 fast | pending | schematic |
-| amp_samples | 80 to 120 uA, 8 samples | 89.9 uA, 121.7 uA | cold sample 1, fast sample 8 | 120.6 cold sample 8 | pending | extracted |
-| settle_reenable | at most 2 us, en low 500 ns and 20 ns | 1.28 us | slow, 500 ns | 0.65 tt, 0.83 cold, 0.69 fast after 500 ns; 0.61 tt, 1.28 slow, 0.80 cold, 0.69 fast after 20 ns | met | extracted |
+| amp_samples | 80 to 120 uA, 8 samples | 89.9 uA, 121.7 uA | cold sample 1, fast sample 8 | 120.6 cold sample 8 | pending, judged over 8 draws per corner | extracted |
+| settle_reenable | at most 2 us, en low 500 ns and 20 ns | 1.27 us | slow, 500 ns | 0.61 tt, 0.85 cold, 0.69 fast after 500 ns; 0.59 tt, 1.26 slow, 0.82 cold, 0.69 fast after 20 ns | met | extracted |
 | tail_ripple | at most 0.1 % | 0.32 % | cold | 0.12 tt, 0.07 slow, 0.20 fast | pending | schematic |
 | io1_dc | -10 to +10 uA | +1.09 uA | cold | -0.46 tt, 0.05 slow, -0.87 fast | met | extracted |
 | io2_dc | -10 to +10 uA | -4.20 uA | fast | -3.35 tt, -2.39 slow, +0.51 cold | met | extracted |
 
-The settle row judges the nominal run, and the 32 samples settle within 0.49 to 1.41 us (slow sample
-8). The reenable testbench settles the IP, takes en low at 3 us for 500 ns or 20 ns and times
-settle_reenable from the second en edge. The agc testbench steps iref at 4 us, once io1 has settled
-after the supply ramp. The phase, ratio and amp_samples rows judge 8 draws per corner, and the worst
-phase and ratio draws sit close to their limits (+1.89 deg at fast sample 3, 0.9505 at fast sample 5).
-Over the 48 draws of `make phase` at fast the phase error stays within -0.59 to +1.89 deg, but the
-ratio reads 0.9499 at one draw and io1 46.0 uA at another (doc/long_runs.md). The amplitude's mismatch
-sigma is about 6 % (6.4 uA over the 8 tt draws), and sample 8 regulates io1 at 121.7 uA at fast and
-120.6 uA at cold, so the amplitude is not held to 80 to 120 uA over mismatch.
+The settle row judges the nominal run, and the 32 samples settle within 0.50 to 1.42 us (cold sample 4).
+The reenable testbench settles the IP, takes en low at 3 us for 500 ns or 20 ns and times settle_reenable
+from the second en edge. The agc testbench steps iref at 4 us, once io1 has settled after the supply
+ramp. The phase, ratio and amp_samples rows judge 8 draws per corner, and the worst phase and ratio draws
+sit close to their limits (+1.89 deg at fast sample 3, 0.9505 at fast sample 5). Over the 48 draws of
+`make phase` at fast the phase error stays within -0.59 to +1.89 deg, but the ratio reads 0.9499 at one
+draw and io1 46.1 uA at another (doc/long_runs.md). Sample 8 regulates io1 at 121.7 uA at fast and 120.6
+uA at cold. The amp_samples row judges only those 8 draws per corner: other draws regulate io1 well under
+80 uA, at tt, fast and cold (57.3 uA at tt in make mc's sample 26, 46.1 uA at fast in make phase's, and
+45.9 uA at cold in a scratch run with that seed), so the amplitude is not held to 80 to 120 uA over
+mismatch. Over make mc's 100 tt draws its sigma is 8.2 uA, or 7.1 uA without sample 26.
 
 The drawn core (signoff/core.toml) passes DRC and LVS, and its rin_n row reads 52.3 to 88.0 ohm over the
 four corners on the extracted netlist. The planted layout fault (one C2 unit with its top plate unwired)
@@ -285,12 +297,14 @@ no useful order in time.
 
 ## Status
 
-The core is drawn in Magic, and the IP's sign-off runs with the extracted core. Every locked row is met at
-all four corners except thd and model_freq, and the own rows sat_margin, tail_ripple and amp_samples
+The core is drawn in Magic, and the IP's sign-off runs with the extracted core. Every locked row is met
+at all four corners except thd and model_freq, and the own rows sat_margin, tail_ripple and amp_samples
 (sample 8 at fast and cold) are missed. Each stands in signoff/pending with its best figure, together
 with the work that is not built yet: the Verilog-A model, the two planted circuit faults, the model's
-long runs and the datasheet. Over the 48 draws of make phase at fast the ratio falls to 0.9499 at one
-draw. Trim code 0 and the hot crossing corners at 1.08 V do not start, and at ff, 125 C, 1.32 V with
-low passives the IP draws 1.688 mA and io2 carries -10.03 uA of DC, on the netlists before the last
-change of the core (doc/long_runs.md). The POTQ design notes give the cause of each miss and the attempts
-made on it.
+long runs and the datasheet. The long runs (doc/long_runs.md) add more misses, also listed in
+signoff/pending: over the 48 draws of make phase at fast the ratio falls to 0.9499 at one draw and io1 to
+46.1 uA at another, trim code 0 does not start, the IP does not oscillate at 125 C and 1.08 V with low
+passives, its first start dies out at ss, -40 C, 1.08 V with low passives and it has not settled there by
+4 us, and at ff, 125 C, 1.32 V with low passives it draws 1.730 mA and io2 carries -10.33 uA of DC. The
+POTQ design notes and the long runs record give the cause of each miss where it was found, and the
+attempts made on it; the supply current and io2's DC at that last corner were not followed further.

@@ -1157,3 +1157,18 @@ later than before the change (97 uA at 2 us against 95 uA), so it still moved by
 microsecond before the iref step at 3 us and agc_stable gave no value there. We did not find which of
 the changes slowed that descent. The settle row, timed from en, moved from 1.24 to 1.28 us at slow. The
 testbench now steps iref at 4 us, in steady state as the row asks, and agc_stable reads 1.71 % at slow.
+
+## Amplitude over mismatch
+
+make phase's sample 26 regulates io1 at 46.1 uA at fast, and its seed, run in scratch copies of the cold
+and tt sample decks, reads 45.9 uA at cold and 57.3 uA at tt. Cold sample 8 reads 120.6 uA. Node voltages
+saved in scratch copies of the two cold runs (seeds 26 and 8) give the cause. The threshold ladder (RTP1
+to RTN2) takes its current from MPIT at the top and MNIT at the bottom, and whatever the two copies
+differ by flows through RF into rep1, so vrf sits off rep1's DC: 67 mV above it with seed 26 (0.33 uA
+through 200 kOhm, 6 % of the ladder current), 35 mV below it with seed 8. A shift common to both
+thresholds would cancel between the peak and valley sides only while both difference pairs stay linear.
+On their tens of nA they are fully steered by about 0.1 V: with seed 26 the peak pair sits at -127 mV,
+and the loop settles where the valley pair's current cancels the peak pair's whole tail, so io1 follows
+the valley threshold and its offset. Not mended yet: the cure is a ladder whose ends carry one current by
+construction, or a much smaller RF, together with pairs that stay linear over the remaining shift.
+amp_samples in signoff/pending holds the figures.
